@@ -1,0 +1,109 @@
+# -----------------------------------------------------------------------------
+# netlist.py  SPICE netlist of the sized filter
+# -----------------------------------------------------------------------------
+
+import json
+from pathlib import Path
+
+
+class NetlistError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Sizing file
+# -----------------------------------------------------------------------------
+
+def read_sizing(path):
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: sizing file not found")
+    try:
+        sizing = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise NetlistError(f"{path}: not valid JSON ({error})") from None
+    for key in ("cell", "ports", "resistor_unit", "capacitor_unit", "stages"):
+        if key not in sizing:
+            raise NetlistError(f"{path}: field '{key}' is missing")
+    return sizing
+
+
+# -----------------------------------------------------------------------------
+# Device list
+# -----------------------------------------------------------------------------
+
+def strings(stage):
+    """Resistor strings of a stage as (label, from, to, series, parallel)."""
+    inputs, outputs = stage["inputs"], stage["outputs"]
+    phases = len(outputs)
+    found = []
+    for arm, node in enumerate(outputs):
+        main = stage["resistor"]
+        found.append((f"{arm}", inputs[arm], node, main["series"], main["parallel"]))
+        if stage["kind"] == "interpolating":
+            side = stage["neighbour"]
+            found.append((f"{arm}m", inputs[(arm - 1) % phases], node,
+                          side["series"], side["parallel"]))
+            found.append((f"{arm}p", inputs[(arm + 1) % phases], node,
+                          side["series"], side["parallel"]))
+    return found
+
+
+def capacitors(stage):
+    """Capacitor groups of a stage as (label, top plate, bottom plate, units)."""
+    if stage["kind"] != "rc":
+        return []
+    inputs, outputs = stage["inputs"], stage["outputs"]
+    phases = len(outputs)
+    shift = stage["capacitor"]["shift"]
+    units = stage["capacitor"]["units"]
+    return [(f"{arm}", node, inputs[(arm + shift) % phases], units)
+            for arm, node in enumerate(outputs)]
+
+
+# -----------------------------------------------------------------------------
+# Writer
+# -----------------------------------------------------------------------------
+
+def subcircuit(sizing, ideal=False):
+    """Return the subcircuit text; ideal=True writes plain R and C elements."""
+    resistor = sizing["resistor_unit"]
+    capacitor = sizing["capacitor_unit"]
+    lines = [f".subckt {sizing['cell']} {' '.join(sizing['ports'])}"]
+
+    for stage in sizing["stages"]:
+        name = stage["name"]
+        lines.append(f"* stage {name}")
+        for label, start, end, series, parallel in strings(stage):
+            for branch in range(parallel):
+                nodes = [start]
+                nodes += [f"{name}_{label}_{branch}_{k}" for k in range(1, series)]
+                nodes += [end]
+                for unit in range(series):
+                    inst = f"{name}_{label}_{branch}_{unit}"
+                    if ideal:
+                        lines.append(f"R{inst} {nodes[unit]} {nodes[unit + 1]} "
+                                     f"{resistor['ohms']:.6g}")
+                    else:
+                        lines.append(f"XR{inst} {nodes[unit]} {nodes[unit + 1]} vss "
+                                     f"{resistor['model']} L={resistor['l']} mult=1 m=1")
+        for label, top, bottom, units in capacitors(stage):
+            for unit in range(units):
+                inst = f"{name}_{label}_{unit}"
+                if ideal:
+                    lines.append(f"C{inst} {top} {bottom} {capacitor['farads']:.6g}")
+                else:
+                    lines.append(f"XC{inst} {top} {bottom} {capacitor['model']} "
+                                 f"W={capacitor['w']} L={capacitor['l']} MF=1 m=1")
+
+    lines.append(f".ends {sizing['cell']}")
+    return "\n".join(lines) + "\n"
+
+
+def write(sizing, path, ideal=False):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    kind = "ideal elements" if ideal else "kit devices"
+    path.write_text(f"* {path.name}: written by microsizer.netlist from the sizing, "
+                    f"{kind}\n" + subcircuit(sizing, ideal))
+    return path
