@@ -1,0 +1,144 @@
+# -----------------------------------------------------------------------------
+# model.py  Nodal model of the sized polyphase filter
+# -----------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from microsizer import measure, netlist
+
+
+# -----------------------------------------------------------------------------
+# Drive and corner
+# -----------------------------------------------------------------------------
+
+@dataclass
+class Drive:
+    """Differential drive of vp and vn, each through its own source resistance."""
+
+    amplitude: float = 1.0
+    source_ohms: float = 50.0
+    gain: dict = field(default_factory=lambda: {"vp": 1.0, "vn": 1.0})
+    phase_deg: dict = field(default_factory=lambda: {"vp": 0.0, "vn": 0.0})
+    impedance: dict = field(default_factory=dict)
+
+    def voltage(self, port):
+        sign = 1.0 if port == "vp" else -1.0
+        angle = math.radians(self.phase_deg.get(port, 0.0))
+        return 0.5 * sign * self.amplitude * self.gain.get(port, 1.0) * complex(
+            math.cos(angle), math.sin(angle))
+
+    def ohms(self, port, frequency):
+        extra = self.impedance.get(port)
+        return self.source_ohms + (extra(frequency) if callable(extra) else 0.0)
+
+
+# -----------------------------------------------------------------------------
+# Network
+# -----------------------------------------------------------------------------
+
+def elements(sizing, resistor_factor=1.0, capacitor_factor=1.0, load=50e-15,
+             extra=None, deviations=None):
+    """Branch list (kind, node, node, value) of the filter and its loads.
+
+    extra maps a net to added capacitance to ground. deviations maps an
+    instance name of netlist.subcircuit to a relative error of that unit.
+    """
+    deviations = deviations or {}
+    unit_ohms = sizing["resistor_unit"]["ohms"] * resistor_factor
+    unit_farads = sizing["capacitor_unit"]["farads"] * capacitor_factor
+    branches = []
+    for stage in sizing["stages"]:
+        name = stage["name"]
+        for label, start, end, series, parallel in netlist.strings(stage):
+            for branch in range(parallel):
+                ohms = sum(unit_ohms * (1.0 + deviations.get(f"R{name}_{label}_{branch}_{k}", 0.0))
+                           for k in range(series))
+                branches.append(("R", start, end, ohms))
+        for label, top, bottom, units in netlist.capacitors(stage):
+            farads = sum(unit_farads * (1.0 + deviations.get(f"C{name}_{label}_{k}", 0.0))
+                         for k in range(units))
+            branches.append(("C", top, bottom, farads))
+    for port in outputs(sizing):
+        branches.append(("C", port, "vss", load))
+    for net, farads in (extra or {}).items():
+        branches.append(("C", net, "vss", farads))
+    return branches
+
+
+def outputs(sizing):
+    return sizing["stages"][-1]["outputs"]
+
+
+def solve(sizing, frequency, drive=None, **options):
+    """Output phasors of the filter at one frequency."""
+    drive = drive or Drive()
+    branches = elements(sizing, **options)
+    nets = {"vss": 0}
+    for _, first, second, _ in branches:
+        for net in (first, second):
+            nets.setdefault(net, len(nets))
+    for port in ("vp", "vn"):
+        if port not in nets:
+            raise ValueError(f"the sizing has no input {port}")
+
+    omega = 2.0 * math.pi * frequency
+    size = len(nets)
+    matrix = np.zeros((size, size), dtype=complex)
+    currents = np.zeros(size, dtype=complex)
+    for kind, first, second, value in branches:
+        admittance = 1.0 / value if kind == "R" else 1j * omega * value
+        i, j = nets[first], nets[second]
+        matrix[i, i] += admittance
+        matrix[j, j] += admittance
+        matrix[i, j] -= admittance
+        matrix[j, i] -= admittance
+    for port in ("vp", "vn"):
+        conductance = 1.0 / drive.ohms(port, frequency)
+        index = nets[port]
+        matrix[index, index] += conductance
+        currents[index] += drive.voltage(port) * conductance
+
+    voltages = np.linalg.solve(matrix[1:, 1:], currents[1:])
+    return np.array([voltages[nets[port] - 1] for port in outputs(sizing)])
+
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+
+def figures(sizing, frequency, **options):
+    """Phase error, amplitude spread, wanted and common-mode gain at one tone."""
+    phasors = solve(sizing, frequency, **options)
+    count = phasors.size
+    wanted = np.mean(phasors * np.exp(1j * 2 * np.pi * np.arange(count) / count))
+    common = np.mean(phasors)
+    return {
+        "err_deg": measure.phase_error(phasors),
+        "spread_db": measure.amplitude_spread(phasors),
+        "gain": float(abs(wanted)),
+        "common_gain": float(abs(common)),
+    }
+
+
+def sequences(sizing, frequency, **options):
+    """Relative size of every phase sequence at the outputs, wanted one = 1."""
+    phasors = solve(sizing, frequency, **options)
+    count = phasors.size
+    spectrum = np.fft.fft(phasors) / count
+    wanted = abs(spectrum[count - 1])
+    return {order: float(abs(spectrum[(-order) % count]) / wanted)
+            for order in range(-(count // 2) + 1, count // 2 + 1)}
+
+
+def corner_figures(sizing, tones, corners, **options):
+    """Figures for every corner and tone, keyed by (corner name, tone)."""
+    table = {}
+    for corner in corners:
+        for tone in tones:
+            table[(corner["name"], tone)] = figures(
+                sizing, tone, resistor_factor=corner["resistor_factor"],
+                capacitor_factor=corner["capacitor_factor"], **options)
+    return table
