@@ -1,0 +1,181 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  Findings on the ppf8 plan and their cover
+.. ---------------------------------------------------------------------------
+
+==================
+ppf8 Design Review
+==================
+
+1 Design
+========
+
+ppf8 is a pair of matched class-AB buffers driving a passive polyphase filter
+whose eight outputs sit on a 45 degree grid at the IF tones of 140 MHz and
+240 MHz (the plan, section 1). The plan was examined before any design work
+for faults in normal operation, at limits, errors and mode changes, and
+against its budgets. Cases were worked with the kit's models, the plan's nodal
+model and small ngspice harnesses (Design review of the ppf8 plan).
+
+Every finding has its fix in the current plan. A finding stays open until the
+test or run named for it is in the repository and passes.
+
+2 Findings
+==========
+
+The findings are listed in the table below. Findings raised more than once are
+merged into one row, and section numbers in the fix column refer to the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 8 24 22 5
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - With each capacitor taken to input k-1, an ngspice AC run of the ideal
+       network puts out1 45 deg ahead of out0 at 140 MHz, while the port
+       table and the phase bench expect out(k) to lag out(k-1). The bench
+       then reads 134.6 deg at every corner. The nodal model hid this because
+       it picked whichever sense gave the smaller error.
+     - blocker
+     - Each capacitor goes to input k+1 (input j+2 in stage B2), the sense is
+       written into the port table, and the model never picks a sense
+       (sections 4.2 and 8).
+     - Nodal-model test against one ngspice AC run of the ideal network, with
+       out1 minus out0 at -45 deg within 0.5 deg, and a swapped-sense case
+       that must read more than 90 deg.
+     - open
+   * - R2
+     - A pfet at half width is not caught. With AC-coupled gates biased from
+       one shared replica, the faulty output falls from 0.81 V to 0.39 V at
+       ss_hot, but the bandwidth moves by only -11 to +0.4 percent, and a
+       bench from bufp to bufn averages in the healthy buffer. Only a design
+       within 10 percent of 500 MHz would fail.
+     - blocker
+     - The nfet gate of each buffer has its own DC servo, so the current
+       follows the pfet, which carries the larger share of gm. Buffers are
+       sized from the bandwidth row at ss_hot, and bw_mhz is the lower of the
+       two buffers driven single-ended (sections 5 and 8).
+     - ac bench at tt and ss_hot on the clean design and on a patched copy
+       with the pfet at half width, run before the ``[[fault]]`` entry lands,
+       then the ``[[fault]]`` entry itself.
+     - open
+   * - R3
+     - The Monte Carlo budget left out buffer imbalance and the head mismatch
+       of res_high_po. Imbalance reaches the outputs as common mode at twice
+       the wanted gain, and 1 percent of gain imbalance costs 0.6 to 1.2 deg.
+       Units of four squares at 0.35 um have 3.8 percent sigma. With
+       2 percent buffer imbalance the nodal Monte Carlo gives 3.2 to 6.9 deg
+       worst of 40, above the 4 deg row. The head model was also wrong,
+       because the kit has one head element of 345.8 Ohm um / (w + 0.156 um)
+       for the whole resistor rather than one at each end.
+     - major
+     - Resistor units at least 1.41 um wide with six squares or more, Rf and
+       Rin of both buffers interleaved in one common-centroid array of eight
+       units or more, buffer imbalance in the tool's Monte Carlo, and
+       resistor values taken from a kit operating point (sections 4.2, 4.4
+       and 5).
+     - Test of the tool's resistor values against ngspice within 1 percent
+       at three widths. Nodal-model test with imbalance on V+ and then on V-.
+       ``signoff sim`` of the phase bench with 40 samples on the schematic
+       before layout.
+     - open
+   * - R4
+     - Unequal wiring breaks the phase rows after extraction. 5 fF more on
+       one B2 output gives 1.2 to 1.3 deg, and 10 fF gives 2 deg and
+       0.64 dB. About 100 um of extra wire adds 10 fF. Mirror symmetry pairs
+       output k only with output k+4, and the ring connections wrap.
+     - major
+     - Section B drawn with eightfold symmetry or matched-length loops,
+       output wires of equal length, a budget of 2 fF spread within each
+       class of nodes, and a project check on the extracted netlist
+       (section 4.6).
+     - Capacitance-spread check on the netlist from ``signoff extract``, with
+       a case of 5 fF added to out0 that must fail. Phase bench at the
+       corners after extraction.
+     - open
+   * - R5
+     - The current and bandwidth budgets were set the wrong way round. A
+       (VDD - VGS)/R reference rises 1.19 to 1.47 times from tt to ff_cold
+       at 1.8 V, which turns 6.5 mA at tt into 7.7 to 9.6 mA against the
+       8 mA row, while the bandwidth keeps about 90 percent margin.
+     - blocker
+     - Constant-gm reference on res_high_po (about 1.22 times), a 5 mA
+       budget at tt, sizing from bandwidth at ss_hot together with current
+       at ff_cold, and current predicted at every corner (sections 5
+       and 15).
+     - dc bench at ff_cold at 1.8 V and at the crossing of ff and 125 C with
+       low passives. ac bench at ss_hot. Prediction compared with extraction.
+     - open
+   * - R6
+     - The locked open-item list, copied unchanged, fails CI. signoff fails
+       a run on a pending row that covers nothing, which is the case for
+       ppf8:drc before any layout exists and for ppf8:goals with no goals
+       defined.
+     - minor
+     - The project's list keeps only rows with something failing under
+       them, and ppf8:goals is taken out of the locked list (section 10).
+     - The ``signoff run`` in CI.
+     - open
+   * - R7
+     - The area budget left out the coupling capacitors and rule capm.11
+       (1.34 um to unrelated metal 3). The devices alone take about
+       25,000 um2 and the bounding box about 35,000 um2, above the earlier
+       budget of 20,000 um2.
+     - minor
+     - Area budget of 40,000 um2 with the coupling capacitance included
+       (section 15).
+     - Area row after the first layout of the whole block.
+     - open
+   * - R8
+     - The plan's nodal scripts scaled R and C by the same factor, which made
+       the RC span 0.56 to 1.61. The kit spans 0.71 to 1.40, and over the
+       three locked corners the topology gives 0.63 deg and 0.19 dB. The
+       earlier claim was pessimistic, not wrong in sign.
+     - minor
+     - The plan carries the real span and corner figures, and the tool uses
+       separate R and C factors at each corner (sections 4.1 and 4.2).
+     - Prediction compared with the ngspice run of the ideal network at the
+       three corners.
+     - open
+   * - R9
+     - The filter load on each buffer was given as two resistors and 3.6 pF.
+       Under differential drive it is 3.3 to 4.9 mS with 0.5 to 0.8 pF
+       between 240 and 500 MHz, and 0.57 mS with 5.6 to 7 pF at 20 MHz.
+     - minor
+     - The buffer model uses the computed admittance of the filter at each
+       frequency (section 5).
+     - Predicted bandwidth compared with the ac bench on the extracted
+       netlist.
+     - open
+
+The review found the following figures of the plan sound:
+
+- the worked capacitor values of the reference filter (1.5915, 1.1035,
+  0.7651 and 0.5305 pF), which the unit tests of the pole placement also hold
+- the inner-capacitor fault, at 2 to 19 deg
+- the ratio of 7 to 5 units in stage B1, at 0.12 deg
+- the buffer output impedance, where 1 to 100 Ohm changes nothing
+- the noise of the chosen impedances, about 9 nV/rtHz against the 20 nV/rtHz
+  stretch row
+- about 15 minutes of corner and Monte Carlo runs in CI on one thread
+
+3 Proposals Not Taken
+=====================
+
+Referencing the -3 dB point to an ideal gain of 0 dB, rather than to the
+buffer's own gain at 20 MHz, would change the meaning of the bandwidth row.
+The ac bench prints the gain at 20 MHz (gain_db) beside bw_mhz instead.
+
+A common-mode loop across the two buffers was not added. The designers can
+still adopt it if the matching measures of R3 fall short in the Monte Carlo.
+
+4 Second Review
+===============
+
+The cases of a second review of the plan are recorded here as each one is
+checked.
