@@ -1,0 +1,103 @@
+# -----------------------------------------------------------------------------
+# cli.py  Command line of the sizing flow
+# -----------------------------------------------------------------------------
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from microsizer import filter as filter_step
+from microsizer import kit, measure, model, netlist, poles, spec
+
+BUILD = Path("build")
+
+
+def _sizing_path(block):
+    return BUILD / block.name / "filter.json"
+
+
+# -----------------------------------------------------------------------------
+# Steps
+# -----------------------------------------------------------------------------
+
+def step_spec(block, arguments):
+    print(f"{block.path}: {block.name}, kit {block.kit}, topology {block.topology}, "
+          f"{len(block.corners)} corners, {len(block.crossings)} crossings")
+
+
+def step_poles(block, arguments):
+    low, high = block.filter["rc_span"]
+    grid = poles.centred(block.tones[0], block.tones[-1], low, high, 3, arguments.spread)
+    for index, frequency in enumerate(grid):
+        print(f"pole {index + 1}  {frequency / 1e6:8.2f} MHz")
+
+
+def step_filter(block, arguments):
+    sizing = filter_step.size(block, run_folder=str(BUILD / "kit"))
+    path = filter_step.write(sizing, _sizing_path(block))
+    choice = sizing["choice"]
+    print(f"{path}: capacitor units {choice['capacitor_units']} of "
+          f"{sizing['capacitor_unit']['w']} um, resistor unit "
+          f"{sizing['resistor_unit']['ohms']:.1f} Ohm, pole spread {choice['pole_spread']:.2f}, "
+          f"predicted {choice['predicted_err_deg']:.3f} deg, {choice['predicted_spread_db']:.3f} dB")
+    if not choice["meets_budget"]:
+        print("the best filter misses the topology budget", file=sys.stderr)
+
+
+def step_schematic(block, arguments):
+    sizing = netlist.read_sizing(_sizing_path(block))
+    path = netlist.write(sizing, BUILD / "netlist" / f"{sizing['cell']}.spice")
+    print(path)
+
+
+def step_layout(block, arguments):
+    from microsizer import layout
+    layout.build(str(_sizing_path(block)), str(BUILD / "layout"))
+
+
+def step_predict(block, arguments):
+    sizing = netlist.read_sizing(_sizing_path(block))
+    factors = sizing["choice"]["corner_factors"]
+    rows = []
+    for corner in block.corners:
+        for tone in block.tones:
+            figures = model.figures(sizing, tone,
+                                    resistor_factor=factors[corner["name"]]["resistor"],
+                                    capacitor_factor=factors[corner["name"]]["capacitor"],
+                                    load=block.load["capacitance"])
+            rows.append({"corner": corner["name"], "fif": tone, **figures})
+            print(f"{corner['name']:8s} {tone / 1e6:6.0f} MHz  err {figures['err_deg']:6.3f} deg  "
+                  f"spread {figures['spread_db']:6.3f} dB  gain {figures['gain']:.4f}")
+    path = BUILD / block.name / "predict.json"
+    path.write_text(json.dumps(rows, indent=1) + "\n")
+
+
+STEPS = {
+    "spec": step_spec,
+    "poles": step_poles,
+    "filter": step_filter,
+    "schematic": step_schematic,
+    "layout": step_layout,
+    "predict": step_predict,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="microsizer")
+    parser.add_argument("step", choices=sorted(STEPS))
+    parser.add_argument("specification")
+    parser.add_argument("--spread", type=float, default=2.0, help="pole spread for 'poles'")
+    arguments = parser.parse_args(argv)
+    try:
+        block = spec.load(arguments.specification)
+        STEPS[arguments.step](block, arguments)
+    except (spec.SpecError, netlist.NetlistError, filter_step.SizingError,
+            measure.MeasureError, kit.KitError, ValueError) as error:
+        print(f"microsizer: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

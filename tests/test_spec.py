@@ -1,0 +1,71 @@
+# -----------------------------------------------------------------------------
+# test_spec.py  Block specification reader
+# -----------------------------------------------------------------------------
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from microsizer import spec
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = ROOT / "specs" / "ppf8.toml"
+
+
+def _copy(tmp_path, edit=None):
+    (tmp_path / "specs").mkdir()
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "ppf8.limits.toml", tmp_path / "signoff")
+    text = SPEC.read_text()
+    if edit:
+        text = edit(text)
+    path = tmp_path / "specs" / "ppf8.toml"
+    path.write_text(text)
+    return path
+
+
+def test_project_spec_reads():
+    block = spec.load(SPEC)
+    assert block.kit == "sky130"
+    assert block.topology == "interpolating"
+    assert block.tones == [140e6, 240e6]
+    assert [corner["name"] for corner in block.corners] == ["tt", "ss_hot", "ff_cold"]
+    assert len(block.crossings) == 4
+
+
+@pytest.mark.parametrize("edit, field", [
+    (lambda text: text.replace('kit      = "sky130"', 'kit      = "nokit"'), "block.kit"),
+    (lambda text: text.replace('topology = "interpolating"', 'topology = "ladder"'), "block.topology"),
+    (lambda text: text.replace("capacitance = 50e-15", "capacitanse = 50e-15"), "load.capacitanse"),
+    (lambda text: text.replace("vdd     = 1.8\n", "vdd     = 2.5\n", 1), "supply.vdd"),
+    (lambda text: text.replace("first_stage_ohms = 1250.0\n", ""), "filter.first_stage_ohms"),
+    (lambda text: text.replace("rc_span          = [0.71, 1.40]", "rc_span          = [1.2, 1.40]"),
+     "filter.rc_span"),
+    (lambda text: text.replace("frequencies = [140e6, 240e6]", "frequencies = [240e6, 140e6]"),
+     "tones.frequencies"),
+    (lambda text: text.replace('source_ohms = 50.0', 'source_ohms = "fifty"'), "load.source_ohms"),
+    (lambda text: text.replace("[budget]", "[budgets]"), "budgets"),
+])
+def test_bad_field_is_named(tmp_path, edit, field):
+    path = _copy(tmp_path, edit)
+    with pytest.raises(spec.SpecError, match=field.replace(".", r"\.")):
+        spec.load(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(spec.SpecError, match="not found"):
+        spec.load(tmp_path / "none.toml")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = _copy(tmp_path, lambda text: text + "\n[filter\n")
+    with pytest.raises(spec.SpecError, match="not valid TOML"):
+        spec.load(path)
+
+
+def test_missing_limits_fails(tmp_path):
+    path = _copy(tmp_path)
+    (tmp_path / "signoff" / "ppf8.limits.toml").unlink()
+    with pytest.raises(spec.SpecError, match="limits file not found"):
+        spec.load(path)
