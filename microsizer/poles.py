@@ -3,7 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import math
-from functools import cache
+from functools import lru_cache
 from numbers import Integral, Real
 
 import sympy
@@ -40,7 +40,7 @@ def _ordered(low_name, low, high_name, high):
 # Derivation
 # -----------------------------------------------------------------------------
 
-@cache
+@lru_cache(maxsize=None, typed=True)
 def derivation(count):
     """Poles of a geometric grid as sympy expressions in OMEGA_LOW and OMEGA_HIGH."""
     count = _count(count)
@@ -58,7 +58,7 @@ def derivation(count):
     return tuple(poles)
 
 
-@cache
+@lru_cache(maxsize=None, typed=True)
 def _evaluate(count):
     return sympy.lambdify((OMEGA_LOW, OMEGA_HIGH), derivation(count), "math")
 
@@ -117,8 +117,8 @@ def capacitors(resistances, poles):
 
 def within(value, target, percent):
     """True if value lies within percent of target; a non-finite value fails."""
-    target = float(target)
-    if not math.isfinite(target) or target == 0:
+    if isinstance(target, bool) or not isinstance(target, Real) \
+            or not math.isfinite(target) or target == 0:
         raise ValueError(f"target must be finite and non-zero, got {target!r}")
     percent = _positive("percent", percent)
     if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):

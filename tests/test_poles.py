@@ -61,6 +61,8 @@ def test_geometric_means(count):
 
 def test_derivation_cached():
     assert poles.derivation(4) is poles.derivation(4)
+    with pytest.raises(ValueError, match="count"):
+        poles.derivation(4.0)
 
 
 # -----------------------------------------------------------------------------
@@ -120,7 +122,8 @@ def test_garbled_value_fails(value):
 
 
 @pytest.mark.parametrize("target, percent, name", [
-    (0.0, 2, "target"), (math.nan, 2, "target"), (1.60, 0, "percent"), (1.60, -2, "percent"),
+    (0.0, 2, "target"), (math.nan, 2, "target"), ("1.60", 2, "target"),
+    (1.60, 0, "percent"), (1.60, -2, "percent"),
 ])
 def test_bad_tolerance_raises(target, percent, name):
     with pytest.raises(ValueError, match=name):
