@@ -1,0 +1,232 @@
+# -----------------------------------------------------------------------------
+# kit.py  Passive device values from kit operating points
+# -----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import statistics
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from microsizer import ngspice
+
+RESISTOR = "sky130_fd_pr__res_high_po"
+CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
+RESISTOR_WRAPPERS = {0.35: "_0p35", 0.69: "_0p69", 1.41: "_1p41", 2.85: "_2p85", 5.73: "_5p73"}
+
+DEFAULT_FOLDER = Path("build") / "kit"
+REFERENCE = {"name": "reference", "process": "tt", "temp": 27.0, "res": "typ", "cap": "typ"}
+MAX_PROCESSES = 4
+AC_HERTZ = 1e6
+SAMPLES = 200
+SEED = 7
+
+CORNER_KEYS = ("process", "temp", "res", "cap")
+SAFE_NAME = re.compile(r"^[A-Za-z0-9_.-]+$")
+
+
+class KitError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Inputs
+# -----------------------------------------------------------------------------
+
+def _corner(corner):
+    if not isinstance(corner, dict):
+        raise KitError(f"corner {corner!r} is not a table")
+    for key in CORNER_KEYS:
+        if key not in corner:
+            raise KitError(f"corner {corner.get('name', '?')}: field '{key}' is missing")
+    temp = corner["temp"]
+    if isinstance(temp, bool) or not isinstance(temp, (int, float)) or not math.isfinite(temp):
+        raise KitError(f"corner {corner.get('name', '?')}: temp '{temp}' is not a number")
+    name = str(corner.get("name", corner["process"]))
+    if not SAFE_NAME.match(name):
+        raise KitError(f"corner name '{name}' cannot name a run folder")
+    return dict(corner, name=name)
+
+
+def _size(width, length, device):
+    for label, value in (("w", width), ("l", length)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value <= 0:
+            raise KitError(f"{device}: {label} = {value!r} is not a positive number of um")
+    return float(width), float(length)
+
+
+def _resistor_line(index, node, width, length):
+    for kit_width, suffix in RESISTOR_WRAPPERS.items():
+        if abs(width - kit_width) < 1e-9:
+            return f"x{index} {node} 0 0 {RESISTOR}{suffix} l={length:g}"
+    return f"x{index} {node} 0 0 {RESISTOR} w={width:g} l={length:g}"
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+def _deck(title, corner, elements, control, mismatch=False, seed=None):
+    try:
+        models = ngspice.header(corner["process"], corner["res"], corner["cap"],
+                                mismatch=mismatch, seed=seed)
+    except ngspice.NgspiceError as error:
+        raise KitError(f"corner {corner['name']}: {error}") from None
+    return "\n".join([
+        f"* {title}, corner {corner['name']}",
+        models,
+        f".temp {corner['temp']:g}",
+        *elements,
+        "",
+        ".control",
+        "set numdgt=12",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def _resistor_parts(sizes, start=0):
+    elements, control, names = [], ["op"], []
+    for offset, (width, length) in enumerate(sizes):
+        index = start + offset
+        elements.append(f"vr{index} r{index} 0 1")
+        elements.append(_resistor_line(index, f"r{index}", width, length))
+        control.append(f"let ohms{index} = -1/i(vr{index})")
+        control.append(f"print ohms{index}")
+        names.append(f"ohms{index}")
+    return elements, control, names
+
+
+def _capacitor_parts(width, length):
+    # The MiM model is a plain capacitor between c0 and c1, so |I| at one
+    # frequency gives C exactly.
+    elements = ["vc pc 0 dc 0 ac 1", f"xc pc 0 {CAPACITOR} w={width:g} l={length:g}"]
+    control = [f"ac lin 1 {AC_HERTZ:g} {AC_HERTZ:g}",
+               f"let farads = mag(i(vc))/{2 * math.pi * AC_HERTZ!r}",
+               "print farads"]
+    return elements, control, ["farads"]
+
+
+def _run(deck, folder, names):
+    try:
+        return ngspice.run(deck, folder, names)
+    except ngspice.NgspiceError as error:
+        raise KitError(str(error)) from None
+
+
+def _positive(value, what):
+    if not value > 0:
+        raise KitError(f"{what} came out as {value}, which is not positive")
+    return value
+
+
+# -----------------------------------------------------------------------------
+# Resistor and capacitor values
+# -----------------------------------------------------------------------------
+
+def resistor_ohms(lengths_widths, corner, folder=None):
+    """Resistance of res_high_po for (w, l) pairs in um, all in one run."""
+    corner = _corner(corner)
+    sizes = [_size(*pair, RESISTOR) for pair in lengths_widths]
+    if not sizes:
+        raise KitError("resistor_ohms: no sizes given")
+    folder = Path(folder) if folder else DEFAULT_FOLDER / f"resistor_{corner['name']}"
+
+    elements, control, names = _resistor_parts(sizes)
+    deck = _deck("res_high_po operating points", corner, elements, control)
+    found = _run(deck, folder, names)
+    return [_positive(found[name], f"{RESISTOR} {size}") for name, size in zip(names, sizes)]
+
+
+def capacitor_farads(width, length, corner, folder=None):
+    """Capacitance of one cap_mim_m3_1 of w by l um from an AC run."""
+    corner = _corner(corner)
+    width, length = _size(width, length, CAPACITOR)
+    folder = Path(folder) if folder else DEFAULT_FOLDER / f"capacitor_{corner['name']}"
+
+    elements, control, names = _capacitor_parts(width, length)
+    deck = _deck("cap_mim_m3_1 at 1 MHz", corner, elements, control)
+    found = _run(deck, folder, names)
+    return _positive(found["farads"], f"{CAPACITOR} {width} x {length}")
+
+
+# -----------------------------------------------------------------------------
+# Corner factors
+# -----------------------------------------------------------------------------
+
+def _corner_values(corner, resistor, capacitor, folder):
+    resistor_elements, resistor_control, resistor_names = _resistor_parts([resistor])
+    capacitor_elements, capacitor_control, capacitor_names = _capacitor_parts(*capacitor)
+    deck = _deck("resistor and capacitor units", corner,
+                 resistor_elements + capacitor_elements,
+                 resistor_control + capacitor_control)
+    found = _run(deck, folder, resistor_names + capacitor_names)
+    return (_positive(found[resistor_names[0]], f"{RESISTOR} at {corner['name']}"),
+            _positive(found["farads"], f"{CAPACITOR} at {corner['name']}"))
+
+
+def rc_factors(resistor, capacitor, corners, folder=DEFAULT_FOLDER):
+    """R and C of each corner relative to tt at 27 C, one ngspice run a corner."""
+    resistor = _size(*resistor, RESISTOR)
+    capacitor = _size(*capacitor, CAPACITOR)
+    corners = [_corner(corner) for corner in corners]
+    if not corners:
+        raise KitError("rc_factors: no corners given")
+    names = [corner["name"] for corner in corners]
+    if len(set(names)) != len(names) or REFERENCE["name"] in names:
+        raise KitError(f"rc_factors: corner names must be unique and not "
+                       f"'{REFERENCE['name']}' ({', '.join(names)})")
+
+    # One run folder a corner, at most four ngspice processes on the shared machine
+    jobs = [REFERENCE] + corners
+    workers = max(1, min(MAX_PROCESSES, os.cpu_count() or 1, len(jobs)))
+    folder = Path(folder)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {corner["name"]: pool.submit(_corner_values, corner, resistor, capacitor,
+                                               folder / f"rc_{corner['name']}")
+                   for corner in jobs}
+        values = {name: future.result() for name, future in futures.items()}
+
+    ohms, farads = values[REFERENCE["name"]]
+    factors = {}
+    for name in names:
+        corner_ohms, corner_farads = values[name]
+        factors[name] = {
+            "resistor":  corner_ohms / ohms,
+            "capacitor": corner_farads / farads,
+            "rc":        corner_ohms * corner_farads / (ohms * farads),
+            "ohms":      corner_ohms,
+            "farads":    corner_farads,
+        }
+    return factors
+
+
+# -----------------------------------------------------------------------------
+# Mismatch
+# -----------------------------------------------------------------------------
+
+def unit_sigma(width, length, samples=SAMPLES, seed=SEED, corner=None, folder=None):
+    """Relative 1-sigma mismatch of one resistor unit from the kit's mismatch model.
+
+    The kit draws AGAUSS once per instance while the netlist is parsed, and
+    neither reset nor alter draws again. The samples are therefore separate
+    instances of one deck.
+    """
+    width, length = _size(width, length, RESISTOR)
+    if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
+        raise KitError(f"unit_sigma: samples = {samples!r}, at least 2 are needed")
+    corner = _corner(corner or REFERENCE)
+    folder = Path(folder) if folder else DEFAULT_FOLDER / "sigma"
+
+    elements, control, names = _resistor_parts([(width, length)] * samples)
+    deck = _deck(f"res_high_po mismatch, {samples} units", corner, elements, control,
+                 mismatch=True, seed=seed)
+    found = _run(deck, folder, names)
+    values = [found[name] for name in names]
+    if len(set(values)) < 2:
+        raise KitError(f"{folder}: all {samples} units are equal, so mismatch is off")
+    return statistics.stdev(values) / statistics.fmean(values)
