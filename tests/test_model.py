@@ -90,3 +90,42 @@ def test_missing_input_fails(sizing):
     broken["stages"][0]["capacitor"]["shift"] = 1
     with pytest.raises(ValueError, match="vn"):
         model.solve(broken, TONE)
+
+
+# -----------------------------------------------------------------------------
+# Against one ngspice AC run of the ideal network
+# -----------------------------------------------------------------------------
+
+def _ideal_deck(sizing, tone):
+    lines = ["* ideal polyphase network against the nodal model",
+             netlist.subcircuit(sizing, ideal=True),
+             "vp sp 0 dc 0 ac 0.5 0", "vn sn 0 dc 0 ac 0.5 180",
+             "rp sp vp 50", "rn sn vn 50",
+             f"xdut {' '.join(sizing['ports'][:-1])} 0 {sizing['cell']}"]
+    lines += [f"cl{index} out{index} 0 50f" for index in range(8)]
+    lines += [".control", f"ac lin 1 {tone} {tone}"]
+    for index in range(8):
+        lines.append(f"let re{index} = real(v(out{index}))")
+        lines.append(f"let im{index} = imag(v(out{index}))")
+    lines.append("print " + " ".join(f"re{index} im{index}" for index in range(8)))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture(scope="module")
+def simulated(sizing, tmp_path_factory):
+    from microsizer import ngspice
+    folder = tmp_path_factory.mktemp("ideal_ac")
+    names = [f"{part}{index}" for index in range(8) for part in ("re", "im")]
+    found = ngspice.run(_ideal_deck(sizing, TONE), folder, figures=names)
+    return np.array([complex(found[f"re{index}"], found[f"im{index}"]) for index in range(8)])
+
+
+def test_ngspice_sense_out1_lags_out0(simulated):
+    assert math.degrees(np.angle(simulated[1] / simulated[0])) == pytest.approx(-45.0, abs=0.5)
+
+
+def test_model_equals_ngspice(sizing, simulated):
+    predicted = model.solve(sizing, TONE)
+    assert np.max(np.abs(predicted - simulated)) < 1e-3 * np.max(np.abs(simulated))
+    assert measure.phase_error(predicted) == pytest.approx(measure.phase_error(simulated), abs=0.01)

@@ -1,0 +1,62 @@
+# microsizer
+
+microsizer sizes small analog blocks on SKY130 from a block specification and writes their
+netlists, layouts and benches. The first block is ppf8, two matched class-AB buffers driving a
+four-to-eight-phase RC polyphase filter whose eight outputs sit on a 45 degree grid at 140 and
+240 MHz.
+
+## 1 Getting started
+
+On a fresh machine, two commands are run from the repository root.
+
+```
+make
+make test
+```
+
+`make` installs the Python packages that are missing, builds every view of the default
+specification (specs/ppf8.toml) and runs the sign-off. `make test` runs the unit tests with
+pytest.
+
+## 2 Tools
+
+The project needs the tools below on the PATH, with the SKY130 PDK under `$PDK_ROOT`.
+
+| Tool | Used for |
+|---|---|
+| `signoff` | DRC, LVS, extraction and the benches on the extracted netlist |
+| ngspice | kit characterisation and the benches |
+| Magic | layout, from the Tcl that the tool writes |
+| Python 3.11 | the tool, with numpy, scipy, sympy, pandas and pytest |
+
+`signoff run signoff/ppf8.toml` is the project's sign-off. Only a run whose last line reads
+SIGNOFF PASS is signed off. Items that are not met yet are listed in signoff/pending, which CI
+prints on every run.
+
+## 3 Flow
+
+Each step reads the file of the step before and writes its own, so that any step can be rerun
+alone with `microsizer STEP specs/ppf8.toml` (or `python3 -m microsizer.cli STEP ...`).
+
+| Step | Writes |
+|---|---|
+| spec | nothing, checks the specification |
+| poles | prints a pole grid |
+| filter | build/ppf8/filter.json, unit cells, counts and corner factors |
+| schematic | build/netlist/ppf8_filter.spice, the LVS reference |
+| layout | build/layout/ppf8_filter.mag and .gds |
+| predict | build/ppf8/predict.json, the nodal model at every corner and tone |
+
+## 4 Layout of the repository
+
+The repository is laid out as follows.
+
+| Path | Contents |
+|---|---|
+| microsizer/ | the Python package, one module per step |
+| microsizer/layout/ | Magic Tcl writers |
+| specs/ | block specifications |
+| benches/ | ngspice decks and their post scripts |
+| signoff/ | sign-off configuration, the locked limits and the open items |
+| tests/ | pytest tests, own cases in tests/cases/ |
+| doc/ | design review and study notes |
