@@ -1,9 +1,10 @@
 * ppf8 phase bench: eight output phasors at one IF tone
 * Ideal differential drive through 50 Ohm, 50 fF on every output
-* The tone fif is a parameter that the sign-off run supplies.
+* The tone fif and the supply vdd are parameters that the sign-off run supplies.
+* The drive sits at mid-supply, where the buffers hold their outputs.
 
-vp  sp 0 dc 0.9 ac 0.5 0
-vn  sn 0 dc 0.9 ac 0.5 180
+vp  sp 0 dc {vdd/2} ac 0.5 0
+vn  sn 0 dc {vdd/2} ac 0.5 180
 rp  sp vp 50
 rn  sn vn 50
 

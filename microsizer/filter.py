@@ -145,6 +145,20 @@ def _worst(sizing, spec, corners):
 # Sizing
 # -----------------------------------------------------------------------------
 
+def choose(candidates, phase_budget, spread_budget):
+    """Fewest capacitor units within the topology budget, else the least error.
+
+    Returns the candidate and whether it meets the budget.
+    """
+    if not candidates:
+        raise SizingError("no filter candidate to choose from")
+    meeting = [item for item in candidates
+               if item["err_deg"] <= phase_budget and item["spread_db"] <= spread_budget]
+    if meeting:
+        return min(meeting, key=lambda item: (item["units"], item["err_deg"])), True
+    return min(candidates, key=lambda item: (item["err_deg"], item["units"])), False
+
+
 def size(spec, factors=None, run_folder="build/kit"):
     """Size the filter of a specification; returns the sizing dictionary."""
     typical = dict(spec.corners[0], name="typical", process="tt", temp=27.0, res="typ", cap="typ")
@@ -184,12 +198,7 @@ def size(spec, factors=None, run_folder="build/kit"):
                                "counts": counts, "units": total, "err_deg": error,
                                "spread_db": amplitude, "poles_hz": grid})
 
-    meeting = [item for item in candidates if item["err_deg"] <= spec.budget["phase_deg"]
-               and item["spread_db"] <= spec.budget["spread_db"]]
-    if meeting:
-        chosen = min(meeting, key=lambda item: (item["units"], item["err_deg"]))
-    else:
-        chosen = min(candidates, key=lambda item: (item["err_deg"], item["units"]))
+    chosen, meeting = choose(candidates, spec.budget["phase_deg"], spec.budget["spread_db"])
 
     side = chosen["side"]
     unit = kit.capacitor_farads(side, side, typical)
@@ -203,7 +212,7 @@ def size(spec, factors=None, run_folder="build/kit"):
         "stage_ohms": impedances,
         "capacitor_units": chosen["counts"],
         "total_capacitor_units": chosen["units"],
-        "meets_budget": bool(meeting),
+        "meets_budget": meeting,
         "predicted_err_deg": error,
         "predicted_spread_db": amplitude,
         "corner_factors": factors,

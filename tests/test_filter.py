@@ -1,0 +1,129 @@
+# -----------------------------------------------------------------------------
+# test_filter.py  Filter sizing
+# -----------------------------------------------------------------------------
+
+import cmath
+import math
+from pathlib import Path
+
+import pytest
+
+from microsizer import filter as sizing_step
+from microsizer import kit, model, netlist, spec
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="module")
+def block():
+    return spec.load(ROOT / "specs" / "ppf8.toml")
+
+
+@pytest.fixture(scope="module")
+def sized(block, tmp_path_factory):
+    return sizing_step.size(block, run_folder=str(tmp_path_factory.mktemp("kit")))
+
+
+def _candidate(units, error, spread=0.1):
+    return {"units": units, "err_deg": error, "spread_db": spread}
+
+
+# -----------------------------------------------------------------------------
+# Choice of candidate
+# -----------------------------------------------------------------------------
+
+def test_choose_fewest_units_within_budget_both_orders():
+    small, large = _candidate(60, 0.6), _candidate(140, 0.4)
+    assert sizing_step.choose([small, large], 0.65, 0.3) == (small, True)
+    assert sizing_step.choose([large, small], 0.65, 0.3) == (small, True)
+
+
+def test_choose_just_past_budget():
+    over = _candidate(60, 0.651)
+    inside = _candidate(140, 0.649)
+    assert sizing_step.choose([over, inside], 0.65, 0.3) == (inside, True)
+    wide = _candidate(60, 0.5, spread=0.301)
+    assert sizing_step.choose([wide, inside], 0.65, 0.3) == (inside, True)
+
+
+def test_choose_least_error_when_none_meets_both_orders():
+    first, second = _candidate(60, 0.9), _candidate(140, 0.8)
+    assert sizing_step.choose([first, second], 0.65, 0.3) == (second, False)
+    assert sizing_step.choose([second, first], 0.65, 0.3) == (second, False)
+
+
+def test_choose_nothing_fails():
+    with pytest.raises(sizing_step.SizingError):
+        sizing_step.choose([], 0.65, 0.3)
+
+
+def test_arrangement_both_sides_of_one_unit():
+    assert sizing_step.arrangement(1250.0, 2500.0) == {"series": 1, "parallel": 2}
+    assert sizing_step.arrangement(5000.0, 2500.0) == {"series": 2, "parallel": 1}
+    assert sizing_step.arrangement(2500.0, 2500.0) == {"series": 1, "parallel": 1}
+
+
+# -----------------------------------------------------------------------------
+# Sized filter
+# -----------------------------------------------------------------------------
+
+def test_resistor_unit_rules(block, sized):
+    unit = sized["resistor_unit"]
+    assert unit["w"] >= 1.41
+    assert unit["l"] / unit["w"] >= block.filter["min_squares"]
+    assert sizing_step.unit_sigma(unit["w"], unit["l"]) <= block.filter["unit_sigma_max"]
+
+
+def test_resistor_value_against_kit_operating_point(sized, tmp_path):
+    unit = sized["resistor_unit"]
+    typical = {"name": "tt", "process": "tt", "temp": 27.0, "res": "typ", "cap": "typ", "vdd": 1.8}
+    fresh = kit.resistor_ohms([(unit["w"], unit["l"])], typical, folder=tmp_path)[0]
+    assert math.isclose(unit["ohms"], fresh, rel_tol=0.01)
+
+
+def test_first_stage_is_whole_units(block, sized):
+    first = sized["stages"][0]["resistor"]
+    ohms = sized["resistor_unit"]["ohms"] * first["series"] / first["parallel"]
+    assert math.isclose(ohms, block.filter["first_stage_ohms"], rel_tol=0.01)
+
+
+def test_interpolating_ratio_near_root_two(sized):
+    stage = [stage for stage in sized["stages"] if stage["kind"] == "interpolating"][0]
+    ratio = stage["neighbour"]["series"] / stage["resistor"]["series"]
+    assert abs(ratio / math.sqrt(2) - 1) < 0.011
+
+
+def test_whole_capacitor_units_of_one_size(sized):
+    for stage in sized["stages"]:
+        if stage["kind"] == "rc":
+            assert isinstance(stage["capacitor"]["units"], int)
+            assert stage["capacitor"]["units"] >= 1
+    assert sized["capacitor_unit"]["w"] == sized["capacitor_unit"]["l"]
+
+
+def test_sense_and_budget(block, sized):
+    assert sized["choice"]["meets_budget"]
+    assert sized["choice"]["predicted_err_deg"] <= block.budget["phase_deg"]
+    step = model.solve(sized, 140e6)
+    assert math.degrees(cmath.phase(step[1] / step[0])) == pytest.approx(-45.0, abs=1.0)
+
+
+def test_pole_centre_follows_rc_span(block, sized):
+    low, high = block.filter["rc_span"]
+    centre = math.sqrt(block.tones[0] * low * block.tones[-1] * high)
+    grid = sized["choice"]["poles_hz"]
+    assert math.isclose(math.prod(grid) ** (1 / len(grid)), centre, rel_tol=1e-6)
+
+
+def test_netlist_of_sized_filter_has_kit_devices_only(sized):
+    text = netlist.subcircuit(sized)
+    body = [line for line in text.splitlines()[1:-1] if not line.startswith("*")]
+    assert all(line.startswith(("XR", "XC")) for line in body)
+
+
+def test_reference_topology_sizes(block, tmp_path):
+    reference = spec.load(ROOT / "specs" / "ppf8.toml")
+    reference.topology = "reference"
+    sized = sizing_step.size(reference, run_folder=str(tmp_path))
+    kinds = [stage["kind"] for stage in sized["stages"]]
+    assert kinds == ["rc", "rc", "rc", "rc"]
