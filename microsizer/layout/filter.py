@@ -1,0 +1,368 @@
+# -----------------------------------------------------------------------------
+# filter.py  Floorplan and routing of the polyphase filter
+# -----------------------------------------------------------------------------
+
+from .. import netlist
+from .arrays import ResistorRow, TrackArray, serpentine
+from .script import Script
+from .units import Capacitor, Resistor, TRACK_WIDTH, TRACK_PITCH, tap, riser
+
+
+class LayoutError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Floorplan constants (um)
+# -----------------------------------------------------------------------------
+
+MARGIN       = 1.00         # band ends and outer dummies to the cell edge
+BLOCK_GAP    = 3.00         # between neighbouring arrays of section A
+ROW_GAP      = 3.00         # between resistor rows of section B, holds a tap strip
+TAP_ABOVE    = 3.30         # band top to the first resistor row
+LANDING      = 1.60         # capacitor array edge to its via2 landing row
+PIN_LENGTH   = 0.60
+
+
+# -----------------------------------------------------------------------------
+# Sections
+# -----------------------------------------------------------------------------
+
+def sections(sizing):
+    """Split the stages into the four-phase and the eight-phase section."""
+    first, second = [], []
+    for stage in sizing["stages"]:
+        (first if len(stage["outputs"]) == 4 else second).append(stage)
+    kinds = [stage["kind"] for stage in second]
+    if any(stage["kind"] != "rc" for stage in first) or kinds != ["interpolating", "rc"]:
+        raise LayoutError("expected four-phase RC stages, then an interpolating "
+                          "and an RC eight-phase stage")
+    for stage in second:
+        for key in ("resistor", "neighbour"):
+            if key in stage and stage[key]["parallel"] != 1:
+                raise LayoutError(f"stage {stage['name']}: parallel strings are only "
+                                  "drawn in the four-phase section")
+    return first, second
+
+
+def band_nodes(sizing, first, second):
+    nodes = ["vss"]
+    for node in first[0]["inputs"] + [n for stage in first for n in stage["outputs"]]:
+        if node not in nodes:
+            nodes.append(node)
+    nodes += second[0]["outputs"]
+    return nodes + ["vss"]
+
+
+# -----------------------------------------------------------------------------
+# Bus band
+# -----------------------------------------------------------------------------
+
+class Band:
+    """One full-length metal2 track per node, vss tracks at both edges."""
+
+    def __init__(self, nodes):
+        self.nodes = nodes
+        self.top = TRACK_PITCH * len(nodes)
+
+    def track_y(self, index):
+        return TRACK_PITCH * (index + 0.5)
+
+    def draw(self, script, width):
+        for index in range(len(self.nodes)):
+            script.hwire("metal2", self.track_y(index), 0.0, width, TRACK_WIDTH)
+
+    def drop(self, script, node, x, y_top):
+        """Riser from y_top across the whole band, via2 on the node's tracks."""
+        riser(script, x, y_top, 0.05)
+        hits = [i for i, name in enumerate(self.nodes) if name == node]
+        if not hits:
+            raise LayoutError(f"node {node} has no track in the band")
+        for index in hits:
+            script.contact("via2", x, self.track_y(index))
+
+
+def tap_strip(script, x1, x2, y):
+    """P+ tap row with licon, li, mcon and metal1, bottom edge at y."""
+    script.paint("psd", x1, y, x2, y + 0.60)
+    script.paint("psc", x1 + 0.20, y + 0.20, x2 - 0.20, y + 0.40)
+    script.paint("li", x1 + 0.10, y + 0.10, x2 - 0.10, y + 1.20)
+    script.paint("mcon", x1 + 0.30, y + 0.90, x2 - 0.30, y + 1.07)
+    script.paint("metal1", x1 + 0.20, y + 0.80, x2 - 0.20, y + 1.20)
+
+
+def tie_down(script, band, x, y_strip):
+    """Metal1 from a tap strip onto the upper vss track."""
+    y = band.track_y(len(band.nodes) - 1)
+    script.paint("metal1", x - 0.20, y - 0.15, x + 0.20, y_strip + 1.20)
+    script.contact("via1", x, y)
+
+
+# -----------------------------------------------------------------------------
+# Section B slices
+# -----------------------------------------------------------------------------
+
+class Slices:
+    """Eight identical slices, each with the side, main and output strings.
+
+    Rows from the bottom: the string from input j-1, the output string and the
+    main string, the string from input j+1.  Every riser of a slice crosses the
+    whole band, so nodes of one class differ only in where their via sits.
+    """
+
+    def __init__(self, resistor, capacitor, interpolating, output):
+        self.res = resistor
+        self.cap = capacitor
+        self.b1 = interpolating
+        self.b2 = output
+        self.phases = len(interpolating["outputs"])
+        self.side = interpolating["neighbour"]["series"]
+        self.main = interpolating["resistor"]["series"]
+        self.tail = output["resistor"]["series"]
+        self.units = output["capacitor"]["units"]
+        columns = max(self.side, self.main + self.tail)
+        pitch = Resistor.pitch
+        while columns * pitch < capacitor.pitch_x + 2.0:
+            columns += 1
+        self.columns = columns
+        self.width = columns * pitch
+
+        # lanes, relative to the slice edge
+        centre = resistor.centre
+        self.lane_low = centre - 0.445                  # string from j-1
+        self.lane_out = centre + 0.455
+        self.lane_high = centre + 1.155                 # string from j+1
+        self.cap_x = self.lane_out - capacitor.top_stub
+        self.lane_cap = self.cap_x + capacitor.bottom_stub
+        b1_column = self.tail - 1
+        end_column = self.side - 1
+        middle = (b1_column + end_column) / 2 * pitch + centre
+        self.lane_node = round(middle / 0.05) * 0.05
+        if abs(self.lane_node - self.lane_cap) < 0.8:
+            self.lane_node = self.lane_cap - 0.8
+        main_end = self.tail + self.main - 1
+        self.lane_main = main_end * pitch + centre + 0.615
+
+    def rows(self, y0):
+        pitch = self.res.height + ROW_GAP
+        return [y0 + k * pitch for k in range(3)]
+
+    def height_resistors(self):
+        return 3 * self.res.height + 2 * ROW_GAP
+
+    def draw(self, script, band, x0, y0, y_cap):
+        res, cap = self.res, self.cap
+        pitch = Resistor.pitch
+        rows = self.rows(y0)
+        inputs = self.b1["inputs"]
+        landing = y_cap - LANDING
+        total = self.phases * self.width
+
+        # end dummies of every row, one vss riser per end column
+        for x in (x0 - pitch, x0 + total):
+            lane = x + res.centre + res.lane
+            for row, y in enumerate(rows):
+                res.place(script, f"b_dummy_{row}_{'l' if x < x0 else 'r'}", x, y, "dummy")
+                for side in ("bottom", "top"):
+                    tap(script, x + res.centre, y + res.pad(side), lane)
+            band.drop(script, "vss", lane, rows[-1] + res.pad("top"))
+
+        for j in range(self.phases):
+            self.slice(script, band, j, x0 + j * self.width, rows, landing, inputs)
+
+        self.capacitors(script, band, x0, y_cap, landing)
+
+    def string(self, script, name, x0, y, first, count, step, start):
+        res = self.res
+        columns, straps, far = serpentine(first, count, step, start)
+        for index, col in enumerate(columns):
+            res.place(script, f"{name}_{index}", x0 + col * Resistor.pitch, y, "unit")
+        for left, right, side in straps:
+            res.strap(script, x0 + left * Resistor.pitch, x0 + right * Resistor.pitch, y, side)
+        return columns, far
+
+    def slice(self, script, band, j, x0, rows, landing, inputs):
+        res = self.res
+        pitch = Resistor.pitch
+        phases = self.phases
+        node = self.b1["outputs"][j]
+        out = self.b2["outputs"][j]
+        b1, b2 = self.b1["name"], self.b2["name"]
+
+        def pad(col, y, side):
+            return x0 + col * pitch + res.centre, y + res.pad(side)
+
+        # string from input j-1, bottom row
+        cols, far = self.string(script, f"{b1}_{j}m_0", x0, rows[0], 0, self.side, 1, "bottom")
+        x, y = pad(cols[0], rows[0], "bottom")
+        tap(script, x, y, x0 + self.lane_low)
+        band.drop(script, inputs[(j - 1) % phases], x0 + self.lane_low, y)
+        x, y = pad(cols[-1], rows[0], far)
+        tap(script, x, y, x0 + self.lane_node)
+
+        # output string (towards column 0) and main string, middle row
+        start = "top"
+        cols, far = self.string(script, f"{b2}_{j}_0", x0, rows[1],
+                                self.tail - 1, self.tail, -1, start)
+        x, y = pad(cols[0], rows[1], start)
+        tap(script, x, y, x0 + self.lane_node)
+        x, y = pad(cols[-1], rows[1], far)
+        tap(script, x, y, x0 + self.lane_out)
+        out_tap = y
+
+        main_cols = list(range(self.tail + self.main - 1, self.tail - 1, -1))
+        cols, far = self.string(script, f"{b1}_{j}_0", x0, rows[1],
+                                main_cols[0], self.main, -1, "bottom"
+                                if self.main % 2 else "top")
+        x, y = pad(cols[0], rows[1], "bottom" if self.main % 2 else "top")
+        tap(script, x, y, x0 + self.lane_main)
+        band.drop(script, inputs[j], x0 + self.lane_main, y)
+        x, y = pad(cols[-1], rows[1], far)
+        res.strap(script, x0 + (self.tail - 1) * pitch, x0 + self.tail * pitch, rows[1], far)
+
+        # string from input j+1, top row
+        cols, far = self.string(script, f"{b1}_{j}p_0", x0, rows[2], 0, self.side, 1, "bottom")
+        x, y = pad(cols[0], rows[2], "bottom")
+        tap(script, x, y, x0 + self.lane_high)
+        band.drop(script, inputs[(j + 1) % phases], x0 + self.lane_high, y)
+        x, y = pad(cols[-1], rows[2], far)
+        tap(script, x, y, x0 + self.lane_node)
+        band.drop(script, node, x0 + self.lane_node, y)
+
+        # output riser up to the capacitor row
+        riser(script, x0 + self.lane_out, landing, out_tap - 0.2)
+        script.contact("via2", x0 + self.lane_out, landing)
+
+        # riser from the capacitor bottom plate
+        band.drop(script, self.b2["inputs"][(j + self.b2["capacitor"]["shift"]) % phases],
+                  x0 + self.lane_cap, landing)
+        script.contact("via2", x0 + self.lane_cap, landing)
+
+    def capacitors(self, script, band, x0, y_cap, landing):
+        cap = self.cap
+        rows = self.units + 2
+        top = y_cap + (rows - 1) * cap.pitch_y + cap.height
+        b2 = self.b2["name"]
+        for j in range(-1, self.phases + 1):
+            x = x0 + j * self.width + self.cap_x
+            for row in range(rows):
+                y = y_cap + row * cap.pitch_y
+                if 0 <= j < self.phases and 0 < row <= self.units:
+                    cap.place(script, f"{b2}_{j}_{row - 1}", x, y, "unit")
+                    if row > 1:
+                        self.stack(script, x, y)
+                    continue
+                cap.place(script, f"{b2}_dummy_{row}_{j + 1}", x, y, "dummy")
+                cap.shorted(script, x, y)
+            if not 0 <= j < self.phases:
+                continue
+
+            # connections of the lowest unit of the slice
+            y = y_cap + cap.pitch_y
+            cap.top_contact(script, x, y)
+            cap.bottom_contact(script, x, y)
+            script.vwire("metal2", x + cap.top_stub, landing - 0.25, top + PIN_LENGTH,
+                         TRACK_WIDTH)
+            script.vwire("metal2", x + cap.bottom_stub, landing - 0.25,
+                         y + cap.via2_y + 0.25, TRACK_WIDTH)
+
+        # dummy ring, tied to vss at the right end
+        first = x0 - self.width + self.cap_x
+        last = x0 + self.phases * self.width + self.cap_x
+        for row in (0, rows - 1):
+            y = y_cap + row * cap.pitch_y
+            script.paint("metal4", first + cap.short[0], y + cap.short[1],
+                         last + cap.short[2], y + cap.short[3])
+        for x in (first, last):
+            script.paint("metal4", x + cap.strip[0], y_cap + cap.short[1],
+                         x + cap.strip[1], y_cap + (rows - 1) * cap.pitch_y + cap.short[3])
+        x = last + cap.bottom_stub
+        script.contact("via2", x, y_cap + cap.via2_y)
+        script.vwire("metal2", x, landing - 0.25, y_cap + cap.via2_y + 0.25, TRACK_WIDTH)
+        script.contact("via2", x, landing)
+        band.drop(script, "vss", x, landing)
+        return top
+
+    def stack(self, script, x, y):
+        """Join a unit to the one below it, both plates on metal4."""
+        cap = self.cap
+        below = y - cap.pitch_y
+        script.paint("metal4", x + 1.0, below + cap.height - 0.6, x + cap.w - 0.6, y + 1.0)
+        script.paint("metal4", x + cap.strip[0], below + cap.height - 0.6,
+                     x + cap.strip[1], y + 1.0)
+
+    def pins(self, x0, y_cap):
+        cap = self.cap
+        top = y_cap + (self.units + 1) * cap.pitch_y + cap.height + PIN_LENGTH
+        return [(out, x0 + j * self.width + self.cap_x + cap.top_stub, top)
+                for j, out in enumerate(self.b2["outputs"])]
+
+
+# -----------------------------------------------------------------------------
+# Top cell
+# -----------------------------------------------------------------------------
+
+def generate(sizing):
+    """Return the Magic script and a summary of the floorplan."""
+    cell = sizing["cell"]
+    resistor = Resistor(sizing["resistor_unit"])
+    capacitor = Capacitor(sizing["capacitor_unit"])
+    first, second = sections(sizing)
+    band = Band(band_nodes(sizing, first, second))
+    script = Script(cell)
+    y_res = band.top + TAP_ABOVE
+    y_strip = band.top + 0.45
+
+    # section A, one resistor row and one capacitor array per stage
+    x = MARGIN + BLOCK_GAP
+    ties = [MARGIN + 1.0]
+    a_top = y_res
+    for stage in first:
+        row = ResistorRow(resistor, stage["name"], netlist.strings(stage))
+        for node, lane, y_top in row.draw(script, x, y_res):
+            band.drop(script, node, lane, y_top)
+        x += row.width + BLOCK_GAP
+        ties.append(x - BLOCK_GAP / 2)
+        array = TrackArray(capacitor, stage["name"], netlist.capacitors(stage))
+        array.draw(script, x, y_res, y_res - LANDING)
+        for node, offset in array.risers():
+            band.drop(script, node, x + offset, y_res - LANDING)
+        a_top = max(a_top, y_res + array.height)
+        x += array.width + BLOCK_GAP
+        ties.append(x - BLOCK_GAP / 2)
+
+    # section B
+    slices = Slices(resistor, capacitor, *second)
+    x_b = x + Resistor.pitch + BLOCK_GAP
+    rows_top = y_res + slices.height_resistors()
+    y_cap = max(rows_top + 4.2, a_top + 3.0)
+    slices.draw(script, band, x_b, y_res, y_cap)
+    b_right = x_b + slices.phases * slices.width + Resistor.pitch
+    right = max(b_right + BLOCK_GAP, x_b + (slices.phases + 1) * slices.width
+                + slices.cap_x + capacitor.width) + MARGIN
+
+    # tap strips: above the band over the full width, and between the rows of B
+    tap_strip(script, MARGIN, right - MARGIN, y_strip)
+    rows = slices.rows(y_res)
+    left_b, right_b = x_b - Resistor.pitch - 2.0, b_right + 2.0
+    strips = [y + resistor.height + 0.9 for y in rows]
+    for y in strips:
+        tap_strip(script, left_b, right_b, y)
+    for x_edge in (left_b + 0.6, right_b - 0.6):
+        script.paint("metal1", x_edge - 0.2, y_strip + 0.8, x_edge + 0.2, strips[-1] + 1.2)
+    for x_tie in ties + [right - MARGIN - 1.0]:
+        tie_down(script, band, x_tie, y_strip)
+
+    band.draw(script, right)
+
+    # ports
+    for index, node in enumerate(sizing["ports"], 1):
+        if node in band.nodes:
+            y = band.track_y(band.nodes.index(node))
+            script.port(node, "metal2", 0.0, y - 0.15, 1.0, y + 0.15, index)
+    for node, x_pin, y_pin in slices.pins(x_b, y_cap):
+        script.port(node, "metal2", x_pin - 0.15, y_pin - PIN_LENGTH, x_pin + 0.15, y_pin,
+                    sizing["ports"].index(node) + 1)
+
+    top = slices.pins(x_b, y_cap)[0][2]
+    return script, {"width": right, "height": top}

@@ -1,0 +1,132 @@
+# -----------------------------------------------------------------------------
+# units.py  Unit resistors and unit MiM capacitors with their taps
+# -----------------------------------------------------------------------------
+
+RES_MODEL = "sky130_fd_pr__res_high_po_1p41"
+CAP_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+
+# -----------------------------------------------------------------------------
+# Routing widths
+# -----------------------------------------------------------------------------
+
+TRACK_WIDTH = 0.30          # metal1 and metal2 tracks
+TRACK_PITCH = 0.60
+RISER_WIDTH = 0.34          # metal3, wide enough to enclose via2
+RISER_PITCH = 0.70
+STUB_OVERHANG = 0.20        # metal2 beyond a via, for the directional enclosure
+
+
+# -----------------------------------------------------------------------------
+# Unit resistor
+# -----------------------------------------------------------------------------
+
+class Resistor:
+    """Geometry of one res_high_po_1p41 unit, relative to its column."""
+
+    pitch = 1.89            # the generator's own pitch for nx > 1
+    inset = 0.24            # body edge in its column
+    centre = 0.945
+    head = 2.16             # poly contact head at each end
+    pad_centre = 1.08       # via1 on the metal1 pad, from either end
+    pad_half_width = 0.655
+    lane = 0.45             # risers sit this far left or right of the centre
+
+    def __init__(self, unit):
+        self.w = unit["w"]
+        self.l = unit["l"]
+        if abs(self.w - 1.41) > 1e-6:
+            raise ValueError(f"unit width {self.w} um: the layout draws 1.41 um units only")
+        # The generator draws 0.16 um less body than l and adds the two heads.
+        self.height = self.l - 0.16 + 2 * self.head
+
+    def pad(self, side):
+        return self.height - self.pad_centre if side == "top" else self.pad_centre
+
+    def place(self, script, name, x, y, role):
+        script.device(RES_MODEL, name, x + self.inset, y, role,
+                      w=self.w, l=self.l, guard=0)
+
+    def strap(self, script, x_left, x_right, y, side):
+        """Join the pads on one side of two neighbouring columns."""
+        pad = y + self.pad(side)
+        script.paint("metal1", x_left + self.centre, pad - 0.5,
+                     x_right + self.centre, pad + 0.5)
+
+
+def tap(script, x_pad, y_pad, x_lane):
+    """Via1 on a pad, a metal2 stub, via2 onto the riser in lane x_lane."""
+    script.contact("via1", x_pad, y_pad)
+    low, high = sorted((x_pad, x_lane))
+    script.hwire("metal2", y_pad, low - STUB_OVERHANG, high + STUB_OVERHANG, TRACK_WIDTH)
+    script.contact("via2", x_lane, y_pad)
+
+
+def riser(script, x, y_top, y_bottom):
+    script.vwire("metal3", x, y_bottom, y_top + 0.2, RISER_WIDTH)
+
+
+# -----------------------------------------------------------------------------
+# Unit capacitor
+# -----------------------------------------------------------------------------
+
+class Capacitor:
+    """Geometry of one cap_mim_m3_1 unit, relative to its metal3 plate corner.
+
+    The generator brings the bottom plate up to a metal4 strip on the right.
+    The top plate is reached through a metal3 pad left of the plate, which
+    must stay 1.34 um from every MiM edge (capm.11).
+    """
+
+    gap_x = 2.10            # plate to plate, room for the top plate pad
+    gap_y = 1.20
+
+    def __init__(self, unit):
+        self.w = unit["w"]
+        self.l = unit["l"]
+        self.width = self.w + 1.86
+        self.height = self.l + 0.40
+        self.pitch_y = self.height + self.gap_y
+        self.pitch_x = self.width + self.gap_x
+        middle = self.height / 2
+        self.top_stub = -1.38                  # metal2 down from the top plate pad
+        self.bottom_stub = self.w + 0.64       # metal2 down from the bottom plate
+        self.via2_y = middle - 0.06
+        self.via3_y = middle + 0.66
+        self.pad = (-1.60, middle - 0.35, -1.16, middle + 1.00)
+        self.bridge = (-1.60, middle + 0.36, 0.50, middle + 0.96)
+        self.short = (self.w - 0.20, middle - 0.80, self.w + 1.50, middle + 0.80)
+        self.strip = (self.w + 1.36, self.w + 1.84)
+        self.stub_span = (-0.60, self.pitch_y - 0.80)
+
+    def place(self, script, name, x, y, role):
+        script.device(CAP_MODEL, name, x, y, role, w=self.w, l=self.l)
+
+    def track_offsets(self, count):
+        """Metal1 track centres under a row, clear of the via2 pair."""
+        found = []
+        y = -0.35
+        low, high = self.via2_y - 0.40, self.via2_y + 0.40
+        while len(found) < count:
+            if not (low <= y <= high):
+                found.append(y)
+            y += 0.50
+            if y > self.stub_span[1] - 0.20:
+                raise ValueError(f"{count} tracks do not fit under a capacitor row")
+        return found
+
+    def top_contact(self, script, x, y):
+        """Top plate to the metal2 stub through the metal3 pad."""
+        x1, y1, x2, y2 = self.pad
+        script.paint("metal3", x + x1, y + y1, x + x2, y + y2)
+        x1, y1, x2, y2 = self.bridge
+        script.paint("metal4", x + x1, y + y1, x + x2, y + y2)
+        script.contact("via3", x + self.top_stub, y + self.via3_y)
+        script.contact("via2", x + self.top_stub, y + self.via2_y)
+
+    def bottom_contact(self, script, x, y):
+        script.contact("via2", x + self.bottom_stub, y + self.via2_y)
+
+    def shorted(self, script, x, y):
+        """Dummy: top plate joined to the bottom plate strip."""
+        x1, y1, x2, y2 = self.short
+        script.paint("metal4", x + x1, y + y1, x + x2, y + y2)
