@@ -10,7 +10,7 @@ SIZING   = $(BUILD)/ppf8/filter.json
 NETLIST  = $(BUILD)/netlist/ppf8_filter.spice
 LAYOUT   = $(BUILD)/layout/ppf8_filter.gds
 
-.PHONY: all install test filter schematic layout predict views signoff clean
+.PHONY: all install test filter schematic layout predict views signoff crossings clean
 
 all: install views signoff
 
@@ -54,6 +54,11 @@ test:
 
 signoff: views
 	signoff run signoff/ppf8.toml
+
+# Crossings of the operating range, run outside CI on the schematic
+crossings: schematic
+	$(TOOL) crossings $(SPEC)
+	signoff sim $(BUILD)/ppf8/crossings.toml phase --schematic --samples 0
 
 clean:
 	rm -rf $(BUILD)

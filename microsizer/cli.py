@@ -65,6 +65,7 @@ def step_predict(block, arguments):
             figures = model.figures(sizing, tone,
                                     resistor_factor=factors[corner["name"]]["resistor"],
                                     capacitor_factor=factors[corner["name"]]["capacitor"],
+                                    body_farads=factors[corner["name"]]["body_farads"],
                                     load=block.load["capacitance"])
             rows.append({"corner": corner["name"], "fif": tone, **figures})
             print(f"{corner['name']:8s} {tone / 1e6:6.0f} MHz  err {figures['err_deg']:6.3f} deg  "
@@ -73,7 +74,22 @@ def step_predict(block, arguments):
     path.write_text(json.dumps(rows, indent=1) + "\n")
 
 
+def step_crossings(block, arguments):
+    lines = ["# crossings.toml: written by microsizer crossings from the block specification",
+             'include = "signoff/ppf8.toml"', f'name = "{block.name}"', ""]
+    for corner in block.crossings:
+        lines.append("[[corner]]")
+        for key, value in corner.items():
+            lines.append(f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value}")
+        lines.append("")
+    path = BUILD / block.name / "crossings.toml"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+    print(path)
+
+
 STEPS = {
+    "crossings": step_crossings,
     "spec": step_spec,
     "poles": step_poles,
     "filter": step_filter,

@@ -167,8 +167,14 @@ def size(spec, factors=None, run_folder="build/kit"):
     if factors is None:
         factors = kit.rc_factors((resistor["w"], resistor["l"]), (7.0, 7.0), spec.corners,
                                  folder=run_folder)
+    for corner in spec.corners:
+        factors[corner["name"]]["body_farads"] = kit.resistor_body_farads(
+            resistor["w"], resistor["l"], corner, folder=Path(run_folder) / f"body_{corner['name']}")
+    resistor["body_farads"] = kit.resistor_body_farads(resistor["w"], resistor["l"], typical,
+                                                       folder=Path(run_folder) / "body_typical")
     corners = [dict(corner, resistor_factor=factors[corner["name"]]["resistor"],
-                    capacitor_factor=factors[corner["name"]]["capacitor"])
+                    capacitor_factor=factors[corner["name"]]["capacitor"],
+                    body_farads=factors[corner["name"]]["body_farads"])
                for corner in spec.corners]
 
     ratio = spec.filter["stage_ratio"]
@@ -224,7 +230,8 @@ def _sizing(spec, resistor, side, unit, stage_list):
     return {
         "cell": CELL,
         "ports": PORTS,
-        "resistor_unit": {key: resistor[key] for key in ("model", "w", "l", "ohms", "sigma")},
+        "resistor_unit": {key: resistor[key]
+                          for key in ("model", "w", "l", "ohms", "sigma", "body_farads")},
         "capacitor_unit": {"model": CAPACITOR_MODEL, "w": side, "l": side, "farads": unit},
         "stages": stage_list,
     }

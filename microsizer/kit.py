@@ -154,6 +154,22 @@ def capacitor_farads(width, length, corner, folder=None):
     return _positive(found["farads"], f"{CAPACITOR} {width} x {length}")
 
 
+def resistor_body_farads(width, length, corner, folder=None):
+    """Capacitance of one res_high_po to its body, both ends driven together."""
+    corner = _corner(corner)
+    width, length = _size(width, length, RESISTOR)
+    folder = Path(folder) if folder else DEFAULT_FOLDER / f"body_{corner['name']}"
+
+    line = _resistor_line(0, "pr", width, length).replace("x0 pr 0 0", "x0 pr pr 0", 1)
+    elements = ["vr pr 0 dc 0 ac 1", line]
+    control = [f"ac lin 1 {AC_HERTZ:g} {AC_HERTZ:g}",
+               f"let farads = mag(i(vr))/{2 * math.pi * AC_HERTZ!r}",
+               "print farads"]
+    deck = _deck("res_high_po body capacitance at 1 MHz", corner, elements, control)
+    found = _run(deck, folder, ["farads"])
+    return _positive(found["farads"], f"{RESISTOR} body {width} x {length}")
+
+
 # -----------------------------------------------------------------------------
 # Corner factors
 # -----------------------------------------------------------------------------

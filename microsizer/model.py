@@ -2,6 +2,7 @@
 # model.py  Nodal model of the sized polyphase filter
 # -----------------------------------------------------------------------------
 
+import functools
 import math
 from dataclasses import dataclass, field
 
@@ -40,23 +41,28 @@ class Drive:
 # -----------------------------------------------------------------------------
 
 def elements(sizing, resistor_factor=1.0, capacitor_factor=1.0, load=50e-15,
-             extra=None, deviations=None):
+             extra=None, deviations=None, body_farads=None):
     """Branch list (kind, node, node, value) of the filter and its loads.
 
-    extra maps a net to added capacitance to ground. deviations maps an
+    A resistor string is one branch ("S", start, end, (unit ohms, body farads))
+    and carries half of each unit's body capacitance to vss at each end of that
+    unit, as the kit's model does. body_farads overrides the unit's typical
+    value. extra maps a net to added capacitance to ground. deviations maps an
     instance name of netlist.subcircuit to a relative error of that unit.
     """
     deviations = deviations or {}
     unit_ohms = sizing["resistor_unit"]["ohms"] * resistor_factor
     unit_farads = sizing["capacitor_unit"]["farads"] * capacitor_factor
+    if body_farads is None:
+        body_farads = sizing["resistor_unit"].get("body_farads", 0.0)
     branches = []
     for stage in sizing["stages"]:
         name = stage["name"]
         for label, start, end, series, parallel in netlist.strings(stage):
             for branch in range(parallel):
-                ohms = sum(unit_ohms * (1.0 + deviations.get(f"R{name}_{label}_{branch}_{k}", 0.0))
-                           for k in range(series))
-                branches.append(("R", start, end, ohms))
+                units = [unit_ohms * (1.0 + deviations.get(f"R{name}_{label}_{branch}_{k}", 0.0))
+                         for k in range(series)]
+                branches.append(("S", start, end, (units, body_farads)))
         for label, top, bottom, units in netlist.capacitors(stage):
             farads = sum(unit_farads * (1.0 + deviations.get(f"C{name}_{label}_{k}", 0.0))
                          for k in range(units))
@@ -70,6 +76,24 @@ def elements(sizing, resistor_factor=1.0, capacitor_factor=1.0, load=50e-15,
 
 def outputs(sizing):
     return sizing["stages"][-1]["outputs"]
+
+
+def _string(value, omega):
+    units, body = value
+    return _string_cached(tuple(units), float(body), float(omega))
+
+
+@functools.lru_cache(maxsize=4096)
+def _string_cached(units, body, omega):
+    """Two-port admittances (y11, y22, y12) of a resistor string with body capacitance."""
+    shunt = 0.5j * omega * body
+    chain = np.identity(2, dtype=complex)
+    for ohms in units:
+        unit = np.array([[1.0, 0.0], [shunt, 1.0]]) @ np.array([[1.0, ohms], [0.0, 1.0]]) \
+            @ np.array([[1.0, 0.0], [shunt, 1.0]])
+        chain = chain @ unit
+    (a, b), (_, d) = chain
+    return d / b, a / b, -1.0 / b
 
 
 def solve(sizing, frequency, drive=None, **options):
@@ -89,8 +113,15 @@ def solve(sizing, frequency, drive=None, **options):
     matrix = np.zeros((size, size), dtype=complex)
     currents = np.zeros(size, dtype=complex)
     for kind, first, second, value in branches:
-        admittance = 1.0 / value if kind == "R" else 1j * omega * value
         i, j = nets[first], nets[second]
+        if kind == "S":
+            near, far, across = _string(value, omega)
+            matrix[i, i] += near
+            matrix[j, j] += far
+            matrix[i, j] += across
+            matrix[j, i] += across
+            continue
+        admittance = 1.0 / value if kind == "R" else 1j * omega * value
         matrix[i, i] += admittance
         matrix[j, j] += admittance
         matrix[i, j] -= admittance
@@ -140,5 +171,6 @@ def corner_figures(sizing, tones, corners, **options):
         for tone in tones:
             table[(corner["name"], tone)] = figures(
                 sizing, tone, resistor_factor=corner["resistor_factor"],
-                capacitor_factor=corner["capacitor_factor"], **options)
+                capacitor_factor=corner["capacitor_factor"],
+                body_farads=corner.get("body_farads"), **options)
     return table
