@@ -48,7 +48,7 @@ merged into one row, and section numbers in the fix column refer to the plan.
      - Nodal-model test against one ngspice AC run of the ideal network, with
        out1 minus out0 at -45 deg within 0.5 deg, and a swapped-sense case
        that must read more than 90 deg.
-     - open
+     - closed
    * - R2
      - A pfet at half width is not caught. With AC-coupled gates biased from
        one shared replica, the faulty output falls from 0.81 V to 0.39 V at
@@ -83,7 +83,7 @@ merged into one row, and section numbers in the fix column refer to the plan.
        at three widths. Nodal-model test with imbalance on V+ and then on V-.
        ``signoff sim`` of the phase bench with 40 samples on the schematic
        before layout.
-     - open
+     - partly
    * - R4
      - Unequal wiring breaks the phase rows after extraction. 5 fF more on
        one B2 output gives 1.2 to 1.3 deg, and 10 fF gives 2 deg and
@@ -120,7 +120,7 @@ merged into one row, and section numbers in the fix column refer to the plan.
      - The project's list keeps only rows with something failing under
        them, and ppf8:goals is taken out of the locked list (section 10).
      - The ``signoff run`` in CI.
-     - open
+     - closed
    * - R7
      - The area budget left out the coupling capacitors and rule capm.11
        (1.34 um to unrelated metal 3). The devices alone take about
@@ -141,7 +141,7 @@ merged into one row, and section numbers in the fix column refer to the plan.
        separate R and C factors at each corner (sections 4.1 and 4.2).
      - Prediction compared with the ngspice run of the ideal network at the
        three corners.
-     - open
+     - closed
    * - R9
      - The filter load on each buffer was given as two resistors and 3.6 pF.
        Under differential drive it is 3.3 to 4.9 mS with 0.5 to 0.8 pF
@@ -174,8 +174,74 @@ The ac bench prints the gain at 20 MHz (gain_db) beside bw_mhz instead.
 A common-mode loop across the two buffers was not added. The designers can
 still adopt it if the matching measures of R3 fall short in the Monte Carlo.
 
-4 Second Review
+4 Cover So Far
+==============
+
+The tests and runs below cover the findings that are closed or partly
+closed. The others wait for the buffers and the layout of the whole block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 44
+
+   * - No.
+     - Test or run
+     - Result
+   * - R1
+     - ``test_model.py``: the nodal model against one ngspice AC run of the
+       ideal network, and a network with every capacitor sense swapped
+     - out1 minus out0 within 0.5 deg of -45 deg, the swapped network reads
+       more than 90 deg
+   * - R3
+     - ``test_kit.py``: unit resistor against a separate operating point at
+       1.41, 2.85 and 5.73 um. ``test_model.py``: 1 percent gain imbalance on
+       vp and then on vn against the superposition of the common-mode
+       response. ``signoff sim signoff/ppf8.toml phase --schematic --corner
+       tt --samples 40`` on the filter with ideal drive
+     - within 1 percent, within 5 percent of the hand figure with opposite
+       signs, worst of 40 samples 0.93 deg. Buffer imbalance waits for the
+       buffers.
+   * - R6
+     - the ``signoff run`` of CI with the project's own pending list
+     - passes with no stale row
+   * - R8
+     - ``test_filter.py``: prediction with each corner's R, C and resistor
+       body factors against the kit netlist at tt, ss_hot and ff_cold
+     - within 0.02 deg and 0.01 dB
+
+5 Second Review
 ===============
 
-The cases of a second review of the plan are recorded here as each one is
-checked.
+A second review of the plan worked two cases from the text alone. Both held
+and are recorded below with the fix that the project takes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 30 20
+
+   * - No.
+     - Case
+     - Fix
+     - Status
+   * - S1
+     - The ac bench drives inp with inn at AC ground. V- then hardly moves,
+       so the buffer on V+ sees about half the load that it sees in use.
+       ``python3 benches/filter_admittance.py`` on the sized filter at
+       ss_hot gives 0.19 mS and 2.7 pF at 20 MHz and 1.84 mS and 0.32 pF at
+       500 MHz at vp for the one-sided drive, against 0.37 mS and 5.1 pF and
+       3.40 mS and 0.50 pF in antiphase.
+     - The ac bench drives inp and inn together in antiphase, measures bufp
+       against inp and bufn against inn, and reports the lower bandwidth.
+     - not built yet, listed under microsizer:benches
+   * - S2
+     - Only the shortest bench runs at the crossings of the operating range,
+       and for ppf8 that is the dc bench, which judges current alone. A
+       starved buffer at ss, -40 C and 1.62 V passes it more easily.
+     - The phase, ac and dc benches run at every crossing and are judged
+       against phase_error, amplitude_spread, buffer_bandwidth and
+       quiescent_current. ``make crossings`` writes the crossings as corners
+       of a configuration under build/ and runs the phase bench there. On
+       the schematic of the filter with ideal drive the worst crossing is ff
+       with high passives at 125 C and 240 MHz, at 0.60 deg and 0.29 dB.
+     - phase bench run on the filter, ac and dc wait for the buffers,
+       listed under microsizer:crossings
