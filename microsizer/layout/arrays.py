@@ -103,15 +103,27 @@ class TrackArray:
         self.width = (self.cols + 2) * unit.pitch_x - unit.gap_x
         self.height = (self.rows + 2) * unit.pitch_y - unit.gap_y
 
-    def trunk_x(self, x0, node):
-        return x0 + 0.60 + RISER_PITCH * self.nodes.index(node)
+        self.tracks = self.assign(unit.track_runs())
+        self.trunks = ["vss"] + self.nodes + ["vss"]
+
+    def assign(self, runs):
+        """Node of every track; vss at the ends of each run and in spare slots."""
+        inner = [y for run in runs for y in run[1:-1]]
+        if len(inner) < len(self.nodes):
+            raise ValueError(f"{len(self.nodes)} nodes do not fit under a capacitor row")
+        tracks = [(run[0], "vss") for run in runs] + [(run[-1], "vss") for run in runs]
+        names = self.nodes + ["vss"] * (len(inner) - len(self.nodes))
+        return sorted(tracks + list(zip(inner, names)))
+
+    def trunk_x(self, x0, index):
+        return x0 + 0.60 + RISER_PITCH * index
 
     def ring_x(self, x0):
         return x0 + self.unit.bottom_stub
 
     def draw(self, script, x0, y0, landing):
         unit = self.unit
-        offsets = unit.track_offsets(len(self.nodes))
+        offset = {node: y for y, node in self.tracks if node != "vss"}
         counters = [0] * len(self.groups)
         right = x0 + self.width
         for row in range(self.rows + 2):
@@ -119,6 +131,13 @@ class TrackArray:
             for col in range(self.cols + 2):
                 x = x0 + col * unit.pitch_x
                 arm = self.owner.get((row - 1, col - 1))
+                # dummies carry the same pad and stubs, so that edge units
+                # see the same neighbours as inner ones
+                unit.top_contact(script, x, y)
+                unit.bottom_contact(script, x, y)
+                for stub in (unit.top_stub, unit.bottom_stub):
+                    script.vwire("metal2", x + stub, y + unit.stub_span[0],
+                                 y + unit.stub_span[1], TRACK_WIDTH)
                 if arm is None:
                     unit.place(script, f"{self.name}_dummy_{row}_{col}", x, y, "dummy")
                     unit.shorted(script, x, y)
@@ -126,26 +145,23 @@ class TrackArray:
                 label, top, bottom, _ = self.groups[arm]
                 unit.place(script, f"{self.name}_{label}_{counters[arm]}", x, y, "unit")
                 counters[arm] += 1
-                unit.top_contact(script, x, y)
-                unit.bottom_contact(script, x, y)
                 for stub, node in ((unit.top_stub, top), (unit.bottom_stub, bottom)):
-                    script.vwire("metal2", x + stub, y + unit.stub_span[0],
-                                 y + unit.stub_span[1], TRACK_WIDTH)
-                    script.contact("via1", x + stub,
-                                   y + offsets[self.nodes.index(node)])
+                    script.contact("via1", x + stub, y + offset[node])
 
             if 0 < row <= self.rows:
-                for node, offset in zip(self.nodes, offsets):
-                    script.hwire("metal1", y + offset, x0 + 0.30, right - 0.30, TRACK_WIDTH)
-                    script.contact("via1", self.trunk_x(x0, node), y + offset)
+                for track, node in self.tracks:
+                    script.hwire("metal1", y + track, x0 + 0.30, right - 0.30, TRACK_WIDTH)
+                    for index, name in enumerate(self.trunks):
+                        if name == node:
+                            script.contact("via1", self.trunk_x(x0, index), y + track)
 
         # dummy ring on metal4
         self.ring(script, x0, y0)
 
         # trunks down to the landing row
-        top = y0 + self.rows * unit.pitch_y + offsets[-1] + 0.30
-        for node in self.nodes:
-            x = self.trunk_x(x0, node)
+        top = y0 + self.rows * unit.pitch_y + self.tracks[-1][0] + 0.30
+        for index in range(len(self.trunks)):
+            x = self.trunk_x(x0, index)
             script.vwire("metal2", x, landing - 0.25, top, TRACK_WIDTH)
             script.contact("via2", x, landing)
         x = self.ring_x(x0)
@@ -168,7 +184,7 @@ class TrackArray:
 
     def risers(self):
         """(node, x offset) of every riser below the array."""
-        found = [(node, self.trunk_x(0, node)) for node in self.nodes]
+        found = [(node, self.trunk_x(0, index)) for index, node in enumerate(self.trunks)]
         return found + [("vss", self.ring_x(0))]
 
 
@@ -207,10 +223,9 @@ class ResistorRow:
         for end in (0, self.columns - 1):
             x = column_x(end)
             unit.place(script, f"{self.name}_dummy_{end}", x, y0, "dummy")
-            lane = x + unit.centre + unit.lane
-            for side in ("bottom", "top"):
-                tap(script, x + unit.centre, y0 + unit.pad(side), lane)
-            risers.append(("vss", lane, y0 + unit.pad("top")))
+            for side, lane in (("bottom", -unit.lane), ("top", unit.lane)):
+                tap(script, x + unit.centre, y0 + unit.pad(side), x + unit.centre + lane)
+                risers.append(("vss", x + unit.centre + lane, y0 + unit.pad(side)))
 
         column = 1
         for (label, start, end, series, _), branch in self.strings:

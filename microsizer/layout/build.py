@@ -74,7 +74,10 @@ def build(sizing_path, out_dir):
     for stale in [out_dir / f"{cell}.mag", out_dir / f"{cell}.gds",
                   *out_dir.glob("sky130_fd_pr__*.mag")]:
         stale.unlink(missing_ok=True)
-    path, _, summary = write_script(sizing, out_dir)
+    try:
+        path, _, summary = write_script(sizing, out_dir)
+    except LayoutError as error:
+        raise LayoutError(f"{sizing_path}: {error}") from None
     seconds = run_magic(path, out_dir / f"{cell}.log")
     gds = out_dir / f"{cell}.gds"
     if not gds.is_file():

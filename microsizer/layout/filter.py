@@ -158,9 +158,10 @@ class Slices:
         landing = y_cap - LANDING
         total = self.phases * self.width
 
-        # end dummies of every row, one vss riser per end column
-        for x in (x0 - pitch, x0 + total):
-            lane = x + res.centre + res.lane
+        # end dummies of every row, one vss riser per end column in the lane
+        # that the missing neighbour slice would use
+        for x, lane in ((x0 - pitch, x0 - self.width + self.lane_main),
+                        (x0 + total, x0 + total + self.lane_low)):
             for row, y in enumerate(rows):
                 res.place(script, f"b_dummy_{row}_{'l' if x < x0 else 'r'}", x, y, "dummy")
                 for side in ("bottom", "top"):
@@ -316,7 +317,7 @@ def generate(sizing):
     # section A, one resistor row and one capacitor array per stage
     x = MARGIN + BLOCK_GAP
     ties = [MARGIN + 1.0]
-    a_top = y_res
+    tops = []
     for stage in first:
         row = ResistorRow(resistor, stage["name"], netlist.strings(stage))
         for node, lane, y_top in row.draw(script, x, y_res):
@@ -327,15 +328,17 @@ def generate(sizing):
         array.draw(script, x, y_res, y_res - LANDING)
         for node, offset in array.risers():
             band.drop(script, node, x + offset, y_res - LANDING)
-        a_top = max(a_top, y_res + array.height)
-        x += array.width + BLOCK_GAP
+        x += array.width
+        tops.append((x, y_res + array.height))
+        x += BLOCK_GAP
         ties.append(x - BLOCK_GAP / 2)
 
     # section B
     slices = Slices(resistor, capacitor, *second)
     x_b = x + Resistor.pitch + BLOCK_GAP
     rows_top = y_res + slices.height_resistors()
-    y_cap = max(rows_top + 4.2, a_top + 3.0)
+    cap_left = x_b - slices.width + slices.cap_x - 2.0
+    y_cap = max([rows_top + 4.2] + [top + 3.0 for right, top in tops if right > cap_left])
     slices.draw(script, band, x_b, y_res, y_cap)
     b_right = x_b + slices.phases * slices.width + Resistor.pitch
     right = max(b_right + BLOCK_GAP, x_b + (slices.phases + 1) * slices.width

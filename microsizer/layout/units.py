@@ -101,18 +101,21 @@ class Capacitor:
     def place(self, script, name, x, y, role):
         script.device(CAP_MODEL, name, x, y, role, w=self.w, l=self.l)
 
-    def track_offsets(self, count):
-        """Metal1 track centres under a row, clear of the via2 pair."""
-        found = []
-        y = -0.35
-        low, high = self.via2_y - 0.40, self.via2_y + 0.40
-        while len(found) < count:
-            if not (low <= y <= high):
-                found.append(y)
-            y += 0.50
-            if y > self.stub_span[1] - 0.20:
-                raise ValueError(f"{count} tracks do not fit under a capacitor row")
-        return found
+    def track_runs(self):
+        """Metal1 track centres under a row, in two runs either side of the vias.
+
+        Every track lies under the plates, so each sees the same metal3 above
+        and a neighbour at the same pitch on both sides.
+        """
+        pitch = 0.50
+        runs = []
+        for low, high in ((0.50, self.via2_y - 0.70), (self.via2_y + 0.66, self.height - 0.15)):
+            run, y = [], low
+            while y <= high + 1e-9:
+                run.append(round(y, 3))
+                y += pitch
+            runs.append(run)
+        return runs
 
     def top_contact(self, script, x, y):
         """Top plate to the metal2 stub through the metal3 pad."""
