@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from microsizer import filter as filter_step
-from microsizer import kit, measure, model, netlist, poles, spec
+from microsizer import kit, measure, model, netlist, parasitics, poles, spec
 
 BUILD = Path("build")
 
@@ -88,8 +88,35 @@ def step_crossings(block, arguments):
     print(path)
 
 
+def step_extracted(block, arguments):
+    sizing = netlist.read_sizing(_sizing_path(block))
+    path = arguments.netlist or f"build/signoff/{block.name}/netlists/{sizing['cell']}.spice"
+    pairs = parasitics.read(path, sizing["cell"])
+    total = parasitics.totals(pairs)
+    for name, members in parasitics.classes(sizing).items():
+        values = [total.get(net, 0.0) * 1e15 for net in members]
+        print(f"class {name:3s} spread {max(values) - min(values):6.2f} fF  "
+              + " ".join(f"{net}={value:.1f}" for net, value in zip(members, values)))
+    wiring = parasitics.couplings(pairs, parasitics.nets(sizing))
+    signal = sorted((item for item in wiring if parasitics.GROUND not in item[:2]),
+                    key=lambda item: -item[2])
+    for first, second, farads in signal[:arguments.most]:
+        print(f"coupling {first:6s} {second:6s} {farads * 1e15:8.2f} fF")
+    factors = sizing["choice"]["corner_factors"]
+    for corner in block.corners:
+        for tone in block.tones:
+            figures = model.figures(sizing, tone,
+                                    resistor_factor=factors[corner["name"]]["resistor"],
+                                    capacitor_factor=factors[corner["name"]]["capacitor"],
+                                    body_farads=factors[corner["name"]]["body_farads"],
+                                    load=block.load["capacitance"], couplings=wiring)
+            print(f"{corner['name']:8s} {tone / 1e6:6.0f} MHz  with wiring  err "
+                  f"{figures['err_deg']:6.3f} deg  spread {figures['spread_db']:6.3f} dB")
+
+
 STEPS = {
     "crossings": step_crossings,
+    "extracted": step_extracted,
     "spec": step_spec,
     "poles": step_poles,
     "filter": step_filter,
@@ -104,12 +131,14 @@ def main(argv=None):
     parser.add_argument("step", choices=sorted(STEPS))
     parser.add_argument("specification")
     parser.add_argument("--spread", type=float, default=2.0, help="pole spread for 'poles'")
+    parser.add_argument("--netlist", help="extracted netlist for 'extracted'")
+    parser.add_argument("--most", type=int, default=20, help="couplings listed by 'extracted'")
     arguments = parser.parse_args(argv)
     try:
         block = spec.load(arguments.specification)
         STEPS[arguments.step](block, arguments)
     except (spec.SpecError, netlist.NetlistError, filter_step.SizingError,
-            measure.MeasureError, kit.KitError, ValueError) as error:
+            measure.MeasureError, kit.KitError, parasitics.ParasiticsError, ValueError) as error:
         print(f"microsizer: {error}", file=sys.stderr)
         return 1
     return 0

@@ -41,7 +41,7 @@ class Drive:
 # -----------------------------------------------------------------------------
 
 def elements(sizing, resistor_factor=1.0, capacitor_factor=1.0, load=50e-15,
-             extra=None, deviations=None, body_farads=None):
+             extra=None, deviations=None, body_farads=None, couplings=None):
     """Branch list (kind, node, node, value) of the filter and its loads.
 
     A resistor string is one branch ("S", start, end, (unit ohms, body farads))
@@ -71,6 +71,8 @@ def elements(sizing, resistor_factor=1.0, capacitor_factor=1.0, load=50e-15,
         branches.append(("C", port, "vss", load))
     for net, farads in (extra or {}).items():
         branches.append(("C", net, "vss", farads))
+    for first, second, farads in couplings or ():
+        branches.append(("C", first, second, farads))
     return branches
 
 
