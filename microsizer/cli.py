@@ -56,8 +56,8 @@ def step_layout(block, arguments):
     layout.build(str(_sizing_path(block)), str(BUILD / "layout"))
 
 
-def step_predict(block, arguments):
-    sizing = netlist.read_sizing(_sizing_path(block))
+def _corner_figures(block, sizing, **options):
+    """Model figures at every locked corner and tone, as rows."""
     factors = sizing["choice"]["corner_factors"]
     rows = []
     for corner in block.corners:
@@ -66,10 +66,21 @@ def step_predict(block, arguments):
                                     resistor_factor=factors[corner["name"]]["resistor"],
                                     capacitor_factor=factors[corner["name"]]["capacitor"],
                                     body_farads=factors[corner["name"]]["body_farads"],
-                                    load=block.load["capacitance"])
+                                    load=block.load["capacitance"], **options)
             rows.append({"corner": corner["name"], "fif": tone, **figures})
-            print(f"{corner['name']:8s} {tone / 1e6:6.0f} MHz  err {figures['err_deg']:6.3f} deg  "
-                  f"spread {figures['spread_db']:6.3f} dB  gain {figures['gain']:.4f}")
+    return rows
+
+
+def _print_rows(rows, label=""):
+    for row in rows:
+        print(f"{row['corner']:8s} {row['fif'] / 1e6:6.0f} MHz {label} err {row['err_deg']:6.3f} deg  "
+              f"spread {row['spread_db']:6.3f} dB  gain {row['gain']:.4f}")
+
+
+def step_predict(block, arguments):
+    sizing = netlist.read_sizing(_sizing_path(block))
+    rows = _corner_figures(block, sizing)
+    _print_rows(rows)
     path = BUILD / block.name / "predict.json"
     path.write_text(json.dumps(rows, indent=1) + "\n")
 
@@ -102,16 +113,7 @@ def step_extracted(block, arguments):
                     key=lambda item: -item[2])
     for first, second, farads in signal[:arguments.most]:
         print(f"coupling {first:6s} {second:6s} {farads * 1e15:8.2f} fF")
-    factors = sizing["choice"]["corner_factors"]
-    for corner in block.corners:
-        for tone in block.tones:
-            figures = model.figures(sizing, tone,
-                                    resistor_factor=factors[corner["name"]]["resistor"],
-                                    capacitor_factor=factors[corner["name"]]["capacitor"],
-                                    body_farads=factors[corner["name"]]["body_farads"],
-                                    load=block.load["capacitance"], couplings=wiring)
-            print(f"{corner['name']:8s} {tone / 1e6:6.0f} MHz  with wiring  err "
-                  f"{figures['err_deg']:6.3f} deg  spread {figures['spread_db']:6.3f} dB")
+    _print_rows(_corner_figures(block, sizing, couplings=wiring), "with wiring")
 
 
 STEPS = {
