@@ -10,7 +10,8 @@ import pytest
 
 from microsizer import netlist
 from microsizer.layout import LayoutError, build, write_script
-from microsizer.layout.arrays import core_shape
+from microsizer.layout.arrays import ColumnArray
+from microsizer.layout.units import Capacitor
 
 CASE = Path(__file__).parent / "cases" / "ppf8_filter_sizing.json"
 RES = "sky130_fd_pr__res_high_po_1p41"
@@ -49,23 +50,32 @@ def test_instance_names_are_unique(written):
 # Dummies, one case per stage
 # -----------------------------------------------------------------------------
 
+def array(sizing, index):
+    stage = sizing["stages"][index]
+    return ColumnArray(Capacitor(sizing["capacitor_unit"]), stage["name"],
+                       netlist.capacitors(stage))
+
+
+def fill(array):
+    return sum(array.rows - count for _, count in array.columns)
+
+
 def test_a1_dummy_ring_and_row_ends(written):
     sizing, _, names = written
     stage = sizing["stages"][0]
-    rows, cols = core_shape(4 * stage["capacitor"]["units"])
+    cells = array(sizing, 0)
     ring = dummies(names, "a1_dummy_")
     caps = [name for model, name in names if model == CAP and name in ring]
-    assert len(caps) == 2 * (rows + cols) + 4
+    assert len(caps) == 2 * (cells.rows + cells.cols) + 4 + fill(cells)
     columns = 2 + 4 * stage["resistor"]["parallel"] * stage["resistor"]["series"]
     assert {"a1_dummy_0", f"a1_dummy_{columns - 1}"} <= set(ring)
 
 
 def test_a2_dummy_ring_and_row_ends(written):
     sizing, _, names = written
-    stage = sizing["stages"][1]
-    rows, cols = core_shape(4 * stage["capacitor"]["units"])
+    cells = array(sizing, 1)
     ring = dummies(names, "a2_dummy_")
-    assert len(ring) == 2 * (rows + cols) + 4 + 2
+    assert len(ring) == 2 * (cells.rows + cells.cols) + 4 + fill(cells) + 2
 
 
 def test_b1_end_dummies_on_every_row(written):

@@ -1,70 +1,15 @@
 # -----------------------------------------------------------------------------
-# arrays.py  Common-centroid capacitor arrays and resistor rows
+# arrays.py  Capacitor column arrays and resistor rows
 # -----------------------------------------------------------------------------
 
 import math
 
-from .units import Resistor, TRACK_WIDTH, RISER_PITCH, tap, riser
+from .units import Resistor, TRACK_WIDTH, tap
 
 
 # -----------------------------------------------------------------------------
-# Common-centroid placement
+# Series strings
 # -----------------------------------------------------------------------------
-
-def core_shape(cells):
-    """Rows and columns of the core, as square as the count allows."""
-    rows = max(r for r in range(1, math.isqrt(cells) + 1) if cells % r == 0)
-    return rows, cells // rows
-
-
-def centroid(rows, cols, arms, units):
-    """Map core cells to arms so that every arm shares the array centre.
-
-    Cells are taken in point-symmetric pairs, nearest the centre first, and
-    dealt to the arms in a back-and-forth order.  An odd unit count leaves one
-    single cell per arm, which is taken from the pairs nearest the centre.
-    """
-    if rows * cols != arms * units:
-        raise ValueError(f"{arms} x {units} units do not fill a {rows} x {cols} core")
-    centre = ((rows - 1) / 2, (cols - 1) / 2)
-
-    def distance(cell):
-        return (cell[0] - centre[0]) ** 2 + (cell[1] - centre[1]) ** 2
-
-    cells = sorted(((r, c) for r in range(rows) for c in range(cols)),
-                   key=lambda cell: (distance(cell), cell))
-    pairs, seen = [], set()
-    for cell in cells:
-        if cell in seen:
-            continue
-        twin = (rows - 1 - cell[0], cols - 1 - cell[1])
-        seen.update((cell, twin))
-        pairs.append((cell, twin) if twin != cell else (cell,))
-
-    owner = {}
-    singles = [cell for pair in pairs if len(pair) == 1 for cell in pair]
-    doubles = [pair for pair in pairs if len(pair) == 2]
-    needed = [units] * arms
-    if units % 2:
-        split = (arms - len(singles) + 1) // 2
-        for pair in doubles[:split]:
-            singles.extend(pair)
-        doubles = doubles[split:]
-        for arm, cell in enumerate(singles[:arms]):
-            owner[cell] = arm
-            needed[arm] -= 1
-    order = list(range(arms)) + list(reversed(range(arms)))
-    turn = 0
-    for pair in doubles:
-        while needed[order[turn % len(order)]] < 2:
-            turn += 1
-        arm = order[turn % len(order)]
-        for cell in pair:
-            owner[cell] = arm
-        needed[arm] -= 2
-        turn += 1
-    return owner
-
 
 def serpentine(first, count, step, start):
     """Columns, straps and far end of a series string laid over columns."""
@@ -78,14 +23,18 @@ def serpentine(first, count, step, start):
 
 
 # -----------------------------------------------------------------------------
-# Capacitor array with row tracks
+# Capacitor array, one column group per arm
 # -----------------------------------------------------------------------------
 
-class TrackArray:
-    """Capacitor core with a dummy ring, every node on a metal1 track per row.
+MAX_ROWS = 6
 
-    Tracks run the full width and meet metal2 trunks under the left dummy
-    column, so each node of the stage sees the same wiring.
+
+class ColumnArray:
+    """Capacitor core of single-arm columns inside a ring of dummy units.
+
+    The units of a column are strapped on metal4 and metal3, so no node runs
+    under a plate of another node.  Only the lowest unit of a column is
+    contacted, through metal2 stubs under the bottom dummy row.
     """
 
     def __init__(self, unit, name, groups):
@@ -93,81 +42,67 @@ class TrackArray:
         self.name = name
         self.groups = groups
         arms, units = len(groups), groups[0][3]
-        self.rows, self.cols = core_shape(arms * units)
-        self.owner = centroid(self.rows, self.cols, arms, units)
-        self.nodes = []
-        for _, top, bottom, _ in groups:
-            for node in (top, bottom):
-                if node not in self.nodes:
-                    self.nodes.append(node)
+        split = math.ceil(units / MAX_ROWS)
+        self.rows = math.ceil(units / split)
+        counts = [units // split + (1 if index < units % split else 0)
+                  for index in range(split)]
+        self.columns = []
+        for index, count in enumerate(counts):
+            order = range(arms) if index % 2 == 0 else reversed(range(arms))
+            self.columns += [(arm, count) for arm in order]
+        self.cols = len(self.columns)
         self.width = (self.cols + 2) * unit.pitch_x - unit.gap_x
         self.height = (self.rows + 2) * unit.pitch_y - unit.gap_y
 
-        self.tracks = self.assign(unit.track_runs())
-        self.trunks = ["vss"] + self.nodes + ["vss"]
-
-    def assign(self, runs):
-        """Node of every track; vss at the ends of each run and in spare slots."""
-        inner = [y for run in runs for y in run[1:-1]]
-        if len(inner) < len(self.nodes):
-            raise ValueError(f"{len(self.nodes)} nodes do not fit under a capacitor row")
-        tracks = [(run[0], "vss") for run in runs] + [(run[-1], "vss") for run in runs]
-        names = self.nodes + ["vss"] * (len(inner) - len(self.nodes))
-        return sorted(tracks + list(zip(inner, names)))
-
-    def trunk_x(self, x0, index):
-        return x0 + 0.60 + RISER_PITCH * index
+    def column_x(self, x0, index):
+        return x0 + (index + 1) * self.unit.pitch_x
 
     def ring_x(self, x0):
         return x0 + self.unit.bottom_stub
 
     def draw(self, script, x0, y0, landing):
         unit = self.unit
-        offset = {node: y for y, node in self.tracks if node != "vss"}
         counters = [0] * len(self.groups)
-        right = x0 + self.width
-        for row in range(self.rows + 2):
-            y = y0 + row * unit.pitch_y
+        for row in (0, self.rows + 1):
             for col in range(self.cols + 2):
-                x = x0 + col * unit.pitch_x
-                arm = self.owner.get((row - 1, col - 1))
-                # dummies carry the same pad and stubs, so that edge units
-                # see the same neighbours as inner ones
-                unit.top_contact(script, x, y)
-                unit.bottom_contact(script, x, y)
-                for stub in (unit.top_stub, unit.bottom_stub):
-                    script.vwire("metal2", x + stub, y + unit.stub_span[0],
-                                 y + unit.stub_span[1], TRACK_WIDTH)
-                if arm is None:
-                    unit.place(script, f"{self.name}_dummy_{row}_{col}", x, y, "dummy")
-                    unit.shorted(script, x, y)
+                self.dummy(script, x0 + col * unit.pitch_x, y0 + row * unit.pitch_y, row, col)
+        for row in range(1, self.rows + 1):
+            for col in (0, self.cols + 1):
+                self.dummy(script, x0 + col * unit.pitch_x, y0 + row * unit.pitch_y, row, col)
+
+        for index, (arm, count) in enumerate(self.columns):
+            x = self.column_x(x0, index)
+            label = self.groups[arm][0]
+            for row in range(1, self.rows + 1):
+                y = y0 + row * unit.pitch_y
+                if row > count:
+                    self.dummy(script, x, y, row, index + 1)
+                    unit.strap(script, x, y, plates=("strip",))
                     continue
-                label, top, bottom, _ = self.groups[arm]
                 unit.place(script, f"{self.name}_{label}_{counters[arm]}", x, y, "unit")
                 counters[arm] += 1
-                for stub, node in ((unit.top_stub, top), (unit.bottom_stub, bottom)):
-                    script.contact("via1", x + stub, y + offset[node])
+                if row > 1:
+                    unit.strap(script, x, y - unit.pitch_y)
 
-            if 0 < row <= self.rows:
-                for track, node in self.tracks:
-                    script.hwire("metal1", y + track, x0 + 0.30, right - 0.30, TRACK_WIDTH)
-                    for index, name in enumerate(self.trunks):
-                        if name == node:
-                            script.contact("via1", self.trunk_x(x0, index), y + track)
+            # lowest unit down to the landing row
+            y = y0 + unit.pitch_y
+            unit.top_contact(script, x, y)
+            unit.bottom_contact(script, x, y)
+            for stub in (unit.top_stub, unit.bottom_stub):
+                script.vwire("metal2", x + stub, landing - 0.25, y + unit.via2_y + 0.25,
+                             TRACK_WIDTH)
+                script.contact("via2", x + stub, landing)
 
-        # dummy ring on metal4
+        # dummy ring on metal4, tied down at its lower left unit
         self.ring(script, x0, y0)
-
-        # trunks down to the landing row
-        top = y0 + self.rows * unit.pitch_y + self.tracks[-1][0] + 0.30
-        for index in range(len(self.trunks)):
-            x = self.trunk_x(x0, index)
-            script.vwire("metal2", x, landing - 0.25, top, TRACK_WIDTH)
-            script.contact("via2", x, landing)
         x = self.ring_x(x0)
         script.contact("via2", x, y0 + unit.via2_y)
         script.vwire("metal2", x, landing - 0.25, y0 + unit.via2_y + 0.25, TRACK_WIDTH)
         script.contact("via2", x, landing)
+
+    def dummy(self, script, x, y, row, col):
+        self.unit.place(script, f"{self.name}_dummy_{row}_{col}", x, y, "dummy")
+        self.unit.shorted(script, x, y)
 
     def ring(self, script, x0, y0):
         unit = self.unit
@@ -184,7 +119,11 @@ class TrackArray:
 
     def risers(self):
         """(node, x offset) of every riser below the array."""
-        found = [(node, self.trunk_x(0, index)) for index, node in enumerate(self.trunks)]
+        found = []
+        for index, (arm, _) in enumerate(self.columns):
+            _, top, bottom, _ = self.groups[arm]
+            x = self.column_x(0, index)
+            found += [(top, x + self.unit.top_stub), (bottom, x + self.unit.bottom_stub)]
         return found + [("vss", self.ring_x(0))]
 
 

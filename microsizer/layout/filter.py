@@ -3,9 +3,9 @@
 # -----------------------------------------------------------------------------
 
 from .. import netlist
-from .arrays import ResistorRow, TrackArray, serpentine
+from .arrays import ResistorRow, ColumnArray, serpentine
 from .script import Script
-from .units import Capacitor, Resistor, TRACK_WIDTH, TRACK_PITCH, tap, riser
+from .units import Capacitor, Resistor, TRACK_WIDTH, tap, riser
 
 
 class LayoutError(Exception):
@@ -17,6 +17,8 @@ class LayoutError(Exception):
 # -----------------------------------------------------------------------------
 
 MARGIN       = 1.00         # band ends and outer dummies to the cell edge
+BUS_WIDTH    = 0.28         # band tracks, the width of a via2
+BUS_PITCH    = 0.42
 BLOCK_GAP    = 3.00         # between neighbouring arrays of section A
 ROW_GAP      = 3.00         # between resistor rows of section B, holds a tap strip
 TAP_ABOVE    = 3.30         # band top to the first resistor row
@@ -46,12 +48,16 @@ def sections(sizing):
 
 
 def band_nodes(sizing, first, second):
-    nodes = ["vss"]
+    """Band tracks from the bottom, a vss shield beside every node."""
+    nodes = []
     for node in first[0]["inputs"] + [n for stage in first for n in stage["outputs"]]:
         if node not in nodes:
             nodes.append(node)
     nodes += second[0]["outputs"]
-    return nodes + ["vss"]
+    tracks = ["vss"]
+    for node in nodes:
+        tracks += [node, "vss"]
+    return tracks
 
 
 # -----------------------------------------------------------------------------
@@ -59,22 +65,26 @@ def band_nodes(sizing, first, second):
 # -----------------------------------------------------------------------------
 
 class Band:
-    """One full-length metal2 track per node, vss tracks at both edges."""
+    """One full-length metal2 track per node, each between two vss tracks.
+
+    Every riser crosses the whole band, so each node meets every other node
+    in the same crossings, and the shields leave no neighbour coupling.
+    """
 
     def __init__(self, nodes):
         self.nodes = nodes
-        self.top = TRACK_PITCH * len(nodes)
+        self.top = BUS_PITCH * len(nodes)
 
     def track_y(self, index):
-        return TRACK_PITCH * (index + 0.5)
+        return BUS_PITCH * (index + 0.5)
 
     def draw(self, script, width):
         for index in range(len(self.nodes)):
-            script.hwire("metal2", self.track_y(index), 0.0, width, TRACK_WIDTH)
+            script.hwire("metal2", self.track_y(index), 0.0, width, BUS_WIDTH)
 
     def drop(self, script, node, x, y_top):
         """Riser from y_top across the whole band, via2 on the node's tracks."""
-        riser(script, x, y_top, 0.05)
+        riser(script, x, y_top, 0.0)
         hits = [i for i, name in enumerate(self.nodes) if name == node]
         if not hits:
             raise LayoutError(f"node {node} has no track in the band")
@@ -130,10 +140,11 @@ class Slices:
         # lanes, relative to the slice edge
         centre = resistor.centre
         self.lane_low = centre - 0.445                  # string from j-1
-        self.lane_out = centre + 0.455
-        self.lane_high = centre + 1.155                 # string from j+1
-        self.cap_x = self.lane_out - capacitor.top_stub
+        self.lane_high = centre + 0.455                 # string from j+1
+        self.lane_out = centre + 1.155
+        self.cap_x = self.lane_high - capacitor.top_stub
         self.lane_cap = self.cap_x + capacitor.bottom_stub
+        self.shields = (self.lane_cap - 0.90, self.lane_cap + 0.90)
         b1_column = self.tail - 1
         end_column = self.side - 1
         middle = (b1_column + end_column) / 2 * pitch + centre
@@ -158,10 +169,9 @@ class Slices:
         landing = y_cap - LANDING
         total = self.phases * self.width
 
-        # end dummies of every row, one vss riser per end column in the lane
-        # that the missing neighbour slice would use
-        for x, lane in ((x0 - pitch, x0 - self.width + self.lane_main),
-                        (x0 + total, x0 + total + self.lane_low)):
+        # end dummies of every row, tied down on their far side
+        for x, lane in ((x0 - pitch, x0 - pitch + res.centre - res.lane),
+                        (x0 + total, x0 + total + res.centre + res.lane)):
             for row, y in enumerate(rows):
                 res.place(script, f"b_dummy_{row}_{'l' if x < x0 else 'r'}", x, y, "dummy")
                 for side in ("bottom", "top"):
@@ -230,9 +240,15 @@ class Slices:
         tap(script, x, y, x0 + self.lane_node)
         band.drop(script, node, x0 + self.lane_node, y)
 
-        # output riser up to the capacitor row
+        # output riser up to the capacitor row, over to the top plate stub
         riser(script, x0 + self.lane_out, landing, out_tap - 0.2)
         script.contact("via2", x0 + self.lane_out, landing)
+        script.hwire("metal2", landing, x0 + self.cap_x + self.cap.top_stub - 0.15,
+                     x0 + self.lane_out + 0.25, TRACK_WIDTH)
+
+        # the bottom plate riser runs between two vss risers
+        for shield in self.shields:
+            band.drop(script, "vss", x0 + shield, landing)
 
         # riser from the capacitor bottom plate
         band.drop(script, self.b2["inputs"][(j + self.b2["capacitor"]["shift"]) % phases],
@@ -251,7 +267,7 @@ class Slices:
                 if 0 <= j < self.phases and 0 < row <= self.units:
                     cap.place(script, f"{b2}_{j}_{row - 1}", x, y, "unit")
                     if row > 1:
-                        self.stack(script, x, y)
+                        cap.strap(script, x, y - cap.pitch_y)
                     continue
                 cap.place(script, f"{b2}_dummy_{row}_{j + 1}", x, y, "dummy")
                 cap.shorted(script, x, y)
@@ -283,14 +299,6 @@ class Slices:
         script.contact("via2", x, landing)
         band.drop(script, "vss", x, landing)
         return top
-
-    def stack(self, script, x, y):
-        """Join a unit to the one below it, both plates on metal4."""
-        cap = self.cap
-        below = y - cap.pitch_y
-        script.paint("metal4", x + 1.0, below + cap.height - 0.6, x + cap.w - 0.6, y + 1.0)
-        script.paint("metal4", x + cap.strip[0], below + cap.height - 0.6,
-                     x + cap.strip[1], y + 1.0)
 
     def pins(self, x0, y_cap):
         cap = self.cap
@@ -324,7 +332,7 @@ def generate(sizing):
             band.drop(script, node, lane, y_top)
         x += row.width + BLOCK_GAP
         ties.append(x - BLOCK_GAP / 2)
-        array = TrackArray(capacitor, stage["name"], netlist.capacitors(stage))
+        array = ColumnArray(capacitor, stage["name"], netlist.capacitors(stage))
         array.draw(script, x, y_res, y_res - LANDING)
         for node, offset in array.risers():
             band.drop(script, node, x + offset, y_res - LANDING)
@@ -362,7 +370,7 @@ def generate(sizing):
     for index, node in enumerate(sizing["ports"], 1):
         if node in band.nodes:
             y = band.track_y(band.nodes.index(node))
-            script.port(node, "metal2", 0.0, y - 0.15, 1.0, y + 0.15, index)
+            script.port(node, "metal2", 0.0, y - BUS_WIDTH / 2, 1.0, y + BUS_WIDTH / 2, index)
     for node, x_pin, y_pin in slices.pins(x_b, y_cap):
         script.port(node, "metal2", x_pin - 0.15, y_pin - PIN_LENGTH, x_pin + 0.15, y_pin,
                     sizing["ports"].index(node) + 1)

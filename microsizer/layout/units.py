@@ -10,7 +10,6 @@ CAP_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 # -----------------------------------------------------------------------------
 
 TRACK_WIDTH = 0.30          # metal1 and metal2 tracks
-TRACK_PITCH = 0.60
 RISER_WIDTH = 0.34          # metal3, wide enough to enclose via2
 RISER_PITCH = 0.70
 STUB_OVERHANG = 0.20        # metal2 beyond a via, for the directional enclosure
@@ -101,22 +100,6 @@ class Capacitor:
     def place(self, script, name, x, y, role):
         script.device(CAP_MODEL, name, x, y, role, w=self.w, l=self.l)
 
-    def track_runs(self):
-        """Metal1 track centres under a row, in two runs either side of the vias.
-
-        Every track lies under the plates, so each sees the same metal3 above
-        and a neighbour at the same pitch on both sides.
-        """
-        pitch = 0.50
-        runs = []
-        for low, high in ((0.50, self.via2_y - 0.70), (self.via2_y + 0.66, self.height - 0.15)):
-            run, y = [], low
-            while y <= high + 1e-9:
-                run.append(round(y, 3))
-                y += pitch
-            runs.append(run)
-        return runs
-
     def top_contact(self, script, x, y):
         """Top plate to the metal2 stub through the metal3 pad."""
         x1, y1, x2, y2 = self.pad
@@ -128,6 +111,14 @@ class Capacitor:
 
     def bottom_contact(self, script, x, y):
         script.contact("via2", x + self.bottom_stub, y + self.via2_y)
+
+    def strap(self, script, x, y, plates=("top", "strip")):
+        """Join the unit at (x, y) to the one above it on metal4."""
+        above = y + self.pitch_y
+        spans = {"top": (1.0, self.w - 0.6), "strip": self.strip}
+        for plate in plates:
+            x1, x2 = spans[plate]
+            script.paint("metal4", x + x1, y + self.height - 0.6, x + x2, above + 1.0)
 
     def shorted(self, script, x, y):
         """Dummy: top plate joined to the bottom plate strip."""
