@@ -4,7 +4,7 @@
 
 import math
 
-from .units import Resistor, TRACK_WIDTH, tap
+from .units import Resistor, SHIELD_WIDTH, TRACK_WIDTH, tap
 
 
 # -----------------------------------------------------------------------------
@@ -57,8 +57,9 @@ class ColumnArray:
     def column_x(self, x0, index):
         return x0 + (index + 1) * self.unit.pitch_x
 
-    def ring_x(self, x0):
-        return x0 + self.unit.bottom_stub
+    def shield_x(self, x0):
+        return [self.column_x(x0, index) + self.unit.shield
+                for index in range(-1, self.cols)]
 
     def draw(self, script, x0, y0, landing):
         unit = self.unit
@@ -93,12 +94,15 @@ class ColumnArray:
                              TRACK_WIDTH)
                 script.contact("via2", x + stub, landing)
 
-        # dummy ring on metal4, tied down at its lower left unit
+        # vss stubs between the columns and at both ends, tied to the bottom
+        # dummy row, so that every stub sees a shield on either side
+        top = y0 + unit.pitch_y + unit.via2_y + 0.25
+        for x in self.shield_x(x0):
+            script.contact("via2", x, y0 + unit.via2_y)
+            script.vwire("metal2", x, landing - 0.25, top, TRACK_WIDTH)
+            script.contact("via2", x, landing)
+
         self.ring(script, x0, y0)
-        x = self.ring_x(x0)
-        script.contact("via2", x, y0 + unit.via2_y)
-        script.vwire("metal2", x, landing - 0.25, y0 + unit.via2_y + 0.25, TRACK_WIDTH)
-        script.contact("via2", x, landing)
 
     def dummy(self, script, x, y, row, col):
         self.unit.place(script, f"{self.name}_dummy_{row}_{col}", x, y, "dummy")
@@ -124,7 +128,7 @@ class ColumnArray:
             _, top, bottom, _ = self.groups[arm]
             x = self.column_x(0, index)
             found += [(top, x + self.unit.top_stub), (bottom, x + self.unit.bottom_stub)]
-        return found + [("vss", self.ring_x(0))]
+        return found + [("vss", x) for x in self.shield_x(0)]
 
 
 # -----------------------------------------------------------------------------
@@ -164,7 +168,14 @@ class ResistorRow:
             unit.place(script, f"{self.name}_dummy_{end}", x, y0, "dummy")
             for side, lane in (("bottom", -unit.lane), ("top", unit.lane)):
                 tap(script, x + unit.centre, y0 + unit.pad(side), x + unit.centre + lane)
-                risers.append(("vss", x + unit.centre + lane, y0 + unit.pad(side)))
+                risers.append(("vss", x + unit.centre + lane, y0 + unit.height))
+
+        # vss shields on every column edge, joined above the row
+        top = y0 + unit.height + 0.20
+        for edge in range(1, self.columns):
+            script.vwire("metal3", column_x(edge), 0.0, top + 0.20, SHIELD_WIDTH)
+        script.hwire("metal3", top, column_x(0) + unit.centre - unit.lane - 0.17,
+                     column_x(self.columns - 1) + unit.centre + unit.lane + 0.17, 0.40)
 
         column = 1
         for (label, start, end, series, _), branch in self.strings:

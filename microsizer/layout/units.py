@@ -11,6 +11,7 @@ CAP_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
 TRACK_WIDTH = 0.30          # metal1 and metal2 tracks
 RISER_WIDTH = 0.34          # metal3, wide enough to enclose via2
+SHIELD_WIDTH = 0.30         # metal3 shields without vias
 RISER_PITCH = 0.70
 STUB_OVERHANG = 0.20        # metal2 beyond a via, for the directional enclosure
 
@@ -28,7 +29,7 @@ class Resistor:
     head = 2.16             # poly contact head at each end
     pad_centre = 1.08       # via1 on the metal1 pad, from either end
     pad_half_width = 0.655
-    lane = 0.45             # risers sit this far left or right of the centre
+    lane = 0.32             # risers sit this far left or right of the centre
 
     def __init__(self, unit):
         self.w = unit["w"]
@@ -95,7 +96,7 @@ class Capacitor:
         self.bridge = (-1.60, middle + 0.36, 0.50, middle + 0.96)
         self.short = (self.w - 0.20, middle - 0.80, self.w + 1.50, middle + 0.80)
         self.strip = (self.w + 1.36, self.w + 1.84)
-        self.stub_span = (-0.60, self.pitch_y - 0.80)
+        self.shield = self.w + 1.60            # vss stub right of the bottom plate stub
 
     def place(self, script, name, x, y, role):
         script.device(CAP_MODEL, name, x, y, role, w=self.w, l=self.l)
