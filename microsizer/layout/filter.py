@@ -19,6 +19,7 @@ class LayoutError(Exception):
 MARGIN       = 1.00         # band ends and outer dummies to the cell edge
 BUS_WIDTH    = 0.28         # band tracks, the width of a via2
 BUS_PITCH    = 0.42
+BUS_GUARD    = 0.80         # extra vss metal2 beyond the edge tracks of the band
 BLOCK_GAP    = 3.00         # between neighbouring arrays of section A
 ROW_GAP      = 3.00         # between resistor rows of section B, holds a tap strip
 TAP_ABOVE    = 3.30         # band top to the first resistor row
@@ -73,14 +74,19 @@ class Band:
 
     def __init__(self, nodes):
         self.nodes = nodes
-        self.top = BUS_PITCH * len(nodes)
+        self.top = BUS_PITCH * len(nodes) + 2 * BUS_GUARD
 
     def track_y(self, index):
-        return BUS_PITCH * (index + 0.5)
+        return BUS_GUARD + BUS_PITCH * (index + 0.5)
 
     def draw(self, script, width):
         for index in range(len(self.nodes)):
             script.hwire("metal2", self.track_y(index), 0.0, width, BUS_WIDTH)
+
+        # wide edge tracks keep the tap strip off the outer nodes
+        last = self.track_y(len(self.nodes) - 1)
+        script.paint("metal2", 0.0, 0.0, width, self.track_y(0))
+        script.paint("metal2", 0.0, last, width, self.top)
 
     def drop(self, script, node, x, y_top):
         """Riser from y_top across the whole band, via2 on the node's tracks."""
@@ -154,6 +160,10 @@ class Slices:
         main_end = self.tail + self.main - 1
         self.lane_main = main_end * pitch + centre + 0.615
 
+    def edge_ties(self, x0):
+        pitch = Resistor.pitch
+        return (x0 - pitch - 1.40, x0 + self.phases * self.width + pitch + 1.40)
+
     def rows(self, y0):
         pitch = self.res.height + ROW_GAP
         return [y0 + k * pitch for k in range(3)]
@@ -169,14 +179,13 @@ class Slices:
         landing = y_cap - LANDING
         total = self.phases * self.width
 
-        # end dummies of every row, tied down on their far side
-        for x, lane in ((x0 - pitch, x0 - pitch + res.centre - res.lane),
-                        (x0 + total, x0 + total + res.centre + res.lane)):
+        # end dummies of every row, tied on metal1 to the edge ties, so that no
+        # vss riser runs beside the outer slices
+        for x, edge in zip((x0 - pitch, x0 + total), self.edge_ties(x0)):
             for row, y in enumerate(rows):
                 res.place(script, f"b_dummy_{row}_{'l' if x < x0 else 'r'}", x, y, "dummy")
                 for side in ("bottom", "top"):
-                    tap(script, x + res.centre, y + res.pad(side), lane)
-            band.drop(script, "vss", lane, rows[-1] + res.pad("top"))
+                    script.hwire("metal1", y + res.pad(side), edge, x + res.centre, 0.40)
 
         for j in range(self.phases):
             self.slice(script, band, j, x0 + j * self.width, rows, landing, inputs)
@@ -359,7 +368,7 @@ def generate(sizing):
     strips = [y + resistor.height + 0.9 for y in rows]
     for y in strips:
         tap_strip(script, left_b, right_b, y)
-    for x_edge in (left_b + 0.6, right_b - 0.6):
+    for x_edge in slices.edge_ties(x_b):
         script.paint("metal1", x_edge - 0.2, y_strip + 0.8, x_edge + 0.2, strips[-1] + 1.2)
     for x_tie in ties + [right - MARGIN - 1.0]:
         tie_down(script, band, x_tie, y_strip)
