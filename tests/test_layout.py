@@ -11,6 +11,7 @@ import pytest
 from microsizer import netlist
 from microsizer.layout import LayoutError, build, write_script
 from microsizer.layout.arrays import ColumnArray
+from microsizer.layout.filter import band_nodes, sections
 from microsizer.layout.units import Capacitor
 
 CASE = Path(__file__).parent / "cases" / "ppf8_filter_sizing.json"
@@ -23,7 +24,7 @@ def written(tmp_path_factory):
     sizing = netlist.read_sizing(CASE)
     path, script, _ = write_script(sizing, tmp_path_factory.mktemp("layout"))
     names = re.findall(r"^magic::gencell sky130::(\S+) (\S+)", path.read_text(), re.M)
-    return sizing, script, names
+    return sizing, script, names, path.read_text()
 
 
 def dummies(names, prefix):
@@ -35,14 +36,14 @@ def dummies(names, prefix):
 # -----------------------------------------------------------------------------
 
 def test_device_counts_match_netlist(written):
-    sizing, script, _ = written
+    sizing, script, *_ = written
     text = netlist.subcircuit(sizing)
     assert script.devices[(RES, "unit")] == text.count(RES)
     assert script.devices[(CAP, "unit")] == text.count(CAP)
 
 
 def test_instance_names_are_unique(written):
-    _, _, names = written
+    _, _, names, _ = written
     assert len({name for _, name in names}) == len(names)
 
 
@@ -50,45 +51,81 @@ def test_instance_names_are_unique(written):
 # Dummies, one case per stage
 # -----------------------------------------------------------------------------
 
-def array(sizing, index):
-    stage = sizing["stages"][index]
-    return ColumnArray(Capacitor(sizing["capacitor_unit"]), stage["name"],
-                       netlist.capacitors(stage))
+def section_a(sizing):
+    stages = [stage for stage in sizing["stages"] if len(stage["outputs"]) == 4]
+    return ColumnArray(Capacitor(sizing["capacitor_unit"]), "a",
+                       [(stage["name"], netlist.capacitors(stage)) for stage in stages])
 
 
-def fill(array):
-    return sum(array.rows - count for _, count in array.columns)
+def test_section_a_dummy_ring_and_fill(written):
+    sizing, _, names, _ = written
+    cells = section_a(sizing)
+    fill = sum(cells.rows - count for *_, count in cells.columns)
+    ring = [name for model, name in names if model == CAP and name.startswith("a_dummy_")]
+    assert len(ring) == 2 * (cells.rows + cells.cols) + 4 + fill
 
 
-def test_a1_dummy_ring_and_row_ends(written):
-    sizing, _, names = written
-    stage = sizing["stages"][0]
-    cells = array(sizing, 0)
-    ring = dummies(names, "a1_dummy_")
-    caps = [name for model, name in names if model == CAP and name in ring]
-    assert len(caps) == 2 * (cells.rows + cells.cols) + 4 + fill(cells)
-    columns = 2 + 4 * stage["resistor"]["parallel"] * stage["resistor"]["series"]
-    assert {"a1_dummy_0", f"a1_dummy_{columns - 1}"} <= set(ring)
+def test_section_a_row_end_dummies(written):
+    sizing, _, names, _ = written
+    for stage in sizing["stages"][:2]:
+        name = stage["name"]
+        columns = 2 + 4 * stage["resistor"]["parallel"] * stage["resistor"]["series"]
+        assert {f"{name}_dummy_0", f"{name}_dummy_{columns - 1}"} <= set(
+            dummies(names, f"{name}_dummy_"))
 
 
-def test_a2_dummy_ring_and_row_ends(written):
-    sizing, _, names = written
-    cells = array(sizing, 1)
-    ring = dummies(names, "a2_dummy_")
-    assert len(ring) == 2 * (cells.rows + cells.cols) + 4 + fill(cells) + 2
+def test_every_arm_has_the_same_columns(written):
+    sizing, *_ = written
+    columns = {}
+    for stage, (label, *_), count in section_a(sizing).columns:
+        columns.setdefault(stage, {}).setdefault(label, []).append(count)
+    for stage, arms in columns.items():
+        assert len({tuple(counts) for counts in arms.values()}) == 1, stage
+
+
+def test_every_capacitor_column_holds_one_arm(written):
+    *_, text = written
+    owners = {}
+    for x, name in re.findall(r"^box (\S+)um \S+ \S+ \S+\nmagic::gencell sky130::"
+                              rf"{CAP} (a\d_\d+)_\d+ ", text, re.M):
+        owners.setdefault(x, set()).add(name)
+    assert owners and all(len(arms) == 1 for arms in owners.values())
 
 
 def test_b1_end_dummies_on_every_row(written):
-    _, _, names = written
+    _, _, names, _ = written
     assert sorted(dummies(names, "b_dummy_")) == sorted(
         f"b_dummy_{row}_{end}" for row in range(3) for end in "lr")
 
 
 def test_b2_dummy_ring(written):
-    sizing, _, names = written
+    sizing, _, names, _ = written
     stage = sizing["stages"][3]
     phases, units = len(stage["outputs"]), stage["capacitor"]["units"]
     assert len(dummies(names, "b2_dummy_")) == 2 * (phases + 2) + 2 * units
+
+
+# -----------------------------------------------------------------------------
+# Band
+# -----------------------------------------------------------------------------
+
+def test_band_shields_every_node(written):
+    sizing, *_ = written
+    slots = band_nodes(*sections(sizing))
+    assert slots[0] == slots[-1] == ("vss", "vss")
+    for index in range(1, len(slots) - 1, 2):
+        assert slots[index - 1] == slots[index + 1] == ("vss", "vss")
+    for side, stages in ((0, sizing["stages"][:2]), (1, sizing["stages"][1:3])):
+        nodes = [pair[side] for pair in slots if pair[side] != "vss"]
+        wanted = {node for stage in stages for node in stage["outputs"]}
+        assert wanted <= set(nodes) and len(nodes) == len(set(nodes))
+
+
+def test_section_a_outputs_run_the_whole_band(written):
+    sizing, *_ = written
+    slots = band_nodes(*sections(sizing))
+    for node in sizing["stages"][1]["outputs"]:
+        assert (node, node) in slots
 
 
 # -----------------------------------------------------------------------------

@@ -30,29 +30,35 @@ MAX_ROWS = 6
 
 
 class ColumnArray:
-    """Capacitor core of single-arm columns inside a ring of dummy units.
+    """Capacitor cores of one or more stages in a ring of dummy units.
 
-    The units of a column are strapped on metal4 and metal3, so no node runs
-    under a plate of another node.  Only the lowest unit of a column is
-    contacted, through metal2 stubs under the bottom dummy row.
+    Every column holds the units of one arm, strapped on metal4 and metal3,
+    so no node runs under a plate of another node.  Only the lowest unit of
+    a column is contacted, through metal2 stubs under the bottom dummy row.
+    A stage with fewer rows than the array fills its columns with dummies.
     """
 
-    def __init__(self, unit, name, groups):
+    def __init__(self, unit, name, stages):
         self.unit = unit
         self.name = name
-        self.groups = groups
-        arms, units = len(groups), groups[0][3]
-        split = math.ceil(units / MAX_ROWS)
-        self.rows = math.ceil(units / split)
-        counts = [units // split + (1 if index < units % split else 0)
-                  for index in range(split)]
         self.columns = []
-        for index, count in enumerate(counts):
-            order = range(arms) if index % 2 == 0 else reversed(range(arms))
-            self.columns += [(arm, count) for arm in order]
+        shapes = [self.shape(units) for _, groups in stages for *_, units in groups[:1]]
+        self.rows = max(rows for rows, _ in shapes)
+        for (stage, groups), (_, counts) in zip(stages, shapes):
+            for index, count in enumerate(counts):
+                order = range(len(groups)) if index % 2 == 0 else reversed(range(len(groups)))
+                self.columns += [(stage, groups[arm], count) for arm in order]
         self.cols = len(self.columns)
         self.width = (self.cols + 2) * unit.pitch_x - unit.gap_x
         self.height = (self.rows + 2) * unit.pitch_y - unit.gap_y
+
+    @staticmethod
+    def shape(units):
+        """Rows and the unit count of each column of one arm."""
+        split = math.ceil(units / MAX_ROWS)
+        counts = [units // split + (1 if index < units % split else 0)
+                  for index in range(split)]
+        return counts[0], counts
 
     def column_x(self, x0, index):
         return x0 + (index + 1) * self.unit.pitch_x
@@ -63,7 +69,7 @@ class ColumnArray:
 
     def draw(self, script, x0, y0, landing):
         unit = self.unit
-        counters = [0] * len(self.groups)
+        counters = {}
         for row in (0, self.rows + 1):
             for col in range(self.cols + 2):
                 self.dummy(script, x0 + col * unit.pitch_x, y0 + row * unit.pitch_y, row, col)
@@ -71,17 +77,17 @@ class ColumnArray:
             for col in (0, self.cols + 1):
                 self.dummy(script, x0 + col * unit.pitch_x, y0 + row * unit.pitch_y, row, col)
 
-        for index, (arm, count) in enumerate(self.columns):
+        for index, (stage, (label, _, _, _), count) in enumerate(self.columns):
             x = self.column_x(x0, index)
-            label = self.groups[arm][0]
             for row in range(1, self.rows + 1):
                 y = y0 + row * unit.pitch_y
                 if row > count:
                     self.dummy(script, x, y, row, index + 1)
                     unit.strap(script, x, y, plates=("strip",))
                     continue
-                unit.place(script, f"{self.name}_{label}_{counters[arm]}", x, y, "unit")
-                counters[arm] += 1
+                number = counters.get((stage, label), 0)
+                unit.place(script, f"{stage}_{label}_{number}", x, y, "unit")
+                counters[(stage, label)] = number + 1
                 if row > 1:
                     unit.strap(script, x, y - unit.pitch_y)
 
@@ -124,8 +130,7 @@ class ColumnArray:
     def risers(self):
         """(node, x offset) of every riser below the array."""
         found = []
-        for index, (arm, _) in enumerate(self.columns):
-            _, top, bottom, _ = self.groups[arm]
+        for index, (_, (_, top, bottom, _), _) in enumerate(self.columns):
             x = self.column_x(0, index)
             found += [(top, x + self.unit.top_stub), (bottom, x + self.unit.bottom_stub)]
         return found + [("vss", x) for x in self.shield_x(0)]

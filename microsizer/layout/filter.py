@@ -20,6 +20,7 @@ MARGIN       = 1.00         # band ends and outer dummies to the cell edge
 BUS_WIDTH    = 0.28         # band tracks, the width of a via2
 BUS_PITCH    = 0.42
 BUS_GUARD    = 0.80         # extra vss metal2 beyond the edge tracks of the band
+BUS_GAP      = 1.00         # between the section A and section B parts of a slot
 BLOCK_GAP    = 3.00         # between neighbouring arrays of section A
 ROW_GAP      = 3.00         # between resistor rows of section B, holds a tap strip
 TAP_ABOVE    = 3.30         # band top to the first resistor row
@@ -48,16 +49,24 @@ def sections(sizing):
     return first, second
 
 
-def band_nodes(sizing, first, second):
-    """Band tracks from the bottom, a vss shield beside every node."""
-    nodes = []
-    for node in first[0]["inputs"] + [n for stage in first for n in stage["outputs"]]:
-        if node not in nodes:
-            nodes.append(node)
-    nodes += second[0]["outputs"]
-    tracks = ["vss"]
-    for node in nodes:
-        tracks += [node, "vss"]
+def band_nodes(first, second):
+    """Node of every band slot, in section A and in section B, from the bottom.
+
+    The outputs of section A pass to section B on full-length tracks.  The
+    other slots carry a node of section A on the left and of section B on the
+    right, and a vss shield runs beside every slot.
+    """
+    shared = list(dict.fromkeys(second[0]["inputs"]))
+    left = [node for node in dict.fromkeys(
+        first[0]["inputs"] + [n for stage in first for n in stage["outputs"]])
+        if node not in shared]
+    right = list(second[0]["outputs"])
+    size = max(len(left), len(right))
+    left += ["vss"] * (size - len(left))
+    right += ["vss"] * (size - len(right))
+    tracks = [("vss", "vss")]
+    for pair in list(zip(shared, shared)) + list(zip(left, right)):
+        tracks += [pair, ("vss", "vss")]
     return tracks
 
 
@@ -66,34 +75,45 @@ def band_nodes(sizing, first, second):
 # -----------------------------------------------------------------------------
 
 class Band:
-    """One full-length metal2 track per node, each between two vss tracks.
+    """Metal2 tracks in slots, each between two vss tracks.
 
-    Every riser crosses the whole band, so each node meets every other node
-    in the same crossings, and the shields leave no neighbour coupling.
+    A slot holds one node over the whole length, or one node of section A
+    left of the split and one of section B right of it.  Every riser crosses
+    the whole band, so each node meets every node of its section in the same
+    crossings, and the shields leave no neighbour coupling.
     """
 
-    def __init__(self, nodes):
-        self.nodes = nodes
-        self.top = BUS_PITCH * len(nodes) + 2 * BUS_GUARD
+    def __init__(self, slots, split):
+        self.slots = slots
+        self.split = split
+        self.top = BUS_PITCH * len(slots) + 2 * BUS_GUARD
 
     def track_y(self, index):
         return BUS_GUARD + BUS_PITCH * (index + 0.5)
 
+    def node(self, index, x):
+        return self.slots[index][0 if x < self.split else 1]
+
     def draw(self, script, width):
-        for index in range(len(self.nodes)):
-            script.hwire("metal2", self.track_y(index), 0.0, width, BUS_WIDTH)
+        for index, (left, right) in enumerate(self.slots):
+            y = self.track_y(index)
+            if left == right:
+                script.hwire("metal2", y, 0.0, width, BUS_WIDTH)
+                continue
+            script.hwire("metal2", y, 0.0, self.split - BUS_GAP / 2, BUS_WIDTH)
+            script.hwire("metal2", y, self.split + BUS_GAP / 2, width, BUS_WIDTH)
 
         # wide edge tracks keep the tap strip off the outer nodes
-        last = self.track_y(len(self.nodes) - 1)
+        last = self.track_y(len(self.slots) - 1)
         script.paint("metal2", 0.0, 0.0, width, self.track_y(0))
         script.paint("metal2", 0.0, last, width, self.top)
 
     def drop(self, script, node, x, y_top):
         """Riser from y_top across the whole band, via2 on the node's tracks."""
         riser(script, x, y_top, 0.0)
-        hits = [i for i, name in enumerate(self.nodes) if name == node]
+        hits = [i for i in range(len(self.slots)) if self.node(i, x) == node]
         if not hits:
-            raise LayoutError(f"node {node} has no track in the band")
+            raise LayoutError(f"node {node} has no track in the band at x = {x:.2f}")
         for index in hits:
             script.contact("via2", x, self.track_y(index))
 
@@ -109,7 +129,7 @@ def tap_strip(script, x1, x2, y):
 
 def tie_down(script, band, x, y_strip):
     """Metal1 from a tap strip onto the upper vss track."""
-    y = band.track_y(len(band.nodes) - 1)
+    y = band.track_y(len(band.slots) - 1)
     script.paint("metal1", x - 0.20, y - 0.15, x + 0.20, y_strip + 1.20)
     script.contact("via1", x, y)
 
@@ -326,36 +346,38 @@ def generate(sizing):
     resistor = Resistor(sizing["resistor_unit"])
     capacitor = Capacitor(sizing["capacitor_unit"])
     first, second = sections(sizing)
-    band = Band(band_nodes(sizing, first, second))
+    rows = [ResistorRow(resistor, stage["name"], netlist.strings(stage)) for stage in first]
+    array = ColumnArray(capacitor, "a", [(stage["name"], netlist.capacitors(stage))
+                                         for stage in first])
+    x_array = MARGIN + BLOCK_GAP + sum(row.width + BLOCK_GAP for row in rows)
+    x = x_array + array.width + BLOCK_GAP
+    band = Band(band_nodes(first, second), x - BLOCK_GAP / 2)
     script = Script(cell)
     y_res = band.top + TAP_ABOVE
     y_strip = band.top + 0.45
 
-    # section A, one resistor row and one capacitor array per stage
-    x = MARGIN + BLOCK_GAP
+    # section A, one resistor row per stage and one capacitor array
+    x_row = MARGIN + BLOCK_GAP
     ties = [MARGIN + 1.0]
-    tops = []
-    for stage in first:
-        row = ResistorRow(resistor, stage["name"], netlist.strings(stage))
-        for node, lane, y_top in row.draw(script, x, y_res):
+    for row in rows:
+        for node, lane, y_top in row.draw(script, x_row, y_res):
             band.drop(script, node, lane, y_top)
-        x += row.width + BLOCK_GAP
-        ties.append(x - BLOCK_GAP / 2)
-        array = ColumnArray(capacitor, stage["name"], netlist.capacitors(stage))
-        array.draw(script, x, y_res, y_res - LANDING)
-        for node, offset in array.risers():
-            band.drop(script, node, x + offset, y_res - LANDING)
-        x += array.width
-        tops.append((x, y_res + array.height))
-        x += BLOCK_GAP
-        ties.append(x - BLOCK_GAP / 2)
+        x_row += row.width + BLOCK_GAP
+        ties.append(x_row - BLOCK_GAP / 2)
+    array.draw(script, x_array, y_res, y_res - LANDING)
+    for node, offset in array.risers():
+        band.drop(script, node, x_array + offset, y_res - LANDING)
+    tops = [(x_array + array.width, y_res + array.height)]
+    ties.append(band.split)
 
     # section B
     slices = Slices(resistor, capacitor, *second)
-    x_b = x + Resistor.pitch + BLOCK_GAP
     rows_top = y_res + slices.height_resistors()
-    cap_left = x_b - slices.width + slices.cap_x - 2.0
-    y_cap = max([rows_top + 4.2] + [top + 3.0 for right, top in tops if right > cap_left])
+    y_cap = rows_top + 4.2
+    x_b = x + Resistor.pitch + BLOCK_GAP
+    for right, top in tops:
+        if top + 3.0 > y_cap:
+            x_b = max(x_b, right + BLOCK_GAP + slices.width - slices.cap_x + 2.0)
     slices.draw(script, band, x_b, y_res, y_cap)
     b_right = x_b + slices.phases * slices.width + Resistor.pitch
     right = max(b_right + BLOCK_GAP, x_b + (slices.phases + 1) * slices.width
@@ -377,8 +399,9 @@ def generate(sizing):
 
     # ports
     for index, node in enumerate(sizing["ports"], 1):
-        if node in band.nodes:
-            y = band.track_y(band.nodes.index(node))
+        slots = [i for i in range(len(band.slots)) if band.node(i, 0.0) == node]
+        if slots:
+            y = band.track_y(slots[0])
             script.port(node, "metal2", 0.0, y - BUS_WIDTH / 2, 1.0, y + BUS_WIDTH / 2, index)
     for node, x_pin, y_pin in slices.pins(x_b, y_cap):
         script.port(node, "metal2", x_pin - 0.15, y_pin - PIN_LENGTH, x_pin + 0.15, y_pin,
