@@ -4,7 +4,7 @@
 
 import math
 
-from .units import Resistor, SHIELD_WIDTH, TRACK_WIDTH, tap
+from .units import PAD_SHIELD, Resistor, SHIELD_WIDTH, TRACK_WIDTH, tap
 
 
 # -----------------------------------------------------------------------------
@@ -159,8 +159,12 @@ class ResistorRow:
         self.columns = 2 + sum(item[3] for item, _ in self.strings)
         self.width = self.columns * Resistor.pitch
 
-    def draw(self, script, x0, y0):
-        """Place the row and return the risers as (node, x, top of riser)."""
+    def draw(self, script, x0, y0, floor):
+        """Place the row and return the risers as (node, x, top of riser).
+
+        floor is the top of the tap strip below, which holds the metal1
+        shields between the strings.
+        """
         unit = self.unit
         risers = []
         column = 0
@@ -183,6 +187,7 @@ class ResistorRow:
                      column_x(self.columns - 1) + unit.centre + unit.lane + 0.17, 0.40)
 
         column = 1
+        edges = [column]
         for (label, start, end, series, _), branch in self.strings:
             columns, straps, far = serpentine(column, series, 1, "bottom")
             for index, col in enumerate(columns):
@@ -196,4 +201,9 @@ class ResistorRow:
                 tap(script, x, y0 + unit.pad(side), lane)
                 risers.append((node, lane, y0 + unit.pad(side)))
             column += series
+            edges.append(column)
+
+        # metal1 shields between the pads of neighbouring strings
+        for edge in edges:
+            script.vwire("metal1", column_x(edge), floor, y0 + unit.height, PAD_SHIELD)
         return risers

@@ -5,7 +5,7 @@
 from .. import netlist
 from .arrays import ResistorRow, ColumnArray, serpentine
 from .script import Script
-from .units import Capacitor, Resistor, TRACK_WIDTH, tap, riser
+from .units import Capacitor, PAD_SHIELD, Resistor, TRACK_WIDTH, tap, riser
 
 
 class LayoutError(Exception):
@@ -360,7 +360,7 @@ def generate(sizing):
     x_row = MARGIN + BLOCK_GAP
     ties = [MARGIN + 1.0]
     for row in rows:
-        for node, lane, y_top in row.draw(script, x_row, y_res):
+        for node, lane, y_top in row.draw(script, x_row, y_res, y_strip + 1.0):
             band.drop(script, node, lane, y_top)
         x_row += row.width + BLOCK_GAP
         ties.append(x_row - BLOCK_GAP / 2)
@@ -390,6 +390,9 @@ def generate(sizing):
     strips = [y + resistor.height + 0.9 for y in rows]
     for y in strips:
         tap_strip(script, left_b, right_b, y)
+    for j in range(slices.phases + 1):
+        x_edge = x_b + j * slices.width
+        script.vwire("metal1", x_edge, y_strip + 0.8, strips[-1] + 1.2, PAD_SHIELD)
     for x_edge in slices.edge_ties(x_b):
         script.paint("metal1", x_edge - 0.2, y_strip + 0.8, x_edge + 0.2, strips[-1] + 1.2)
     for x_tie in ties + [right - MARGIN - 1.0]:
