@@ -32,10 +32,11 @@ MAX_ROWS = 6
 class ColumnArray:
     """Capacitor cores of one or more stages in a ring of dummy units.
 
-    Every column holds the units of one arm, strapped on metal4 and metal3,
-    so no node runs under a plate of another node.  Only the lowest unit of
-    a column is contacted, through metal2 stubs under the bottom dummy row.
-    A stage with fewer rows than the array fills its columns with dummies.
+    Every column holds the units of one arm, strapped on metal4, between vss
+    walls, so no node runs under a plate of another node or beside one.  Only
+    the lowest unit of a column is contacted, through metal2 stubs under the
+    bottom dummy row.  A stage with fewer rows than the array fills its
+    columns with dummies.
     """
 
     def __init__(self, unit, name, stages):
@@ -50,7 +51,7 @@ class ColumnArray:
                 self.columns += [(stage, groups[arm], count) for arm in order]
         self.cols = len(self.columns)
         self.width = (self.cols + 2) * unit.pitch_x - unit.gap_x
-        self.height = (self.rows + 2) * unit.pitch_y - unit.gap_y
+        self.height = (self.rows + 2) * unit.pitch_y - unit.gap_y + unit.lift
 
     @staticmethod
     def shape(units):
@@ -63,6 +64,9 @@ class ColumnArray:
     def column_x(self, x0, index):
         return x0 + (index + 1) * self.unit.pitch_x
 
+    def row_y(self, y0, row):
+        return y0 + row * self.unit.pitch_y + (self.unit.lift if row else 0.0)
+
     def shield_x(self, x0):
         return [self.column_x(x0, index) + self.unit.shield
                 for index in range(-1, self.cols)]
@@ -70,17 +74,18 @@ class ColumnArray:
     def draw(self, script, x0, y0, landing):
         unit = self.unit
         counters = {}
-        for row in (0, self.rows + 1):
+        last = self.rows + 1
+        for row in (0, last):
             for col in range(self.cols + 2):
-                self.dummy(script, x0 + col * unit.pitch_x, y0 + row * unit.pitch_y, row, col)
-        for row in range(1, self.rows + 1):
+                self.dummy(script, x0 + col * unit.pitch_x, self.row_y(y0, row), row, col)
+        for row in range(1, last):
             for col in (0, self.cols + 1):
-                self.dummy(script, x0 + col * unit.pitch_x, y0 + row * unit.pitch_y, row, col)
+                self.dummy(script, x0 + col * unit.pitch_x, self.row_y(y0, row), row, col)
 
         for index, (stage, (label, _, _, _), count) in enumerate(self.columns):
             x = self.column_x(x0, index)
-            for row in range(1, self.rows + 1):
-                y = y0 + row * unit.pitch_y
+            for row in range(1, last):
+                y = self.row_y(y0, row)
                 if row > count:
                     self.dummy(script, x, y, row, index + 1)
                     unit.strap(script, x, y, plates=("strip",))
@@ -92,21 +97,24 @@ class ColumnArray:
                     unit.strap(script, x, y - unit.pitch_y)
 
             # lowest unit down to the landing row
-            y = y0 + unit.pitch_y
-            unit.top_contact(script, x, y)
+            y = self.row_y(y0, 1)
+            via = unit.top_contact_below(script, x, y)
             unit.bottom_contact(script, x, y)
-            for stub in (unit.top_stub, unit.bottom_stub):
-                script.vwire("metal2", x + stub, landing - 0.25, y + unit.via2_y + 0.25,
-                             TRACK_WIDTH)
+            for stub, top in ((unit.drop, via), (unit.bottom_stub, y + unit.via2_y)):
+                script.vwire("metal2", x + stub, landing - 0.25, top + 0.25, TRACK_WIDTH)
                 script.contact("via2", x + stub, landing)
 
         # vss stubs between the columns and at both ends, tied to the bottom
         # dummy row, so that every stub sees a shield on either side
-        top = y0 + unit.pitch_y + unit.via2_y + 0.25
+        top = self.row_y(y0, 1) + unit.via2_y + 0.25
         for x in self.shield_x(x0):
             script.contact("via2", x, y0 + unit.via2_y)
             script.vwire("metal2", x, landing - 0.25, top, TRACK_WIDTH)
             script.contact("via2", x, landing)
+
+        # vss walls in every gap between columns
+        for col in range(self.cols + 1):
+            unit.walls(script, x0 + col * unit.pitch_x, y0, self.row_y(y0, last) + unit.height)
 
         self.ring(script, x0, y0)
 
@@ -119,20 +127,20 @@ class ColumnArray:
         pitch_x, pitch_y = unit.pitch_x, unit.pitch_y
         last_col, last_row = self.cols + 1, self.rows + 1
         for row in (0, last_row):
-            y = y0 + row * pitch_y
+            y = self.row_y(y0, row)
             script.paint("metal4", x0 + unit.short[0], y + unit.short[1],
                          x0 + last_col * pitch_x + unit.short[2], y + unit.short[3])
         for col in (0, last_col):
             x = x0 + col * pitch_x
             script.paint("metal4", x + unit.strip[0], y0 + unit.short[1],
-                         x + unit.strip[1], y0 + last_row * pitch_y + unit.short[3])
+                         x + unit.strip[1], self.row_y(y0, last_row) + unit.short[3])
 
     def risers(self):
         """(node, x offset) of every riser below the array."""
         found = []
         for index, (_, (_, top, bottom, _), _) in enumerate(self.columns):
             x = self.column_x(0, index)
-            found += [(top, x + self.unit.top_stub), (bottom, x + self.unit.bottom_stub)]
+            found += [(top, x + self.unit.drop), (bottom, x + self.unit.bottom_stub)]
         return found + [("vss", x) for x in self.shield_x(0)]
 
 

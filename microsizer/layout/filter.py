@@ -312,6 +312,11 @@ class Slices:
             script.vwire("metal2", x + cap.bottom_stub, landing - 0.25,
                          y + cap.via2_y + 0.25, TRACK_WIDTH)
 
+        # vss walls between the columns
+        for j in range(-1, self.phases + 1):
+            cap.walls(script, x0 + j * self.width + self.cap_x, y_cap,
+                      y_cap + (rows - 1) * cap.pitch_y + cap.height)
+
         # dummy ring, tied to vss at the right end
         first = x0 - self.width + self.cap_x
         last = x0 + self.phases * self.width + self.cap_x

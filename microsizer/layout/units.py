@@ -74,12 +74,13 @@ class Capacitor:
     """Geometry of one cap_mim_m3_1 unit, relative to its metal3 plate corner.
 
     The generator brings the bottom plate up to a metal4 strip on the right.
-    The top plate is reached through a metal3 pad left of the plate, which
-    must stay 1.34 um from every MiM edge (capm.11).
+    The top plate is reached through a metal3 pad left of the plate, or under
+    it in an array, which must stay 1.34 um from every MiM edge (capm.11).
     """
 
     gap_x = 2.10            # plate to plate, room for the top plate pad
     gap_y = 1.20
+    lift = 2.30             # extra gap under the lowest core row of an array
 
     def __init__(self, unit):
         self.w = unit["w"]
@@ -98,6 +99,8 @@ class Capacitor:
         self.short = (self.w - 0.20, middle - 0.80, self.w + 1.50, middle + 0.80)
         self.strip = (self.w + 1.36, self.w + 1.84)
         self.shield = self.w + 1.60            # vss stub right of the bottom plate stub
+        self.drop = 3.00                       # top plate stub under an array column
+        self.wall = self.width + 0.69          # vss wall right of the plate
 
     def place(self, script, name, x, y, role):
         script.device(CAP_MODEL, name, x, y, role, w=self.w, l=self.l)
@@ -110,6 +113,27 @@ class Capacitor:
         script.paint("metal4", x + x1, y + y1, x + x2, y + y2)
         script.contact("via3", x + self.top_stub, y + self.via3_y)
         script.contact("via2", x + self.top_stub, y + self.via2_y)
+
+    def top_contact_below(self, script, x, y):
+        """Top plate to a metal3 pad under the unit, in the lifted row gap."""
+        top = y - 1.16
+        bottom = top - 1.12
+        centre = x + self.drop
+        script.paint("metal3", centre - 0.30, bottom, centre + 0.30, top)
+        script.paint("metal4", centre - 0.30, top - 0.60, centre + 0.30, y + 1.00)
+        script.contact("via3", centre, top - 0.26)
+        script.contact("via2", centre, bottom + 0.24)
+        return bottom + 0.24
+
+    def walls(self, script, x, y_bottom, y_top):
+        """Vss walls on metal3 and metal4 in the gap right of the unit at x."""
+        centre = x + self.wall
+        for layer in ("metal3", "metal4"):
+            script.vwire(layer, centre, y_bottom, y_top, 0.50)
+        y = y_bottom + self.height / 2
+        while y < y_top - 0.5:
+            script.contact("via3", centre, y)
+            y += self.pitch_y
 
     def bottom_contact(self, script, x, y):
         script.contact("via2", x + self.bottom_stub, y + self.via2_y)
