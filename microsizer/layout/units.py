@@ -13,7 +13,6 @@ TRACK_WIDTH = 0.30          # metal1 and metal2 tracks
 RISER_WIDTH = 0.34          # metal3, wide enough to enclose via2
 SHIELD_WIDTH = 0.30         # metal3 shields without vias
 PAD_SHIELD = 0.20           # metal1 between the pads of two columns
-RISER_PITCH = 0.70
 STUB_OVERHANG = 0.20        # metal2 beyond a via, for the directional enclosure
 
 
