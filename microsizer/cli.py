@@ -79,7 +79,8 @@ def _print_rows(rows, label=""):
 
 def step_predict(block, arguments):
     sizing = netlist.read_sizing(_sizing_path(block))
-    rows = _corner_figures(block, sizing)
+    rows = _corner_figures(block, sizing,
+                           unit_wiring=sizing["capacitor_unit"].get("wiring_farads", 0.0))
     _print_rows(rows)
     path = BUILD / block.name / "predict.json"
     path.write_text(json.dumps(rows, indent=1) + "\n")

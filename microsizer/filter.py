@@ -135,7 +135,8 @@ def stages(topology, resistors, capacitor_units, neighbour_units):
 
 
 def _worst(sizing, spec, corners):
-    table = model.corner_figures(sizing, spec.tones, corners, load=spec.load["capacitance"])
+    table = model.corner_figures(sizing, spec.tones, corners, load=spec.load["capacitance"],
+                                 unit_wiring=spec.filter["unit_wiring"])
     error = max(figures["err_deg"] for figures in table.values())
     spread = max(figures["spread_db"] for figures in table.values())
     return error, spread
@@ -195,7 +196,8 @@ def size(spec, factors=None, run_folder="build/kit"):
         values = poles.capacitors(impedances, grid)
         for side in sides:
             unit = law(side)
-            counts = [max(1, round(value / unit)) for value in values]
+            drawn = unit + spec.filter["unit_wiring"]
+            counts = [max(1, round(value / drawn)) for value in values]
             sizing = _sizing(spec, resistor, side, unit, stages(spec.topology, resistors, counts,
                                                                 neighbour))
             error, amplitude = _worst(sizing, spec, corners)
@@ -232,7 +234,8 @@ def _sizing(spec, resistor, side, unit, stage_list):
         "ports": PORTS,
         "resistor_unit": {key: resistor[key]
                           for key in ("model", "w", "l", "ohms", "sigma", "body_farads")},
-        "capacitor_unit": {"model": CAPACITOR_MODEL, "w": side, "l": side, "farads": unit},
+        "capacitor_unit": {"model": CAPACITOR_MODEL, "w": side, "l": side, "farads": unit,
+                           "wiring_farads": spec.filter["unit_wiring"]},
         "stages": stage_list,
     }
 

@@ -41,7 +41,7 @@ class Drive:
 # -----------------------------------------------------------------------------
 
 def elements(sizing, resistor_factor=1.0, capacitor_factor=1.0, load=50e-15,
-             extra=None, deviations=None, body_farads=None, couplings=None):
+             extra=None, deviations=None, body_farads=None, couplings=None, unit_wiring=0.0):
     """Branch list (kind, node, node, value) of the filter and its loads.
 
     A resistor string is one branch ("S", start, end, (unit ohms, body farads))
@@ -65,7 +65,7 @@ def elements(sizing, resistor_factor=1.0, capacitor_factor=1.0, load=50e-15,
                 branches.append(("S", start, end, (units, body_farads)))
         for label, top, bottom, units in netlist.capacitors(stage):
             farads = sum(unit_farads * (1.0 + deviations.get(f"C{name}_{label}_{k}", 0.0))
-                         for k in range(units))
+                         + unit_wiring for k in range(units))
             branches.append(("C", top, bottom, farads))
     for port in outputs(sizing):
         branches.append(("C", port, "vss", load))

@@ -62,6 +62,7 @@ FIELDS = {
         "unit_sigma_max":   (NUMBER, 1e-4, 0.1),
         "neighbour_units":  (NUMBERS, 1, 50),
         "capacitor_sides":  (NUMBERS, 2.0, 30.0),
+        "unit_wiring":      (NUMBER, 0.0, 50e-15),
     },
 }
 
