@@ -241,7 +241,7 @@ and are recorded below with the fix that the project takes.
        against phase_error, amplitude_spread, buffer_bandwidth and
        quiescent_current. ``make crossings`` writes the crossings as corners
        of a configuration under build/ and runs the phase bench there. On
-       the schematic of the filter with ideal drive the worst crossing is ff
-       with high passives at 125 C and 240 MHz, at 0.60 deg and 0.29 dB.
+       the schematic of the filter with ideal drive the worst crossing is ss
+       with low passives at -40 C and 140 MHz, at 0.96 deg and 0.30 dB.
      - phase bench run on the filter, ac and dc wait for the buffers,
        listed under microsizer:crossings

@@ -46,6 +46,10 @@ alone with `microsizer STEP specs/ppf8.toml` (or `python3 -m microsizer.cli STEP
 | schematic | build/netlist/ppf8_filter.spice, the LVS reference |
 | layout | build/layout/ppf8_filter.mag and .gds |
 | predict | build/ppf8/predict.json, the nodal model at every corner and tone |
+| extracted | prints the wiring capacitance of the extracted filter and the model's figures with it |
+| crossings | build/ppf8/crossings.toml, the crossings of the operating range as corners |
+
+`make crossings` runs the phase bench on the schematic at the crossings, outside CI.
 
 ## 4 Layout of the repository
 
