@@ -97,7 +97,7 @@ merged into one row, and section numbers in the fix column refer to the plan.
      - Capacitance-spread check on the netlist from ``signoff extract``, with
        a case of 5 fF added to out0 that must fail. Phase bench at the
        corners after extraction.
-     - open
+     - partly
    * - R5
      - The current and bandwidth budgets were set the wrong way round. A
        (VDD - VGS)/R reference rises 1.19 to 1.47 times from tt to ff_cold
@@ -201,6 +201,13 @@ closed. The others wait for the buffers and the layout of the whole block.
      - within 1 percent, within 5 percent of the hand figure with opposite
        signs, worst of 40 samples 0.93 deg. Buffer imbalance waits for the
        buffers.
+   * - R4
+     - ``signoff run signoff/ppf8.toml``: phase bench on the extracted
+       filter at the three corners, and ``microsizer extracted`` for the
+       wiring of each class. Section A is drawn as identical walled columns
+       and section B as eight identical slices on a shielded bus
+     - 0.76 deg and 0.29 dB at worst, class spreads of 1.45 fF or less. The
+       project's own capacitance-spread check is not built yet.
    * - R6
      - the ``signoff run`` of CI with the project's own pending list
      - passes with no stale row
