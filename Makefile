@@ -21,7 +21,7 @@ all: install views signoff
 install:
 	@$(PYTHON) -c "import numpy, scipy, sympy, pandas, pytest" 2>/dev/null || \
 		$(PYTHON) -m pip install --quiet numpy scipy sympy pandas pytest
-	@$(PYTHON) -c "import microsizer" 2>/dev/null || $(PYTHON) -m pip install --quiet -e .
+	@command -v microsizer >/dev/null || $(PYTHON) -m pip install --quiet -e .
 
 # -----------------------------------------------------------------------------
 # Flow steps

@@ -160,14 +160,37 @@ def choose(candidates, phase_budget, spread_budget):
     return min(candidates, key=lambda item: (item["err_deg"], item["units"])), False
 
 
+def rc_span(spec, factors):
+    """Least and greatest RC factor of the kit over the corners and crossings.
+
+    The span must lie within the one that the specification states.
+    """
+    names = [corner["name"] for corner in spec.corners + spec.crossings]
+    missing = [name for name in names if name not in factors]
+    if missing:
+        raise SizingError(f"no RC factor for corner {missing[0]}")
+    values = {name: factors[name]["resistor"] * factors[name]["capacitor"] for name in names}
+    least = min(values, key=values.get)
+    greatest = max(values, key=values.get)
+    low, high = spec.filter["rc_span"]
+    if values[least] < low:
+        raise SizingError(f"filter.rc_span: corner {least} has RC factor {values[least]:.3f}, "
+                          f"below {low}")
+    if values[greatest] > high:
+        raise SizingError(f"filter.rc_span: corner {greatest} has RC factor "
+                          f"{values[greatest]:.3f}, above {high}")
+    return values[least], values[greatest]
+
+
 def size(spec, factors=None, run_folder="build/kit"):
     """Size the filter of a specification; returns the sizing dictionary."""
     typical = dict(spec.corners[0], name="typical", process="tt", temp=27.0, res="typ", cap="typ")
     resistor = resistor_unit(spec, typical)
     law = capacitor_law(typical)
     if factors is None:
-        factors = kit.rc_factors((resistor["w"], resistor["l"]), (7.0, 7.0), spec.corners,
-                                 folder=run_folder)
+        factors = kit.rc_factors((resistor["w"], resistor["l"]), (7.0, 7.0),
+                                 spec.corners + spec.crossings, folder=run_folder)
+    rc_low, rc_high = rc_span(spec, factors)
     for corner in spec.corners:
         factors[corner["name"]]["body_farads"] = kit.resistor_body_farads(
             resistor["w"], resistor["l"], corner, folder=Path(run_folder) / f"body_{corner['name']}")
@@ -188,7 +211,6 @@ def size(spec, factors=None, run_folder="build/kit"):
     neighbour = [int(value) for value in spec.filter["neighbour_units"]]
     low, high = spec.filter["capacitor_sides"]
     sides = np.arange(low, high + 1e-9, SIDE_STEP)
-    rc_low, rc_high = spec.filter["rc_span"]
 
     candidates = []
     for spread in SPREADS:
@@ -215,6 +237,7 @@ def size(spec, factors=None, run_folder="build/kit"):
     error, amplitude = _worst(sizing, spec, corners)
     sizing["choice"] = {
         "topology": spec.topology,
+        "rc_span": [rc_low, rc_high],
         "pole_spread": chosen["spread"],
         "poles_hz": chosen["poles_hz"],
         "stage_ohms": impedances,

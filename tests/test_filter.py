@@ -109,7 +109,8 @@ def test_sense_and_budget(block, sized):
 
 
 def test_pole_centre_follows_rc_span(block, sized):
-    low, high = block.filter["rc_span"]
+    low, high = sized["choice"]["rc_span"]
+    assert block.filter["rc_span"][0] <= low < 1.0 < high <= block.filter["rc_span"][1]
     centre = math.sqrt(block.tones[0] * low * block.tones[-1] * high)
     grid = sized["choice"]["poles_hz"]
     assert math.isclose(math.prod(grid) ** (1 / len(grid)), centre, rel_tol=1e-6)
@@ -166,3 +167,42 @@ def test_prediction_against_kit_netlist_at_corners(block, sized, tmp_path):
                                       body_farads=factors[corner["name"]]["body_farads"])
             assert measure.phase_error(simulated) == pytest.approx(predicted["err_deg"], abs=0.02)
             assert measure.amplitude_spread(simulated) == pytest.approx(predicted["spread_db"], abs=0.01)
+
+
+# -----------------------------------------------------------------------------
+# RC span of the kit
+# -----------------------------------------------------------------------------
+
+def _factors(block, values):
+    names = [corner["name"] for corner in block.corners + block.crossings]
+    return {name: {"resistor": value, "capacitor": 1.0} for name, value in zip(names, values)}
+
+
+def test_rc_span_least_and_greatest_both_orders(block):
+    count = len(block.corners) + len(block.crossings)
+    rising = [0.8 + 0.5 * index / (count - 1) for index in range(count)]
+    assert sizing_step.rc_span(block, _factors(block, rising)) == pytest.approx((0.8, 1.3))
+    assert sizing_step.rc_span(block, _factors(block, rising[::-1])) == pytest.approx((0.8, 1.3))
+
+
+def test_rc_span_just_past_the_stated_span(block):
+    count = len(block.corners) + len(block.crossings)
+    low, high = block.filter["rc_span"]
+    inside = [1.0] * count
+    inside[0], inside[-1] = low, high
+    assert sizing_step.rc_span(block, _factors(block, inside)) == pytest.approx((low, high))
+    below = list(inside)
+    below[1] = low - 0.001
+    with pytest.raises(sizing_step.SizingError, match="below"):
+        sizing_step.rc_span(block, _factors(block, below))
+    above = list(inside)
+    above[2] = high + 0.001
+    with pytest.raises(sizing_step.SizingError, match="above"):
+        sizing_step.rc_span(block, _factors(block, above))
+
+
+def test_rc_span_missing_corner(block):
+    factors = _factors(block, [1.0] * (len(block.corners) + len(block.crossings)))
+    del factors["ss_hot"]
+    with pytest.raises(sizing_step.SizingError, match="ss_hot"):
+        sizing_step.rc_span(block, factors)

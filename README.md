@@ -1,18 +1,18 @@
 # microsizer
 
-microsizer sizes small analog blocks on SKY130 from a block specification and writes their
-netlists, layouts and benches. The first block is ppf8, two matched class-AB buffers driving a
-four-to-eight-phase RC polyphase filter whose eight outputs sit on a 45 degree grid at 140 and
-240 MHz.
-
-## 1 Getting started
-
 On a fresh machine, two commands are run from the repository root.
 
 ```
 make
 make test
 ```
+
+microsizer sizes small analog blocks on SKY130 from a block specification and writes their
+netlists, layouts and benches. The first block is ppf8, two matched class-AB buffers driving a
+four-to-eight-phase RC polyphase filter whose eight outputs sit on a 45 degree grid at 140 and
+240 MHz.
+
+## 1 Getting started
 
 `make` installs the Python packages that are missing, builds every view of the default
 specification (specs/ppf8.toml) and runs the sign-off. `make test` runs the unit tests with

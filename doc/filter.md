@@ -23,9 +23,10 @@ The ports are listed in the table below.
 `microsizer filter specs/ppf8.toml` sizes the filter from the specification and the kit. The
 resistor unit is res_high_po of 1.41 um by 9.65 um (6.8 squares), 2500 Ohm at tt from a kit
 operating point, with 0.67 percent mismatch sigma from the kit's body and head terms. The first
-stage takes two units in parallel (1250 Ohm), a2 one unit and b2 two units in series. The pole
-grid of the three RC stages is centred on 182.8 MHz, the geometric centre of 140 MHz times 0.71
-and 240 MHz times 1.40. The tool searches the pole spread and the side of the one MiM unit,
+stage takes two units in parallel (1250 Ohm), a2 one unit and b2 two units in series. The kit's RC
+factor spans 0.716 to 1.386 over the locked corners and the crossings, within the 0.71 to 1.40
+that the specification allows, and the pole grid of the three RC stages is centred on 182.5 MHz,
+the geometric centre of 140 MHz times 0.716 and 240 MHz times 1.386. The tool searches the pole spread and the side of the one MiM unit,
 rounds every capacitor to whole units, and takes the fewest units whose worst nodal-model figure
 over the locked corners and both tones lies within 0.65 deg and 0.3 dB. The model counts the
 body capacitance of every resistor unit and 6 fF of drawn wiring across the plates of every MiM
