@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from microsizer import filter as filter_step
-from microsizer import kit, measure, model, netlist, parasitics, poles, spec
+from microsizer import kit, layout, measure, model, netlist, parasitics, poles, spec
 
 BUILD = Path("build")
 
@@ -52,7 +52,6 @@ def step_schematic(block, arguments):
 
 
 def step_layout(block, arguments):
-    from microsizer import layout
     layout.build(str(_sizing_path(block)), str(BUILD / "layout"))
 
 
@@ -141,7 +140,8 @@ def main(argv=None):
         block = spec.load(arguments.specification)
         STEPS[arguments.step](block, arguments)
     except (spec.SpecError, netlist.NetlistError, filter_step.SizingError,
-            measure.MeasureError, kit.KitError, parasitics.ParasiticsError, ValueError) as error:
+            measure.MeasureError, kit.KitError, parasitics.ParasiticsError, layout.LayoutError,
+            ValueError) as error:
         print(f"microsizer: {error}", file=sys.stderr)
         return 1
     return 0
