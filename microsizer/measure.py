@@ -51,21 +51,6 @@ def amplitude_spread(phasors):
 
 
 # -----------------------------------------------------------------------------
-# Worst of several runs
-# -----------------------------------------------------------------------------
-
-def worst(figures):
-    """Largest value of a mapping, as (key, value); empty or NaN input fails."""
-    if not figures:
-        raise MeasureError("no figures to take the worst of")
-    for key, value in figures.items():
-        if value is None or not math.isfinite(value):
-            raise MeasureError(f"figure {key} is not a number")
-    key = max(figures, key=lambda name: figures[name])
-    return key, figures[key]
-
-
-# -----------------------------------------------------------------------------
 # Bench log
 # -----------------------------------------------------------------------------
 

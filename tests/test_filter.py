@@ -206,3 +206,15 @@ def test_rc_span_missing_corner(block):
     del factors["ss_hot"]
     with pytest.raises(sizing_step.SizingError, match="ss_hot"):
         sizing_step.rc_span(block, factors)
+
+
+def test_worst_over_corners_both_orders(block):
+    case = netlist.read_sizing(ROOT / "tests" / "cases" / "ppf8_filter_sizing.json")
+    corners = [{"name": "slow", "resistor_factor": 1.3, "capacitor_factor": 1.1},
+               {"name": "fast", "resistor_factor": 0.75, "capacitor_factor": 0.9}]
+    forward = sizing_step._worst(case, block, corners)
+    backward = sizing_step._worst(case, block, corners[::-1])
+    assert forward == backward
+    each = [sizing_step._worst(case, block, [corner]) for corner in corners]
+    assert forward == (max(item[0] for item in each), max(item[1] for item in each))
+    assert each[0] != each[1]

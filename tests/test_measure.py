@@ -32,12 +32,6 @@ def test_reversed_sense_reads_large():
     assert measure.phase_error(reversed_grid) > 90.0
 
 
-def test_worst_picks_largest_in_both_orders():
-    assert measure.worst({"a": 0.3, "b": 0.7}) == ("b", 0.7)
-    assert measure.worst({"b": 0.7, "a": 0.3}) == ("b", 0.7)
-    assert measure.worst({"a": -0.1, "b": -0.4}) == ("a", -0.1)
-
-
 def test_spread_of_unequal_amplitudes_both_orders():
     low_first = _grid(amplitudes=[0.9, 1, 1, 1, 1, 1, 1, 1.1])
     high_first = _grid(amplitudes=[1.1, 1, 1, 1, 1, 1, 1, 0.9])
@@ -51,10 +45,6 @@ def test_bad_inputs_fail():
         measure.phase_error([1, 1j])
     with pytest.raises(measure.MeasureError):
         measure.phase_error(_grid()[:7] + [0])
-    with pytest.raises(measure.MeasureError):
-        measure.worst({})
-    with pytest.raises(measure.MeasureError):
-        measure.worst({"a": float("nan")})
 
 
 def test_log_reader():
