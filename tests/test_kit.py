@@ -2,13 +2,13 @@
 # test_kit.py  Kit passives and the ngspice runner
 # -----------------------------------------------------------------------------
 
-import math
 import os
 import tomllib
 from pathlib import Path
 
 import pytest
 
+from microsizer import filter as sizing
 from microsizer import kit, ngspice
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "ppf8.limits.toml"
@@ -167,19 +167,14 @@ def test_factors_reject_bad_corners(tmp_path):
 # Mismatch
 # -----------------------------------------------------------------------------
 
-def test_unit_sigma_agrees_with_kit_terms(tmp_path):
+def test_unit_sigma_agrees_with_sizing_formula(tmp_path):
+    # The sizing picks the unit length from its formula of the kit's body and
+    # head terms, so the simulated mismatch holds that formula.
     width, length = 1.41, 9.6
     sigma = kit.unit_sigma(width, length, folder=tmp_path / "first")
     again = kit.unit_sigma(width, length, folder=tmp_path / "again")
     assert sigma == again
-
-    # Head from the kit's 345.8 Ohm um, the rest is body
-    total = kit.resistor_ohms([(width, length)], TYPICAL, folder=tmp_path / "nominal")[0]
-    head = 345.8 / (width + 0.156)
-    body = total - head
-    weff, leff = width - 0.001, length + 0.247
-    expected = math.hypot(0.0206 / math.sqrt(weff * leff) * body,
-                          0.063 / math.sqrt(width + 0.156) * head) / total
+    expected = sizing.unit_sigma(width, length)
     assert abs(sigma / expected - 1.0) <= 0.25, f"{sigma:.5f} against {expected:.5f}"
 
 
