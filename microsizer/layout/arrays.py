@@ -175,7 +175,6 @@ class ResistorRow:
         """
         unit = self.unit
         risers = []
-        column = 0
 
         def column_x(index):
             return x0 + index * unit.pitch

@@ -51,7 +51,9 @@ def write_script(sizing, out_dir):
 
 
 def run_magic(script_path, log_path):
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    root = os.environ.get("PDK_ROOT")
+    if not root or not (Path(root) / MAGICRC).is_file():
+        raise LayoutError(f"the kit's magicrc is not found under PDK_ROOT={root}")
     magic = shutil.which("magic")
     if magic is None:
         raise LayoutError("magic is not on the PATH")

@@ -2,9 +2,6 @@
 # units.py  Unit resistors and unit MiM capacitors with their taps
 # -----------------------------------------------------------------------------
 
-RES_MODEL = "sky130_fd_pr__res_high_po_1p41"
-CAP_MODEL = "sky130_fd_pr__cap_mim_m3_1"
-
 # -----------------------------------------------------------------------------
 # Routing widths
 # -----------------------------------------------------------------------------
@@ -32,6 +29,7 @@ class Resistor:
     lane = 0.32             # risers sit this far left or right of the centre
 
     def __init__(self, unit):
+        self.model = unit["model"]
         self.w = unit["w"]
         self.l = unit["l"]
         if abs(self.w - 1.41) > 1e-6:
@@ -43,7 +41,7 @@ class Resistor:
         return self.height - self.pad_centre if side == "top" else self.pad_centre
 
     def place(self, script, name, x, y, role):
-        script.device(RES_MODEL, name, x + self.inset, y, role,
+        script.device(self.model, name, x + self.inset, y, role,
                       w=self.w, l=self.l, guard=0)
 
     def strap(self, script, x_left, x_right, y, side):
@@ -82,6 +80,7 @@ class Capacitor:
     lift = 2.30             # extra gap under the lowest core row of an array
 
     def __init__(self, unit):
+        self.model = unit["model"]
         self.w = unit["w"]
         self.l = unit["l"]
         self.width = self.w + 1.86
@@ -102,7 +101,7 @@ class Capacitor:
         self.wall = self.width + 0.69          # vss wall right of the plate
 
     def place(self, script, name, x, y, role):
-        script.device(CAP_MODEL, name, x, y, role, w=self.w, l=self.l)
+        script.device(self.model, name, x, y, role, w=self.w, l=self.l)
 
     def top_contact(self, script, x, y):
         """Top plate to the metal2 stub through the metal3 pad."""
