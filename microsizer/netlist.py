@@ -107,3 +107,38 @@ def write(sizing, path, ideal=False):
     path.write_text(f"* {path.name}: written by microsizer.netlist from the sizing, "
                     f"{kind}\n" + subcircuit(sizing, ideal))
     return path
+
+
+# -----------------------------------------------------------------------------
+# Phase deck for the tool's own runs
+# -----------------------------------------------------------------------------
+
+def phase_deck(sizing, tones, title, models="", ideal=False, load="50f"):
+    """AC deck of the filter with 50 Ohm antiphase drive; prints re<t><k>, im<t><k>."""
+    outputs = sizing["stages"][-1]["outputs"]
+    lines = [f"* {title}", models, subcircuit(sizing, ideal),
+             "vp sp 0 dc 0.9 ac 0.5 0", "vn sn 0 dc 0.9 ac 0.5 180",
+             "rp sp vp 50", "rn sn vn 50",
+             f"xdut {' '.join(sizing['ports'][:-1])} 0 {sizing['cell']}"]
+    lines += [f"cl{index} {net} 0 {load}" for index, net in enumerate(outputs)]
+    lines.append(".control")
+    for tone_index, tone in enumerate(tones):
+        lines.append(f"ac lin 1 {tone} {tone}")
+        for index, net in enumerate(outputs):
+            lines.append(f"let re{tone_index}{index} = real(v({net}))")
+            lines.append(f"let im{tone_index}{index} = imag(v({net}))")
+            lines.append(f"print re{tone_index}{index} im{tone_index}{index}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def phase_figures(sizing, tones):
+    """Names of the figures that phase_deck prints."""
+    count = len(sizing["stages"][-1]["outputs"])
+    return [f"{part}{tone}{index}" for tone in range(len(tones))
+            for index in range(count) for part in ("re", "im")]
+
+
+def phasors(found, tone_index, count=8):
+    return [complex(found[f"re{tone_index}{index}"], found[f"im{tone_index}{index}"])
+            for index in range(count)]

@@ -134,34 +134,18 @@ def test_reference_topology_sizes(block, tmp_path):
 # Prediction against the kit netlist at the locked corners
 # -----------------------------------------------------------------------------
 
-def _bench(sized, corner):
-    from microsizer import ngspice
-    lines = [f"* sized filter at {corner['name']}",
-             ngspice.header(corner["process"], corner["res"], corner["cap"]),
-             f".temp {corner['temp']}", netlist.subcircuit(sized),
-             "vp sp 0 dc 0.9 ac 0.5 0", "vn sn 0 dc 0.9 ac 0.5 180", "rp sp vp 50", "rn sn vn 50",
-             f"xdut {' '.join(sized['ports'][:-1])} 0 {sized['cell']}"]
-    lines += [f"cl{index} out{index} 0 50f" for index in range(8)]
-    lines.append(".control")
-    for tone_index, tone in enumerate((140e6, 240e6)):
-        lines.append(f"ac lin 1 {tone} {tone}")
-        for index in range(8):
-            lines.append(f"let re{tone_index}{index} = real(v(out{index}))")
-            lines.append(f"let im{tone_index}{index} = imag(v(out{index}))")
-            lines.append(f"print re{tone_index}{index} im{tone_index}{index}")
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
 def test_prediction_against_kit_netlist_at_corners(block, sized, tmp_path):
     from microsizer import measure, ngspice
     factors = sized["choice"]["corner_factors"]
+    tones = (140e6, 240e6)
     for corner in block.corners:
-        names = [f"{part}{tone}{index}" for tone in (0, 1) for index in range(8) for part in ("re", "im")]
-        found = ngspice.run(_bench(sized, corner), tmp_path / corner["name"], figures=names)
-        for tone_index, tone in enumerate((140e6, 240e6)):
-            simulated = [complex(found[f"re{tone_index}{index}"], found[f"im{tone_index}{index}"])
-                         for index in range(8)]
+        models = ngspice.header(corner["process"], corner["res"], corner["cap"]) + \
+            f".temp {corner['temp']}"
+        deck = netlist.phase_deck(sized, tones, f"sized filter at {corner['name']}", models)
+        found = ngspice.run(deck, tmp_path / corner["name"],
+                            figures=netlist.phase_figures(sized, tones))
+        for tone_index, tone in enumerate(tones):
+            simulated = netlist.phasors(found, tone_index)
             predicted = model.figures(sized, tone, resistor_factor=factors[corner["name"]]["resistor"],
                                       capacitor_factor=factors[corner["name"]]["capacitor"],
                                       body_farads=factors[corner["name"]]["body_farads"])

@@ -96,29 +96,14 @@ def test_missing_input_fails(sizing):
 # Against one ngspice AC run of the ideal network
 # -----------------------------------------------------------------------------
 
-def _ideal_deck(sizing, tone):
-    lines = ["* ideal polyphase network against the nodal model",
-             netlist.subcircuit(sizing, ideal=True),
-             "vp sp 0 dc 0 ac 0.5 0", "vn sn 0 dc 0 ac 0.5 180",
-             "rp sp vp 50", "rn sn vn 50",
-             f"xdut {' '.join(sizing['ports'][:-1])} 0 {sizing['cell']}"]
-    lines += [f"cl{index} out{index} 0 50f" for index in range(8)]
-    lines += [".control", f"ac lin 1 {tone} {tone}"]
-    for index in range(8):
-        lines.append(f"let re{index} = real(v(out{index}))")
-        lines.append(f"let im{index} = imag(v(out{index}))")
-    lines.append("print " + " ".join(f"re{index} im{index}" for index in range(8)))
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
 @pytest.fixture(scope="module")
 def simulated(sizing, tmp_path_factory):
     from microsizer import ngspice
     folder = tmp_path_factory.mktemp("ideal_ac")
-    names = [f"{part}{index}" for index in range(8) for part in ("re", "im")]
-    found = ngspice.run(_ideal_deck(sizing, TONE), folder, figures=names)
-    return np.array([complex(found[f"re{index}"], found[f"im{index}"]) for index in range(8)])
+    deck = netlist.phase_deck(sizing, [TONE], "ideal polyphase network against the nodal model",
+                              ideal=True)
+    found = ngspice.run(deck, folder, figures=netlist.phase_figures(sizing, [TONE]))
+    return np.array(netlist.phasors(found, 0))
 
 
 def test_ngspice_sense_out1_lags_out0(simulated):
