@@ -2,13 +2,14 @@
 # Makefile  Sizing flow, views and sign-off of ppf8
 # -----------------------------------------------------------------------------
 
-SPEC    ?= specs/ppf8.toml
-PYTHON  ?= python3
-TOOL     = $(PYTHON) -m microsizer.cli
-BUILD    = build
-SIZING   = $(BUILD)/ppf8/filter.json
-NETLIST  = $(BUILD)/netlist/ppf8_filter.spice
-LAYOUT   = $(BUILD)/layout/ppf8_filter.gds
+SPEC      ?= specs/ppf8.toml
+PYTHON    ?= python3
+TOOL      =  $(PYTHON) -m microsizer.cli
+BUILD     =  build
+SIZING    =  $(BUILD)/ppf8/filter.json
+PREDICT   =  $(BUILD)/ppf8/predict.json
+NETLIST   =  $(BUILD)/netlist/ppf8_filter.spice
+LAYOUT    =  $(BUILD)/layout/ppf8_filter.gds
 
 .PHONY: all install test filter schematic layout predict views signoff crossings clean
 
@@ -17,31 +18,36 @@ all: install views signoff
 # -----------------------------------------------------------------------------
 # Python packages
 # -----------------------------------------------------------------------------
+# The microsizer command is installed again unless it is this checkout's own.
 
 install:
 	@$(PYTHON) -c "import numpy, scipy, sympy, pandas, pytest" 2>/dev/null || \
 		$(PYTHON) -m pip install --quiet numpy scipy sympy pandas pytest
-	@command -v microsizer >/dev/null || $(PYTHON) -m pip install --quiet -e .
+	@installed=$$(cd / && $(PYTHON) -c "import microsizer, os; \
+		print(os.path.dirname(os.path.realpath(microsizer.__file__)))" 2>/dev/null); \
+		[ "$$installed" = "$(realpath microsizer)" ] || $(PYTHON) -m pip install --quiet -e .
 
 # -----------------------------------------------------------------------------
 # Flow steps
 # -----------------------------------------------------------------------------
 
-$(SIZING): $(SPEC) signoff/ppf8.limits.toml microsizer/filter.py microsizer/kit.py microsizer/model.py
+$(SIZING): $(SPEC) signoff/ppf8.limits.toml microsizer/filter.py microsizer/kit.py \
+		microsizer/model.py microsizer/layout/units.py
 	$(TOOL) filter $(SPEC)
 
-$(NETLIST): $(SIZING) microsizer/netlist.py
+$(NETLIST): $(SIZING) microsizer/netlist.py microsizer/sizing.py
 	$(TOOL) schematic $(SPEC)
 
-$(LAYOUT): $(SIZING) $(wildcard microsizer/layout/*.py)
+$(LAYOUT): $(SIZING) microsizer/sizing.py $(wildcard microsizer/layout/*.py)
 	$(TOOL) layout $(SPEC)
+
+$(PREDICT): $(SIZING) microsizer/model.py microsizer/sizing.py microsizer/cli.py
+	$(TOOL) predict $(SPEC)
 
 filter: $(SIZING)
 schematic: $(NETLIST)
 layout: $(LAYOUT)
-
-predict: $(SIZING)
-	$(TOOL) predict $(SPEC)
+predict: $(PREDICT)
 
 views: schematic layout predict
 
@@ -53,6 +59,7 @@ test:
 	$(PYTHON) -m pytest -q
 
 signoff: views
+	@echo "signoff run: DRC, LVS, extraction, the phase bench at three corners and 40 samples, about a minute"
 	signoff run signoff/ppf8.toml
 
 # Crossings of the operating range, run outside CI on the schematic

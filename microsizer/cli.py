@@ -5,16 +5,36 @@
 import argparse
 import json
 import sys
+import time
 from pathlib import Path
 
 from microsizer import filter as filter_step
 from microsizer import kit, layout, measure, model, netlist, parasitics, poles, spec
+from microsizer import sizing as sizing_file
 
-BUILD = Path("build")
+
+def _build(block):
+    return block.root / "build"
 
 
 def _sizing_path(block):
-    return BUILD / block.name / "filter.json"
+    return _build(block) / block.name / "filter.json"
+
+
+def _read_sizing(block, predict=False):
+    corners = [corner["name"] for corner in block.corners] if predict else None
+    return sizing_file.read(_sizing_path(block), corners)
+
+
+def _mhz(hertz):
+    return f"{hertz / 1e6:g} MHz"
+
+
+def _shown(path):
+    try:
+        return Path(path).resolve().relative_to(Path.cwd().resolve())
+    except ValueError:
+        return path
 
 
 # -----------------------------------------------------------------------------
@@ -34,25 +54,36 @@ def step_poles(block, arguments):
 
 
 def step_filter(block, arguments):
-    sizing = filter_step.size(block, run_folder=str(BUILD / "kit"))
+    low, high = block.filter["capacitor_sides"]
+    print(f"filter: kit runs at {len(block.corners) + len(block.crossings)} corners, then a "
+          f"search of MiM sides {low:g} to {high:g} um and pole spreads", flush=True)
+    started = time.monotonic()
+    sizing = filter_step.size(block, _build(block) / "kit")
+    filter_step.require_budget(sizing, block)
     path = filter_step.write(sizing, _sizing_path(block))
     choice = sizing["choice"]
-    print(f"{path}: capacitor units {choice['capacitor_units']} of "
-          f"{sizing['capacitor_unit']['w']} um, resistor unit "
+    print(f"{_shown(path)}: capacitor units {choice['capacitor_units']} of "
+          f"{sizing['capacitor_unit']['w']:g} um, resistor unit "
           f"{sizing['resistor_unit']['ohms']:.1f} Ohm, pole spread {choice['pole_spread']:.2f}, "
-          f"predicted {choice['predicted_err_deg']:.3f} deg, {choice['predicted_spread_db']:.3f} dB")
-    if not choice["meets_budget"]:
-        print("the best filter misses the topology budget", file=sys.stderr)
+          f"predicted {choice['predicted_err_deg']:.3f} deg, {choice['predicted_spread_db']:.3f} dB, "
+          f"devices {choice['device_area_um2']:,.0f} um2, {time.monotonic() - started:.0f} s")
+    if choice["sides_outside_rc_span"]:
+        print(f"filter: {choice['sides_outside_rc_span']} MiM sides were not tried, "
+              "their RC span leaves filter.rc_span")
 
 
 def step_schematic(block, arguments):
-    sizing = netlist.read_sizing(_sizing_path(block))
-    path = netlist.write(sizing, BUILD / "netlist" / f"{sizing['cell']}.spice")
-    print(path)
+    sizing = _read_sizing(block)
+    path = netlist.write(sizing, _build(block) / "netlist" / f"{sizing['cell']}.spice")
+    print(_shown(path))
 
 
 def step_layout(block, arguments):
-    layout.build(str(_sizing_path(block)), str(BUILD / "layout"))
+    sizing = _read_sizing(block)
+    print(f"layout: Magic draws {sizing['cell']}, about 10 s", flush=True)
+    result = layout.build(_sizing_path(block), _build(block) / "layout")
+    print(f"{_shown(result['gds'])}: {result['width']:.2f} x {result['height']:.2f} um, "
+          f"Magic {result['magic_seconds']:g} s")
 
 
 def _corner_figures(block, sizing, **options):
@@ -72,16 +103,16 @@ def _corner_figures(block, sizing, **options):
 
 def _print_rows(rows, label=""):
     for row in rows:
-        print(f"{row['corner']:8s} {row['fif'] / 1e6:6.0f} MHz {label} err {row['err_deg']:6.3f} deg  "
+        print(f"{row['corner']:8s} {_mhz(row['fif']):>10s} {label} err {row['err_deg']:6.3f} deg  "
               f"spread {row['spread_db']:6.3f} dB  gain {row['gain']:.4f}")
 
 
 def step_predict(block, arguments):
-    sizing = netlist.read_sizing(_sizing_path(block))
+    sizing = _read_sizing(block, predict=True)
     rows = _corner_figures(block, sizing,
                            unit_wiring=sizing["capacitor_unit"].get("wiring_farads", 0.0))
     _print_rows(rows)
-    path = BUILD / block.name / "predict.json"
+    path = _build(block) / block.name / "predict.json"
     path.write_text(json.dumps(rows, indent=1) + "\n")
 
 
@@ -93,15 +124,16 @@ def step_crossings(block, arguments):
         for key, value in corner.items():
             lines.append(f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value}")
         lines.append("")
-    path = BUILD / block.name / "crossings.toml"
+    path = _build(block) / block.name / "crossings.toml"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
-    print(path)
+    print(_shown(path))
 
 
 def step_extracted(block, arguments):
-    sizing = netlist.read_sizing(_sizing_path(block))
-    path = arguments.netlist or f"build/signoff/{block.name}/netlists/{sizing['cell']}.spice"
+    sizing = _read_sizing(block, predict=True)
+    path = arguments.netlist or (_build(block) / "signoff" / block.name / "netlists"
+                                 / f"{sizing['cell']}.spice")
     pairs = parasitics.read(path, sizing["cell"])
     total = parasitics.totals(pairs)
     for name, members in parasitics.classes(sizing).items():
@@ -139,10 +171,14 @@ def main(argv=None):
     try:
         block = spec.load(arguments.specification)
         STEPS[arguments.step](block, arguments)
-    except (spec.SpecError, netlist.NetlistError, filter_step.SizingError,
+    except (spec.SpecError, sizing_file.SizingFileError, filter_step.SizingError,
             measure.MeasureError, kit.KitError, parasitics.ParasiticsError, layout.LayoutError,
             ValueError) as error:
         print(f"microsizer: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        where = f"{error.filename}: " if error.filename else ""
+        print(f"microsizer: {where}{error.strerror or error}", file=sys.stderr)
         return 1
     return 0
 

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from microsizer import kit, model, poles
+from microsizer import kit, model, netlist, poles
+from microsizer.layout import units as units_layout
 
 RESISTOR_MODEL = "sky130_fd_pr__res_high_po_1p41"
 CAPACITOR_MODEL = "sky130_fd_pr__cap_mim_m3_1"
@@ -28,6 +29,10 @@ class SizingError(Exception):
     pass
 
 
+class SpanError(SizingError):
+    pass
+
+
 # -----------------------------------------------------------------------------
 # Resistor unit
 # -----------------------------------------------------------------------------
@@ -41,7 +46,7 @@ def unit_sigma(width, length, ohms_per_square=325.0):
     return math.hypot(body_sigma, head_sigma) / (body + head)
 
 
-def resistor_unit(spec, typical):
+def resistor_unit(spec, typical, folder):
     """Length and value of the unit, so that the first stage is whole units.
 
     The resistance is linear in length, so two kit operating points fix it.
@@ -50,7 +55,8 @@ def resistor_unit(spec, typical):
     """
     width = spec.filter["resistor_width"]
     short, long = 5.0, 20.0
-    values = kit.resistor_ohms([(width, short), (width, long)], typical)
+    values = kit.resistor_ohms([(width, short), (width, long)], typical,
+                               folder=Path(folder) / "resistor_law")
     slope = (values[1] - values[0]) / (long - short)
     offset = values[0] - slope * short
     target = spec.filter["first_stage_ohms"]
@@ -60,7 +66,7 @@ def resistor_unit(spec, typical):
             continue
         if unit_sigma(width, length) > spec.filter["unit_sigma_max"]:
             continue
-        ohms = kit.resistor_ohms([(width, length)], typical)[0]
+        ohms = kit.resistor_ohms([(width, length)], typical, folder=Path(folder) / "resistor")[0]
         return {"model": RESISTOR_MODEL, "w": width, "l": length, "ohms": ohms,
                 "sigma": unit_sigma(width, length), "first_parallel": parallel}
     raise SizingError("filter.first_stage_ohms: no unit of 1 to 8 in parallel meets "
@@ -80,18 +86,17 @@ def arranged_ohms(counts, unit_ohms):
 
 
 # -----------------------------------------------------------------------------
-# Capacitor unit
+# Area of the devices
 # -----------------------------------------------------------------------------
 
-def capacitor_law(typical):
-    """C = k (side + d)^2 for a square MiM unit, fitted to two kit runs."""
-    small, large = 4.0, 10.0
-    first = kit.capacitor_farads(small, small, typical)
-    second = kit.capacitor_farads(large, large, typical)
-    root_first, root_second = math.sqrt(first), math.sqrt(second)
-    scale = ((root_second - root_first) / (large - small)) ** 2
-    offset = root_first / math.sqrt(scale) - small
-    return lambda side: scale * (side + offset) ** 2
+def device_area(resistor, side, stage_list):
+    """Footprint of every resistor and capacitor unit, dummies and routing left out."""
+    resistors = capacitors = 0
+    for stage in stage_list:
+        resistors += sum(series * parallel for *_, series, parallel in netlist.strings(stage))
+        capacitors += sum(units for *_, units in netlist.capacitors(stage))
+    return (resistors * units_layout.resistor_footprint(resistor["w"], resistor["l"])
+            + capacitors * units_layout.capacitor_footprint(side))
 
 
 # -----------------------------------------------------------------------------
@@ -136,7 +141,7 @@ def stages(topology, resistors, capacitor_units, neighbour_units):
 
 def _worst(sizing, spec, corners):
     table = model.corner_figures(sizing, spec.tones, corners, load=spec.load["capacitance"],
-                                 unit_wiring=spec.filter["unit_wiring"])
+                                 unit_wiring=sizing["capacitor_unit"]["wiring_farads"])
     error = max(figures["err_deg"] for figures in table.values())
     spread = max(figures["spread_db"] for figures in table.values())
     return error, spread
@@ -174,32 +179,38 @@ def rc_span(spec, factors):
     greatest = max(values, key=values.get)
     low, high = spec.filter["rc_span"]
     if values[least] < low:
-        raise SizingError(f"filter.rc_span: corner {least} has RC factor {values[least]:.3f}, "
+        raise SpanError(f"filter.rc_span: corner {least} has RC factor {values[least]:.3f}, "
                           f"below {low}")
     if values[greatest] > high:
-        raise SizingError(f"filter.rc_span: corner {greatest} has RC factor "
+        raise SpanError(f"filter.rc_span: corner {greatest} has RC factor "
                           f"{values[greatest]:.3f}, above {high}")
     return values[least], values[greatest]
 
 
-def size(spec, factors=None, run_folder="build/kit"):
-    """Size the filter of a specification; returns the sizing dictionary."""
+def fit_sides(spec):
+    """Three MiM sides that fix the kit's capacitor law over the search range."""
+    low, high = spec.filter["capacitor_sides"]
+    return (low, (low + high) / 2, high)
+
+
+def size(spec, folder, factors=None):
+    """Size the filter of a specification; returns the sizing dictionary.
+
+    Candidates whose devices alone exceed the area row are dropped, and a
+    unit side whose RC span over the corners leaves the stated span is not
+    tried. choice.meets_budget tells whether the topology budget is met.
+    """
+    folder = Path(folder)
     typical = dict(spec.corners[0], name="typical", process="tt", temp=27.0, res="typ", cap="typ")
-    resistor = resistor_unit(spec, typical)
-    law = capacitor_law(typical)
+    resistor = resistor_unit(spec, typical, folder)
     if factors is None:
-        factors = kit.rc_factors((resistor["w"], resistor["l"]), (7.0, 7.0),
-                                 spec.corners + spec.crossings, folder=run_folder)
-    rc_low, rc_high = rc_span(spec, factors)
-    for corner in spec.corners:
-        factors[corner["name"]]["body_farads"] = kit.resistor_body_farads(
-            resistor["w"], resistor["l"], corner, folder=Path(run_folder) / f"body_{corner['name']}")
+        factors = kit.rc_factors((resistor["w"], resistor["l"]), fit_sides(spec),
+                                 spec.corners + spec.crossings, folder=folder)
+    body = {corner["name"]: kit.resistor_body_farads(resistor["w"], resistor["l"], corner,
+                                                     folder=folder / f"body_{corner['name']}")
+            for corner in spec.corners}
     resistor["body_farads"] = kit.resistor_body_farads(resistor["w"], resistor["l"], typical,
-                                                       folder=Path(run_folder) / "body_typical")
-    corners = [dict(corner, resistor_factor=factors[corner["name"]]["resistor"],
-                    capacitor_factor=factors[corner["name"]]["capacitor"],
-                    body_farads=factors[corner["name"]]["body_farads"])
-               for corner in spec.corners]
+                                                       folder=folder / "body_typical")
 
     ratio = spec.filter["stage_ratio"]
     first = resistor["ohms"] / resistor["first_parallel"]
@@ -212,53 +223,102 @@ def size(spec, factors=None, run_folder="build/kit"):
     low, high = spec.filter["capacitor_sides"]
     sides = np.arange(low, high + 1e-9, SIDE_STEP)
 
-    candidates = []
-    for spread in SPREADS:
-        grid = poles.centred(spec.tones[0], spec.tones[-1], rc_low, rc_high, rc_stages, spread)
-        values = poles.capacitors(impedances, grid)
-        for side in sides:
-            unit = law(side)
-            drawn = unit + spec.filter["unit_wiring"]
-            counts = [max(1, round(value / drawn)) for value in values]
-            sizing = _sizing(spec, resistor, side, unit, stages(spec.topology, resistors, counts,
-                                                                neighbour))
+    candidates, outside, oversized = [], [], []
+    for side in sides:
+        side = round(float(side), 2)
+        at_side = kit.at_side(factors, side)
+        try:
+            rc_low, rc_high = rc_span(spec, at_side)
+        except SpanError as error:
+            outside.append(f"{side} um ({error})")
+            continue
+        corners = [dict(corner, resistor_factor=at_side[corner["name"]]["resistor"],
+                        capacitor_factor=at_side[corner["name"]]["capacitor"],
+                        body_farads=body[corner["name"]])
+                   for corner in spec.corners]
+        unit = kit.capacitor_farads_at(factors[spec.corners[0]["name"]]["reference_fit"], side)
+        wiring = units_layout.mim_wiring(side)
+        for spread in SPREADS:
+            grid = poles.centred(spec.tones[0], spec.tones[-1], rc_low, rc_high, rc_stages,
+                                 spread)
+            values = poles.capacitors(impedances, grid)
+            counts = [max(1, round(value / (unit + wiring))) for value in values]
+            stage_list = stages(spec.topology, resistors, counts, neighbour)
+            area = device_area(resistor, side, stage_list)
+            if area > spec.area_um2:
+                oversized.append(area)
+                continue
+            sizing = _sizing(resistor, side, unit, wiring, stage_list)
             error, amplitude = _worst(sizing, spec, corners)
             total = sum(count * (4 if index < 2 else 8) for index, count in enumerate(counts))
-            candidates.append({"spread": float(spread), "side": round(float(side), 2),
-                               "counts": counts, "units": total, "err_deg": error,
-                               "spread_db": amplitude, "poles_hz": grid})
+            candidates.append({"spread": float(spread), "side": side, "counts": counts,
+                               "units": total, "area_um2": area, "err_deg": error,
+                               "spread_db": amplitude, "poles_hz": grid,
+                               "rc_span": [rc_low, rc_high]})
+    if not candidates:
+        if oversized:
+            raise SizingError(f"the devices alone take at least {min(oversized):,.0f} um2, "
+                              f"over the area row of {spec.area_um2:,.0f} um2")
+        raise SizingError("filter.capacitor_sides: no side keeps the RC span within "
+                          f"filter.rc_span, {'; '.join(outside[:2])}")
 
     chosen, meeting = choose(candidates, spec.budget["phase_deg"], spec.budget["spread_db"])
 
     side = chosen["side"]
-    unit = kit.capacitor_farads(side, side, typical)
-    sizing = _sizing(spec, resistor, side, unit, stages(spec.topology, resistors,
-                                                        chosen["counts"], neighbour))
+    unit = kit.capacitor_farads(side, side, typical, folder=folder / "capacitor_typical")
+    at_side = kit.at_side(factors, side)
+    sizing = _sizing(resistor, side, unit, units_layout.mim_wiring(side),
+                     stages(spec.topology, resistors, chosen["counts"], neighbour))
+    corners = [dict(corner, resistor_factor=at_side[corner["name"]]["resistor"],
+                    capacitor_factor=at_side[corner["name"]]["capacitor"],
+                    body_farads=body[corner["name"]])
+               for corner in spec.corners]
     error, amplitude = _worst(sizing, spec, corners)
+    corner_factors = {}
+    for name, entry in at_side.items():
+        corner_factors[name] = {key: entry[key] for key in ("resistor", "capacitor", "rc",
+                                                            "ohms", "farads")}
+        if name in body:
+            corner_factors[name]["body_farads"] = body[name]
     sizing["choice"] = {
         "topology": spec.topology,
-        "rc_span": [rc_low, rc_high],
+        "rc_span": chosen["rc_span"],
         "pole_spread": chosen["spread"],
         "poles_hz": chosen["poles_hz"],
         "stage_ohms": impedances,
         "capacitor_units": chosen["counts"],
         "total_capacitor_units": chosen["units"],
+        "device_area_um2": chosen["area_um2"],
+        "sides_outside_rc_span": len(outside),
         "meets_budget": meeting,
         "predicted_err_deg": error,
         "predicted_spread_db": amplitude,
-        "corner_factors": factors,
+        "corner_factors": corner_factors,
     }
     return sizing
 
 
-def _sizing(spec, resistor, side, unit, stage_list):
+def require_budget(sizing, spec):
+    """Stop with the best figures when the chosen filter misses the topology budget."""
+    choice = sizing["choice"]
+    if choice["meets_budget"]:
+        return
+    raise SizingError(
+        f"the best filter misses the topology budget: {choice['predicted_err_deg']:.2f} deg "
+        f"(budget {spec.budget['phase_deg']:g}) and {choice['predicted_spread_db']:.2f} dB "
+        f"(budget {spec.budget['spread_db']:g}), {choice['total_capacitor_units']} MiM units "
+        f"of {sizing['capacitor_unit']['w']:g} um at pole spread {choice['pole_spread']:.2f}; "
+        "no sizing is written")
+
+
+def _sizing(resistor, side, unit, wiring, stage_list):
     return {
         "cell": CELL,
         "ports": PORTS,
         "resistor_unit": {key: resistor[key]
                           for key in ("model", "w", "l", "ohms", "sigma", "body_farads")},
         "capacitor_unit": {"model": CAPACITOR_MODEL, "w": side, "l": side, "farads": unit,
-                           "wiring_farads": spec.filter["unit_wiring"]},
+                           "wiring_farads": wiring},
         "stages": stage_list,
     }
 

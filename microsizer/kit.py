@@ -9,6 +9,8 @@ import statistics
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from microsizer import ngspice
 
 RESISTOR = "sky130_fd_pr__res_high_po"
@@ -101,14 +103,17 @@ def _resistor_parts(sizes, start=0):
     return elements, control, names
 
 
-def _capacitor_parts(width, length):
+def _capacitor_parts(sizes):
     # The MiM model is a plain capacitor between c0 and c1, so |I| at one
     # frequency gives C exactly.
-    elements = ["vc pc 0 dc 0 ac 1", f"xc pc 0 {CAPACITOR} w={width:g} l={length:g}"]
-    control = [f"ac lin 1 {AC_HERTZ:g} {AC_HERTZ:g}",
-               f"let farads = mag(i(vc))/{2 * math.pi * AC_HERTZ!r}",
-               "print farads"]
-    return elements, control, ["farads"]
+    elements, control, names = [], [f"ac lin 1 {AC_HERTZ:g} {AC_HERTZ:g}"], []
+    for index, (width, length) in enumerate(sizes):
+        elements += [f"vc{index} pc{index} 0 dc 0 ac 1",
+                     f"xc{index} pc{index} 0 {CAPACITOR} w={width:g} l={length:g}"]
+        control += [f"let farads{index} = mag(i(vc{index}))/{2 * math.pi * AC_HERTZ!r}",
+                    f"print farads{index}"]
+        names.append(f"farads{index}")
+    return elements, control, names
 
 
 def _run(deck, folder, names):
@@ -148,10 +153,10 @@ def capacitor_farads(width, length, corner, folder=None):
     width, length = _size(width, length, CAPACITOR)
     folder = Path(folder) if folder else DEFAULT_FOLDER / f"capacitor_{corner['name']}"
 
-    elements, control, names = _capacitor_parts(width, length)
+    elements, control, names = _capacitor_parts([(width, length)])
     deck = _deck("cap_mim_m3_1 at 1 MHz", corner, elements, control)
     found = _run(deck, folder, names)
-    return _positive(found["farads"], f"{CAPACITOR} {width} x {length}")
+    return _positive(found[names[0]], f"{CAPACITOR} {width} x {length}")
 
 
 def resistor_body_farads(width, length, corner, folder=None):
@@ -174,21 +179,39 @@ def resistor_body_farads(width, length, corner, folder=None):
 # Corner factors
 # -----------------------------------------------------------------------------
 
-def _corner_values(corner, resistor, capacitor, folder):
+def _corner_values(corner, resistor, sides, folder):
     resistor_elements, resistor_control, resistor_names = _resistor_parts([resistor])
-    capacitor_elements, capacitor_control, capacitor_names = _capacitor_parts(*capacitor)
+    capacitor_elements, capacitor_control, capacitor_names = _capacitor_parts(
+        [(side, side) for side in sides])
     deck = _deck("resistor and capacitor units", corner,
                  resistor_elements + capacitor_elements,
                  resistor_control + capacitor_control)
     found = _run(deck, folder, resistor_names + capacitor_names)
-    return (_positive(found[resistor_names[0]], f"{RESISTOR} at {corner['name']}"),
-            _positive(found["farads"], f"{CAPACITOR} at {corner['name']}"))
+    ohms = _positive(found[resistor_names[0]], f"{RESISTOR} at {corner['name']}")
+    farads = [_positive(found[name], f"{CAPACITOR} {side} um at {corner['name']}")
+              for name, side in zip(capacitor_names, sides)]
+    return ohms, farads
 
 
-def rc_factors(resistor, capacitor, corners, folder=DEFAULT_FOLDER):
-    """R and C of each corner relative to tt at 27 C, one ngspice run a corner."""
+def capacitor_fit(sides, farads):
+    """Coefficients of C = a s^2 + b s + c through the measured square units.
+
+    The kit's MiM is an area term on the side grown by a corner offset, so
+    three sides fix it exactly at every corner.
+    """
+    return [float(value) for value in np.polyfit(sides, farads, 2)]
+
+
+def rc_factors(resistor, sides, corners, folder=DEFAULT_FOLDER):
+    """R of each corner relative to tt at 27 C, and the MiM law of each corner.
+
+    One ngspice run a corner measures the resistor unit and square MiM units
+    of the given sides. capacitor_factor() then gives the factor of any side.
+    """
     resistor = _size(*resistor, RESISTOR)
-    capacitor = _size(*capacitor, CAPACITOR)
+    sides = [_size(side, side, CAPACITOR)[0] for side in sides]
+    if len(set(sides)) < 3:
+        raise KitError(f"rc_factors: three different MiM sides are needed, got {sides}")
     corners = [_corner(corner) for corner in corners]
     if not corners:
         raise KitError("rc_factors: no corners given")
@@ -202,23 +225,43 @@ def rc_factors(resistor, capacitor, corners, folder=DEFAULT_FOLDER):
     workers = max(1, min(MAX_PROCESSES, os.cpu_count() or 1, len(jobs)))
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {corner["name"]: pool.submit(_corner_values, corner, resistor, capacitor,
+        futures = {corner["name"]: pool.submit(_corner_values, corner, resistor, sides,
                                                folder / f"rc_{corner['name']}")
                    for corner in jobs}
         values = {name: future.result() for name, future in futures.items()}
 
     ohms, farads = values[REFERENCE["name"]]
+    reference = capacitor_fit(sides, farads)
     factors = {}
     for name in names:
         corner_ohms, corner_farads = values[name]
         factors[name] = {
-            "resistor":  corner_ohms / ohms,
-            "capacitor": corner_farads / farads,
-            "rc":        corner_ohms * corner_farads / (ohms * farads),
-            "ohms":      corner_ohms,
-            "farads":    corner_farads,
+            "resistor":      corner_ohms / ohms,
+            "ohms":          corner_ohms,
+            "capacitor_fit": capacitor_fit(sides, corner_farads),
+            "reference_fit": reference,
         }
     return factors
+
+
+def capacitor_farads_at(fit, side):
+    return float(np.polyval(fit, side))
+
+
+def capacitor_factor(entry, side):
+    """C of a square unit of this side at the corner of entry, relative to tt."""
+    return capacitor_farads_at(entry["capacitor_fit"], side) / \
+        capacitor_farads_at(entry["reference_fit"], side)
+
+
+def at_side(factors, side):
+    """Corner factors with the capacitor factor of one unit side."""
+    found = {}
+    for name, entry in factors.items():
+        capacitor = capacitor_factor(entry, side)
+        found[name] = dict(entry, capacitor=capacitor, rc=entry["resistor"] * capacitor,
+                           farads=capacitor_farads_at(entry["capacitor_fit"], side))
+    return found
 
 
 # -----------------------------------------------------------------------------

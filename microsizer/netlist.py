@@ -2,30 +2,7 @@
 # netlist.py  SPICE netlist of the sized filter
 # -----------------------------------------------------------------------------
 
-import json
 from pathlib import Path
-
-
-class NetlistError(Exception):
-    pass
-
-
-# -----------------------------------------------------------------------------
-# Sizing file
-# -----------------------------------------------------------------------------
-
-def read_sizing(path):
-    path = Path(path)
-    if not path.is_file():
-        raise NetlistError(f"{path}: sizing file not found")
-    try:
-        sizing = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise NetlistError(f"{path}: not valid JSON ({error})") from None
-    for key in ("cell", "ports", "resistor_unit", "capacitor_unit", "stages"):
-        if key not in sizing:
-            raise NetlistError(f"{path}: field '{key}' is missing")
-    return sizing
 
 
 # -----------------------------------------------------------------------------

@@ -62,7 +62,6 @@ FIELDS = {
         "unit_sigma_max":   (NUMBER, 1e-4, 0.1),
         "neighbour_units":  (NUMBERS, 1, 50),
         "capacitor_sides":  (NUMBERS, 2.0, 30.0),
-        "unit_wiring":      (NUMBER, 0.0, 50e-15),
     },
 }
 
@@ -79,6 +78,7 @@ CORNER_FIELDS = {
 @dataclass
 class Spec:
     path: Path
+    root: Path
     name: str
     kit: str
     topology: str
@@ -89,6 +89,7 @@ class Spec:
     filter: dict
     corners: list
     crossings: list
+    area_um2: float
 
 
 # -----------------------------------------------------------------------------
@@ -143,6 +144,15 @@ def _corners(where, entries):
     return corners
 
 
+def _area(limits):
+    rows = [row for row in limits.get("spec", []) if isinstance(row, dict)
+            and str(row.get("figure", "")).endswith(".area_um2") and "max" in row]
+    if len(rows) != 1:
+        raise SpecError("limits file: expected one area row with a max, found "
+                        f"{len(rows)}")
+    return _number("limits area.max", rows[0]["max"], 1.0, 1e9)
+
+
 def _toml(path, what):
     if not path.is_file():
         raise SpecError(f"{path}: {what} not found")
@@ -192,8 +202,9 @@ def load(path, root=None):
                         f"'{limits.get('kit')}'")
     corners = _corners("limits corner", limits.get("corner"))
     crossings = _corners("crossing", data.get("crossing", [])) if "crossing" in data else []
+    area = _area(limits)
 
-    return Spec(path=path, name=tables["block"]["name"], kit=tables["block"]["kit"],
+    return Spec(path=path, root=root, name=tables["block"]["name"], kit=tables["block"]["kit"],
                 topology=tables["block"]["topology"], tones=tables["tones"]["frequencies"],
                 supply=supply, load=tables["load"], budget=tables["budget"],
-                filter=tables["filter"], corners=corners, crossings=crossings)
+                filter=tables["filter"], corners=corners, crossings=crossings, area_um2=area)

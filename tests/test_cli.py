@@ -2,8 +2,12 @@
 # test_cli.py  Command line of the sizing flow
 # -----------------------------------------------------------------------------
 
+import json
+import re
 import shutil
 from pathlib import Path
+
+import pytest
 
 from microsizer import cli
 
@@ -38,3 +42,118 @@ def test_schematic_without_sizing_fails(tmp_path, capsys, monkeypatch):
     monkeypatch.chdir(tmp_path)
     assert cli.main(["schematic", "specs/ppf8.toml"]) == 1
     assert "not found" in capsys.readouterr().err
+
+
+# -----------------------------------------------------------------------------
+# Sizing that must stop
+# -----------------------------------------------------------------------------
+
+def _tones(low, high):
+    return lambda text: text.replace("frequencies = [140e6, 240e6]",
+                                     f"frequencies = [{low}, {high}]")
+
+
+def test_missed_budget_stops_and_writes_no_sizing(tmp_path, capsys, monkeypatch):
+    _project(tmp_path, _tones("1.4e9", "2.4e9"))
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["filter", "specs/ppf8.toml"]) == 1
+    error = capsys.readouterr().err
+    assert "misses the topology budget" in error
+    assert re.search(r"\d+\.\d\d deg \(budget 0\.65\) and \d+\.\d\d dB", error)
+    assert not (tmp_path / "build" / "ppf8" / "filter.json").exists()
+
+
+def test_filter_over_the_area_row_stops(tmp_path, capsys, monkeypatch):
+    _project(tmp_path, _tones("1.4e6", "2.4e6"))
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["filter", "specs/ppf8.toml"]) == 1
+    assert "over the area row of 60,000 um2" in capsys.readouterr().err
+    assert not (tmp_path / "build" / "ppf8" / "filter.json").exists()
+
+
+# -----------------------------------------------------------------------------
+# Sizing file read by the later steps
+# -----------------------------------------------------------------------------
+
+def _sized(tmp_path, edit=None):
+    sizing = json.loads((ROOT / "tests" / "cases" / "ppf8_filter_sizing.json").read_text())
+    if edit:
+        edit(sizing)
+    path = tmp_path / "build" / "ppf8" / "filter.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(sizing))
+
+
+@pytest.mark.parametrize("step", ["schematic", "predict"])
+def test_bad_length_stops_every_step(tmp_path, capsys, monkeypatch, step):
+    _project(tmp_path)
+    _sized(tmp_path, lambda sizing: sizing["resistor_unit"].update(l="abc"))
+    monkeypatch.chdir(tmp_path)
+    assert cli.main([step, "specs/ppf8.toml"]) == 1
+    assert "resistor_unit.l" in capsys.readouterr().err
+    assert not (tmp_path / "build" / "netlist").exists()
+    assert not (tmp_path / "build" / "ppf8" / "predict.json").exists()
+
+
+@pytest.mark.parametrize("step", ["schematic", "predict", "layout"])
+def test_negative_count_stops_every_step(tmp_path, capsys, monkeypatch, step):
+    _project(tmp_path)
+    _sized(tmp_path, lambda sizing: sizing["stages"][0]["capacitor"].update(units=-3))
+    monkeypatch.chdir(tmp_path)
+    assert cli.main([step, "specs/ppf8.toml"]) == 1
+    assert "stages[0].capacitor.units" in capsys.readouterr().err
+
+
+def test_predict_without_choice_names_it(tmp_path, capsys, monkeypatch):
+    _project(tmp_path)
+    _sized(tmp_path, lambda sizing: sizing.pop("choice"))
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["predict", "specs/ppf8.toml"]) == 1
+    error = capsys.readouterr().err
+    assert "choice: field is missing" in error
+    assert "Traceback" not in error
+
+
+def test_unwritable_build_folder_gives_one_line(tmp_path, capsys, monkeypatch):
+    _project(tmp_path)
+    _sized(tmp_path)
+    monkeypatch.chdir(tmp_path)
+
+    # A file where the netlist folder belongs stops the writer as a read-only
+    # folder would, also for root.
+    (tmp_path / "build" / "netlist").write_text("")
+    assert cli.main(["schematic", "specs/ppf8.toml"]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("microsizer: ") and error.count("\n") == 1
+
+    def refuse(self, *arguments, **options):
+        raise PermissionError(13, "Permission denied", str(self))
+
+    monkeypatch.setattr(Path, "write_text", refuse)
+    assert cli.main(["predict", "specs/ppf8.toml"]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and "predict.json: Permission denied" in error
+
+
+# -----------------------------------------------------------------------------
+# Build folder and printed figures
+# -----------------------------------------------------------------------------
+
+def test_build_folder_follows_the_project_not_the_shell(tmp_path, monkeypatch):
+    _project(tmp_path)
+    monkeypatch.chdir(tmp_path / "specs")
+    assert cli.main(["crossings", "ppf8.toml"]) == 0
+    assert (tmp_path / "build" / "ppf8" / "crossings.toml").is_file()
+    assert not (tmp_path / "specs" / "build").exists()
+
+
+def test_tones_print_with_the_digits_they_need(tmp_path, capsys, monkeypatch):
+    assert cli._mhz(1.4e6) == "1.4 MHz"
+    assert cli._mhz(140e6) == "140 MHz"
+    assert cli._mhz(2.45e9) == "2450 MHz"
+    _project(tmp_path, _tones("1.4e6", "2.4e6"))
+    _sized(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["predict", "specs/ppf8.toml"]) == 0
+    printed = capsys.readouterr().out
+    assert "1.4 MHz" in printed and "2.4 MHz" in printed

@@ -3,13 +3,16 @@
 # -----------------------------------------------------------------------------
 
 import cmath
+import copy
 import math
 from pathlib import Path
 
 import pytest
 
 from microsizer import filter as sizing_step
+from microsizer import sizing as sizing_file
 from microsizer import kit, model, netlist, spec
+from microsizer.layout import units as units_layout
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -21,7 +24,7 @@ def block():
 
 @pytest.fixture(scope="module")
 def sized(block, tmp_path_factory):
-    return sizing_step.size(block, run_folder=str(tmp_path_factory.mktemp("kit")))
+    return sizing_step.size(block, tmp_path_factory.mktemp("kit"))
 
 
 def _candidate(units, error, spread=0.1):
@@ -125,7 +128,7 @@ def test_netlist_of_sized_filter_has_kit_devices_only(sized):
 def test_reference_topology_sizes(block, tmp_path):
     reference = spec.load(ROOT / "specs" / "ppf8.toml")
     reference.topology = "reference"
-    sized = sizing_step.size(reference, run_folder=str(tmp_path))
+    sized = sizing_step.size(reference, tmp_path)
     kinds = [stage["kind"] for stage in sized["stages"]]
     assert kinds == ["rc", "rc", "rc", "rc"]
 
@@ -193,7 +196,7 @@ def test_rc_span_missing_corner(block):
 
 
 def test_worst_over_corners_both_orders(block):
-    case = netlist.read_sizing(ROOT / "tests" / "cases" / "ppf8_filter_sizing.json")
+    case = sizing_file.read(ROOT / "tests" / "cases" / "ppf8_filter_sizing.json")
     corners = [{"name": "slow", "resistor_factor": 1.3, "capacitor_factor": 1.1},
                {"name": "fast", "resistor_factor": 0.75, "capacitor_factor": 0.9}]
     forward = sizing_step._worst(case, block, corners)
@@ -202,3 +205,56 @@ def test_worst_over_corners_both_orders(block):
     each = [sizing_step._worst(case, block, [corner]) for corner in corners]
     assert forward == (max(item[0] for item in each), max(item[1] for item in each))
     assert each[0] != each[1]
+
+
+# -----------------------------------------------------------------------------
+# Area of the devices and the budget
+# -----------------------------------------------------------------------------
+
+def test_device_area_against_hand_count():
+    case = sizing_file.read(ROOT / "tests" / "cases" / "ppf8_filter_sizing.json")
+    # 180 resistor units of 1.89 by 13.76 um and 64 MiM units of 11.16 by 8.8 um
+    hand = 180 * 1.89 * (9.6 - 0.16 + 4.32) + 64 * (7.2 + 3.96) * (7.2 + 1.6)
+    area = sizing_step.device_area(case["resistor_unit"], 7.2, case["stages"])
+    assert area == pytest.approx(hand, rel=1e-9)
+
+
+def test_area_row_just_past_the_chosen_filter(block, sized, tmp_path):
+    chosen = sized["choice"]["device_area_um2"]
+    tight = copy.copy(block)
+    tight.area_um2 = chosen
+    again = sizing_step.size(tight, tmp_path / "at")
+    assert again["choice"]["capacitor_units"] == sized["choice"]["capacitor_units"]
+    tight.area_um2 = chosen - 0.5
+    smaller = sizing_step.size(tight, tmp_path / "below")
+    assert smaller["choice"]["device_area_um2"] <= chosen - 0.5
+
+
+def test_area_row_under_the_resistors_alone_stops(block, sized, tmp_path):
+    unit = sized["resistor_unit"]
+    count = sum(series * parallel for stage in sized["stages"]
+                for *_, series, parallel in netlist.strings(stage))
+    resistors = count * units_layout.resistor_footprint(unit["w"], unit["l"])
+    tight = copy.copy(block)
+    tight.area_um2 = resistors
+    with pytest.raises(sizing_step.SizingError, match="over the area row"):
+        sizing_step.size(tight, tmp_path)
+
+
+def test_missed_budget_is_refused_with_figures(block, sized):
+    missed = copy.deepcopy(sized)
+    missed["choice"].update(meets_budget=False, predicted_err_deg=0.7, predicted_spread_db=0.31)
+    with pytest.raises(sizing_step.SizingError, match=r"0\.70 deg \(budget 0\.65\) and 0\.31 dB"):
+        sizing_step.require_budget(missed, block)
+    sizing_step.require_budget(sized, block)
+
+
+def test_capacitor_factors_are_of_the_chosen_side(sized, tmp_path):
+    side = sized["capacitor_unit"]["w"]
+    factors = sized["choice"]["corner_factors"]
+    corners = {corner["name"]: corner for corner in spec.load(ROOT / "specs" / "ppf8.toml").corners}
+    typical = kit.capacitor_farads(side, side, dict(corners["tt"], name="typical"),
+                                   folder=tmp_path / "typical")
+    for name in ("ss_hot", "ff_cold"):
+        direct = kit.capacitor_farads(side, side, corners[name], folder=tmp_path / name)
+        assert factors[name]["capacitor"] == pytest.approx(direct / typical, rel=2e-4)

@@ -19,6 +19,7 @@ RESISTORS = [(1.41, 9.6), (2.85, 12.0), (5.73, 20.0)]
 TOLERANCE = 0.01
 REFERENCE_AMPS = 100e-6
 REFERENCE_SECONDS = 100e-9
+SIDES = (4.0, 7.0, 10.0)
 
 
 def locked_corners():
@@ -64,10 +65,10 @@ def resistor_values(tmp_path_factory):
 def factors(tmp_path_factory):
     corners = locked_corners()
     folder = tmp_path_factory.mktemp("factors")
-    forward = kit.rc_factors((1.41, 9.6), (7.0, 7.0),
+    forward = kit.rc_factors((1.41, 9.6), SIDES,
                              [corners["tt"], corners["ss_hot"], corners["ff_cold"]],
                              folder=folder / "forward")
-    backward = kit.rc_factors((1.41, 9.6), (7.0, 7.0),
+    backward = kit.rc_factors((1.41, 9.6), SIDES,
                               [corners["ff_cold"], corners["ss_hot"], corners["tt"]],
                               folder=folder / "backward")
     return forward, backward
@@ -129,14 +130,27 @@ def test_capacitor_matches_charging_ramp(tmp_path):
 
 def test_factors_follow_the_corners(factors):
     forward, _ = factors
-    assert forward["tt"]["resistor"] == pytest.approx(1.0, abs=1e-9)
-    assert forward["tt"]["capacitor"] == pytest.approx(1.0, abs=1e-9)
-    assert forward["ss_hot"]["resistor"] > 1.0
-    assert forward["ss_hot"]["capacitor"] > 1.0
-    assert forward["ff_cold"]["resistor"] < 1.0
-    assert forward["ff_cold"]["capacitor"] < 1.0
-    assert forward["ss_hot"]["rc"] == pytest.approx(
-        forward["ss_hot"]["resistor"] * forward["ss_hot"]["capacitor"])
+    at = kit.at_side(forward, 7.0)
+    assert at["tt"]["resistor"] == pytest.approx(1.0, abs=1e-9)
+    assert at["tt"]["capacitor"] == pytest.approx(1.0, abs=1e-9)
+    assert at["ss_hot"]["resistor"] > 1.0
+    assert at["ss_hot"]["capacitor"] > 1.0
+    assert at["ff_cold"]["resistor"] < 1.0
+    assert at["ff_cold"]["capacitor"] < 1.0
+    assert at["ss_hot"]["rc"] == pytest.approx(at["ss_hot"]["resistor"] * at["ss_hot"]["capacitor"])
+
+
+def test_capacitor_factor_of_another_side_against_operating_points(factors, tmp_path):
+    # The corner offset of the MiM side weighs more on a small unit, so the
+    # factor at 4.6 um lies 1.3 percent from the one at 7 um at ss_hot.
+    forward, _ = factors
+    corners = locked_corners()
+    side = 4.6
+    typical = kit.capacitor_farads(side, side, TYPICAL, folder=tmp_path / "typical")
+    for name in ("ss_hot", "ff_cold"):
+        direct = kit.capacitor_farads(side, side, corners[name], folder=tmp_path / name) / typical
+        assert kit.capacitor_factor(forward[name], side) == pytest.approx(direct, rel=2e-4)
+        assert abs(kit.capacitor_factor(forward[name], 7.0) / direct - 1.0) > 0.005
 
 
 def test_factors_do_not_depend_on_corner_order(factors):
@@ -151,16 +165,18 @@ def test_factors_reject_bad_corners(tmp_path):
     corners = locked_corners()
     missing = {key: value for key, value in corners["tt"].items() if key != "res"}
     with pytest.raises(kit.KitError, match="res"):
-        kit.rc_factors((1.41, 9.6), (7.0, 7.0), [missing], folder=tmp_path)
+        kit.rc_factors((1.41, 9.6), SIDES, [missing], folder=tmp_path)
     with pytest.raises(kit.KitError, match="twice|unique"):
-        kit.rc_factors((1.41, 9.6), (7.0, 7.0), [corners["tt"], corners["tt"]],
+        kit.rc_factors((1.41, 9.6), SIDES, [corners["tt"], corners["tt"]],
                        folder=tmp_path)
     with pytest.raises(kit.KitError, match="xx"):
-        kit.rc_factors((1.41, 9.6), (7.0, 7.0), [dict(corners["tt"], process="xx")],
+        kit.rc_factors((1.41, 9.6), SIDES, [dict(corners["tt"], process="xx")],
                        folder=tmp_path)
     with pytest.raises(kit.KitError, match="temp"):
-        kit.rc_factors((1.41, 9.6), (7.0, 7.0), [dict(corners["tt"], temp="hot")],
+        kit.rc_factors((1.41, 9.6), SIDES, [dict(corners["tt"], temp="hot")],
                        folder=tmp_path)
+    with pytest.raises(kit.KitError, match="three different"):
+        kit.rc_factors((1.41, 9.6), (7.0, 7.0, 10.0), [corners["tt"]], folder=tmp_path)
 
 
 # -----------------------------------------------------------------------------

@@ -3,12 +3,12 @@
 # -----------------------------------------------------------------------------
 
 import re
-import shutil
 from pathlib import Path
 
 import pytest
 
 from microsizer import netlist
+from microsizer import sizing as sizing_file
 from microsizer.layout import LayoutError, build, write_script
 from microsizer.layout.arrays import ColumnArray
 from microsizer.layout.filter import band_nodes, sections
@@ -21,7 +21,7 @@ CAP = "sky130_fd_pr__cap_mim_m3_1"
 
 @pytest.fixture(scope="module")
 def written(tmp_path_factory):
-    sizing = netlist.read_sizing(CASE)
+    sizing = sizing_file.read(CASE)
     path, script, _ = write_script(sizing, tmp_path_factory.mktemp("layout"))
     names = re.findall(r"^magic::gencell sky130::(\S+) (\S+)", path.read_text(), re.M)
     return sizing, script, names, path.read_text()
@@ -157,10 +157,18 @@ def test_sizing_with_bad_stage_names_file(tmp_path):
 # The one run of Magic (about 10 s)
 # -----------------------------------------------------------------------------
 
-@pytest.mark.skipif(shutil.which("magic") is None, reason="magic is not installed")
-def test_magic_run_writes_gds_and_mag(tmp_path):
+def test_magic_run_writes_gds_and_mag(tmp_path, monkeypatch):
     result = build(CASE, tmp_path)
     assert result["gds"].stat().st_size > 0
     mag = result["mag"].read_text()
-    for port in netlist.read_sizing(CASE)["ports"]:
+    for port in sizing_file.read(CASE)["ports"]:
         assert re.search(rf"^rlabel metal\d .* {port}$", mag, re.M), port
+
+    # a failed run keeps the last good views
+    views = sorted(path.name for path in tmp_path.iterdir())
+    gds = result["gds"].read_bytes()
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(LayoutError, match="magicrc.*last layout is kept"):
+        build(CASE, tmp_path)
+    assert sorted(path.name for path in tmp_path.iterdir()) == views
+    assert result["gds"].read_bytes() == gds and result["mag"].read_text() == mag

@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from microsizer import measure, model, netlist
+from microsizer import sizing as sizing_file
 
 CASE = Path(__file__).parent / "cases" / "ppf8_filter_sizing.json"
 TONE = 140e6
@@ -17,7 +18,7 @@ TONE = 140e6
 
 @pytest.fixture(scope="module")
 def sizing():
-    return netlist.read_sizing(CASE)
+    return sizing_file.read(CASE)
 
 
 def test_sense_out1_lags_out0(sizing):

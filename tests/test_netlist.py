@@ -7,13 +7,14 @@ from pathlib import Path
 import pytest
 
 from microsizer import netlist
+from microsizer import sizing as sizing_file
 
 CASE = Path(__file__).parent / "cases" / "ppf8_filter_sizing.json"
 
 
 @pytest.fixture(scope="module")
 def sizing():
-    return netlist.read_sizing(CASE)
+    return sizing_file.read(CASE)
 
 
 def _devices(text, prefix):
@@ -56,16 +57,3 @@ def test_ideal_netlist_uses_values(sizing):
     text = netlist.subcircuit(sizing, ideal=True)
     assert _devices(text, "Ra1_0_0_0")[0][3] == "2500"
     assert not _devices(text, "X")
-
-
-def test_missing_and_garbled_sizing(tmp_path):
-    with pytest.raises(netlist.NetlistError, match="not found"):
-        netlist.read_sizing(tmp_path / "none.json")
-    garbled = tmp_path / "garbled.json"
-    garbled.write_text("{\"cell\": ")
-    with pytest.raises(netlist.NetlistError, match="not valid JSON"):
-        netlist.read_sizing(garbled)
-    partial = tmp_path / "partial.json"
-    partial.write_text("{\"cell\": \"x\"}")
-    with pytest.raises(netlist.NetlistError, match="ports"):
-        netlist.read_sizing(partial)

@@ -5,10 +5,11 @@
 import os
 import shutil
 import subprocess
+import tempfile
 import time
 from pathlib import Path
 
-from .. import netlist
+from .. import sizing as sizing_file
 from .filter import LayoutError, generate
 
 MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
@@ -16,8 +17,8 @@ MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
 
 def read(sizing_path):
     try:
-        return netlist.read_sizing(sizing_path)
-    except netlist.NetlistError as error:
+        return sizing_file.read(sizing_path)
+    except sizing_file.SizingFileError as error:
         raise LayoutError(str(error)) from None
 
 
@@ -64,25 +65,46 @@ def run_magic(script_path, log_path):
         done = subprocess.run(command, cwd=script_path.parent, stdin=subprocess.DEVNULL,
                               stdout=log, stderr=subprocess.STDOUT)
     if done.returncode != 0:
-        raise LayoutError(f"magic failed with code {done.returncode}, see {log_path}")
+        raise LayoutError(f"magic failed with code {done.returncode}")
     return time.monotonic() - started
 
 
 def build(sizing_path, out_dir):
-    """Draw the filter of sizing_path; return the paths of the GDS and .mag."""
+    """Draw the filter of sizing_path; return the paths of the GDS and .mag.
+
+    Magic works in a scratch folder inside out_dir, and the views in out_dir
+    are replaced only once it has written a GDS, so a failed run leaves the
+    last good layout in place.
+    """
     sizing = read(sizing_path)
     out_dir = Path(out_dir)
     cell = sizing["cell"]
-    for stale in [out_dir / f"{cell}.mag", out_dir / f"{cell}.gds",
-                  *out_dir.glob("sky130_fd_pr__*.mag")]:
-        stale.unlink(missing_ok=True)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    scratch = Path(tempfile.mkdtemp(prefix=f".{cell}.", dir=out_dir))
     try:
-        path, _, summary = write_script(sizing, out_dir)
-    except LayoutError as error:
-        raise LayoutError(f"{sizing_path}: {error}") from None
-    seconds = run_magic(path, out_dir / f"{cell}.log")
-    gds = out_dir / f"{cell}.gds"
-    if not gds.is_file():
-        raise LayoutError(f"magic wrote no {gds}, see {out_dir / (cell + '.log')}")
+        try:
+            path, _, summary = write_script(sizing, scratch)
+        except LayoutError as error:
+            raise LayoutError(f"{sizing_path}: {error}") from None
+        log = scratch / f"{cell}.log"
+        try:
+            seconds = run_magic(path, log)
+            if not (scratch / f"{cell}.gds").is_file():
+                raise LayoutError(f"magic wrote no {cell}.gds")
+        except LayoutError as error:
+            kept = out_dir / f"{cell}.failed.log"
+            if log.is_file():
+                shutil.copy(log, kept)
+                raise LayoutError(f"{error}, see {kept}; the last layout is kept") from None
+            raise LayoutError(f"{error}; the last layout is kept") from None
+
+        # new views replace the old ones only now
+        for stale in [out_dir / f"{cell}.mag", out_dir / f"{cell}.gds",
+                      out_dir / f"{cell}.failed.log", *out_dir.glob("sky130_fd_pr__*.mag")]:
+            stale.unlink(missing_ok=True)
+        for made in scratch.iterdir():
+            os.replace(made, out_dir / made.name)
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
     summary["magic_seconds"] = round(seconds, 1)
-    return {"gds": gds, "mag": out_dir / f"{cell}.mag", **summary}
+    return {"gds": out_dir / f"{cell}.gds", "mag": out_dir / f"{cell}.mag", **summary}

@@ -148,3 +148,27 @@ class Capacitor:
         """Dummy: top plate joined to the bottom plate strip."""
         x1, y1, x2, y2 = self.short
         script.paint("metal4", x + x1, y + y1, x + x2, y + y2)
+
+
+# -----------------------------------------------------------------------------
+# Footprints and drawn wiring, for the sizing
+# -----------------------------------------------------------------------------
+# A unit's footprint holds its spacing to the next unit of the same array.
+
+WIRING_FIXED  = 6.0e-15     # F across the plates of one MiM unit
+WIRING_PER_UM = 0.0         # F per um of unit side
+
+
+def resistor_footprint(width, length):
+    return (width + Resistor.pitch - 1.41) * (length - 0.16 + 2 * Resistor.head)
+
+
+def capacitor_footprint(side):
+    unit = Capacitor({"model": "", "w": side, "l": side})
+    return unit.pitch_x * unit.pitch_y
+
+
+def mim_wiring(side):
+    """Drawn wiring capacitance across the plates of one square MiM unit."""
+    return WIRING_FIXED + WIRING_PER_UM * side
+
