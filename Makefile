@@ -10,10 +10,11 @@ SIZING    =  $(BUILD)/ppf8/filter.json
 PREDICT   =  $(BUILD)/ppf8/predict.json
 NETLIST   =  $(BUILD)/netlist/ppf8_filter.spice
 LAYOUT    =  $(BUILD)/layout/ppf8_filter.gds
+EXTRACTED =  $(BUILD)/extracted/ppf8_filter.spice
 
-.PHONY: all install test filter schematic layout predict views signoff crossings clean
+.PHONY: all install test filter schematic layout predict views symmetry signoff crossings clean
 
-all: install views signoff
+all: install views symmetry signoff
 
 # -----------------------------------------------------------------------------
 # Python packages
@@ -57,6 +58,13 @@ views: schematic layout predict
 
 test:
 	$(PYTHON) -m pytest -q
+
+# Arm symmetry of the LVS reference and of the extracted filter
+symmetry: views
+	$(TOOL) symmetry $(SPEC) --netlist $(NETLIST)
+	@echo "signoff extract: Magic extraction of ppf8_filter"
+	signoff extract signoff/ppf8.toml ppf8_filter
+	$(TOOL) symmetry $(SPEC) --netlist $(EXTRACTED)
 
 signoff: views
 	@echo "signoff run: DRC, LVS, extraction, the phase bench at three corners and 40 samples, about a minute"

@@ -9,7 +9,7 @@ import time
 from pathlib import Path
 
 from microsizer import filter as filter_step
-from microsizer import kit, layout, measure, model, netlist, parasitics, poles, spec
+from microsizer import kit, layout, measure, model, netlist, parasitics, poles, spec, symmetry
 from microsizer import sizing as sizing_file
 
 
@@ -148,6 +148,16 @@ def step_extracted(block, arguments):
     _print_rows(_corner_figures(block, sizing, couplings=wiring), "with wiring")
 
 
+def step_symmetry(block, arguments):
+    sizing = _read_sizing(block)
+    path = arguments.netlist or _build(block) / "netlist" / f"{sizing['cell']}.spice"
+    print(f"symmetry: arms of every stage in {_shown(path)}")
+    found = symmetry.survey(path, sizing)
+    problems = found.problems + symmetry.compare(found, sizing)
+    print(symmetry.format_report(problems, found), end="")
+    return 1 if problems else 0
+
+
 STEPS = {
     "crossings": step_crossings,
     "extracted": step_extracted,
@@ -157,6 +167,7 @@ STEPS = {
     "schematic": step_schematic,
     "layout": step_layout,
     "predict": step_predict,
+    "symmetry": step_symmetry,
 }
 
 
@@ -165,22 +176,22 @@ def main(argv=None):
     parser.add_argument("step", choices=sorted(STEPS))
     parser.add_argument("specification")
     parser.add_argument("--spread", type=float, default=2.0, help="pole spread for 'poles'")
-    parser.add_argument("--netlist", help="extracted netlist for 'extracted'")
+    parser.add_argument("--netlist", help="netlist for 'extracted' and 'symmetry'")
     parser.add_argument("--most", type=int, default=20, help="couplings listed by 'extracted'")
     arguments = parser.parse_args(argv)
     try:
         block = spec.load(arguments.specification)
-        STEPS[arguments.step](block, arguments)
+        status = STEPS[arguments.step](block, arguments)
     except (spec.SpecError, sizing_file.SizingFileError, filter_step.SizingError,
-            measure.MeasureError, kit.KitError, parasitics.ParasiticsError, layout.LayoutError,
-            ValueError) as error:
+            symmetry.SymmetryError, measure.MeasureError, kit.KitError,
+            parasitics.ParasiticsError, layout.LayoutError, ValueError) as error:
         print(f"microsizer: {error}", file=sys.stderr)
         return 1
     except OSError as error:
         where = f"{error.filename}: " if error.filename else ""
         print(f"microsizer: {where}{error.strerror or error}", file=sys.stderr)
         return 1
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

@@ -157,3 +157,33 @@ def test_tones_print_with_the_digits_they_need(tmp_path, capsys, monkeypatch):
     assert cli.main(["predict", "specs/ppf8.toml"]) == 0
     printed = capsys.readouterr().out
     assert "1.4 MHz" in printed and "2.4 MHz" in printed
+
+
+# -----------------------------------------------------------------------------
+# Arm symmetry
+# -----------------------------------------------------------------------------
+
+def test_symmetry_step_passes_clean_and_fails_a_long_string(tmp_path, capsys, monkeypatch):
+    _project(tmp_path)
+    cases = ROOT / "tests" / "cases"
+    sizing = json.loads((cases / "symmetry_sizing.json").read_text())
+    (tmp_path / "build" / "ppf8").mkdir(parents=True)
+    (tmp_path / "build" / "ppf8" / "filter.json").write_text(json.dumps(sizing))
+    clean = cases / "symmetry_reference.spice"
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["symmetry", "specs/ppf8.toml", "--netlist", str(clean)]) == 0
+    assert capsys.readouterr().out.endswith("SYMMETRY PASS\n")
+
+    text = clean.read_text().replace("XRb1_7p_0_6 b1_7p_0_6 b1_7 ",
+                                     "XRb1_7p_0_6 b1_7p_0_6 b1_7p_0_7 ")
+    text = text.replace(".ends", f"XRb1_7p_0_7 b1_7p_0_7 b1_7 vss {sizing['resistor_unit']['model']} "
+                                 f"L={sizing['resistor_unit']['l']} mult=1 m=1\n.ends")
+    long = tmp_path / "long.spice"
+    long.write_text(text)
+    assert cli.main(["symmetry", "specs/ppf8.toml", "--netlist", str(long)]) == 1
+    printed = capsys.readouterr().out
+    assert "b1 arm 7: string from a2_0 has 8 units, the other arms 7" in printed
+    assert printed.endswith("SYMMETRY FAIL (1 problems)\n")
+
+    assert cli.main(["symmetry", "specs/ppf8.toml", "--netlist", "absent.spice"]) == 1
+    assert "absent.spice: netlist not found" in capsys.readouterr().err
