@@ -11,8 +11,9 @@ from microsizer import netlist
 from microsizer import sizing as sizing_file
 from microsizer.layout import LayoutError, build, write_script
 from microsizer.layout.arrays import ColumnArray
-from microsizer.layout.filter import band_nodes, sections
-from microsizer.layout.units import Capacitor
+from microsizer.layout.filter import (LANE_PITCH, Slices, band_nodes, free_lane, generate,
+                                      sections)
+from microsizer.layout.units import Capacitor, Resistor
 
 CASE = Path(__file__).parent / "cases" / "ppf8_filter_sizing.json"
 RES = "sky130_fd_pr__res_high_po_1p41"
@@ -172,3 +173,121 @@ def test_magic_run_writes_gds_and_mag(tmp_path, monkeypatch):
         build(CASE, tmp_path)
     assert sorted(path.name for path in tmp_path.iterdir()) == views
     assert result["gds"].read_bytes() == gds and result["mag"].read_text() == mag
+
+
+# -----------------------------------------------------------------------------
+# Other unit sides and counts
+# -----------------------------------------------------------------------------
+# The cases hold the landed sizing with the MiM side and the unit counts of
+# stages a1, a2 and b2 changed.  Their farads stay those of the 7.2 um unit,
+# which the layout does not read.
+
+CASES = Path(__file__).parent / "cases"
+SIDES = sorted(CASES.glob("layout_side*.json"))
+
+
+def drawn(name, **changes):
+    sizing = sizing_file.read(CASES / name)
+    sizing["capacitor_unit"].update(changes)
+    script, _ = generate(sizing)
+    return sizing, script
+
+
+@pytest.mark.parametrize("path", SIDES, ids=lambda path: path.stem)
+def test_other_sizings_draw_every_unit(path, tmp_path):
+    sizing = sizing_file.read(path)
+    _, script, _ = write_script(sizing, tmp_path)
+    text = netlist.subcircuit(sizing)
+    assert script.devices[(RES, "unit")] == text.count(RES)
+    assert script.devices[(CAP, "unit")] == text.count(CAP)
+
+
+def lanes_as_before(monkeypatch):
+    """Slice lanes as the generator placed them before the free lane search."""
+    init = Slices.__init__
+
+    def placed(self, *args):
+        init(self, *args)
+        pitch, centre = Resistor.pitch, self.res.centre
+        middle = ((self.tail - 1) + (self.side - 1)) / 2 * pitch + centre
+        self.lane_node = round(middle / 0.05) * 0.05
+        if abs(self.lane_node - self.lane_cap) < 0.8:
+            self.lane_node = self.lane_cap - 0.8
+        self.lane_main = (self.tail + self.main - 1) * pitch + centre + 0.615
+
+    monkeypatch.setattr(Slices, "__init__", placed)
+
+
+def slice_lanes(name):
+    sizing = sizing_file.read(CASES / name)
+    _, second = sections(sizing)
+    unit = Slices(Resistor(sizing["resistor_unit"]), Capacitor(sizing["capacitor_unit"]), *second)
+    return sorted([unit.lane_low, unit.lane_high, unit.lane_out, unit.lane_cap, *unit.shields,
+                   unit.lane_node, unit.lane_main, unit.width + unit.lane_low])
+
+
+def closest(lanes):
+    return min(second - first for first, second in zip(lanes, lanes[1:]))
+
+
+@pytest.mark.parametrize("path", SIDES, ids=lambda path: path.stem)
+def test_slice_lanes_keep_the_riser_pitch(path):
+    assert closest(slice_lanes(path.name)) >= LANE_PITCH - 1e-6
+
+
+@pytest.mark.parametrize("name", ["layout_side4p4_25_7_2.json", "layout_side5p6_9_3_1.json",
+                                  "layout_side10_9_3_1.json"])
+def test_old_slice_lanes_broke_the_riser_pitch(name, monkeypatch):
+    lanes_as_before(monkeypatch)
+    assert closest(slice_lanes(name)) < LANE_PITCH - 1e-6
+
+
+def test_old_slice_lanes_kept_the_pitch_at_the_landed_side(monkeypatch):
+    lanes_as_before(monkeypatch)
+    assert closest(slice_lanes("layout_side7p2_9_3_1.json")) >= LANE_PITCH - 1e-6
+
+
+# -----------------------------------------------------------------------------
+# Limits of the unit cells and of the slice lanes
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("changes", [{"w": 3.0}, {"w": 30.0}, {"l": 2.0}, {"w": 7.2, "l": 30.0}])
+def test_unit_sides_at_the_limits_are_drawn(changes):
+    drawn("layout_side7p2_9_3_1.json", **changes)
+
+
+@pytest.mark.parametrize("changes, name", [({"w": 2.95}, "w = 2.95"), ({"w": 30.05}, "w = 30.05"),
+                                           ({"l": 1.95}, "l = 1.95"), ({"l": 30.05}, "l = 30.05")])
+def test_unit_sides_past_the_limits_are_refused(changes, name):
+    with pytest.raises(LayoutError, match=rf"capacitor_unit\.{name} um: MiM units are drawn"):
+        drawn("layout_side7p2_9_3_1.json", **changes)
+
+
+@pytest.mark.parametrize("side", [4.80, 5.10])
+def test_even_main_string_beside_a_free_lane_is_drawn(side):
+    drawn("layout_even_main.json", w=side, l=side)
+
+
+@pytest.mark.parametrize("side", [4.85, 5.05])
+def test_even_main_string_without_a_free_lane_is_refused(side):
+    with pytest.raises(LayoutError, match="no free riser lane"):
+        drawn("layout_even_main.json", w=side, l=side)
+
+
+@pytest.mark.parametrize("taken, lane", [([1.02], 0.35), ([0.98], 1.65), ([0.36], 1.0),
+                                         ([0.37], 1.05), ([0.30, 1.70], 1.0)])
+def test_free_lane_takes_the_nearest_free_place(taken, lane):
+    assert free_lane(1.0, 0.0, 2.0, taken) == pytest.approx(lane)
+
+
+def test_free_lane_keeps_within_its_bounds():
+    assert free_lane(1.0, 0.9, 1.2, [1.0]) is None
+    assert free_lane(1.0, 0.0, 2.0, [0.40, 1.60]) is None
+    assert free_lane(1.0, 1.3, 2.0, []) == pytest.approx(1.3)
+
+
+def test_sizing_without_capacitor_unit_fails(tmp_path):
+    sizing = sizing_file.read(CASES / "layout_side7p2_9_3_1.json")
+    del sizing["capacitor_unit"]
+    with pytest.raises(LayoutError, match="cannot be drawn.*capacitor_unit"):
+        write_script(sizing, tmp_path)

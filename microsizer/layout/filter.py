@@ -2,6 +2,8 @@
 # filter.py  Floorplan and routing of the polyphase filter
 # -----------------------------------------------------------------------------
 
+import math
+
 from .. import netlist
 from .arrays import ResistorRow, ColumnArray, serpentine
 from .script import Script
@@ -26,6 +28,8 @@ ROW_GAP      = 3.00         # between resistor rows of section B, holds a tap st
 TAP_ABOVE    = 3.30         # band top to the first resistor row
 LANDING      = 1.60         # capacitor array edge to its via2 landing row
 PIN_LENGTH   = 0.60
+LANE_PITCH   = 0.64         # metal3 risers, 0.34 wide and 0.30 apart
+LANE_STEP    = 0.05
 
 
 # -----------------------------------------------------------------------------
@@ -138,6 +142,18 @@ def tie_down(script, band, x, y_strip):
 # Section B slices
 # -----------------------------------------------------------------------------
 
+def free_lane(wanted, low, high, taken):
+    """Lane nearest wanted, within low and high, a riser pitch from the taken ones."""
+    first = math.ceil(low / LANE_STEP - 1e-6)
+    last = math.floor(high / LANE_STEP + 1e-6)
+    lanes = sorted((index * LANE_STEP for index in range(first, last + 1)),
+                   key=lambda lane: (abs(lane - wanted), lane))
+    for lane in lanes:
+        if all(abs(lane - other) >= LANE_PITCH - 1e-6 for other in taken):
+            return lane
+    return None
+
+
 class Slices:
     """Eight identical slices, each with the side, main and output strings.
 
@@ -163,7 +179,7 @@ class Slices:
         self.columns = columns
         self.width = columns * pitch
 
-        # lanes, relative to the slice edge
+        # fixed lanes, relative to the slice edge
         centre = resistor.centre
         self.lane_low = centre - 0.445                  # string from j-1
         self.lane_high = centre + 0.455                 # string from j+1
@@ -171,14 +187,28 @@ class Slices:
         self.cap_x = self.lane_high - capacitor.top_stub
         self.lane_cap = self.cap_x + capacitor.bottom_stub
         self.shields = (self.lane_cap - 0.90, self.lane_cap + 0.90)
-        b1_column = self.tail - 1
-        end_column = self.side - 1
-        middle = (b1_column + end_column) / 2 * pitch + centre
-        self.lane_node = round(middle / 0.05) * 0.05
-        if abs(self.lane_node - self.lane_cap) < 0.8:
-            self.lane_node = self.lane_cap - 0.8
-        main_end = self.tail + self.main - 1
-        self.lane_main = main_end * pitch + centre + 0.615
+
+        # node and main lanes, each at the free place nearest its pads
+        taken = [self.lane_low, self.lane_high, self.lane_out, self.lane_cap, *self.shields,
+                 self.width + self.lane_low]
+        last = self.width + self.lane_low - LANE_PITCH
+        main_pad = (self.tail + self.main - 1) * pitch + centre
+        self.lane_main = free_lane(main_pad + 0.615, main_pad + Resistor.lane, last, taken)
+
+        # An even main string starts on the top side, beside the output tap,
+        # so the node stub must end short of its first pad.
+        b1_pad = (self.tail - 1) * pitch + centre
+        end_pad = (self.side - 1) * pitch + centre
+        if self.main % 2 == 0:
+            last = min(last, main_pad - 0.55)
+        self.lane_node = None
+        if self.lane_main is not None:
+            self.lane_node = free_lane((b1_pad + end_pad) / 2, b1_pad + Resistor.lane, last,
+                                       taken + [self.lane_main])
+        if self.lane_node is None:
+            raise LayoutError(f"stage {interpolating['name']}: the capacitor risers of "
+                              f"{capacitor.w:g} um MiM units leave no free riser lane for the "
+                              f"main and node strings of a {self.columns} column slice")
 
     def edge_ties(self, x0):
         pitch = Resistor.pitch
@@ -345,11 +375,20 @@ class Slices:
 # Top cell
 # -----------------------------------------------------------------------------
 
+def unit_limits(capacitor):
+    for name, value, low in (("w", capacitor.w, capacitor.min_w),
+                             ("l", capacitor.l, capacitor.min_l)):
+        if not low <= value <= capacitor.max_side:
+            raise LayoutError(f"capacitor_unit.{name} = {value:g} um: MiM units are drawn "
+                              f"from {low:g} to {capacitor.max_side:g} um only")
+
+
 def generate(sizing):
     """Return the Magic script and a summary of the floorplan."""
     cell = sizing["cell"]
     resistor = Resistor(sizing["resistor_unit"])
     capacitor = Capacitor(sizing["capacitor_unit"])
+    unit_limits(capacitor)
     first, second = sections(sizing)
     rows = [ResistorRow(resistor, stage["name"], netlist.strings(stage)) for stage in first]
     array = ColumnArray(capacitor, "a", [(stage["name"], netlist.capacitors(stage))

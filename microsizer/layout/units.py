@@ -78,6 +78,9 @@ class Capacitor:
     gap_x = 2.10            # plate to plate, room for the top plate pad
     gap_y = 1.20
     lift = 2.30             # extra gap under the lowest core row of an array
+    min_w = 3.00            # the stub under an array column sits 3.00 um in
+    min_l = 2.00
+    max_side = 30.0         # the kit cell clamps a longer side
 
     def __init__(self, unit):
         self.model = unit["model"]
