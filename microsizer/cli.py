@@ -10,6 +10,7 @@ from pathlib import Path
 
 from microsizer import filter as filter_step
 from microsizer import kit, layout, measure, model, netlist, parasitics, poles, spec, symmetry
+from microsizer import wiring
 from microsizer import sizing as sizing_file
 
 
@@ -158,6 +159,18 @@ def step_symmetry(block, arguments):
     return 1 if problems else 0
 
 
+def step_wiring(block, arguments):
+    sides = arguments.sides or [6.0, 7.2, 9.0]
+    fit = arguments.fit or sides[:2]
+    missing = [side for side in fit if side not in sides]
+    if len(fit) != 2 or missing:
+        raise ValueError(f"--fit needs two of the sides {sides}, got {fit}")
+    print(f"wiring: layout and extraction of the filter at MiM sides "
+          f"{', '.join(f'{side:g}' for side in sides)} um, about a minute a side", flush=True)
+    found = wiring.run(_sizing_path(block), sides, _build(block) / "wiring", project=block.root)
+    print("\n".join(wiring.report(found, fit)))
+
+
 STEPS = {
     "crossings": step_crossings,
     "extracted": step_extracted,
@@ -168,6 +181,7 @@ STEPS = {
     "layout": step_layout,
     "predict": step_predict,
     "symmetry": step_symmetry,
+    "wiring": step_wiring,
 }
 
 
@@ -178,12 +192,14 @@ def main(argv=None):
     parser.add_argument("--spread", type=float, default=2.0, help="pole spread for 'poles'")
     parser.add_argument("--netlist", help="netlist for 'extracted' and 'symmetry'")
     parser.add_argument("--most", type=int, default=20, help="couplings listed by 'extracted'")
+    parser.add_argument("--sides", type=float, nargs="+", help="MiM sides in um for 'wiring'")
+    parser.add_argument("--fit", type=float, nargs=2, help="two of the sides that 'wiring' fits")
     arguments = parser.parse_args(argv)
     try:
         block = spec.load(arguments.specification)
         status = STEPS[arguments.step](block, arguments)
     except (spec.SpecError, sizing_file.SizingFileError, filter_step.SizingError,
-            symmetry.SymmetryError, measure.MeasureError, kit.KitError,
+            symmetry.SymmetryError, wiring.WiringError, measure.MeasureError, kit.KitError,
             parasitics.ParasiticsError, layout.LayoutError, ValueError) as error:
         print(f"microsizer: {error}", file=sys.stderr)
         return 1

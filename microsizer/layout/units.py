@@ -157,9 +157,14 @@ class Capacitor:
 # Footprints and drawn wiring, for the sizing
 # -----------------------------------------------------------------------------
 # A unit's footprint holds its spacing to the next unit of the same array.
+# The wiring law is the extracted capacitance across the plates per unit,
+# fitted by 'microsizer wiring specs/ppf8.toml --sides 6.0 7.2 5.6 9.0 10.0
+# --fit 6.0 7.2' and within 0.05 fF at the other three sides. Its area term
+# is mostly metal4 over the metal3 plate, which the extraction adds to the
+# kit's MiM model (5.1 fF on a lone 7.2 um kit cell).
 
-WIRING_FIXED  = 6.0e-15     # F across the plates of one MiM unit
-WIRING_PER_UM = 0.0         # F per um of unit side
+WIRING_FIXED   = 7.848e-16   # F across the plates of one MiM unit
+WIRING_PER_UM2 = 9.390e-17   # F per um2 of unit area
 
 
 def resistor_footprint(width, length):
@@ -173,5 +178,5 @@ def capacitor_footprint(side):
 
 def mim_wiring(side):
     """Drawn wiring capacitance across the plates of one square MiM unit."""
-    return WIRING_FIXED + WIRING_PER_UM * side
+    return WIRING_FIXED + WIRING_PER_UM2 * side * side
 
