@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from microsizer import wiring
+from microsizer.layout import units as units_layout
 
 CASES = Path(__file__).parent / "cases"
 SIZING = CASES / "wiring_sizing.json"
@@ -253,3 +254,17 @@ def test_extract_without_signoff(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(wiring.WiringError, match="not on the PATH"):
         wiring.extract(tmp_path, "signoff/ppf8.toml", "ppf8_filter")
+
+
+# -----------------------------------------------------------------------------
+# Law that the sizing takes
+# -----------------------------------------------------------------------------
+
+# fF per unit of the landed counts, from 'microsizer wiring specs/ppf8.toml
+# --sides 6.0 7.2 5.6 9.0 10.0 --fit 6.0 7.2'
+EXTRACTED_PER_UNIT = {5.6: 3.721, 6.0: 4.165, 7.2: 5.652, 9.0: 8.375, 10.0: 10.125}
+
+
+@pytest.mark.parametrize("side, measured", sorted(EXTRACTED_PER_UNIT.items()))
+def test_sizing_law_against_extraction(side, measured):
+    assert units_layout.mim_wiring(side) * 1e15 == pytest.approx(measured, abs=0.06)
