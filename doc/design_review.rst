@@ -10,11 +10,12 @@ ppf8 Design Review
 ========
 
 ppf8 is a pair of matched class-AB buffers driving a passive polyphase filter
-whose eight outputs sit on a 45 degree grid at the IF tones of 140 MHz and
-240 MHz (the plan, section 1). The plan was examined before any design work
-for faults in normal operation, at limits, errors and mode changes, and
-against its budgets. Cases were worked with the kit's models, the plan's nodal
-model and small ngspice harnesses (Design review of the ppf8 plan).
+whose eight outputs sit on a 45 degree grid at the IF tones of 140 MHz and 240
+MHz (microsizer architecture, section 1). The plan was examined before any
+design work for faults in normal operation, at limits, errors and mode
+changes, and against its budgets. Cases were worked with the kit's models, the
+plan's nodal model and small ngspice harnesses (Design review of the ppf8
+plan).
 
 Every finding has its fix in the current plan. A finding stays open until the
 test or run named for it is in the repository and passes.
@@ -23,7 +24,8 @@ test or run named for it is in the repository and passes.
 ==========
 
 The findings are listed in the table below. Findings raised more than once are
-merged into one row, and section numbers in the fix column refer to the plan.
+merged into one row, and section numbers in the fix column refer to microsizer
+architecture.
 
 .. list-table::
    :header-rows: 1
@@ -179,6 +181,8 @@ still adopt it if the matching measures of R3 fall short in the Monte Carlo.
 
 The tests and runs below cover the findings that are closed or partly
 closed. The others wait for the buffers and the layout of the whole block.
+Every run named here was made on commit 1d52d16 with signoff 1.6c, and the
+tests are those of ``make test`` on that commit.
 
 .. list-table::
    :header-rows: 1
@@ -199,15 +203,19 @@ closed. The others wait for the buffers and the layout of the whole block.
        response. ``signoff sim signoff/ppf8.toml phase --schematic --corner
        tt --samples 40`` on the filter with ideal drive
      - within 1 percent, within 5 percent of the hand figure with opposite
-       signs, worst of 40 samples 0.93 deg. Buffer imbalance waits for the
-       buffers.
+       signs, worst of 40 samples 1.03 deg (240 MHz, sample 16) against the
+       4 deg row. Buffer imbalance waits for the buffers.
    * - R4
-     - ``signoff run signoff/ppf8.toml``: phase bench on the extracted
-       filter at the three corners, and ``microsizer extracted`` for the
-       wiring of each class. Section A is drawn as identical walled columns
-       and section B as eight identical slices on a shielded bus
-     - 0.76 deg and 0.29 dB at worst, class spreads of 1.45 fF or less. The
-       project's own capacitance-spread check is not built yet.
+     - ``signoff run signoff/ppf8.toml`` in the CI run: phase bench on the
+       extracted filter at the three corners, and ``microsizer extracted``
+       for the wiring of each class. Section A is drawn as identical walled
+       columns and section B as eight identical slices on a shielded bus.
+       ``make symmetry``: every arm of a stage holds the same devices in the
+       LVS reference and in the extracted netlist
+     - 0.76 deg and 0.29 dB at worst against the 2 deg and 0.5 dB rows,
+       class spreads of 1.45 fF or less against the 2 fF budget, symmetry
+       passes on both netlists. The project's own capacitance-spread check
+       is not built yet.
    * - R6
      - the ``signoff run`` of CI with the project's own pending list
      - passes with no stale row
@@ -233,10 +241,10 @@ and are recorded below with the fix that the project takes.
    * - S1
      - The ac bench drives inp with inn at AC ground. V- then hardly moves,
        so the buffer on V+ sees about half the load that it sees in use.
-       ``python3 benches/filter_admittance.py`` on the sized filter at
-       ss_hot gives 0.19 mS and 2.7 pF at 20 MHz and 1.84 mS and 0.32 pF at
-       500 MHz at vp for the one-sided drive, against 0.37 mS and 5.1 pF and
-       3.40 mS and 0.50 pF in antiphase.
+       ``python3 benches/filter_admittance.py`` on the schematic of the sized
+       filter at ss_hot (commit 1d52d16) gives 0.17 mS and 2.5 pF at 20 MHz
+       and 1.76 mS and 0.33 pF at 500 MHz at vp for the one-sided drive,
+       against 0.33 mS and 4.6 pF and 3.25 mS and 0.52 pF in antiphase.
      - The ac bench drives inp and inn together in antiphase, measures bufp
        against inp and bufn against inn, and reports the lower bandwidth.
      - not built yet, listed under microsizer:benches
@@ -248,7 +256,8 @@ and are recorded below with the fix that the project takes.
        against phase_error, amplitude_spread, buffer_bandwidth and
        quiescent_current. ``make crossings`` writes the crossings as corners
        of a configuration under build/ and runs the phase bench there. On
-       the schematic of the filter with ideal drive the worst crossing is ss
-       with low passives at -40 C and 140 MHz, at 0.96 deg and 0.30 dB.
+       the schematic of the filter with ideal drive (commit 1d52d16) the
+       worst crossing is ss with low passives at -40 C and 140 MHz, at
+       0.96 deg and 0.30 dB against the 2 deg and 0.5 dB rows.
      - phase bench run on the filter, ac and dc wait for the buffers,
        listed under microsizer:crossings

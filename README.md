@@ -15,16 +15,29 @@ four-to-eight-phase RC polyphase filter whose eight outputs sit on a 45 degree g
 ## 1 Getting started
 
 `make` installs the Python packages that are missing, builds every view of the default
-specification (specs/ppf8.toml) and runs the sign-off. `make test` runs the unit tests with
-pytest.
+specification (specs/ppf8.toml), checks the arm symmetry of the filter netlists and runs the
+sign-off. `make test` runs the unit tests with pytest.
 
-## 2 Tools
+## 2 Status
+
+The filter cell ppf8_filter is built today. It is sized, netlisted, laid out and predicted by the
+tool, and the sign-off judges it in DRC, LVS and extraction and runs the phase bench on its
+extracted netlist with ideal 50 Ohm drive. The class-AB buffers, their bias and the top cell ppf8
+are not built yet, so the rows buffer_bandwidth, quiescent_current and area cannot be met.
+
+Until the buffers land, the expected verdict of `signoff run signoff/ppf8.toml` is SIGNOFF OPEN,
+whose failing items are all rows of signoff/pending. That list also names every part of the plan
+that is not built, under microsizer: keys. Only a run whose last line reads SIGNOFF PASS is
+signed off, and no release is made while the list holds a row. The figures of the filter, with
+the runs that made them, are in doc/filter.md.
+
+## 3 Tools
 
 The project needs the tools below on the PATH, with the SKY130 PDK under `$PDK_ROOT`.
 
 | Tool | Used for |
 |---|---|
-| `signoff` | DRC, LVS, extraction and the benches on the extracted netlist |
+| `signoff` | DRC, LVS, extraction and the benches on the extracted netlist (version 1.6c) |
 | ngspice | kit characterisation and the benches |
 | Magic | layout, from the Tcl that the tool writes |
 | Python 3.11 | the tool, with numpy, scipy, sympy, pandas and pytest |
@@ -33,7 +46,7 @@ The project needs the tools below on the PATH, with the SKY130 PDK under `$PDK_R
 SIGNOFF PASS is signed off. Items that are not met yet are listed in signoff/pending, which CI
 prints on every run.
 
-## 3 Flow
+## 4 Flow
 
 Each step reads the file of the step before and writes its own, so that any step can be rerun
 alone with `microsizer STEP specs/ppf8.toml` (or `python3 -m microsizer.cli STEP ...`).
@@ -47,11 +60,14 @@ alone with `microsizer STEP specs/ppf8.toml` (or `python3 -m microsizer.cli STEP
 | layout | build/layout/ppf8_filter.mag and .gds |
 | predict | build/ppf8/predict.json, the nodal model at every corner and tone |
 | extracted | prints the wiring capacitance of the extracted filter and the model's figures with it |
+| symmetry | nothing, checks that every arm of every stage holds the same devices (`--netlist` for another netlist) |
 | crossings | build/ppf8/crossings.toml, the crossings of the operating range as corners |
 
+A step that fails writes nothing that a later step reads, and a failed layout run keeps the last
+good layout. `make symmetry` checks the LVS reference and the netlist of `signoff extract`.
 `make crossings` runs the phase bench on the schematic at the crossings, outside CI.
 
-## 4 Layout of the repository
+## 5 Layout of the repository
 
 The repository is laid out as follows.
 

@@ -6,9 +6,10 @@ ppf8_filter is the passive polyphase filter of ppf8. It takes the differential d
 and gives eight outputs on a 45 degree grid, where out(k) lags out(k-1). Section A has two RC
 stages on a four-node ring (a1, a2) with each capacitor taken to input k+1. Section B doubles
 the four outputs of section A onto an eight-node ring. Its first stage (b1) interpolates with
-resistors only, 5 units to input j and 7 units to inputs j-1 and j+1, which cancels the phase
-sequences of order 3 and -3 by a resistor ratio alone. Its second stage (b2) is an RC stage with
-its capacitor taken to input j+2.
+resistors only, 5 units to input j and 7 units to inputs j-1 and j+1. The ratio of 1.400 lies
+1 percent from the ideal square root of 2, so the stage reduces the phase sequences of order 3
+and -3 by a resistor ratio alone and leaves about 0.12 deg of them at every corner (Design review
+of the ppf8 plan). Its second stage (b2) is an RC stage with its capacitor taken to input j+2.
 
 The ports are listed in the table below.
 
@@ -23,28 +24,63 @@ The ports are listed in the table below.
 `microsizer filter specs/ppf8.toml` sizes the filter from the specification and the kit. The
 resistor unit is res_high_po of 1.41 um by 9.65 um (6.8 squares), 2500 Ohm at tt from a kit
 operating point, with 0.67 percent mismatch sigma from the kit's body and head terms. The first
-stage takes two units in parallel (1250 Ohm), a2 one unit and b2 two units in series. The kit's RC
-factor spans 0.716 to 1.386 over the locked corners and the crossings, within the 0.71 to 1.40
-that the specification allows, and the pole grid of the three RC stages is centred on 182.5 MHz,
-the geometric centre of 140 MHz times 0.716 and 240 MHz times 1.386. The tool searches the pole spread and the side of the one MiM unit,
-rounds every capacitor to whole units, and takes the fewest units whose worst nodal-model figure
-over the locked corners and both tones lies within 0.65 deg and 0.3 dB. The model counts the
-body capacitance of every resistor unit and 6 fF of drawn wiring across the plates of every MiM
-unit, which was read from the extracted layout with `microsizer extracted`.
+stage takes two units in parallel (1250 Ohm), a2 one unit and b2 two units in series.
 
-The result is listed in the table below.
+The corner factors of the MiM unit depend on its side, because the kit grows the side by a corner
+offset before it applies the area capacitance. The tool therefore measures square units of 4, 7
+and 10 um at every corner in the same ngspice run as the resistor, and takes the factor of every
+side that it tries from the quadratic through those three points. A unit test holds that law at
+4.6 um to a separate kit run within 0.02 percent, where the factor of a 7 um unit lies 1.3
+percent away. The RC factor then spans 0.716 to 1.385 over the locked corners and the crossings
+at the chosen side. Sides whose span leaves the 0.71 to 1.40 that the specification allows are
+not tried, which rules out 4.0 to 5.4 um.
 
-| Stage | Resistor | Capacitor | Pole at tt |
+The tool searches the pole spread and the MiM side from 5.6 to 10 um, rounds every capacitor to
+whole units and takes the fewest units whose worst nodal-model figure over the locked corners and
+both tones lies within the topology budget of 0.65 deg and 0.3 dB. A sizing that misses the
+budget stops with its best figures and writes no sizing file, and one whose units alone exceed
+the 60,000 um2 area row stops as well. The model counts the body capacitance of every resistor
+unit and the drawn wiring across the plates of every MiM unit (section 3).
+
+The chosen filter is listed in the table below. The poles are centred on 182.5 MHz, the geometric
+centre of 140 MHz times 0.716 and 240 MHz times 1.385.
+
+| Stage | Resistor | Capacitor | Pole at tt (MHz) |
 |---|---|---|---|
-| a1 | 2 units in parallel, 1250 Ohm | 9 units | 131 MHz |
-| a2 | 1 unit, 2500 Ohm | 3 units | 183 MHz |
+| a1 | 2 units in parallel, 1250 Ohm | 9 units | 131 |
+| a2 | 1 unit, 2500 Ohm | 3 units | 183 |
 | b1 | 5 units and 7 units in series | none | none |
-| b2 | 2 units in series, 5000 Ohm | 1 unit | 255 MHz |
+| b2 | 2 units in series, 5000 Ohm | 1 unit | 255 |
 
-The MiM unit is 7.2 um square (108 fF at tt). The filter holds 180 resistor units and 56
-capacitor units, besides dummies.
+The MiM unit is 7.2 um square (108.0 fF at tt, 1.144 times that at ss_hot and 0.867 times at
+ff_cold). The filter holds 180 resistor units and 56 capacitor units besides dummies, whose
+footprints take 10,198 um2.
 
-## 3 Layout
+## 3 Drawn wiring across a MiM unit
+
+The extraction finds capacitance between the two plate nets of every capacitor group beyond the
+kit's device. Per unit it follows the area of the unit, not its perimeter, as the table below
+shows. The figures come from `microsizer wiring specs/ppf8.toml --sides 6.0 7.2 5.6 9.0 10.0
+--fit 6.0 7.2`, which draws and extracts the landed unit counts at each side (commit 1d52d16,
+signoff 1.6c). The law is fitted on 6.0 and 7.2 um, and the other sides check it.
+
+| Side (um) | Extracted per unit (fF) | Area law (fF) | Perimeter law (fF) |
+|---|---|---|---|
+| 5.6 | 3.721 | 3.729 | 3.669 |
+| 6.0 | 4.165 | fitted | fitted |
+| 7.2 | 5.652 | fitted | fitted |
+| 9.0 | 8.375 | 8.390 | 7.883 |
+| 10.0 | 10.125 | 10.175 | 9.123 |
+
+The sizing takes 0.785 fF plus 0.0939 fF/um2 times the unit area, 5.65 fF at 7.2 um. A lone
+7.2 um kit cell extracted by Magic with the kit's rules already shows 5.12 fF between its plates,
+so nearly all of the law is metal4 over the metal3 plate, added to the kit's MiM model. Because
+the sign-off simulates the extracted netlist, the sizing follows it. If that overlap is counted
+twice, the filter on silicon has about 4.7 percent less MiM capacitance than the sign-off sees,
+and the nodal model then reads 0.87 deg at ff_cold and 140 MHz instead of 0.64 deg. This is
+listed in signoff/pending.
+
+## 4 Layout
 
 The layout is written as Magic Tcl by microsizer/layout and drawn with the kit's device
 generators. Section A sits at the inputs and section B, eight identical slices, under the
@@ -52,44 +88,74 @@ outputs. A bus band along the bottom carries one metal2 track for each node with
 either side, and every riser crosses the whole band. The capacitors of a1 and a2 form one array
 with a ring of dummy units, one arm to each column and vss walls between the columns. The
 capacitors of b2 form a row of eight with a dummy ring. Every resistor row has a dummy at each
-end, and every bottom plate is on the input node of its stage.
+end, and every bottom plate is on the input node of its stage. In each slice of section B the
+node and main risers take the nearest lane that keeps a riser pitch of 0.64 um from the
+capacitor riser and its two vss shields, and a sizing that leaves no such lane is refused.
+MiM units are drawn from 3 to 30 um.
 
-Section A departs from the plan's common-centroid interleaving. Interleaved units give each arm
-other neighbours, and the first extraction of such an array gave 3.8 to 5.3 deg, from couplings
-of up to 100 fF between nodes of one class. Identical walled columns keep every node's
-surroundings alike under rotation. The MiM mismatch is 0.47 percent over the square root of the
-area in um2, so gradients cost little at this size.
+Section A departs from the common-centroid interleaving of microsizer architecture, section 9.
+Interleaved units give each arm other neighbours, and the first extraction of such an array read
+3.8 to 5.3 deg, from couplings of up to 128 fF (microsizer architecture, section 9). Identical
+walled columns keep every node's surroundings alike under rotation. The kit's MiM mismatch is
+0.47 percent over the square root of the area in um2 (the kit parameter sw_mm_cmim), so
+gradients cost little at this size.
 
-The cell is 31,724 um2, as `signoff run signoff/ppf8.toml` reports it.
+`microsizer symmetry` reads a netlist of the filter and checks that every arm of a stage holds
+the same strings and capacitor groups, unit for unit and size for size, with the start nets that
+the ring rotation asks for. `make symmetry` runs it on the LVS reference and on the netlist of
+`signoff extract`, and CI runs it. The fault b1_string_long draws string b1_7p with 8 units in
+both views, which LVS matches, and the check fails it.
 
-## 4 Figures
+## 5 Figures
 
-The figures below come from one `signoff run signoff/ppf8.toml` on the sizing above, with the
-phase bench (benches/phase.sp) on the extracted netlist. The bench drives vp and vn from ideal
-sources through 50 Ohm, at mid-supply, with 50 fF on every output. The prediction is
-`microsizer predict`, and the model with wiring is `microsizer extracted`, which adds every
-extracted capacitance among the filter nets to the nodal model.
+The figures below come from the CI run of commit 1d52d16 (`.ci/run`, signoff 1.6c), whose
+`signoff run signoff/ppf8.toml` runs the phase bench (benches/phase.sp) on the extracted netlist.
+The bench drives vp and vn from ideal sources through 50 Ohm at mid-supply, with 50 fF on every
+output. The prediction is `microsizer predict specs/ppf8.toml`, and the model with wiring is
+`microsizer extracted specs/ppf8.toml`, which adds every extracted capacitance among the filter
+nets to the nodal model. Phase error is listed first and amplitude spread after it.
 
-| Corner | Tone | Predicted | Model with wiring | Extracted | Predicted | Model with wiring | Extracted |
-|---|---|---|---|---|---|---|---|
-| | | deg | deg | deg | dB | dB | dB |
-| tt | 140 MHz | 0.23 | 0.45 | 0.44 | 0.09 | 0.05 | 0.10 |
-| tt | 240 MHz | 0.24 | 0.38 | 0.30 | 0.13 | 0.07 | 0.11 |
-| ss_hot | 140 MHz | 0.13 | 0.32 | 0.30 | 0.08 | 0.05 | 0.09 |
-| ss_hot | 240 MHz | 0.49 | 0.73 | 0.68 | 0.25 | 0.18 | 0.29 |
-| ff_cold | 140 MHz | 0.63 | 0.78 | 0.76 | 0.19 | 0.19 | 0.20 |
-| ff_cold | 240 MHz | 0.16 | 0.42 | 0.39 | 0.08 | 0.05 | 0.09 |
+| Corner | Tone (MHz) | Predicted (deg) | Model with wiring (deg) | Extracted (deg) | Limit (deg) |
+|---|---|---|---|---|---|
+| tt | 140 | 0.23 | 0.45 | 0.44 | 2 |
+| tt | 240 | 0.24 | 0.38 | 0.30 | 2 |
+| ss_hot | 140 | 0.13 | 0.32 | 0.30 | 2 |
+| ss_hot | 240 | 0.48 | 0.73 | 0.68 | 2 |
+| ff_cold | 140 | 0.64 | 0.78 | 0.76 | 2 |
+| ff_cold | 240 | 0.17 | 0.42 | 0.39 | 2 |
 
-The worst of 40 mismatch samples at tt is 0.79 deg (240 MHz, sample 16) in the same run. The
-extracted wiring spreads by 0.34 fF (a1), 1.45 fF (a2), 0.17 fF (b1) and 0.11 fF (out0 to out7)
-within each class. The model with wiring reads up to 0.1 dB less spread than the extracted run
-because it leaves out the wiring on the inner nodes of the resistor strings.
+| Corner | Tone (MHz) | Predicted (dB) | Model with wiring (dB) | Extracted (dB) | Limit (dB) |
+|---|---|---|---|---|---|
+| tt | 140 | 0.09 | 0.05 | 0.10 | 0.5 |
+| tt | 240 | 0.13 | 0.07 | 0.11 | 0.5 |
+| ss_hot | 140 | 0.08 | 0.05 | 0.09 | 0.5 |
+| ss_hot | 240 | 0.25 | 0.18 | 0.29 | 0.5 |
+| ff_cold | 140 | 0.20 | 0.19 | 0.20 | 0.5 |
+| ff_cold | 240 | 0.08 | 0.05 | 0.09 | 0.5 |
 
-At the crossings of the operating range, `make crossings` runs the phase bench on the schematic.
-The worst crossing is ss with low passives at -40 C and 140 MHz, at 0.96 deg and 0.30 dB.
+The worst extracted phase error, 0.76 deg, lies above the 0.65 deg of the sizing because the two
+figures cover different things. The sizing holds the topology at the locked corners within
+0.65 deg, with only the wiring across each MiM unit in its model. The extraction adds the rest of
+the drawn wiring, such as 17 fF between a1 and a2 nodes, 5.6 fF between b1 and output nodes and
+spreads of up to 1.45 fF within one class of nodes, which moves the grid by a further 0.14 to
+0.26 deg. The plan budgets that part apart, at 0.35 deg for a spread of 2 fF (microsizer
+architecture, section 15), so the two budgets together come to 1.0 deg against the 2 deg row.
+The model with wiring lies within 0.08 deg and 0.11 dB of the extracted figures, and the rest is
+the wiring on the inner nodes of the resistor strings, which the model leaves out.
 
-## 5 Open items
+The extracted wiring within each class spreads by 0.34 fF (a1), 1.45 fF (a2), 0.17 fF (b1) and
+0.11 fF (out0 to out7), from `microsizer extracted` on the same run. The further figures are
+listed in the table below.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| worst of 40 mismatch samples, extracted, tt | 0.79 deg (240 MHz, sample 16) | 4 deg | CI run of commit 1d52d16 |
+| worst of 40 mismatch samples, schematic, tt | 1.03 deg (240 MHz, sample 16) | 4 deg | `signoff sim signoff/ppf8.toml phase --schematic --corner tt --samples 40`, commit 1d52d16 |
+| worst crossing, schematic | 0.96 deg, 0.30 dB (ss with low passives, -40 C, 140 MHz) | 2 deg, 0.5 dB | `make crossings`, commit 1d52d16 |
+| cell area | 31,724 um2 | 60,000 um2 for the whole block | CI run of commit 1d52d16 |
+
+## 6 Open items
 
 The phase rows are judged on this cell with ideal drive until the buffers exist. The
-capacitance-spread check, the study of the reference topology and the faults of the filter are
-listed in signoff/pending.
+capacitance-spread check, the study of the reference topology, the faults of the specification
+and the possible double count of the MiM plate overlap are listed in signoff/pending.
