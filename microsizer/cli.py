@@ -80,8 +80,8 @@ def step_schematic(block, arguments):
 
 
 def step_layout(block, arguments):
-    sizing = _read_sizing(block)
-    print(f"layout: Magic draws {sizing['cell']}, about 10 s", flush=True)
+    print(f"layout: Magic draws the filter of {_shown(_sizing_path(block))}, about 10 s",
+          flush=True)
     result = layout.build(_sizing_path(block), _build(block) / "layout")
     print(f"{_shown(result['gds'])}: {result['width']:.2f} x {result['height']:.2f} um, "
           f"Magic {result['magic_seconds']:g} s")

@@ -180,11 +180,19 @@ def rc_span(spec, factors):
     low, high = spec.filter["rc_span"]
     if values[least] < low:
         raise SpanError(f"filter.rc_span: corner {least} has RC factor {values[least]:.3f}, "
-                          f"below {low}")
+                        f"below {low}")
     if values[greatest] > high:
         raise SpanError(f"filter.rc_span: corner {greatest} has RC factor "
-                          f"{values[greatest]:.3f}, above {high}")
+                        f"{values[greatest]:.3f}, above {high}")
     return values[least], values[greatest]
+
+
+def _locked_corners(spec, factors, body):
+    """Locked corners with the R, C and resistor body factors of one unit side."""
+    return [dict(corner, resistor_factor=factors[corner["name"]]["resistor"],
+                 capacitor_factor=factors[corner["name"]]["capacitor"],
+                 body_farads=body[corner["name"]])
+            for corner in spec.corners]
 
 
 def fit_sides(spec):
@@ -232,10 +240,7 @@ def size(spec, folder, factors=None):
         except SpanError as error:
             outside.append(f"{side} um ({error})")
             continue
-        corners = [dict(corner, resistor_factor=at_side[corner["name"]]["resistor"],
-                        capacitor_factor=at_side[corner["name"]]["capacitor"],
-                        body_farads=body[corner["name"]])
-                   for corner in spec.corners]
+        corners = _locked_corners(spec, at_side, body)
         unit = kit.capacitor_farads_at(factors[spec.corners[0]["name"]]["reference_fit"], side)
         wiring = units_layout.mim_wiring(side)
         for spread in SPREADS:
@@ -269,11 +274,7 @@ def size(spec, folder, factors=None):
     at_side = kit.at_side(factors, side)
     sizing = _sizing(resistor, side, unit, units_layout.mim_wiring(side),
                      stages(spec.topology, resistors, chosen["counts"], neighbour))
-    corners = [dict(corner, resistor_factor=at_side[corner["name"]]["resistor"],
-                    capacitor_factor=at_side[corner["name"]]["capacitor"],
-                    body_farads=body[corner["name"]])
-               for corner in spec.corners]
-    error, amplitude = _worst(sizing, spec, corners)
+    error, amplitude = _worst(sizing, spec, _locked_corners(spec, at_side, body))
     corner_factors = {}
     for name, entry in at_side.items():
         corner_factors[name] = {key: entry[key] for key in ("resistor", "capacitor", "rc",

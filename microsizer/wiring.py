@@ -8,7 +8,6 @@ import math
 import os
 import shutil
 import subprocess
-import tomllib
 from pathlib import Path
 
 from microsizer import kit, layout, netlist, parasitics
@@ -16,6 +15,8 @@ from microsizer import sizing as sizing_file
 
 CONFIG    = "signoff/ppf8.toml"
 EXTRACTED = "build/extracted/{cell}.spice"
+NETLIST   = "build/netlist/{cell}.spice"
+LAYOUT    = "build/layout"
 TYPICAL   = {"name": "typical", "process": "tt", "temp": 27.0, "res": "typ", "cap": "typ"}
 
 # The per-unit figure scatters by a few hundredths of a fF from one side to
@@ -43,9 +44,10 @@ def groups(extracted, sizing):
     A shared group has its bottom plate on the start net of a resistor string of
     the same arm, where the extracted value holds that string's wiring as well.
     """
-    for key in ("cell", "stages"):
-        if key not in sizing:
-            raise WiringError(f"the sizing has no field '{key}'")
+    try:
+        sizing_file.check(sizing)
+    except sizing_file.SizingFileError as error:
+        raise WiringError(f"sizing: {error}") from None
     try:
         pairs = parasitics.read(extracted, sizing["cell"])
     except parasitics.ParasiticsError as error:
@@ -53,19 +55,11 @@ def groups(extracted, sizing):
 
     found = []
     for stage in sizing["stages"]:
-        try:
-            name = stage["name"]
-            capacitors = netlist.capacitors(stage)
-            starts = {}
-            for label, start, *_ in netlist.strings(stage):
-                starts.setdefault(label.rstrip("mp"), set()).add(start)
-        except (KeyError, TypeError, IndexError) as error:
-            raise WiringError(f"stage {stage.get('name', '?')} of the sizing cannot be "
-                              f"read: {error!r}") from None
-        for label, top, bottom, units in capacitors:
-            if isinstance(units, bool) or not isinstance(units, int) or units < 1:
-                raise WiringError(f"stage {name}, arm {label}: unit count {units!r} "
-                                  f"is not a positive whole number")
+        name = stage["name"]
+        starts = {}
+        for label, start, *_ in netlist.strings(stage):
+            starts.setdefault(label.rstrip("mp"), set()).add(start)
+        for label, top, bottom, units in netlist.capacitors(stage):
             key = tuple(sorted((top, bottom)))
             if key not in pairs:
                 raise WiringError(f"{extracted}: no capacitance between {top} and {bottom} "
@@ -154,34 +148,6 @@ def check(fitted, side, measured):
 # Runner
 # -----------------------------------------------------------------------------
 
-def _library_paths(project, config, cell):
-    """Config files to copy and the schematic and layout paths that the config names."""
-    files, pending, library = [], [config], {}
-    while pending:
-        name = pending.pop()
-        if name in files:
-            continue
-        path = Path(project) / name
-        if not path.is_file():
-            raise WiringError(f"{path}: sign-off configuration not found")
-        try:
-            data = tomllib.loads(path.read_text())
-        except tomllib.TOMLDecodeError as error:
-            raise WiringError(f"{path}: not valid TOML ({error})") from None
-        files.append(name)
-        included = data.get("include", [])
-        pending += [included] if isinstance(included, str) else list(included)
-        library.update(data.get("library", {}))
-    for key in ("schematic", "layout"):
-        if key not in library:
-            raise WiringError(f"{config}: [library] names no {key}")
-    schematic = library["schematic"].format(cell=cell)
-    drawn = library["layout"].format(cell=cell)
-    if not drawn.endswith(".gds"):
-        raise WiringError(f"{config}: the layout {drawn} is not a GDS file")
-    return files, schematic, drawn
-
-
 def variant(sizing, side, folder):
     """Copy of the sizing with square units of the side and their typical farads."""
     try:
@@ -213,29 +179,27 @@ def extract(root, config, cell, cores=1):
 
 
 def build_side(sizing, side, root, project=".", config=CONFIG, cores=1):
-    """Build, draw and extract the filter at one unit side in its own project root."""
+    """Build, draw and extract the filter at one unit side in its own project root.
+
+    The root holds a copy of the project's sign-off folder and the views at the
+    paths of the project's own build.
+    """
     root = Path(root)
     cell = sizing["cell"]
-    files, schematic, drawn = _library_paths(project, config, cell)
+    if not (Path(project) / config).is_file():
+        raise WiringError(f"{Path(project) / config}: sign-off configuration not found")
     if root.exists():
         shutil.rmtree(root)
-    root.mkdir(parents=True)
-
-    for name in files:
-        (root / name).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(Path(project) / name, root / name)
+    shutil.copytree(Path(project) / Path(config).parent, root / Path(config).parent)
 
     sized = variant(sizing, side, root / "kit")
     sizing_path = root / "filter.json"
     sizing_path.write_text(json.dumps(sized, indent=1) + "\n")
-    netlist.write(sized, root / schematic)
+    netlist.write(sized, root / NETLIST.format(cell=cell))
     try:
-        drawing = layout.build(str(sizing_path), str(root / "layout"))
+        layout.build(sizing_path, root / LAYOUT)
     except layout.LayoutError as error:
         raise WiringError(f"side {side} um: {error}") from None
-    (root / drawn).parent.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(drawing["gds"], root / drawn)
-
     return sized, extract(root, config, cell, cores)
 
 

@@ -65,17 +65,19 @@ def test_missing_empty_and_garbled_netlist(tmp_path, sizing):
 
 
 def test_unreadable_sizing(sizing):
-    with pytest.raises(wiring.WiringError, match="no field 'stages'"):
+    with pytest.raises(wiring.WiringError, match="sizing: sizing.ports: field is missing"):
         wiring.groups(EXTRACTED, {"cell": "ppf8_filter"})
     del sizing["stages"][0]["inputs"]
-    with pytest.raises(wiring.WiringError, match="stage a1"):
+    with pytest.raises(wiring.WiringError, match=r"stages\[0\]\.inputs: field is missing"):
         wiring.groups(EXTRACTED, sizing)
 
 
 def test_unit_count_just_below_one(sizing):
     sizing["stages"][1]["capacitor"]["units"] = 0
-    with pytest.raises(wiring.WiringError, match="not a positive whole number"):
+    with pytest.raises(wiring.WiringError, match=r"stages\[1\]\.capacitor\.units: 0 is outside"):
         wiring.groups(EXTRACTED, sizing)
+    sizing["stages"][1]["capacitor"]["units"] = 1
+    wiring.groups(EXTRACTED, sizing)
 
 
 # -----------------------------------------------------------------------------
@@ -200,32 +202,10 @@ def test_run_refuses_sides_and_missing_kit(tmp_path, monkeypatch):
         wiring.run(SIZING, [5.0], tmp_path)
 
 
-def test_config_missing_garbled_or_without_layout(tmp_path, sizing):
+def test_missing_configuration_builds_nothing(tmp_path, sizing):
     with pytest.raises(wiring.WiringError, match="configuration not found"):
         wiring.build_side(sizing, 5.0, tmp_path / "root", project=tmp_path)
-    config = tmp_path / "signoff" / "ppf8.toml"
-    config.parent.mkdir()
-    config.write_text('include = "signoff/ppf8.limits.toml"\n[library\n')
-    with pytest.raises(wiring.WiringError, match="not valid TOML"):
-        wiring.build_side(sizing, 5.0, tmp_path / "root", project=tmp_path)
-    config.write_text('include = "signoff/ppf8.limits.toml"\n'
-                      '[library]\nschematic = "build/netlist/{cell}.spice"\n')
-    (tmp_path / "signoff" / "ppf8.limits.toml").write_text('kind = "analog"\n')
-    with pytest.raises(wiring.WiringError, match="names no layout"):
-        wiring.build_side(sizing, 5.0, tmp_path / "root", project=tmp_path)
     assert not (tmp_path / "root").exists()
-
-
-def test_config_paths_follow_includes(tmp_path):
-    (tmp_path / "signoff").mkdir()
-    (tmp_path / "signoff" / "ppf8.toml").write_text(
-        'include = "signoff/ppf8.limits.toml"\n[library]\nlayout = "gds/{cell}.gds"\n')
-    (tmp_path / "signoff" / "ppf8.limits.toml").write_text(
-        '[library]\nschematic = "cells/{cell}.spice"\n')
-    files, schematic, drawn = wiring._library_paths(tmp_path, "signoff/ppf8.toml", "ppf8_filter")
-    assert files == ["signoff/ppf8.toml", "signoff/ppf8.limits.toml"]
-    assert schematic == "cells/ppf8_filter.spice"
-    assert drawn == "gds/ppf8_filter.gds"
 
 
 def _fake_signoff(tmp_path, monkeypatch, body):
