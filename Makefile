@@ -12,9 +12,10 @@ NETLIST   =  $(BUILD)/netlist/ppf8_filter.spice
 LAYOUT    =  $(BUILD)/layout/ppf8_filter.gds
 EXTRACTED =  $(BUILD)/extracted/ppf8_filter.spice
 
-.PHONY: all install test filter schematic layout predict views symmetry signoff crossings clean
+.PHONY: all install test filter schematic layout predict views symmetry capacitance \
+	prediction signoff crossings clean
 
-all: install views symmetry signoff
+all: install views symmetry capacitance signoff prediction
 
 # -----------------------------------------------------------------------------
 # Python packages
@@ -59,12 +60,23 @@ views: schematic layout predict
 test:
 	$(PYTHON) -m pytest -q
 
-# Arm symmetry of the LVS reference and of the extracted filter
-symmetry: views
-	$(TOOL) symmetry $(SPEC) --netlist $(NETLIST)
+$(EXTRACTED): $(LAYOUT) $(NETLIST)
 	@echo "signoff extract: Magic extraction of ppf8_filter"
 	signoff extract signoff/ppf8.toml ppf8_filter
+
+# Arm symmetry of the LVS reference and of the extracted filter
+symmetry: views $(EXTRACTED)
+	$(TOOL) symmetry $(SPEC) --netlist $(NETLIST)
 	$(TOOL) symmetry $(SPEC) --netlist $(EXTRACTED)
+
+# Capacitance spread within each class of nets of the extracted filter
+capacitance: views $(EXTRACTED)
+	$(TOOL) capacitance $(SPEC) --netlist $(EXTRACTED)
+
+# Nodal model with the extracted wiring against the phase bench of the last
+# sign-off run, on the netlist that the run extracted
+prediction:
+	$(TOOL) extracted $(SPEC)
 
 signoff: views
 	@echo "signoff run: DRC, LVS, extraction, the phase bench at three corners and 40 samples, about a minute"

@@ -8,6 +8,7 @@ import sys
 import time
 from pathlib import Path
 
+from microsizer import extracted
 from microsizer import filter as filter_step
 from microsizer import kit, layout, measure, model, netlist, parasitics, poles, spec, symmetry
 from microsizer import wiring
@@ -131,22 +132,51 @@ def step_crossings(block, arguments):
     print(_shown(path))
 
 
+def _signoff_folder(block):
+    return _build(block) / "signoff" / block.name
+
+
 def step_extracted(block, arguments):
     sizing = _read_sizing(block, predict=True)
-    path = arguments.netlist or (_build(block) / "signoff" / block.name / "netlists"
-                                 / f"{sizing['cell']}.spice")
-    pairs = parasitics.read(path, sizing["cell"])
-    total = parasitics.totals(pairs)
-    for name, members in parasitics.classes(sizing).items():
-        values = [total.get(net, 0.0) * 1e15 for net in members]
-        print(f"class {name:3s} spread {max(values) - min(values):6.2f} fF  "
-              + " ".join(f"{net}={value:.1f}" for net, value in zip(members, values)))
-    wiring = parasitics.couplings(pairs, parasitics.nets(sizing))
-    signal = sorted((item for item in wiring if parasitics.GROUND not in item[:2]),
+    path = arguments.netlist or (_signoff_folder(block) / "netlists" / f"{sizing['cell']}.spice")
+    values = arguments.values or (_signoff_folder(block) / "spec" / "values.csv")
+    print(f"extracted: nodal model with the wiring of {_shown(path)} against {_shown(values)}")
+    couplings, floating = extracted.wiring(path, sizing)
+    if floating:
+        print(f"left out, coupled to vss alone: {', '.join(floating)}")
+    signal = sorted((item for item in couplings if parasitics.GROUND not in item[:2]),
                     key=lambda item: -item[2])
     for first, second, farads in signal[:arguments.most]:
-        print(f"coupling {first:6s} {second:6s} {farads * 1e15:8.2f} fF")
-    _print_rows(_corner_figures(block, sizing, couplings=wiring), "with wiring")
+        print(f"coupling {first:12s} {second:12s} {farads * 1e15:8.2f} fF")
+
+    corners = [corner["name"] for corner in block.corners]
+    predicted = extracted.predict(sizing, corners, block.tones, couplings,
+                                  block.load["capacitance"])
+    tolerance = {"err_deg": block.budget["prediction_deg"],
+                 "spread_db": block.budget["prediction_db"]}
+    rows = extracted.compare(predicted, extracted.simulated(values), tolerance)
+    units = {"err_deg": "deg", "spread_db": "dB"}
+    for row in rows:
+        print(f"{row['corner']:8s} {_mhz(row['fif']):>8s} {row['figure']:9s} "
+              f"model {row['predicted']:8.4f}  bench {row['simulated']:8.4f}  "
+              f"difference {row['difference']:+8.4f} {units[row['figure']]:3s} "
+              f"{'within' if row['within'] else 'OUTSIDE'} {tolerance[row['figure']]:g}")
+    outside = sum(not row["within"] for row in rows)
+    print("PREDICTION PASS" if not outside else
+          f"PREDICTION FAIL, {outside} of {len(rows)} figures outside the tolerance")
+    return 1 if outside else 0
+
+
+def step_capacitance(block, arguments):
+    sizing = _read_sizing(block)
+    path = arguments.netlist or _build(block) / "extracted" / f"{sizing['cell']}.spice"
+    limit = block.budget["class_spread_ff"] * 1e-15
+    print(f"capacitance: spread of the extracted capacitance within each class of nets "
+          f"in {_shown(path)}")
+    lines, passed = parasitics.spread_report(
+        parasitics.spreads(parasitics.read(path, sizing["cell"]), sizing), limit)
+    print("\n".join(lines))
+    return 0 if passed else 1
 
 
 def step_symmetry(block, arguments):
@@ -172,6 +202,7 @@ def step_wiring(block, arguments):
 
 
 STEPS = {
+    "capacitance": step_capacitance,
     "crossings": step_crossings,
     "extracted": step_extracted,
     "spec": step_spec,
@@ -190,7 +221,8 @@ def main(argv=None):
     parser.add_argument("step", choices=sorted(STEPS))
     parser.add_argument("specification")
     parser.add_argument("--spread", type=float, default=2.0, help="pole spread for 'poles'")
-    parser.add_argument("--netlist", help="netlist for 'extracted' and 'symmetry'")
+    parser.add_argument("--netlist", help="netlist for 'capacitance', 'extracted' and 'symmetry'")
+    parser.add_argument("--values", help="values.csv of the sign-off run for 'extracted'")
     parser.add_argument("--most", type=int, default=20, help="couplings listed by 'extracted'")
     parser.add_argument("--sides", type=float, nargs="+", help="MiM sides in um for 'wiring'")
     parser.add_argument("--fit", type=float, nargs=2, help="two of the sides that 'wiring' fits")
@@ -200,7 +232,8 @@ def main(argv=None):
         status = STEPS[arguments.step](block, arguments)
     except (spec.SpecError, sizing_file.SizingFileError, filter_step.SizingError,
             symmetry.SymmetryError, wiring.WiringError, measure.MeasureError, kit.KitError,
-            parasitics.ParasiticsError, layout.LayoutError, ValueError) as error:
+            parasitics.ParasiticsError, extracted.ExtractedError, layout.LayoutError,
+            ValueError) as error:
         print(f"microsizer: {error}", file=sys.stderr)
         return 1
     except OSError as error:

@@ -41,14 +41,18 @@ class Drive:
 # -----------------------------------------------------------------------------
 
 def elements(sizing, resistor_factor=1.0, capacitor_factor=1.0, load=50e-15,
-             extra=None, deviations=None, body_farads=None, couplings=None, unit_wiring=0.0):
+             extra=None, deviations=None, body_farads=None, couplings=None, unit_wiring=0.0,
+             expand=False):
     """Branch list (kind, node, node, value) of the filter and its loads.
 
     A resistor string is one branch ("S", start, end, (unit ohms, body farads))
     and carries half of each unit's body capacitance to vss at each end of that
-    unit, as the kit's model does. body_farads overrides the unit's typical
-    value. extra maps a net to added capacitance to ground. deviations maps an
-    instance name of netlist.subcircuit to a relative error of that unit.
+    unit, as the kit's model does. expand=True draws every unit as its own R
+    branch with the body halves as C branches instead, on the inner nets that
+    netlist.subcircuit names, so that couplings can reach them. body_farads
+    overrides the unit's typical value. extra maps a net to added capacitance
+    to ground. deviations maps an instance name of netlist.subcircuit to a
+    relative error of that unit.
     """
     deviations = deviations or {}
     unit_ohms = sizing["resistor_unit"]["ohms"] * resistor_factor
@@ -62,16 +66,30 @@ def elements(sizing, resistor_factor=1.0, capacitor_factor=1.0, load=50e-15,
             for branch in range(parallel):
                 units = [unit_ohms * (1.0 + deviations.get(f"R{name}_{label}_{branch}_{k}", 0.0))
                          for k in range(series)]
-                branches.append(("S", start, end, (units, body_farads)))
+                if not expand:
+                    branches.append(("S", start, end, (units, body_farads)))
+                    continue
+                nodes = [start] + [f"{name}_{label}_{branch}_{k}" for k in range(1, series)]
+                nodes.append(end)
+                for k, ohms in enumerate(units):
+                    branches.append(("R", nodes[k], nodes[k + 1], ohms))
+                    branches.append(("C", nodes[k], "vss", 0.5 * body_farads))
+                    branches.append(("C", nodes[k + 1], "vss", 0.5 * body_farads))
         for label, top, bottom, units in netlist.capacitors(stage):
             farads = sum(unit_farads * (1.0 + deviations.get(f"C{name}_{label}_{k}", 0.0))
                          + unit_wiring for k in range(units))
             branches.append(("C", top, bottom, farads))
     for port in outputs(sizing):
         branches.append(("C", port, "vss", load))
-    for net, farads in (extra or {}).items():
-        branches.append(("C", net, "vss", farads))
-    for first, second, farads in couplings or ():
+
+    # added capacitance only on nets of the filter
+    known = {net for _, first, second, _ in branches for net in (first, second)}
+    added = [(net, "vss", farads) for net, farads in (extra or {}).items()]
+    for first, second, farads in added + list(couplings or ()):
+        unknown = [net for net in (first, second) if net not in known]
+        if unknown:
+            raise ValueError(f"added capacitance on {unknown[0]}, which is no net of the "
+                             "filter" + ("" if expand else " outside the resistor strings"))
         branches.append(("C", first, second, farads))
     return branches
 

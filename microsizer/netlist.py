@@ -90,10 +90,13 @@ def write(sizing, path, ideal=False):
 # Phase deck for the tool's own runs
 # -----------------------------------------------------------------------------
 
-def phase_deck(sizing, tones, title, models="", ideal=False, load="50f"):
-    """AC deck of the filter with 50 Ohm antiphase drive; prints re<t><k>, im<t><k>."""
+def phase_deck(sizing, tones, title, models="", ideal=False, load="50f", cell_text=None):
+    """AC deck of the filter with 50 Ohm antiphase drive; prints re<t><k>, im<t><k>.
+
+    cell_text, such as an extracted netlist, replaces the subcircuit of the sizing.
+    """
     outputs = sizing["stages"][-1]["outputs"]
-    lines = [f"* {title}", models, subcircuit(sizing, ideal),
+    lines = [f"* {title}", models, cell_text or subcircuit(sizing, ideal),
              "vp sp 0 dc 0.9 ac 0.5 0", "vn sn 0 dc 0.9 ac 0.5 180",
              "rp sp vp 50", "rn sn vn 50",
              f"xdut {' '.join(sizing['ports'][:-1])} 0 {sizing['cell']}"]

@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import collections
+import math
 from pathlib import Path
 
 GROUND = "vss"
@@ -32,6 +33,8 @@ def read(path, cell="ppf8_filter"):
     text = path.read_text(errors="replace")
     if f".subckt {cell}" not in text.lower().replace(".SUBCKT", ".subckt"):
         raise ParasiticsError(f"{path}: no subcircuit {cell}")
+    if ".ends" not in text.lower():
+        raise ParasiticsError(f"{path}: subcircuit {cell} has no .ends, the netlist is cut short")
     pairs = collections.defaultdict(float)
     for number, line in enumerate(text.splitlines(), start=1):
         if not line[:1] in ("C", "c"):
@@ -43,11 +46,19 @@ def read(path, cell="ppf8_filter"):
             farads = _value(fields[3])
         except ValueError:
             raise ParasiticsError(f"{path}:{number}: unreadable value '{fields[3]}'") from None
-        first, second = sorted((fields[1], fields[2]))
+        if not math.isfinite(farads) or farads < 0.0:
+            raise ParasiticsError(f"{path}:{number}: capacitance '{fields[3]}' is not a "
+                                  "finite positive value")
+        first, second = sorted(_net(name) for name in fields[1:3])
         pairs[(first, second)] += farads
     if not pairs:
         raise ParasiticsError(f"{path}: no wiring capacitance found")
     return dict(pairs)
+
+
+def _net(name):
+    name = name.lower()
+    return GROUND if name == "0" else name
 
 
 # -----------------------------------------------------------------------------
@@ -71,8 +82,10 @@ def couplings(pairs, nets):
 
 
 def classes(sizing):
-    """Node classes of the filter, each the outputs of one stage."""
-    return {stage["name"]: list(stage["outputs"]) for stage in sizing["stages"]}
+    """Node classes of the filter: the outputs of each stage, and the input ports."""
+    found = {stage["name"]: list(stage["outputs"]) for stage in sizing["stages"]}
+    found["ports"] = list(dict.fromkeys(sizing["stages"][0]["inputs"]))
+    return found
 
 
 def nets(sizing):
@@ -80,3 +93,38 @@ def nets(sizing):
     for stage in sizing["stages"]:
         found += stage["outputs"]
     return found
+
+
+# -----------------------------------------------------------------------------
+# Spread within each class
+# -----------------------------------------------------------------------------
+
+def spreads(pairs, sizing):
+    """Capacitance of every net of each class, with the least, greatest and spread."""
+    total = totals(pairs)
+    found = []
+    for name, members in classes(sizing).items():
+        missing = [net for net in members if net not in total]
+        if missing:
+            raise ParasiticsError(f"class {name}: net {missing[0]} has no extracted capacitance, "
+                                  "so the netlist does not hold the filter")
+        values = {net: total[net] for net in members}
+        least = min(values, key=values.get)
+        greatest = max(values, key=values.get)
+        found.append({"class": name, "nets": values, "least": least, "greatest": greatest,
+                      "spread": values[greatest] - values[least]})
+    return found
+
+
+def spread_report(found, limit):
+    """Lines of the spread check and whether every class lies within limit farads."""
+    lines, failed = [], 0
+    for entry in found:
+        within = entry["spread"] <= limit
+        failed += not within
+        lines.append(f"class {entry['class']:5s} spread {entry['spread'] * 1e15:6.2f} fF "
+                     f"({entry['greatest']} over {entry['least']})  "
+                     f"{'within' if within else 'OVER'} {limit * 1e15:g} fF")
+        lines += [f"    {net:6s} {farads * 1e15:8.2f} fF" for net, farads in entry["nets"].items()]
+    verdict = "CAPACITANCE PASS" if not failed else f"CAPACITANCE FAIL, {failed} of {len(found)} classes"
+    return lines + [verdict], not failed

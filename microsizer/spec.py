@@ -49,9 +49,12 @@ FIELDS = {
         "source_ohms": (NUMBER, 0.0, 1e3),
     },
     "budget": {
-        "current_ma": (NUMBER, 0.0, 100.0),
-        "phase_deg":  (NUMBER, 0.0, 45.0),
-        "spread_db":  (NUMBER, 0.0, 6.0),
+        "current_ma":      (NUMBER, 0.0, 100.0),
+        "phase_deg":       (NUMBER, 0.0, 45.0),
+        "spread_db":       (NUMBER, 0.0, 6.0),
+        "class_spread_ff": (NUMBER, 0.0, 100.0),
+        "prediction_deg":  (NUMBER, 0.0, 10.0),
+        "prediction_db":   (NUMBER, 0.0, 3.0),
     },
     "filter": {
         "rc_span":          (NUMBERS, 0.2, 5.0),

@@ -187,3 +187,49 @@ def test_symmetry_step_passes_clean_and_fails_a_long_string(tmp_path, capsys, mo
 
     assert cli.main(["symmetry", "specs/ppf8.toml", "--netlist", "absent.spice"]) == 1
     assert "absent.spice: netlist not found" in capsys.readouterr().err
+
+
+# -----------------------------------------------------------------------------
+# Own checks on an extracted netlist
+# -----------------------------------------------------------------------------
+
+def _extracted(tmp_path, extra=""):
+    text = (ROOT / "tests" / "cases" / "symmetry_extracted.spice").read_text()
+    path = tmp_path / "ppf8_filter.spice"
+    path.write_text(text.replace(".ends", extra + ".ends", 1))
+    return path
+
+
+def test_capacitance_step_fails_past_the_class_spread(tmp_path, capsys, monkeypatch):
+    _project(tmp_path)
+    _sized(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    # the case keeps only its first wiring lines, so every class net gets 10 fF
+    nets = [f"a1_{k}" for k in range(4)] + [f"a2_{k}" for k in range(4)] + \
+        [f"b1_{k}" for k in range(8)] + [f"out{k}" for k in range(8)] + ["vp", "vn"]
+    even = "".join(f"Ce{index} {net} vss 10f\n" for index, net in enumerate(nets))
+    path = _extracted(tmp_path, even)
+    cli.main(["capacitance", "specs/ppf8.toml", "--netlist", str(path)])
+    assert "class b2    spread   0.00 fF" in capsys.readouterr().out
+    path = _extracted(tmp_path, even + "Cx0 out0 vss 5f\n")
+    assert cli.main(["capacitance", "specs/ppf8.toml", "--netlist", str(path)]) == 1
+    printed = capsys.readouterr().out
+    assert "class b2    spread   5.00 fF (out0 over out1)  OVER 2 fF" in printed
+    assert "CAPACITANCE FAIL" in printed
+
+
+def test_capacitance_step_without_netlist_fails(tmp_path, capsys, monkeypatch):
+    _project(tmp_path)
+    _sized(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["capacitance", "specs/ppf8.toml"]) == 1
+    assert "extracted netlist not found" in capsys.readouterr().err
+
+
+def test_extracted_step_without_values_fails(tmp_path, capsys, monkeypatch):
+    _project(tmp_path)
+    _sized(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    path = _extracted(tmp_path)
+    assert cli.main(["extracted", "specs/ppf8.toml", "--netlist", str(path)]) == 1
+    assert "values of the sign-off run not found" in capsys.readouterr().err

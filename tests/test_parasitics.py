@@ -2,6 +2,9 @@
 # test_parasitics.py  Wiring capacitance of an extracted netlist
 # -----------------------------------------------------------------------------
 
+import json
+from pathlib import Path
+
 import pytest
 
 from microsizer import parasitics
@@ -49,3 +52,84 @@ def test_missing_empty_and_garbled(tmp_path):
         parasitics.read(_write(tmp_path, NETLIST.replace("3f", "3q")))
     with pytest.raises(parasitics.ParasiticsError, match="unreadable capacitor"):
         parasitics.read(_write(tmp_path, NETLIST.replace("C3 vp vn 0.5e-15", "C3 vp")))
+
+
+# -----------------------------------------------------------------------------
+# Spread within each class
+# -----------------------------------------------------------------------------
+
+CASES = Path(__file__).parent / "cases"
+LIMIT = 2e-15
+
+
+@pytest.fixture(scope="module")
+def sizing():
+    return json.loads((CASES / "symmetry_sizing.json").read_text())
+
+
+def _class_netlist(tmp_path, sizing, added=None, skip=()):
+    """Every class net with 10 fF to vss, plus added femtofarads on some nets."""
+    nets = [net for members in parasitics.classes(sizing).values() for net in members]
+    lines = [".subckt ppf8_filter vp vn out0 vss"]
+    for index, net in enumerate(net for net in nets if net not in skip):
+        lines.append(f"Cw{index} {net} vss 10f")
+    for index, (net, femtofarads) in enumerate((added or {}).items()):
+        lines.append(f"Cx{index} {net} vss {femtofarads}f")
+    lines.append(".ends ppf8_filter")
+    return _write(tmp_path, "\n".join(lines) + "\n")
+
+
+def _check(path, sizing):
+    found = parasitics.spreads(parasitics.read(path), sizing)
+    return found, parasitics.spread_report(found, LIMIT)[1]
+
+
+def test_classes_cover_stages_and_ports(sizing):
+    found = parasitics.classes(sizing)
+    assert list(found) == ["a1", "a2", "b1", "b2", "ports"]
+    assert found["ports"] == ["vp", "vn"]
+    assert found["b2"] == [f"out{index}" for index in range(8)]
+
+
+def test_spread_just_within_and_just_past(tmp_path, sizing):
+    found, passed = _check(_class_netlist(tmp_path, sizing, {"b1_3": 1.9}), sizing)
+    assert passed
+    assert found[2]["spread"] == pytest.approx(1.9e-15)
+    found, passed = _check(_class_netlist(tmp_path, sizing, {"b1_3": 2.1}), sizing)
+    assert not passed
+    assert found[2]["spread"] == pytest.approx(2.1e-15)
+
+
+def test_five_femtofarads_on_out0_fail(tmp_path, sizing):
+    found, passed = _check(_class_netlist(tmp_path, sizing, {"out0": 5.0}), sizing)
+    assert not passed
+    lines, _ = parasitics.spread_report(found, LIMIT)
+    assert "class b2    spread   5.00 fF (out0 over out1)  OVER 2 fF" in lines
+    assert lines[-1] == "CAPACITANCE FAIL, 1 of 5 classes"
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 1.5), (1.5, 0.5)])
+def test_least_and_greatest_in_both_orders(tmp_path, sizing, first, second):
+    path = _class_netlist(tmp_path, sizing, {"a2_1": first, "a2_2": second})
+    entry = _check(path, sizing)[0][1]
+    assert entry["greatest"] == ("a2_1" if first > second else "a2_2")
+    assert entry["least"] in ("a2_0", "a2_3")
+    assert entry["spread"] == pytest.approx(1.5e-15)
+
+
+def test_ports_class_is_judged(tmp_path, sizing):
+    assert not _check(_class_netlist(tmp_path, sizing, {"vn": 2.5}), sizing)[1]
+
+
+def test_missing_class_net_fails(tmp_path, sizing):
+    path = _class_netlist(tmp_path, sizing, skip=("b1_5",))
+    with pytest.raises(parasitics.ParasiticsError, match="b1_5 has no extracted capacitance"):
+        parasitics.spreads(parasitics.read(path), sizing)
+
+
+def test_cut_or_negative_netlist_fails(tmp_path, sizing):
+    text = _class_netlist(tmp_path, sizing).read_text()
+    with pytest.raises(parasitics.ParasiticsError, match="no .ends"):
+        parasitics.read(_write(tmp_path, text.replace(".ends ppf8_filter", "")))
+    with pytest.raises(parasitics.ParasiticsError, match="finite positive"):
+        parasitics.read(_write(tmp_path, text.replace("Cw0 a1_0 vss 10f", "Cw0 a1_0 vss -1f")))
