@@ -22,6 +22,8 @@ REFERENCE = {"name": "reference", "process": "tt", "temp": 27.0, "res": "typ", "
 MAX_PROCESSES = 4
 AC_HERTZ = 1e6
 SAMPLES = 200
+# 1000 MiM units hold the sampling error of the sigma near 2 percent in a few seconds
+MIM_SAMPLES = 1000
 SEED = 7
 
 CORNER_KEYS = ("process", "temp", "res", "cap")
@@ -268,6 +270,21 @@ def at_side(factors, side):
 # Mismatch
 # -----------------------------------------------------------------------------
 
+def _mismatch_inputs(samples, seed, least, what):
+    if isinstance(samples, bool) or not isinstance(samples, int) or samples < least:
+        raise KitError(f"{what}: samples = {samples!r}, at least {least} are needed")
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed <= 0:
+        raise KitError(f"{what}: seed = {seed!r} is not a positive integer")
+
+
+def _relative_sigma(deck, folder, names):
+    found = _run(deck, folder, names)
+    values = [found[name] for name in names]
+    if len(set(values)) < 2:
+        raise KitError(f"{folder}: all {len(names)} devices are equal, so mismatch is off")
+    return statistics.stdev(values) / statistics.fmean(values)
+
+
 def unit_sigma(width, length, samples=SAMPLES, seed=SEED, corner=None, folder=None):
     """Relative 1-sigma mismatch of one resistor unit from the kit's mismatch model.
 
@@ -276,16 +293,27 @@ def unit_sigma(width, length, samples=SAMPLES, seed=SEED, corner=None, folder=No
     instances of one deck.
     """
     width, length = _size(width, length, RESISTOR)
-    if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
-        raise KitError(f"unit_sigma: samples = {samples!r}, at least 2 are needed")
+    _mismatch_inputs(samples, seed, 2, "unit_sigma")
     corner = _corner(corner or REFERENCE)
     folder = Path(folder) if folder else DEFAULT_FOLDER / "sigma"
 
     elements, control, names = _resistor_parts([(width, length)] * samples)
     deck = _deck(f"res_high_po mismatch, {samples} units", corner, elements, control,
                  mismatch=True, seed=seed)
-    found = _run(deck, folder, names)
-    values = [found[name] for name in names]
-    if len(set(values)) < 2:
-        raise KitError(f"{folder}: all {samples} units are equal, so mismatch is off")
-    return statistics.stdev(values) / statistics.fmean(values)
+    return _relative_sigma(deck, folder, names)
+
+
+def capacitor_sigma(width, length, samples=MIM_SAMPLES, seed=SEED, corner=None, folder=None):
+    """Relative 1-sigma mismatch of one MiM unit from the kit's mismatch model.
+
+    Each sample is its own instance in one deck, as for the resistor unit.
+    """
+    width, length = _size(width, length, CAPACITOR)
+    _mismatch_inputs(samples, seed, 2, "capacitor_sigma")
+    corner = _corner(corner or REFERENCE)
+    folder = Path(folder) if folder else DEFAULT_FOLDER / "mim_sigma"
+
+    elements, control, names = _capacitor_parts([(width, length)] * samples)
+    deck = _deck(f"cap_mim_m3_1 mismatch, {samples} units", corner, elements, control,
+                 mismatch=True, seed=seed)
+    return _relative_sigma(deck, folder, names)

@@ -2,7 +2,9 @@
 # test_kit.py  Kit passives and the ngspice runner
 # -----------------------------------------------------------------------------
 
+import math
 import os
+import re
 import tomllib
 from pathlib import Path
 
@@ -197,6 +199,68 @@ def test_unit_sigma_agrees_with_sizing_formula(tmp_path):
 def test_unit_sigma_rejects_too_few_samples(tmp_path):
     with pytest.raises(kit.KitError, match="samples"):
         kit.unit_sigma(1.41, 9.6, samples=1, folder=tmp_path)
+
+
+# The kit's MiM area term scales by 1 + 4.7e-3 AGAUSS / sqrt(wc lc) with the
+# plate grown by 0.15 um a side, so a 7.2 um unit has 0.064 percent.
+MIM_MISMATCH = 4.7e-3
+MIM_GROWTH = 0.15
+MIM_TOLERANCE = 0.15
+
+
+def mim_formula(width, length):
+    return MIM_MISMATCH / math.sqrt((width + MIM_GROWTH) * (length + MIM_GROWTH))
+
+
+@pytest.fixture(scope="module")
+def mim_sigmas(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("mim_sigma")
+    return {side: kit.capacitor_sigma(side, side, folder=folder / f"side_{side:g}")
+            for side in (7.2, 2.0)}
+
+
+def test_capacitor_sigma_agrees_with_kit_formula(mim_sigmas):
+    for side, sigma in mim_sigmas.items():
+        check_against([sigma], [mim_formula(side, side)], MIM_TOLERANCE)
+
+
+def test_capacitor_sigma_comparison_catches_a_factor_of_two(mim_sigmas):
+    sides = list(mim_sigmas)
+    for scale in (2.0, 0.5, math.sqrt(2.0)):
+        with pytest.raises(AssertionError):
+            check_against([mim_sigmas[sides[0]] * scale], [mim_formula(sides[0], sides[0])],
+                          MIM_TOLERANCE)
+    with pytest.raises(AssertionError):
+        check_against([mim_sigmas[sides[0]]], [mim_formula(sides[1], sides[1])], MIM_TOLERANCE)
+    with pytest.raises(AssertionError):
+        check_against([mim_sigmas[sides[1]]], [mim_formula(sides[0], sides[0])], MIM_TOLERANCE)
+
+
+def test_capacitor_sigma_repeats_with_its_seed(tmp_path):
+    first = kit.capacitor_sigma(7.2, 7.2, samples=100, seed=3, folder=tmp_path / "first")
+    again = kit.capacitor_sigma(7.2, 7.2, samples=100, seed=3, folder=tmp_path / "again")
+    other = kit.capacitor_sigma(7.2, 7.2, samples=100, seed=4, folder=tmp_path / "other")
+    assert first == again
+    assert first != other
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ({"width": "7.2"}, "w = '7.2'"),
+    ({"width": 0.0}, "w = 0.0"),
+    ({"length": -7.2}, "l = -7.2"),
+    ({"length": float("nan")}, "l = nan"),
+    ({"samples": 1}, "samples = 1"),
+    ({"samples": 2.5}, "samples = 2.5"),
+    ({"samples": True}, "samples = True"),
+    ({"seed": 0}, "seed = 0"),
+    ({"seed": "7"}, "seed = '7'"),
+    ({"seed": True}, "seed = True"),
+    ({"corner": dict(TYPICAL, process="xx")}, "xx"),
+])
+def test_capacitor_sigma_rejects_garbled_arguments(tmp_path, arguments, message):
+    given = dict({"width": 7.2, "length": 7.2, "samples": 100, "seed": 7}, **arguments)
+    with pytest.raises(kit.KitError, match=re.escape(message)):
+        kit.capacitor_sigma(given.pop("width"), given.pop("length"), folder=tmp_path, **given)
 
 
 # -----------------------------------------------------------------------------
