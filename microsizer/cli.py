@@ -9,8 +9,8 @@ import time
 from pathlib import Path
 
 from microsizer import filter as filter_step
-from microsizer import kit, layout, measure, model, netlist, parasitics, poles, spec, symmetry
-from microsizer import wiring
+from microsizer import kit, layout, measure, model, montecarlo, netlist, parasitics, poles, spec
+from microsizer import symmetry, wiring
 from microsizer import sizing as sizing_file
 
 
@@ -149,6 +149,64 @@ def step_extracted(block, arguments):
     _print_rows(_corner_figures(block, sizing, couplings=wiring), "with wiring")
 
 
+def step_montecarlo(block, arguments):
+    sizing = _read_sizing(block, predict=True)
+    for name in ("samples", "sets"):
+        if getattr(arguments, name) < 2:
+            raise ValueError(f"--{name} {getattr(arguments, name)}: at least 2 are needed")
+    if arguments.seed < 0:
+        raise ValueError(f"--seed {arguments.seed}: a seed is a whole number of 0 or more")
+    unit = sizing["capacitor_unit"]
+    if unit["model"] != kit.CAPACITOR:
+        raise ValueError(f"capacitor_unit.model: the MiM sigma is measured for {kit.CAPACITOR}, "
+                         f"not {unit['model']}")
+    resistor_sigma = montecarlo.resistor_sigma(sizing)
+    started = time.monotonic()
+
+    # Wiring from the extracted netlist replaces the sizing's own unit wiring
+    options = {"load": block.load["capacitance"]}
+    if arguments.netlist:
+        pairs = parasitics.read(arguments.netlist, sizing["cell"])
+        options["couplings"] = parasitics.couplings(pairs, parasitics.nets(sizing))
+        wiring_text = f"wiring of {_shown(arguments.netlist)}"
+    else:
+        options["unit_wiring"] = unit.get("wiring_farads", 0.0)
+        wiring_text = "the sizing's own unit wiring"
+
+    capacitor_sigma = kit.capacitor_sigma(unit["w"], unit["l"],
+                                          folder=_build(block) / "kit" / "mim_sigma")
+    print(f"montecarlo: {arguments.samples} samples at {montecarlo.CORNER}, seed {arguments.seed}, "
+          f"{wiring_text}")
+    print(f"unit sigma   resistor {100 * resistor_sigma:.3f} % "
+          f"(sizing), MiM {100 * capacitor_sigma:.4f} % (kit, {kit.MIM_SAMPLES} units)")
+
+    rows = montecarlo.run(sizing, block.tones, capacitor_sigma, arguments.samples,
+                          arguments.seed, **options)
+    worst = montecarlo.worst(rows)
+    spreads = montecarlo.by_tone(rows, "spread_db")
+    print(f"{'tone':>10s}  {'mean':>9s}  {'sigma':>9s}  {'worst':>9s}  {'sample':>6s}  "
+          f"{'spread mean':>11s}  {'worst':>8s}")
+    for tone, entry in montecarlo.by_tone(rows).items():
+        print(f"{_mhz(tone):>10s}  {entry['mean']:5.3f} deg  {entry['sigma']:5.3f} deg  "
+              f"{entry['worst']['err_deg']:5.3f} deg  {entry['worst']['sample']:6d}  "
+              f"{spreads[tone]['mean']:8.3f} dB  {spreads[tone]['worst']['spread_db']:5.3f} dB")
+    print(f"worst of {arguments.samples}: {worst['err_deg']:.3f} deg at {_mhz(worst['fif'])}, "
+          f"sample {worst['sample']}")
+
+    # One worst of N is a noisy figure, so further seeds give its spread
+    sets = montecarlo.worst_of_sets(sizing, block.tones, capacitor_sigma, arguments.samples,
+                                    arguments.seed, arguments.sets, **options)
+    print(f"worst of {arguments.samples} over {arguments.sets} further sets, seeds "
+          f"{sets[0]['seed']} to {sets[-1]['seed']}:")
+    groups = [("both tones", [entry["worst"]["err_deg"] for entry in sets])]
+    groups += [(_mhz(tone), [entry["by_tone"][tone] for entry in sets]) for tone in block.tones]
+    for label, values in groups:
+        found = montecarlo.summary(values)
+        print(f"{label:>10s}  median {found['median']:5.3f} deg  range {found['least']:5.3f} to "
+              f"{found['greatest']:5.3f} deg")
+    print(f"montecarlo: {time.monotonic() - started:.1f} s")
+
+
 def step_symmetry(block, arguments):
     sizing = _read_sizing(block)
     path = arguments.netlist or _build(block) / "netlist" / f"{sizing['cell']}.spice"
@@ -177,6 +235,7 @@ STEPS = {
     "spec": step_spec,
     "poles": step_poles,
     "filter": step_filter,
+    "montecarlo": step_montecarlo,
     "schematic": step_schematic,
     "layout": step_layout,
     "predict": step_predict,
@@ -190,16 +249,22 @@ def main(argv=None):
     parser.add_argument("step", choices=sorted(STEPS))
     parser.add_argument("specification")
     parser.add_argument("--spread", type=float, default=2.0, help="pole spread for 'poles'")
-    parser.add_argument("--netlist", help="netlist for 'extracted' and 'symmetry'")
+    parser.add_argument("--netlist",
+                        help="netlist for 'extracted', 'symmetry' and 'montecarlo'")
     parser.add_argument("--most", type=int, default=20, help="couplings listed by 'extracted'")
     parser.add_argument("--sides", type=float, nargs="+", help="MiM sides in um for 'wiring'")
     parser.add_argument("--fit", type=float, nargs=2, help="two of the sides that 'wiring' fits")
+    parser.add_argument("--samples", type=int, default=40, help="samples for 'montecarlo'")
+    parser.add_argument("--seed", type=int, default=1, help="seed of the 'montecarlo' draw")
+    parser.add_argument("--sets", type=int, default=50,
+                        help="further sets that give the spread of the worst of 'montecarlo'")
     arguments = parser.parse_args(argv)
     try:
         block = spec.load(arguments.specification)
         status = STEPS[arguments.step](block, arguments)
     except (spec.SpecError, sizing_file.SizingFileError, filter_step.SizingError,
             symmetry.SymmetryError, wiring.WiringError, measure.MeasureError, kit.KitError,
+            montecarlo.MonteCarloError,
             parasitics.ParasiticsError, layout.LayoutError, ValueError) as error:
         print(f"microsizer: {error}", file=sys.stderr)
         return 1

@@ -187,3 +187,86 @@ def test_symmetry_step_passes_clean_and_fails_a_long_string(tmp_path, capsys, mo
 
     assert cli.main(["symmetry", "specs/ppf8.toml", "--netlist", "absent.spice"]) == 1
     assert "absent.spice: netlist not found" in capsys.readouterr().err
+
+
+# -----------------------------------------------------------------------------
+# Monte Carlo
+# -----------------------------------------------------------------------------
+
+def _with_sigma(sizing):
+    sizing["resistor_unit"]["sigma"] = 0.0067
+
+
+def test_montecarlo_prints_worst_statistics_and_spread(tmp_path, capsys, monkeypatch):
+    _project(tmp_path)
+    _sized(tmp_path, _with_sigma)
+    monkeypatch.chdir(tmp_path)
+    arguments = ["montecarlo", "specs/ppf8.toml", "--samples", "5", "--seed", "3", "--sets", "3"]
+    assert cli.main(arguments) == 0
+    printed = capsys.readouterr().out
+    assert "5 samples at tt, seed 3, the sizing's own unit wiring" in printed
+    assert re.search(r"MiM 0\.0\d\d\d % \(kit", printed)
+    assert re.search(r"worst of 5: \d\.\d{3} deg at (140|240) MHz, sample [1-5]\n", printed)
+    assert "over 3 further sets, seeds 4 to 6" in printed
+    for label in ("both tones", "140 MHz", "240 MHz"):
+        assert re.search(rf"{label}  median \d\.\d{{3}} deg  range \d\.\d{{3}} to", printed)
+    assert (tmp_path / "build" / "kit" / "mim_sigma" / "deck.spice").is_file()
+
+    # Extra wiring on one output from a netlist moves the worst
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(".subckt ppf8_filter vp vn out0 out1 out2 out3 out4 out5 out6 out7 vss\n"
+                         "C0 out0 vss 20f\n.ends\n")
+    assert cli.main(arguments + ["--netlist", str(extracted)]) == 0
+    wired = capsys.readouterr().out
+    assert "wiring of extracted.spice" in wired
+    first = re.search(r"worst of 5: (\S+) deg", printed).group(1)
+    assert re.search(r"worst of 5: (\S+) deg", wired).group(1) != first
+
+
+@pytest.mark.parametrize("flags, message", [
+    (["--samples", "1"], "--samples 1"),
+    (["--samples", "0"], "--samples 0"),
+    (["--sets", "1"], "--sets 1"),
+    (["--seed", "-2"], "--seed -2"),
+    (["--netlist", "absent.spice"], "absent.spice: extracted netlist not found"),
+])
+def test_montecarlo_bad_arguments_stop(tmp_path, capsys, monkeypatch, flags, message):
+    _project(tmp_path)
+    _sized(tmp_path, _with_sigma)
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["montecarlo", "specs/ppf8.toml", *flags]) == 1
+    error = capsys.readouterr().err
+    assert message in error and "Traceback" not in error
+
+
+def test_montecarlo_garbled_seed_stops(tmp_path, capsys, monkeypatch):
+    _project(tmp_path)
+    _sized(tmp_path, _with_sigma)
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["montecarlo", "specs/ppf8.toml", "--seed", "abc"])
+    assert stop.value.code == 2
+    assert "--seed: invalid int value: 'abc'" in capsys.readouterr().err
+
+
+def test_montecarlo_needs_sizing_and_its_sigma(tmp_path, capsys, monkeypatch):
+    _project(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["montecarlo", "specs/ppf8.toml"]) == 1
+    assert "filter.json: sizing file not found" in capsys.readouterr().err
+    _sized(tmp_path)
+    assert cli.main(["montecarlo", "specs/ppf8.toml"]) == 1
+    assert "resistor_unit.sigma: field is missing" in capsys.readouterr().err
+    (tmp_path / "build" / "ppf8" / "filter.json").write_text("{garbled")
+    assert cli.main(["montecarlo", "specs/ppf8.toml"]) == 1
+    assert "not valid JSON" in capsys.readouterr().err
+
+
+def test_montecarlo_netlist_of_another_cell_stops(tmp_path, capsys, monkeypatch):
+    _project(tmp_path)
+    _sized(tmp_path, _with_sigma)
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt other a b\nC0 a b 1f\n.ends\n")
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["montecarlo", "specs/ppf8.toml", "--netlist", str(other)]) == 1
+    assert "no subcircuit ppf8_filter" in capsys.readouterr().err

@@ -62,6 +62,7 @@ alone with `microsizer STEP specs/ppf8.toml` (or `python3 -m microsizer.cli STEP
 | extracted | prints the wiring capacitance of the extracted filter and the model's figures with it |
 | symmetry | nothing, checks that every arm of every stage holds the same devices (`--netlist` for another netlist) |
 | crossings | build/ppf8/crossings.toml, the crossings of the operating range as corners |
+| montecarlo | prints the nodal model's unit-mismatch Monte Carlo at tt, worst, mean and sigma at each tone and the spread of the worst over further seeds (`--samples`, `--seed`, `--sets`, `--netlist` for the extracted wiring) |
 
 A step that fails writes nothing that a later step reads, and a failed layout run keeps the last
 good layout. `make symmetry` checks the LVS reference and the netlist of `signoff extract`.
