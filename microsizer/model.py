@@ -156,14 +156,26 @@ def figures(sizing, frequency, **options):
     }
 
 
-def sequences(sizing, frequency, **options):
-    """Relative size of every phase sequence at the outputs, wanted one = 1."""
-    phasors = solve(sizing, frequency, **options)
-    count = phasors.size
-    spectrum = np.fft.fft(phasors) / count
+def residuals(phasors):
+    """Relative size of every phase sequence of a phasor set, wanted one = 1.
+
+    Order m is the set in which output k lags output k-1 by m times 360/N
+    degrees,
+    so the wanted sequence is order 1 and common mode is order 0.
+    """
+    values = np.asarray(phasors, dtype=complex)
+    count = values.size
+    spectrum = np.fft.fft(values) / count
     wanted = abs(spectrum[count - 1])
+    if not wanted > 1e-9 * np.max(np.abs(spectrum)):
+        raise ValueError("the outputs hold none of the wanted sequence")
     return {order: float(abs(spectrum[(-order) % count]) / wanted)
             for order in range(-(count // 2) + 1, count // 2 + 1)}
+
+
+def sequences(sizing, frequency, **options):
+    """Relative size of every phase sequence at the outputs, wanted one = 1."""
+    return residuals(solve(sizing, frequency, **options))
 
 
 def corner_figures(sizing, tones, corners, **options):

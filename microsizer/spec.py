@@ -90,6 +90,7 @@ class Spec:
     corners: list
     crossings: list
     area_um2: float
+    limits: str
 
 
 # -----------------------------------------------------------------------------
@@ -207,4 +208,5 @@ def load(path, root=None):
     return Spec(path=path, root=root, name=tables["block"]["name"], kit=tables["block"]["kit"],
                 topology=tables["block"]["topology"], tones=tables["tones"]["frequencies"],
                 supply=supply, load=tables["load"], budget=tables["budget"],
-                filter=tables["filter"], corners=corners, crossings=crossings, area_um2=area)
+                filter=tables["filter"], corners=corners, crossings=crossings, area_um2=area,
+                limits=tables["block"]["limits"])
