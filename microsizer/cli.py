@@ -10,7 +10,7 @@ from pathlib import Path
 
 from microsizer import filter as filter_step
 from microsizer import kit, layout, measure, model, netlist, parasitics, poles, spec, symmetry
-from microsizer import wiring
+from microsizer import study, wiring
 from microsizer import sizing as sizing_file
 
 
@@ -131,6 +131,40 @@ def step_crossings(block, arguments):
     print(_shown(path))
 
 
+def _study_simulated(block):
+    folder = _build(block) / "study"
+    result = study.read_study(folder / "study.json")
+    rows = study.simulated(result, folder)
+    print("\n".join(study.simulated_report(rows)))
+    path = folder / "simulated.json"
+    path.write_text(json.dumps({"generator": "written by microsizer study --simulated from the "
+                                             "phase bench runs of signoff sim",
+                                "figures": rows}, indent=1) + "\n")
+    print(_shown(path))
+
+
+def step_study(block, arguments):
+    if arguments.simulated:
+        return _study_simulated(block)
+    landed_path = _sizing_path(block)
+    landed = study.read_landed(landed_path, block)
+    folder = _build(block) / "study"
+    tones = " and ".join(f"{tone / 1e6:g}" for tone in block.tones)
+    print(f"study: {' and '.join(study.TOPOLOGIES)} filters sized for {tones} MHz, kit runs "
+          f"in {_shown(folder / 'kit')}, about 10 s", flush=True)
+    started = time.monotonic()
+    sizings = study.size(block, folder / "kit")
+    study.check_landed(sizings[study.LANDED], landed, _shown(landed_path))
+    result = study.summary(block, sizings)
+    written = study.write(block, sizings, result, folder)
+    print("\n".join(study.report(result)))
+    print()
+    print(f"{study.LANDED} sizing equal to {_shown(landed_path)}")
+    for path in written:
+        print(_shown(path))
+    print(f"study: {time.monotonic() - started:.0f} s")
+
+
 def step_extracted(block, arguments):
     sizing = _read_sizing(block, predict=True)
     path = arguments.netlist or (_build(block) / "signoff" / block.name / "netlists"
@@ -175,6 +209,7 @@ STEPS = {
     "crossings": step_crossings,
     "extracted": step_extracted,
     "spec": step_spec,
+    "study": step_study,
     "poles": step_poles,
     "filter": step_filter,
     "schematic": step_schematic,
@@ -194,13 +229,16 @@ def main(argv=None):
     parser.add_argument("--most", type=int, default=20, help="couplings listed by 'extracted'")
     parser.add_argument("--sides", type=float, nargs="+", help="MiM sides in um for 'wiring'")
     parser.add_argument("--fit", type=float, nargs=2, help="two of the sides that 'wiring' fits")
+    parser.add_argument("--simulated", action="store_true",
+                        help="for 'study', the phase bench runs of signoff sim beside the model")
     arguments = parser.parse_args(argv)
     try:
         block = spec.load(arguments.specification)
         status = STEPS[arguments.step](block, arguments)
     except (spec.SpecError, sizing_file.SizingFileError, filter_step.SizingError,
             symmetry.SymmetryError, wiring.WiringError, measure.MeasureError, kit.KitError,
-            parasitics.ParasiticsError, layout.LayoutError, ValueError) as error:
+            parasitics.ParasiticsError, layout.LayoutError, study.StudyError,
+            ValueError) as error:
         print(f"microsizer: {error}", file=sys.stderr)
         return 1
     except OSError as error:
