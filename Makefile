@@ -11,8 +11,10 @@ PREDICT   =  $(BUILD)/ppf8/predict.json
 NETLIST   =  $(BUILD)/netlist/ppf8_filter.spice
 LAYOUT    =  $(BUILD)/layout/ppf8_filter.gds
 EXTRACTED =  $(BUILD)/extracted/ppf8_filter.spice
+STUDY     =  $(BUILD)/study
 
-.PHONY: all install test filter schematic layout predict views symmetry signoff crossings clean
+.PHONY: all install test filter schematic layout predict views symmetry signoff crossings study \
+	clean
 
 all: install views symmetry signoff
 
@@ -74,6 +76,19 @@ signoff: views
 crossings: schematic
 	$(TOOL) crossings $(SPEC)
 	signoff sim $(BUILD)/ppf8/crossings.toml phase --schematic --samples 0
+
+# Both filter topologies, model and phase bench on the schematic at the locked
+# corners, about 20 s. The reference filter misses the phase and spread rows,
+# so its signoff sim exits 1 by design. A run that fails outright leaves a log
+# out, and the comparison after it stops on that.
+study: $(SIZING)
+	$(TOOL) study $(SPEC)
+	OMP_NUM_THREADS=1 signoff sim $(STUDY)/interpolating/signoff.toml phase --schematic \
+		--samples 0 -j 2 --out $(STUDY)/interpolating/sim
+	@echo "signoff sim: the reference filter is expected to miss the phase and spread rows"
+	OMP_NUM_THREADS=1 signoff sim $(STUDY)/reference/signoff.toml phase --schematic \
+		--samples 0 -j 2 --out $(STUDY)/reference/sim || [ $$? -eq 1 ]
+	$(TOOL) study $(SPEC) --simulated
 
 clean:
 	rm -rf $(BUILD)
