@@ -256,8 +256,9 @@ def report(result):
     for topology, entry in topologies.items():
         units = " ".join(str(count) for count in entry["capacitor_units"])
         lines.append(f"{topology:14s} MiM {entry['capacitor_side_um']:g} um, units {units}, "
-                     f"pole spread {entry['pole_spread']:.2f}, sizing {entry['sizing_err_deg']:.3f} "
-                     f"deg {entry['sizing_spread_db']:.3f} dB, {_budget_words(entry, budget)}")
+                     f"pole spread {entry['pole_spread']:.2f}, "
+                     f"sizing {entry['sizing_err_deg']:.3f} deg {entry['sizing_spread_db']:.3f} dB, "
+                     f"{_budget_words(entry, budget)}")
 
     lines += ["", "Model of the schematic, then with the drawn MiM wiring",
               f"{'Topology':14s} {'Corner':8s} {'Tone':>8s} {'Error':>10s} {'Spread':>10s} "
