@@ -62,10 +62,14 @@ alone with `microsizer STEP specs/ppf8.toml` (or `python3 -m microsizer.cli STEP
 | extracted | prints the wiring capacitance of the extracted filter and the model's figures with it |
 | symmetry | nothing, checks that every arm of every stage holds the same devices (`--netlist` for another netlist) |
 | crossings | build/ppf8/crossings.toml, the crossings of the operating range as corners |
+| study | build/study/, both topologies sized for the same tones with their schematics, signoff configurations and model figures (`--simulated` reads the phase bench runs beside the model) |
 
 A step that fails writes nothing that a later step reads, and a failed layout run keeps the last
 good layout. `make symmetry` checks the LVS reference and the netlist of `signoff extract`.
 `make crossings` runs the phase bench on the schematic at the crossings, outside CI.
+`make study` sizes the interpolating and reference topologies and runs the phase bench on both
+schematics at the locked corners, in about 20 s, and CI runs it. Its figures are in the
+ppf8_filter topology study.
 
 ## 5 Layout of the repository
 
