@@ -63,10 +63,14 @@ alone with `microsizer STEP specs/ppf8.toml` (or `python3 -m microsizer.cli STEP
 | symmetry | nothing, checks that every arm of every stage holds the same devices (`--netlist` for another netlist) |
 | crossings | build/ppf8/crossings.toml, the crossings of the operating range as corners |
 | montecarlo | prints the nodal model's unit-mismatch Monte Carlo at tt, worst, mean and sigma at each tone and the spread of the worst over further seeds (`--samples`, `--seed`, `--sets`, `--netlist` for the extracted wiring) |
+| study | build/study/, both topologies sized for the same tones with their schematics, signoff configurations and model figures (`--simulated` reads the phase bench runs beside the model) |
 
 A step that fails writes nothing that a later step reads, and a failed layout run keeps the last
 good layout. `make symmetry` checks the LVS reference and the netlist of `signoff extract`.
 `make crossings` runs the phase bench on the schematic at the crossings, outside CI.
+`make study` sizes the interpolating and reference topologies and runs the phase bench on both
+schematics at the locked corners, in about 20 s, and CI runs it. Its figures are in the
+ppf8_filter topology study.
 
 ## 5 Layout of the repository
 
