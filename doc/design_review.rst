@@ -99,7 +99,7 @@ architecture.
      - Capacitance-spread check on the netlist from ``signoff extract``, with
        a case of 5 fF added to out0 that must fail. Phase bench at the
        corners after extraction.
-     - partly
+     - closed
    * - R5
      - The current and bandwidth budgets were set the wrong way round. A
        (VDD - VGS)/R reference rises 1.19 to 1.47 times from tt to ff_cold
@@ -181,8 +181,9 @@ still adopt it if the matching measures of R3 fall short in the Monte Carlo.
 
 The tests and runs below cover the findings that are closed or partly
 closed. The others wait for the buffers and the layout of the whole block.
-Every run named here was made on commit 1d52d16 with signoff 1.6c, and the
-tests are those of ``make test`` on that commit.
+The runs of R3 and R6 were made on commit 1d52d16 and those of R1, R4 and R8
+on commit e87e574, all with signoff 1.6c. The tests are those of
+``make test`` on commit e87e574.
 
 .. list-table::
    :header-rows: 1
@@ -193,36 +194,53 @@ tests are those of ``make test`` on that commit.
      - Result
    * - R1
      - ``test_model.py``: the nodal model against one ngspice AC run of the
-       ideal network, and a network with every capacitor sense swapped
+       ideal network, and a network with every capacitor sense swapped.
+       ``test_extracted.py``: a sizing with every sense swapped against the
+       phase bench on an extracted netlist. ``test_study.py``: the phase
+       sequences of doubled quadrature with either sense
      - out1 minus out0 within 0.5 deg of -45 deg, the swapped network reads
-       more than 90 deg
+       more than 90 deg, the swapped sizing falls outside the 0.02 deg
+       tolerance of the prediction (162 to 164 deg against 0.30 to 0.44 deg
+       on the extracted filter), and the image of doubling moves from order
+       -3 to order +3
    * - R3
      - ``test_kit.py``: unit resistor against a separate operating point at
        1.41, 2.85 and 5.73 um. ``test_model.py``: 1 percent gain imbalance on
        vp and then on vn against the superposition of the common-mode
        response. ``signoff sim signoff/ppf8.toml phase --schematic --corner
-       tt --samples 40`` on the filter with ideal drive
+       tt --samples 40`` on the filter with ideal drive. On commit e87e574,
+       ``microsizer montecarlo specs/ppf8.toml --netlist
+       build/extracted/ppf8_filter.spice`` with the kit's unit sigmas beside
+       ``signoff sim signoff/ppf8.toml phase --corner tt --samples 40`` on the
+       extracted filter
      - within 1 percent, within 5 percent of the hand figure with opposite
        signs, worst of 40 samples 1.03 deg (240 MHz, sample 16) against the
-       4 deg row. Buffer imbalance waits for the buffers.
+       4 deg row. After extraction the bench reads 0.788 deg worst of 40,
+       inside the 0.675 to 0.885 deg that the nodal model gives over 50 sets
+       (ppf8_filter topology study, section 8). Buffer imbalance waits for
+       the buffers.
    * - R4
-     - ``signoff run signoff/ppf8.toml`` in the CI run: phase bench on the
-       extracted filter at the three corners, and ``microsizer extracted``
-       for the wiring of each class. Section A is drawn as identical walled
-       columns and section B as eight identical slices on a shielded bus.
-       ``make symmetry``: every arm of a stage holds the same devices in the
-       LVS reference and in the extracted netlist
-     - 0.76 deg and 0.29 dB at worst against the 2 deg and 0.5 dB rows,
-       class spreads of 1.45 fF or less against the 2 fF budget, symmetry
-       passes on both netlists. The project's own capacitance-spread check
-       is not built yet.
+     - ``make capacitance`` in CI: the spread of the extracted capacitance
+       within each class of nets (a1, a2, b1, b2 and the ports) on the
+       netlist of ``signoff extract``, with unit tests of 1.9 fF, 2.1 fF and
+       5 fF added to out0. ``signoff run signoff/ppf8.toml``: phase bench on
+       the extracted filter at the three corners. ``make symmetry``: every
+       arm of a stage holds the same devices in the LVS reference and in the
+       extracted netlist
+     - spreads of 0.11 to 1.45 fF against the 2 fF budget, 1.9 fF passes
+       and 2.1 fF and 5 fF fail, 0.76 deg and 0.29 dB at worst against the
+       2 deg and 0.5 dB rows, symmetry passes on both netlists
    * - R6
      - the ``signoff run`` of CI with the project's own pending list
      - passes with no stale row
    * - R8
      - ``test_filter.py``: prediction with each corner's R, C and resistor
-       body factors against the kit netlist at tt, ss_hot and ff_cold
-     - within 0.02 deg and 0.01 dB
+       body factors against the kit netlist at tt, ss_hot and ff_cold.
+       ``make prediction`` in CI: the same prediction with the extracted
+       wiring against the phase bench of ``signoff run`` on the extracted
+       filter at the three corners and both tones
+     - within 0.02 deg and 0.01 dB on the schematic, and within 1e-6 after
+       extraction against a tolerance of 0.02 deg and 0.01 dB
 
 5 Second Review
 ===============

@@ -59,14 +59,17 @@ alone with `microsizer STEP specs/ppf8.toml` (or `python3 -m microsizer.cli STEP
 | schematic | build/netlist/ppf8_filter.spice, the LVS reference |
 | layout | build/layout/ppf8_filter.mag and .gds |
 | predict | build/ppf8/predict.json, the nodal model at every corner and tone |
-| extracted | prints the wiring capacitance of the extracted filter and the model's figures with it |
+| capacitance | nothing, checks the spread of the extracted capacitance within each class of filter nets (`--netlist`, by default the netlist of `signoff extract`) |
+| extracted | nothing, compares the nodal model with the extracted wiring against the phase bench of the last sign-off run (`--netlist`, `--values`) |
 | symmetry | nothing, checks that every arm of every stage holds the same devices (`--netlist` for another netlist) |
 | crossings | build/ppf8/crossings.toml, the crossings of the operating range as corners |
 | montecarlo | prints the nodal model's unit-mismatch Monte Carlo at tt, worst, mean and sigma at each tone and the spread of the worst over further seeds (`--samples`, `--seed`, `--sets`, `--netlist` for the extracted wiring) |
 | study | build/study/, both topologies sized for the same tones with their schematics, signoff configurations and model figures (`--simulated` reads the phase bench runs beside the model) |
 
 A step that fails writes nothing that a later step reads, and a failed layout run keeps the last
-good layout. `make symmetry` checks the LVS reference and the netlist of `signoff extract`.
+good layout. `make symmetry` checks the LVS reference and the netlist of `signoff extract`, and
+`make capacitance` checks the same extracted netlist. `make prediction` runs the extracted step
+after the sign-off. CI runs all three.
 `make crossings` runs the phase bench on the schematic at the crossings, outside CI.
 `make study` sizes the interpolating and reference topologies and runs the phase bench on both
 schematics at the locked corners, in about 20 s, and CI runs it. Its figures are in the
@@ -83,5 +86,5 @@ The repository is laid out as follows.
 | specs/ | block specifications |
 | benches/ | ngspice decks and their post scripts |
 | signoff/ | sign-off configuration, the locked limits and the open items |
-| tests/ | pytest tests, own cases in tests/cases/ |
+| tests/ | pytest tests, own cases in tests/cases/, fault patches in tests/faults/ |
 | doc/ | design review and study notes |

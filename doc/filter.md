@@ -111,27 +111,29 @@ both views, which LVS matches, and the check fails it.
 The figures below come from the CI run of commit 1d52d16 (`.ci/run`, signoff 1.6c), whose
 `signoff run signoff/ppf8.toml` runs the phase bench (benches/phase.sp) on the extracted netlist.
 The bench drives vp and vn from ideal sources through 50 Ohm at mid-supply, with 50 fF on every
-output. The prediction is `microsizer predict specs/ppf8.toml`, and the model with wiring is
-`microsizer extracted specs/ppf8.toml`, which adds every extracted capacitance among the filter
-nets to the nodal model. Phase error is listed first and amplitude spread after it.
+output. The prediction is `microsizer predict specs/ppf8.toml`. The model with wiring is
+`microsizer extracted specs/ppf8.toml` on commit e87e574, which adds every extracted capacitance,
+on the inner nets of the resistor strings too, to the nodal model of the sizing (ppf8_filter
+topology study, section 7). The extracted netlist of both commits is the same. Phase error is
+listed first and amplitude spread after it.
 
 | Corner | Tone (MHz) | Predicted (deg) | Model with wiring (deg) | Extracted (deg) | Limit (deg) |
 |---|---|---|---|---|---|
-| tt | 140 | 0.23 | 0.45 | 0.44 | 2 |
-| tt | 240 | 0.24 | 0.38 | 0.30 | 2 |
-| ss_hot | 140 | 0.13 | 0.32 | 0.30 | 2 |
-| ss_hot | 240 | 0.48 | 0.73 | 0.68 | 2 |
-| ff_cold | 140 | 0.64 | 0.78 | 0.76 | 2 |
-| ff_cold | 240 | 0.17 | 0.42 | 0.39 | 2 |
+| tt | 140 | 0.23 | 0.44 | 0.44 | 2 |
+| tt | 240 | 0.24 | 0.30 | 0.30 | 2 |
+| ss_hot | 140 | 0.13 | 0.30 | 0.30 | 2 |
+| ss_hot | 240 | 0.48 | 0.68 | 0.68 | 2 |
+| ff_cold | 140 | 0.64 | 0.76 | 0.76 | 2 |
+| ff_cold | 240 | 0.17 | 0.39 | 0.39 | 2 |
 
 | Corner | Tone (MHz) | Predicted (dB) | Model with wiring (dB) | Extracted (dB) | Limit (dB) |
 |---|---|---|---|---|---|
-| tt | 140 | 0.09 | 0.05 | 0.10 | 0.5 |
-| tt | 240 | 0.13 | 0.07 | 0.11 | 0.5 |
-| ss_hot | 140 | 0.08 | 0.05 | 0.09 | 0.5 |
-| ss_hot | 240 | 0.25 | 0.18 | 0.29 | 0.5 |
-| ff_cold | 140 | 0.20 | 0.19 | 0.20 | 0.5 |
-| ff_cold | 240 | 0.08 | 0.05 | 0.09 | 0.5 |
+| tt | 140 | 0.09 | 0.10 | 0.10 | 0.5 |
+| tt | 240 | 0.13 | 0.11 | 0.11 | 0.5 |
+| ss_hot | 140 | 0.08 | 0.09 | 0.09 | 0.5 |
+| ss_hot | 240 | 0.25 | 0.29 | 0.29 | 0.5 |
+| ff_cold | 140 | 0.20 | 0.20 | 0.20 | 0.5 |
+| ff_cold | 240 | 0.08 | 0.09 | 0.09 | 0.5 |
 
 The worst extracted phase error, 0.76 deg, lies above the 0.65 deg of the sizing because the two
 figures cover different things. The sizing holds the topology at the locked corners within
@@ -140,12 +142,13 @@ the drawn wiring, such as 17 fF between a1 and a2 nodes, 5.6 fF between b1 and o
 spreads of up to 1.45 fF within one class of nodes, which moves the grid by a further 0.14 to
 0.26 deg. The plan budgets that part apart, at 0.35 deg for a spread of 2 fF (microsizer
 architecture, section 15), so the two budgets together come to 1.0 deg against the 2 deg row.
-The model with wiring lies within 0.08 deg and 0.11 dB of the extracted figures, and the rest is
-the wiring on the inner nodes of the resistor strings, which the model leaves out.
+The model with wiring meets the extracted figures within 1e-6, and CI holds it there within
+0.02 deg and 0.01 dB (`make prediction`).
 
-The extracted wiring within each class spreads by 0.34 fF (a1), 1.45 fF (a2), 0.17 fF (b1) and
-0.11 fF (out0 to out7), from `microsizer extracted` on the same run. The further figures are
-listed in the table below.
+The extracted capacitance within each class of nets spreads by 0.34 fF (a1), 1.45 fF (a2),
+0.17 fF (b1), 0.11 fF (out0 to out7) and 0.38 fF (vp and vn), against the 2 fF of the plan. CI
+checks it with `make capacitance` (ppf8_filter topology study, section 6). The further figures
+are listed in the table below.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -154,8 +157,29 @@ listed in the table below.
 | worst crossing, schematic | 0.96 deg, 0.30 dB (ss with low passives, -40 C, 140 MHz) | 2 deg, 0.5 dB | `make crossings`, commit 1d52d16 |
 | cell area | 31,724 um2 | 60,000 um2 for the whole block | CI run of commit 1d52d16 |
 
-## 6 Open items
+## 6 Faults
 
-The phase rows are judged on this cell with ideal drive until the buffers exist. The
-capacitance-spread check, the study of the reference topology, the faults of the specification
-and the possible double count of the MiM plate overlap are listed in signoff/pending.
+The faults of the specification that concern the filter are planted by the sign-off in a copy of
+the project, one patch each, and must fail the check named in the table below. Each patch starts
+with the words "Deliberate test bug" and is kept in tests/faults/.
+
+| Fault | Patch | Must fail | Caught by (commit eb82ed2, signoff 1.6c) |
+|---|---|---|---|
+| inner capacitor doubled in one arm | a2 arm 1 at 6 MiM units in the netlist writer and the layout | spec:phase_error | 7.06 deg at ff_cold and 140 MHz, least 3.14 deg at ss_hot and 240 MHz |
+| two filter outputs shorted | one metal2 strap from out0 to out1 in the layout | lvs | the ports out0 and out1 are shorted |
+| MiM spacing cut | unit a1_0_4 placed 0.8 um low in the section A array | drc, rule capm.2a | one capm.2a error of 0.80 um against 0.84 um |
+| b1 string one unit long | string b1_7p with 8 units in the netlist writer and the layout | `microsizer symmetry` | b1 arm 7: string from a2_0 has 8 units, the other arms 7 |
+
+The spec fault passes LVS and DRC on its patched copy, so the phase bench runs on a clean
+extraction of the doubled capacitor. The least of its six figures, at ss_hot and 240 MHz, is the
+corner of least margin, and it still lies above the 2 deg row. The spacing fault also breaks
+capm.2b and capm.11, because the array meets those two spacings exactly, but it shorts and opens
+nothing, so LVS passes. The figures come from `signoff run signoff/ppf8.toml --only faults -v`
+on commit eb82ed2 and from `--only spec`, `--only lvs` and `--only drc` runs on patched copies of
+commits 255126c to e7d11b2, which hold the same filter.
+
+## 7 Open items
+
+The phase rows are judged on this cell with ideal drive until the buffers exist. The possible
+double count of the MiM plate overlap is listed in signoff/pending, with the parts of the plan
+that are not built.
