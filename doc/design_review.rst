@@ -181,9 +181,9 @@ still adopt it if the matching measures of R3 fall short in the Monte Carlo.
 
 The tests and runs below cover the findings that are closed or partly
 closed. The others wait for the buffers and the layout of the whole block.
-The runs of R3 and R6 were made on commit 1d52d16 and those of R1, R4 and R8
-on commit e87e574, all with signoff 1.6c. The tests are those of
-``make test`` on commit e87e574.
+Each run names its commit in the table. A run without one was made on commit
+1d52d16, and every run used signoff 1.6c. The tests are those of
+``make test`` on the commit that this document belongs to.
 
 .. list-table::
    :header-rows: 1
@@ -196,13 +196,15 @@ on commit e87e574, all with signoff 1.6c. The tests are those of
      - ``test_model.py``: the nodal model against one ngspice AC run of the
        ideal network, and a network with every capacitor sense swapped.
        ``test_extracted.py``: a sizing with every sense swapped against the
-       phase bench on an extracted netlist. ``test_study.py``: the phase
-       sequences of doubled quadrature with either sense
+       phase bench on an extracted netlist. ``test_study.py``: the residual of
+       plain doubling, an added order-3 set, and a set of swapped sense.
+       ``python3 benches/prediction_errors.py`` on commit e87e574
      - out1 minus out0 within 0.5 deg of -45 deg, the swapped network reads
        more than 90 deg, the swapped sizing falls outside the 0.02 deg
        tolerance of the prediction (162 to 164 deg against 0.30 to 0.44 deg
-       on the extracted filter), and the image of doubling moves from order
-       -3 to order +3
+       on the extracted filter), doubling leaves order -3 at tan 22.5 deg,
+       an order-3 set reads at +3 and not at -3, and a set of swapped sense
+       is refused because it holds none of the wanted sequence
    * - R3
      - ``test_kit.py``: unit resistor against a separate operating point at
        1.41, 2.85 and 5.73 um. ``test_model.py``: 1 percent gain imbalance on
@@ -220,11 +222,12 @@ on commit e87e574, all with signoff 1.6c. The tests are those of
        (ppf8_filter topology study, section 8). Buffer imbalance waits for
        the buffers.
    * - R4
-     - ``make capacitance`` in CI: the spread of the extracted capacitance
-       within each class of nets (a1, a2, b1, b2 and the ports) on the
-       netlist of ``signoff extract``, with unit tests of 1.9 fF, 2.1 fF and
-       5 fF added to out0. ``signoff run signoff/ppf8.toml``: phase bench on
-       the extracted filter at the three corners. ``make symmetry``: every
+     - ``make capacitance`` in CI on commit e87e574: the spread of the
+       extracted capacitance within each class of nets (a1, a2, b1, b2 and
+       the ports) on the netlist of ``signoff extract``, with unit tests of
+       1.9 fF, 2.1 fF and 5 fF added to out0. ``signoff run
+       signoff/ppf8.toml``: phase bench on the extracted filter at the three
+       corners. ``make symmetry``: every
        arm of a stage holds the same devices in the LVS reference and in the
        extracted netlist
      - spreads of 0.11 to 1.45 fF against the 2 fF budget, 1.9 fF passes
@@ -236,9 +239,9 @@ on commit e87e574, all with signoff 1.6c. The tests are those of
    * - R8
      - ``test_filter.py``: prediction with each corner's R, C and resistor
        body factors against the kit netlist at tt, ss_hot and ff_cold.
-       ``make prediction`` in CI: the same prediction with the extracted
-       wiring against the phase bench of ``signoff run`` on the extracted
-       filter at the three corners and both tones
+       ``make prediction`` in CI on commit e87e574: the same prediction with
+       the extracted wiring against the phase bench of ``signoff run`` on
+       the extracted filter at the three corners and both tones
      - within 0.02 deg and 0.01 dB on the schematic, and within 1e-6 after
        extraction against a tolerance of 0.02 deg and 0.01 dB
 

@@ -90,15 +90,12 @@ def step_layout(block, arguments):
 
 def _corner_figures(block, sizing, **options):
     """Model figures at every locked corner and tone, as rows."""
-    factors = sizing["choice"]["corner_factors"]
     rows = []
     for corner in block.corners:
+        factors = model.corner_options(sizing, corner["name"])
         for tone in block.tones:
-            figures = model.figures(sizing, tone,
-                                    resistor_factor=factors[corner["name"]]["resistor"],
-                                    capacitor_factor=factors[corner["name"]]["capacitor"],
-                                    body_farads=factors[corner["name"]]["body_farads"],
-                                    load=block.load["capacitance"], **options)
+            figures = model.figures(sizing, tone, load=block.load["capacitance"], **factors,
+                                    **options)
             rows.append({"corner": corner["name"], "fif": tone, **figures})
     return rows
 
@@ -142,6 +139,17 @@ def _study_simulated(block):
                                              "phase bench runs of signoff sim",
                                 "figures": rows}, indent=1) + "\n")
     print(_shown(path))
+
+    # the schematic model must meet the bench on the same schematic
+    tolerance = {"err_deg": block.budget["prediction_deg"],
+                 "spread_db": block.budget["prediction_db"]}
+    apart = study.disagreements(rows, tolerance)
+    for topology, corner, tone, figure, difference in apart:
+        print(f"{topology} {corner} {_mhz(tone)} {figure}: model and bench differ by "
+              f"{difference:+.4f}, over {tolerance[figure]:g}")
+    print("STUDY PASS, model and bench agree" if not apart else
+          f"STUDY FAIL, {len(apart)} of {2 * len(rows)} figures differ")
+    return 1 if apart else 0
 
 
 def step_study(block, arguments):
@@ -237,18 +245,17 @@ def step_montecarlo(block, arguments):
         wiring_text = "the sizing's own unit wiring"
 
     resistor = sizing["resistor_unit"]
-    resistor_sigma = kit.unit_sigma(resistor["w"], resistor["l"], samples=kit.MIM_SAMPLES,
+    resistor_sigma = kit.unit_sigma(resistor["w"], resistor["l"], samples=kit.MISMATCH_SAMPLES,
                                     folder=_build(block) / "kit" / "resistor_sigma")
     capacitor_sigma = kit.capacitor_sigma(unit["w"], unit["l"],
                                           folder=_build(block) / "kit" / "mim_sigma")
     print(f"montecarlo: {arguments.samples} samples at {montecarlo.CORNER}, seed {arguments.seed}, "
           f"{wiring_text}")
     print(f"unit sigma   resistor {100 * resistor_sigma:.3f} %, MiM {100 * capacitor_sigma:.4f} % "
-          f"(kit, {kit.MIM_SAMPLES} units each)")
-    options["resistor"] = resistor_sigma
+          f"(kit, {kit.MISMATCH_SAMPLES} units each)")
 
-    rows = montecarlo.run(sizing, block.tones, capacitor_sigma, arguments.samples,
-                          arguments.seed, **options)
+    rows = montecarlo.run(sizing, block.tones, resistor_sigma, capacitor_sigma,
+                          arguments.samples, arguments.seed, **options)
     worst = montecarlo.worst(rows)
     spreads = montecarlo.by_tone(rows, "spread_db")
     print(f"{'tone':>10s}  {'mean':>9s}  {'sigma':>9s}  {'worst':>9s}  {'sample':>6s}  "
@@ -261,8 +268,8 @@ def step_montecarlo(block, arguments):
           f"sample {worst['sample']}")
 
     # One worst of N is a noisy figure, so further seeds give its spread
-    sets = montecarlo.worst_of_sets(sizing, block.tones, capacitor_sigma, arguments.samples,
-                                    arguments.seed, arguments.sets, **options)
+    sets = montecarlo.worst_of_sets(sizing, block.tones, resistor_sigma, capacitor_sigma,
+                                    arguments.samples, arguments.seed, arguments.sets, **options)
     print(f"worst of {arguments.samples} over {arguments.sets} further sets, seeds "
           f"{sets[0]['seed']} to {sets[-1]['seed']}:")
     groups = [("both tones", [entry["worst"]["err_deg"] for entry in sets])]

@@ -97,17 +97,15 @@ def wiring(path, sizing):
 
 def predict(sizing, corners, tones, couplings, load):
     """Model figures with the extracted wiring, keyed by (corner name, tone)."""
-    factors = sizing["choice"]["corner_factors"]
     table = {}
     for corner in corners:
-        entry = factors.get(corner)
-        if entry is None:
-            raise ExtractedError(f"the sizing has no factors for corner {corner}")
+        try:
+            factors = model.corner_options(sizing, corner)
+        except ValueError as error:
+            raise ExtractedError(str(error)) from None
         for tone in tones:
-            table[(corner, tone)] = model.figures(
-                sizing, tone, resistor_factor=entry["resistor"],
-                capacitor_factor=entry["capacitor"], body_farads=entry["body_farads"],
-                load=load, couplings=couplings, expand=True)
+            table[(corner, tone)] = model.figures(sizing, tone, load=load, couplings=couplings,
+                                                  expand=True, **factors)
     return table
 
 

@@ -23,7 +23,7 @@ MAX_PROCESSES = 4
 AC_HERTZ = 1e6
 SAMPLES = 200
 # 1000 MiM units hold the sampling error of the sigma near 2 percent in a few seconds
-MIM_SAMPLES = 1000
+MISMATCH_SAMPLES = 1000
 SEED = 7
 
 CORNER_KEYS = ("process", "temp", "res", "cap")
@@ -285,35 +285,34 @@ def _relative_sigma(deck, folder, names):
     return statistics.stdev(values) / statistics.fmean(values)
 
 
-def unit_sigma(width, length, samples=SAMPLES, seed=SEED, corner=None, folder=None):
-    """Relative 1-sigma mismatch of one resistor unit from the kit's mismatch model.
+def _unit_sigma(kind, width, length, samples, seed, corner, folder):
+    """Relative 1-sigma of one unit of a kind, from instances of one mismatch deck.
 
     The kit draws AGAUSS once per instance while the netlist is parsed, and
     neither reset nor alter draws again. The samples are therefore separate
     instances of one deck.
     """
-    width, length = _size(width, length, RESISTOR)
-    _mismatch_inputs(samples, seed, 2, "unit_sigma")
+    device, parts, title, default = {
+        "resistor": (RESISTOR, _resistor_parts, "res_high_po", "sigma"),
+        "capacitor": (CAPACITOR, _capacitor_parts, "cap_mim_m3_1", "mim_sigma"),
+    }[kind]
+    width, length = _size(width, length, device)
+    _mismatch_inputs(samples, seed, 2, f"{kind} sigma")
     corner = _corner(corner or REFERENCE)
-    folder = Path(folder) if folder else DEFAULT_FOLDER / "sigma"
+    folder = Path(folder) if folder else DEFAULT_FOLDER / default
 
-    elements, control, names = _resistor_parts([(width, length)] * samples)
-    deck = _deck(f"res_high_po mismatch, {samples} units", corner, elements, control,
+    elements, control, names = parts([(width, length)] * samples)
+    deck = _deck(f"{title} mismatch, {samples} units", corner, elements, control,
                  mismatch=True, seed=seed)
     return _relative_sigma(deck, folder, names)
 
 
-def capacitor_sigma(width, length, samples=MIM_SAMPLES, seed=SEED, corner=None, folder=None):
-    """Relative 1-sigma mismatch of one MiM unit from the kit's mismatch model.
+def unit_sigma(width, length, samples=SAMPLES, seed=SEED, corner=None, folder=None):
+    """Relative 1-sigma mismatch of one resistor unit from the kit's mismatch model."""
+    return _unit_sigma("resistor", width, length, samples, seed, corner, folder)
 
-    Each sample is its own instance in one deck, as for the resistor unit.
-    """
-    width, length = _size(width, length, CAPACITOR)
-    _mismatch_inputs(samples, seed, 2, "capacitor_sigma")
-    corner = _corner(corner or REFERENCE)
-    folder = Path(folder) if folder else DEFAULT_FOLDER / "mim_sigma"
 
-    elements, control, names = _capacitor_parts([(width, length)] * samples)
-    deck = _deck(f"cap_mim_m3_1 mismatch, {samples} units", corner, elements, control,
-                 mismatch=True, seed=seed)
-    return _relative_sigma(deck, folder, names)
+def capacitor_sigma(width, length, samples=MISMATCH_SAMPLES, seed=SEED, corner=None,
+                    folder=None):
+    """Relative 1-sigma mismatch of one MiM unit from the kit's mismatch model."""
+    return _unit_sigma("capacitor", width, length, samples, seed, corner, folder)

@@ -178,8 +178,7 @@ def residuals(phasors):
     """Relative size of every phase sequence of a phasor set, wanted one = 1.
 
     Order m is the set in which output k lags output k-1 by m times 360/N
-    degrees,
-    so the wanted sequence is order 1 and common mode is order 0.
+    degrees, so the wanted sequence is order 1 and common mode is order 0.
     """
     values = np.asarray(phasors, dtype=complex)
     count = values.size
@@ -194,6 +193,19 @@ def residuals(phasors):
 def sequences(sizing, frequency, **options):
     """Relative size of every phase sequence at the outputs, wanted one = 1."""
     return residuals(solve(sizing, frequency, **options))
+
+
+def corner_options(sizing, corner):
+    """Model options of one corner, from the corner factors of the sizing."""
+    choice = sizing.get("choice")
+    factors = choice.get("corner_factors") if isinstance(choice, dict) else None
+    entry = factors.get(corner) if isinstance(factors, dict) else None
+    keys = ("resistor", "capacitor", "body_farads")
+    if not isinstance(entry, dict) or any(key not in entry for key in keys):
+        raise ValueError(f"choice.corner_factors.{corner}: the sizing holds no R, C and body "
+                         "factors for this corner")
+    return {"resistor_factor": entry["resistor"], "capacitor_factor": entry["capacitor"],
+            "body_farads": entry["body_farads"]}
 
 
 def corner_figures(sizing, tones, corners, **options):

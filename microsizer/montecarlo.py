@@ -50,26 +50,6 @@ def _tones(tones):
     return tones
 
 
-def _factors(sizing, corner):
-    factors = sizing.get("choice", {}).get("corner_factors", {})
-    if corner not in factors:
-        raise MonteCarloError(f"choice.corner_factors.{corner}: the sizing has no factors "
-                              "for this corner")
-    entry = factors[corner]
-    for key in ("resistor", "capacitor", "body_farads"):
-        if key not in entry:
-            raise MonteCarloError(f"choice.corner_factors.{corner}.{key}: field is missing")
-    return entry
-
-
-def resistor_sigma(sizing):
-    unit = sizing.get("resistor_unit", {})
-    if "sigma" not in unit:
-        raise MonteCarloError("resistor_unit.sigma: field is missing, so the resistor "
-                              "units have no mismatch to draw")
-    return _sigma(unit["sigma"], "resistor_unit.sigma")
-
-
 # -----------------------------------------------------------------------------
 # Draws
 # -----------------------------------------------------------------------------
@@ -91,17 +71,15 @@ def unit_names(sizing):
     return resistors, capacitors
 
 
-def draw(sizing, capacitor_sigma, samples, seed, resistor=None):
+def draw(sizing, resistor_sigma, capacitor_sigma, samples, seed):
     """Relative error of every unit for each sample, keyed by unit name.
 
-    resistor is the sigma of a resistor unit, by default the sizing's own.
     Sample k draws the same errors whatever the sample count, because the
     generator fills one row a sample.
     """
     samples = _whole(samples, 1, "samples")
     seed = _whole(seed, 0, "seed")
-    resistor = resistor_sigma(sizing) if resistor is None else _sigma(resistor,
-                                                                      "resistor sigma")
+    resistor = _sigma(resistor_sigma, "resistor sigma")
     capacitor = _sigma(capacitor_sigma, "capacitor sigma")
     resistors, capacitors = unit_names(sizing)
 
@@ -124,7 +102,10 @@ def evaluate(sizing, tones, draws, corner=CORNER, **options):
     taken = [key for key in OWN_OPTIONS if key in options]
     if taken:
         raise MonteCarloError(f"option {taken[0]} is set by the Monte Carlo itself")
-    factors = _factors(sizing, corner)
+    try:
+        factors = model.corner_options(sizing, corner)
+    except ValueError as error:
+        raise MonteCarloError(str(error)) from None
     draws = list(draws)
     if not draws:
         raise MonteCarloError("no samples to evaluate")
@@ -132,18 +113,15 @@ def evaluate(sizing, tones, draws, corner=CORNER, **options):
     rows = []
     for index, deviations in enumerate(draws, start=1):
         for tone in tones:
-            found = model.figures(sizing, tone, resistor_factor=factors["resistor"],
-                                  capacitor_factor=factors["capacitor"],
-                                  body_farads=factors["body_farads"], deviations=deviations,
-                                  **options)
+            found = model.figures(sizing, tone, deviations=deviations, **factors, **options)
             rows.append({"sample": index, "fif": tone, **found})
     return rows
 
 
-def run(sizing, tones, capacitor_sigma, samples=40, seed=1, corner=CORNER, resistor=None,
+def run(sizing, tones, resistor_sigma, capacitor_sigma, samples=40, seed=1, corner=CORNER,
         **options):
     """Figures of samples drawn with a fixed seed, as rows of sample, tone and figures."""
-    return evaluate(sizing, tones, draw(sizing, capacitor_sigma, samples, seed, resistor),
+    return evaluate(sizing, tones, draw(sizing, resistor_sigma, capacitor_sigma, samples, seed),
                     corner, **options)
 
 
@@ -198,8 +176,8 @@ def summary(values):
 # Spread of the worst of N
 # -----------------------------------------------------------------------------
 
-def worst_of_sets(sizing, tones, capacitor_sigma, samples, seed, sets, corner=CORNER,
-                  resistor=None, **options):
+def worst_of_sets(sizing, tones, resistor_sigma, capacitor_sigma, samples, seed, sets,
+                  corner=CORNER, **options):
     """Worst figure of each further set of samples, seeds seed + 1 to seed + sets.
 
     Returns one entry a set with its seed, its worst row and its worst value
@@ -209,8 +187,8 @@ def worst_of_sets(sizing, tones, capacitor_sigma, samples, seed, sets, corner=CO
     seed = _whole(seed, 0, "seed")
     found = []
     for offset in range(1, sets + 1):
-        rows = run(sizing, tones, capacitor_sigma, samples, seed + offset, corner, resistor,
-                   **options)
+        rows = run(sizing, tones, resistor_sigma, capacitor_sigma, samples, seed + offset,
+                   corner, **options)
         found.append({"seed": seed + offset, "worst": worst(rows),
                       "by_tone": {tone: entry["worst"][FIGURE]
                                   for tone, entry in by_tone(rows).items()}})

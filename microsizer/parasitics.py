@@ -26,29 +26,35 @@ def _value(text):
 
 
 def read(path, cell="ppf8_filter"):
-    """Capacitance between each pair of nets, {(net, net): farads}, sorted names."""
+    """Capacitance between each pair of nets of the cell, {(net, net): farads}, sorted names."""
     path = Path(path)
     if not path.is_file():
         raise ParasiticsError(f"{path}: extracted netlist not found")
-    text = path.read_text(errors="replace")
-    if f".subckt {cell}" not in text.lower().replace(".SUBCKT", ".subckt"):
+    lines = path.read_text(errors="replace").splitlines()
+    heads = [number for number, line in enumerate(lines)
+             if line.lower().split()[:2] == [".subckt", cell]]
+    if not heads:
         raise ParasiticsError(f"{path}: no subcircuit {cell}")
-    if ".ends" not in text.lower():
+    ends = [number for number, line in enumerate(lines)
+            if number > heads[0] and line.lower().startswith(".ends")]
+    if not ends:
         raise ParasiticsError(f"{path}: subcircuit {cell} has no .ends, the netlist is cut short")
+
     pairs = collections.defaultdict(float)
-    for number, line in enumerate(text.splitlines(), start=1):
+    for number in range(heads[0] + 1, ends[0]):
+        line = lines[number]
         if not line[:1] in ("C", "c"):
             continue
+        where = f"{path}:{number + 1}"
         fields = line.split()
         if len(fields) < 4:
-            raise ParasiticsError(f"{path}:{number}: unreadable capacitor '{line.strip()}'")
+            raise ParasiticsError(f"{where}: unreadable capacitor '{line.strip()}'")
         try:
             farads = _value(fields[3])
         except ValueError:
-            raise ParasiticsError(f"{path}:{number}: unreadable value '{fields[3]}'") from None
+            raise ParasiticsError(f"{where}: unreadable value '{fields[3]}'") from None
         if not math.isfinite(farads) or farads < 0.0:
-            raise ParasiticsError(f"{path}:{number}: capacitance '{fields[3]}' is not a "
-                                  "finite positive value")
+            raise ParasiticsError(f"{where}: capacitance '{fields[3]}' is negative or not finite")
         first, second = sorted(_net(name) for name in fields[1:3])
         pairs[(first, second)] += farads
     if not pairs:
@@ -72,13 +78,6 @@ def totals(pairs):
         found[first] += farads
         found[second] += farads
     return dict(found)
-
-
-def couplings(pairs, nets):
-    """Model branches (net, net, farads) among the named nets and vss."""
-    known = set(nets) | {GROUND}
-    return [(first, second, farads) for (first, second), farads in pairs.items()
-            if first in known and second in known and first != second]
 
 
 def classes(sizing):
@@ -126,5 +125,6 @@ def spread_report(found, limit):
                      f"({entry['greatest']} over {entry['least']})  "
                      f"{'within' if within else 'OVER'} {limit * 1e15:g} fF")
         lines += [f"    {net:6s} {farads * 1e15:8.2f} fF" for net, farads in entry["nets"].items()]
-    verdict = "CAPACITANCE PASS" if not failed else f"CAPACITANCE FAIL, {failed} of {len(found)} classes"
+    verdict = "CAPACITANCE PASS" if not failed else \
+        f"CAPACITANCE FAIL, {failed} of {len(found)} classes"
     return lines + [verdict], not failed

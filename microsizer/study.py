@@ -91,14 +91,11 @@ def check_landed(sizing, landed, path):
 # -----------------------------------------------------------------------------
 
 def _corner_options(block, sizing, corner):
-    factors = sizing.get("choice", {}).get("corner_factors", {})
-    entry = factors.get(corner)
-    keys = ("resistor", "capacitor", "body_farads")
-    if not isinstance(entry, dict) or any(key not in entry for key in keys):
-        raise StudyError(f"choice.corner_factors.{corner}: the sizing holds no R, C and body "
-                         "factors for this corner")
-    return {"resistor_factor": entry["resistor"], "capacitor_factor": entry["capacitor"],
-            "body_farads": entry["body_farads"], "load": block.load["capacitance"]}
+    try:
+        options = model.corner_options(sizing, corner)
+    except ValueError as error:
+        raise StudyError(str(error)) from None
+    return dict(options, load=block.load["capacitance"])
 
 
 def corner_rows(block, sizing):
@@ -257,7 +254,8 @@ def report(result):
         units = " ".join(str(count) for count in entry["capacitor_units"])
         lines.append(f"{topology:14s} MiM {entry['capacitor_side_um']:g} um, units {units}, "
                      f"pole spread {entry['pole_spread']:.2f}, "
-                     f"sizing {entry['sizing_err_deg']:.3f} deg {entry['sizing_spread_db']:.3f} dB, "
+                     f"sizing {entry['sizing_err_deg']:.3f} deg "
+                     f"{entry['sizing_spread_db']:.3f} dB, "
                      f"{_budget_words(entry, budget)}")
 
     lines += ["", "Model of the schematic, then with the drawn MiM wiring",
@@ -360,6 +358,17 @@ def simulated(result, folder):
                 "log": str(log),
             })
     return rows
+
+
+def disagreements(rows, tolerance):
+    """Figures whose model and bench differ by more than tolerance (err_deg, spread_db)."""
+    found = []
+    for row in rows:
+        for figure, allowed in tolerance.items():
+            difference = row[f"predicted_{figure}"] - row[f"simulated_{figure}"]
+            if not abs(difference) <= allowed:
+                found.append((row["topology"], row["corner"], row["fif"], figure, difference))
+    return found
 
 
 def simulated_report(rows):

@@ -193,8 +193,12 @@ def test_symmetry_step_passes_clean_and_fails_a_long_string(tmp_path, capsys, mo
 # Own checks on an extracted netlist
 # -----------------------------------------------------------------------------
 
-def _extracted(tmp_path, extra=""):
-    text = (ROOT / "tests" / "cases" / "symmetry_extracted.spice").read_text()
+def _extracted(tmp_path, extra="", wiring=True):
+    """The extracted case, with its wiring lines or without them, and lines added."""
+    lines = (ROOT / "tests" / "cases" / "symmetry_extracted.spice").read_text().splitlines()
+    if not wiring:
+        lines = [line for line in lines if not line.startswith("Cw")]
+    text = "\n".join(lines) + "\n"
     path = tmp_path / "ppf8_filter.spice"
     path.write_text(text.replace(".ends", extra + ".ends", 1))
     return path
@@ -204,14 +208,16 @@ def test_capacitance_step_fails_past_the_class_spread(tmp_path, capsys, monkeypa
     _project(tmp_path)
     _sized(tmp_path)
     monkeypatch.chdir(tmp_path)
-    # the case keeps only its first wiring lines, so every class net gets 10 fF
+    # the case keeps only its first wiring lines, so they give way to 10 fF on every class net
     nets = [f"a1_{k}" for k in range(4)] + [f"a2_{k}" for k in range(4)] + \
         [f"b1_{k}" for k in range(8)] + [f"out{k}" for k in range(8)] + ["vp", "vn"]
     even = "".join(f"Ce{index} {net} vss 10f\n" for index, net in enumerate(nets))
-    path = _extracted(tmp_path, even)
-    cli.main(["capacitance", "specs/ppf8.toml", "--netlist", str(path)])
-    assert "class b2    spread   0.00 fF" in capsys.readouterr().out
-    path = _extracted(tmp_path, even + "Cx0 out0 vss 5f\n")
+    path = _extracted(tmp_path, even, wiring=False)
+    assert cli.main(["capacitance", "specs/ppf8.toml", "--netlist", str(path)]) == 0
+    printed = capsys.readouterr().out
+    assert "class b2    spread   0.00 fF" in printed
+    assert "CAPACITANCE PASS" in printed
+    path = _extracted(tmp_path, even + "Cx0 out0 vss 5f\n", wiring=False)
     assert cli.main(["capacitance", "specs/ppf8.toml", "--netlist", str(path)]) == 1
     printed = capsys.readouterr().out
     assert "class b2    spread   5.00 fF (out0 over out1)  OVER 2 fF" in printed
@@ -239,13 +245,9 @@ def test_extracted_step_without_values_fails(tmp_path, capsys, monkeypatch):
 # Monte Carlo
 # -----------------------------------------------------------------------------
 
-def _with_sigma(sizing):
-    sizing["resistor_unit"]["sigma"] = 0.0067
-
-
 def test_montecarlo_prints_worst_statistics_and_spread(tmp_path, capsys, monkeypatch):
     _project(tmp_path)
-    _sized(tmp_path, _with_sigma)
+    _sized(tmp_path)
     monkeypatch.chdir(tmp_path)
     arguments = ["montecarlo", "specs/ppf8.toml", "--samples", "5", "--seed", "3", "--sets", "3"]
     assert cli.main(arguments) == 0
@@ -276,7 +278,7 @@ def test_montecarlo_prints_worst_statistics_and_spread(tmp_path, capsys, monkeyp
 ])
 def test_montecarlo_bad_arguments_stop(tmp_path, capsys, monkeypatch, flags, message):
     _project(tmp_path)
-    _sized(tmp_path, _with_sigma)
+    _sized(tmp_path)
     monkeypatch.chdir(tmp_path)
     assert cli.main(["montecarlo", "specs/ppf8.toml", *flags]) == 1
     error = capsys.readouterr().err
@@ -285,7 +287,7 @@ def test_montecarlo_bad_arguments_stop(tmp_path, capsys, monkeypatch, flags, mes
 
 def test_montecarlo_garbled_seed_stops(tmp_path, capsys, monkeypatch):
     _project(tmp_path)
-    _sized(tmp_path, _with_sigma)
+    _sized(tmp_path)
     monkeypatch.chdir(tmp_path)
     with pytest.raises(SystemExit) as stop:
         cli.main(["montecarlo", "specs/ppf8.toml", "--seed", "abc"])
@@ -306,9 +308,45 @@ def test_montecarlo_needs_a_sizing(tmp_path, capsys, monkeypatch):
 
 def test_montecarlo_netlist_of_another_cell_stops(tmp_path, capsys, monkeypatch):
     _project(tmp_path)
-    _sized(tmp_path, _with_sigma)
+    _sized(tmp_path)
     other = tmp_path / "other.spice"
     other.write_text(".subckt other a b\nC0 a b 1f\n.ends\n")
     monkeypatch.chdir(tmp_path)
     assert cli.main(["montecarlo", "specs/ppf8.toml", "--netlist", str(other)]) == 1
     assert "no subcircuit ppf8_filter" in capsys.readouterr().err
+
+
+def _values_beside_model(tmp_path, netlist, shift_deg=0.0, shift_db=0.0):
+    """values.csv holding the model's own figures, shifted at tt and 240 MHz."""
+    from microsizer import extracted
+    sizing = json.loads((tmp_path / "build" / "ppf8" / "filter.json").read_text())
+    couplings, _ = extracted.wiring(netlist, sizing)
+    predicted = extracted.predict(sizing, ["tt", "ss_hot", "ff_cold"], [140e6, 240e6],
+                                  couplings, 50e-15)
+    lines = ["row,where,value,unit,netlist"]
+    for (corner, tone), figures in predicted.items():
+        moved = (corner, tone) == ("tt", 240e6)
+        error = figures["err_deg"] + (shift_deg if moved else 0.0)
+        spread = figures["spread_db"] + (shift_db if moved else 0.0)
+        lines.append(f"phase_error,{corner} fif={tone!r},{error:.9g},deg,layout")
+        lines.append(f"amplitude_spread,{corner} fif={tone!r},{spread:.9g},dB,layout")
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("shift_deg, shift_db, status", [
+    (0.019, 0.0, 0), (-0.019, 0.009, 0), (0.021, 0.0, 1), (-0.021, 0.0, 1), (0.0, 0.011, 1),
+    (0.0, -0.011, 1)])
+def test_extracted_step_verdict_at_the_tolerance(tmp_path, capsys, monkeypatch,
+                                                 shift_deg, shift_db, status):
+    _project(tmp_path)
+    _sized(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    netlist = _extracted(tmp_path)
+    values = _values_beside_model(tmp_path, netlist, shift_deg, shift_db)
+    assert cli.main(["extracted", "specs/ppf8.toml", "--netlist", str(netlist),
+                     "--values", str(values)]) == status
+    printed = capsys.readouterr().out
+    assert ("PREDICTION PASS" in printed) == (status == 0)
+    assert ("PREDICTION FAIL, 1 of 12 figures outside the tolerance" in printed) == (status == 1)

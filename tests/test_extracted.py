@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from microsizer import extracted, measure, netlist, ngspice
+from microsizer import extracted, measure, netlist, ngspice, spec
 
 CASES = Path(__file__).parent / "cases"
 EXTRACTED = CASES / "symmetry_extracted.spice"
@@ -219,3 +219,9 @@ def test_garbled_values_fail(tmp_path, text, message):
 def test_missing_values_fail(tmp_path):
     with pytest.raises(extracted.ExtractedError, match="not found"):
         extracted.simulated(tmp_path / "values.csv")
+
+
+def test_tolerance_is_the_one_of_the_specification():
+    block = spec.load(Path(__file__).resolve().parents[1] / "specs" / "ppf8.toml")
+    assert {"err_deg": block.budget["prediction_deg"],
+            "spread_db": block.budget["prediction_db"]} == TOLERANCE

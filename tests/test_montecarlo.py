@@ -21,9 +21,7 @@ WIRING = 6e-15
 
 @pytest.fixture(scope="module")
 def sizing():
-    found = copy.deepcopy(sizing_file.read(CASE, ["tt"]))
-    found["resistor_unit"]["sigma"] = RESISTOR_SIGMA
-    return found
+    return copy.deepcopy(sizing_file.read(CASE, ["tt"]))
 
 
 def nominal(sizing, tone, **options):
@@ -60,16 +58,16 @@ def test_every_drawn_name_reaches_the_model(sizing):
 
 
 def test_draws_repeat_with_the_seed(sizing):
-    first = montecarlo.draw(sizing, CAPACITOR_SIGMA, 40, seed=5)
-    assert first == montecarlo.draw(sizing, CAPACITOR_SIGMA, 40, seed=5)
-    assert first != montecarlo.draw(sizing, CAPACITOR_SIGMA, 40, seed=6)
-    assert montecarlo.draw(sizing, CAPACITOR_SIGMA, 50, seed=5)[:40] == first
+    first = montecarlo.draw(sizing, RESISTOR_SIGMA, CAPACITOR_SIGMA, 40, seed=5)
+    assert first == montecarlo.draw(sizing, RESISTOR_SIGMA, CAPACITOR_SIGMA, 40, seed=5)
+    assert first != montecarlo.draw(sizing, RESISTOR_SIGMA, CAPACITOR_SIGMA, 40, seed=6)
+    assert montecarlo.draw(sizing, RESISTOR_SIGMA, CAPACITOR_SIGMA, 50, seed=5)[:40] == first
 
 
 def test_draws_carry_each_kind_its_own_sigma(sizing):
     # 400 samples of every unit put the sampling error of each sigma under 1 percent
     resistors, capacitors = montecarlo.unit_names(sizing)
-    draws = montecarlo.draw(sizing, CAPACITOR_SIGMA, 400, seed=2)
+    draws = montecarlo.draw(sizing, RESISTOR_SIGMA, CAPACITOR_SIGMA, 400, seed=2)
     resistor = statistics.pstdev(draw[name] for draw in draws for name in resistors)
     capacitor = statistics.pstdev(draw[name] for draw in draws for name in capacitors)
     assert resistor == pytest.approx(RESISTOR_SIGMA, rel=0.03)
@@ -81,9 +79,7 @@ def test_draws_carry_each_kind_its_own_sigma(sizing):
 # -----------------------------------------------------------------------------
 
 def test_zero_sigma_gives_the_nominal_figures(sizing):
-    still = copy.deepcopy(sizing)
-    still["resistor_unit"]["sigma"] = 0.0
-    rows = montecarlo.run(still, TONES, 0.0, samples=3, seed=1, unit_wiring=WIRING)
+    rows = montecarlo.run(sizing, TONES, 0.0, 0.0, samples=3, seed=1, unit_wiring=WIRING)
     assert len(rows) == 6
     for found in rows:
         assert found == {"sample": found["sample"], "fif": found["fif"],
@@ -102,7 +98,7 @@ def test_single_unit_deviation_matches_the_model(sizing, name):
 
 def test_model_options_pass_through(sizing):
     couplings = [("out0", "vss", 5e-15), ("a1_0", "a2_1", 2e-15)]
-    draws = montecarlo.draw(sizing, CAPACITOR_SIGMA, 2, seed=3)
+    draws = montecarlo.draw(sizing, RESISTOR_SIGMA, CAPACITOR_SIGMA, 2, seed=3)
     rows = montecarlo.evaluate(sizing, TONES[:1], draws, couplings=couplings, load=40e-15)
     for found, deviations in zip(rows, draws):
         expected = nominal(sizing, TONES[0], deviations=deviations, couplings=couplings,
@@ -119,17 +115,19 @@ def test_later_model_options_arrive_unchanged(sizing, monkeypatch):
         return {"err_deg": 0.0, "spread_db": 0.0}
 
     monkeypatch.setattr(model, "figures", figures)
-    montecarlo.run(sizing, TONES, CAPACITOR_SIGMA, samples=2, seed=1, later_option="kept")
+    montecarlo.run(sizing, TONES, RESISTOR_SIGMA, CAPACITOR_SIGMA, samples=2, seed=1,
+                   later_option="kept")
     assert len(seen) == 4
     assert all(options["later_option"] == "kept" for options in seen)
 
 
 def test_own_options_are_refused(sizing):
     with pytest.raises(montecarlo.MonteCarloError, match="deviations"):
-        montecarlo.run(sizing, TONES, CAPACITOR_SIGMA, samples=2, seed=1,
+        montecarlo.run(sizing, TONES, RESISTOR_SIGMA, CAPACITOR_SIGMA, samples=2, seed=1,
                        deviations={"Ca1_0_0": 0.1})
     with pytest.raises(montecarlo.MonteCarloError, match="resistor_factor"):
-        montecarlo.run(sizing, TONES, CAPACITOR_SIGMA, samples=2, seed=1, resistor_factor=1.2)
+        montecarlo.run(sizing, TONES, RESISTOR_SIGMA, CAPACITOR_SIGMA, samples=2, seed=1,
+                       resistor_factor=1.2)
 
 
 # -----------------------------------------------------------------------------
@@ -173,10 +171,12 @@ def test_empty_or_short_inputs_fail():
 
 
 def test_worst_of_sets_uses_further_seeds(sizing):
-    sets = montecarlo.worst_of_sets(sizing, TONES, CAPACITOR_SIGMA, samples=4, seed=10, sets=3)
+    sets = montecarlo.worst_of_sets(sizing, TONES, RESISTOR_SIGMA, CAPACITOR_SIGMA, samples=4,
+                                    seed=10, sets=3)
     assert [entry["seed"] for entry in sets] == [11, 12, 13]
     for entry in sets:
-        rows = montecarlo.run(sizing, TONES, CAPACITOR_SIGMA, samples=4, seed=entry["seed"])
+        rows = montecarlo.run(sizing, TONES, RESISTOR_SIGMA, CAPACITOR_SIGMA, samples=4,
+                              seed=entry["seed"])
         assert entry["worst"] == montecarlo.worst(rows)
         for tone in TONES:
             assert entry["by_tone"][tone] == max(found["err_deg"] for found in rows
@@ -191,53 +191,50 @@ def test_worst_of_sets_uses_further_seeds(sizing):
 @pytest.mark.parametrize("samples", [0, -3, 2.5, "40", True, None])
 def test_bad_sample_count_fails(sizing, samples):
     with pytest.raises(montecarlo.MonteCarloError, match="samples"):
-        montecarlo.run(sizing, TONES, CAPACITOR_SIGMA, samples=samples, seed=1)
+        montecarlo.run(sizing, TONES, RESISTOR_SIGMA, CAPACITOR_SIGMA, samples=samples, seed=1)
 
 
 @pytest.mark.parametrize("seed", [-1, 1.5, "seven", True, None])
 def test_bad_seed_fails(sizing, seed):
     with pytest.raises(montecarlo.MonteCarloError, match="seed"):
-        montecarlo.run(sizing, TONES, CAPACITOR_SIGMA, samples=2, seed=seed)
+        montecarlo.run(sizing, TONES, RESISTOR_SIGMA, CAPACITOR_SIGMA, samples=2, seed=seed)
 
 
 @pytest.mark.parametrize("sigma", [-0.001, 0.5, float("nan"), "0.001", None])
 def test_bad_capacitor_sigma_fails(sizing, sigma):
     with pytest.raises(montecarlo.MonteCarloError, match="capacitor sigma"):
-        montecarlo.run(sizing, TONES, sigma, samples=2, seed=1)
+        montecarlo.run(sizing, TONES, RESISTOR_SIGMA, sigma, samples=2, seed=1)
 
 
 def test_bad_sets_fail(sizing):
     for sets in (1, 0, "50"):
         with pytest.raises(montecarlo.MonteCarloError, match="sets"):
-            montecarlo.worst_of_sets(sizing, TONES, CAPACITOR_SIGMA, 2, 1, sets)
+            montecarlo.worst_of_sets(sizing, TONES, RESISTOR_SIGMA, CAPACITOR_SIGMA, 2, 1, sets)
 
 
 @pytest.mark.parametrize("tones", [[], [0.0], [-140e6], ["140e6"], 140e6, "140e6"])
 def test_bad_tones_fail(sizing, tones):
     with pytest.raises(montecarlo.MonteCarloError, match="tone"):
-        montecarlo.run(sizing, tones, CAPACITOR_SIGMA, samples=2, seed=1)
+        montecarlo.run(sizing, tones, RESISTOR_SIGMA, CAPACITOR_SIGMA, samples=2, seed=1)
 
 
-def test_sizing_without_resistor_sigma_fails(sizing):
-    bare = copy.deepcopy(sizing)
-    del bare["resistor_unit"]["sigma"]
-    with pytest.raises(montecarlo.MonteCarloError, match="resistor_unit.sigma"):
-        montecarlo.run(bare, TONES, CAPACITOR_SIGMA, samples=2, seed=1)
-    bare["resistor_unit"]["sigma"] = "0.0067"
-    with pytest.raises(montecarlo.MonteCarloError, match="resistor_unit.sigma"):
-        montecarlo.run(bare, TONES, CAPACITOR_SIGMA, samples=2, seed=1)
+@pytest.mark.parametrize("sigma", [-0.001, 0.5, float("nan"), "0.0067", None])
+def test_bad_resistor_sigma_fails(sizing, sigma):
+    with pytest.raises(montecarlo.MonteCarloError, match="resistor sigma"):
+        montecarlo.run(sizing, TONES, sigma, CAPACITOR_SIGMA, samples=2, seed=1)
 
 
 def test_sizing_without_corner_factors_fails(sizing):
     bare = copy.deepcopy(sizing)
     del bare["choice"]["corner_factors"]["tt"]
     with pytest.raises(montecarlo.MonteCarloError, match="corner_factors.tt"):
-        montecarlo.run(bare, TONES, CAPACITOR_SIGMA, samples=2, seed=1)
+        montecarlo.run(bare, TONES, RESISTOR_SIGMA, CAPACITOR_SIGMA, samples=2, seed=1)
     bare.pop("choice")
     with pytest.raises(montecarlo.MonteCarloError, match="corner_factors.tt"):
-        montecarlo.run(bare, TONES, CAPACITOR_SIGMA, samples=2, seed=1)
+        montecarlo.run(bare, TONES, RESISTOR_SIGMA, CAPACITOR_SIGMA, samples=2, seed=1)
     with pytest.raises(montecarlo.MonteCarloError, match="corner_factors.ss"):
-        montecarlo.run(sizing, TONES, CAPACITOR_SIGMA, samples=2, seed=1, corner="ss")
+        montecarlo.run(sizing, TONES, RESISTOR_SIGMA, CAPACITOR_SIGMA, samples=2, seed=1,
+                       corner="ss")
 
 
 def test_sizing_without_units_fails(sizing):
@@ -248,5 +245,5 @@ def test_sizing_without_units_fails(sizing):
 
 
 def test_numpy_integer_seed_is_accepted(sizing):
-    assert montecarlo.draw(sizing, CAPACITOR_SIGMA, 2, np.int64(4)) == \
-        montecarlo.draw(sizing, CAPACITOR_SIGMA, 2, 4)
+    assert montecarlo.draw(sizing, RESISTOR_SIGMA, CAPACITOR_SIGMA, 2, np.int64(4)) == \
+        montecarlo.draw(sizing, RESISTOR_SIGMA, CAPACITOR_SIGMA, 2, 4)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from microsizer import parasitics
+from microsizer import parasitics, spec
 
 NETLIST = """* ppf8_filter, extracted
 .subckt ppf8_filter vp vn out0 vss
@@ -33,12 +33,16 @@ def test_pairs_are_summed_in_either_order(tmp_path):
     assert pairs[("a1_0", "a1_1")] == pytest.approx(3e-15)
 
 
-def test_totals_and_couplings(tmp_path):
+def test_totals(tmp_path):
     pairs = parasitics.read(_write(tmp_path, NETLIST))
     assert parasitics.totals(pairs)["a1_0"] == pytest.approx(8e-15)
-    branches = parasitics.couplings(pairs, ["vp", "vn", "a1_0", "a1_1"])
-    assert ("a1_0", "net_12", 1e-15) not in branches
-    assert len(branches) == 3
+    assert parasitics.totals(pairs)["vn"] == pytest.approx(0.5e-15)
+
+
+def test_capacitors_outside_the_cell_are_not_counted(tmp_path):
+    other = ".subckt other a b\nC9 a1_0 vss 100f\n.ends other\n"
+    pairs = parasitics.read(_write(tmp_path, other + NETLIST + "C8 a1_0 vss 50f\n"))
+    assert pairs[("a1_0", "vss")] == pytest.approx(4e-15)
 
 
 def test_missing_empty_and_garbled(tmp_path):
@@ -108,12 +112,12 @@ def test_five_femtofarads_on_out0_fail(tmp_path, sizing):
     assert lines[-1] == "CAPACITANCE FAIL, 1 of 5 classes"
 
 
-@pytest.mark.parametrize("first, second", [(0.5, 1.5), (1.5, 0.5)])
+@pytest.mark.parametrize("first, second", [(0.2, 1.7), (1.7, 0.2)])
 def test_least_and_greatest_in_both_orders(tmp_path, sizing, first, second):
-    path = _class_netlist(tmp_path, sizing, {"a2_1": first, "a2_2": second})
-    entry = _check(path, sizing)[0][1]
+    added = {"a2_0": 1.0, "a2_1": first, "a2_2": second, "a2_3": 1.0}
+    entry = _check(_class_netlist(tmp_path, sizing, added), sizing)[0][1]
     assert entry["greatest"] == ("a2_1" if first > second else "a2_2")
-    assert entry["least"] in ("a2_0", "a2_3")
+    assert entry["least"] == ("a2_1" if first < second else "a2_2")
     assert entry["spread"] == pytest.approx(1.5e-15)
 
 
@@ -131,5 +135,10 @@ def test_cut_or_negative_netlist_fails(tmp_path, sizing):
     text = _class_netlist(tmp_path, sizing).read_text()
     with pytest.raises(parasitics.ParasiticsError, match="no .ends"):
         parasitics.read(_write(tmp_path, text.replace(".ends ppf8_filter", "")))
-    with pytest.raises(parasitics.ParasiticsError, match="finite positive"):
+    with pytest.raises(parasitics.ParasiticsError, match="negative or not finite"):
         parasitics.read(_write(tmp_path, text.replace("Cw0 a1_0 vss 10f", "Cw0 a1_0 vss -1f")))
+
+
+def test_limit_is_the_class_spread_of_the_specification():
+    block = spec.load(Path(__file__).resolve().parents[1] / "specs" / "ppf8.toml")
+    assert block.budget["class_spread_ff"] * 1e-15 == pytest.approx(LIMIT)

@@ -355,3 +355,32 @@ def test_simulated_without_study_fails(tmp_path, capsys, monkeypatch):
     monkeypatch.chdir(tmp_path)
     assert cli.main(["study", "specs/ppf8.toml", "--simulated"]) == 1
     assert "run microsizer study first" in capsys.readouterr().err
+
+
+# -----------------------------------------------------------------------------
+# Model against bench
+# -----------------------------------------------------------------------------
+
+def _pair(model_deg, bench_deg, model_db, bench_db):
+    return {"topology": "reference", "corner": "tt", "fif": 240e6,
+            "predicted_err_deg": model_deg, "simulated_err_deg": bench_deg,
+            "predicted_spread_db": model_db, "simulated_spread_db": bench_db}
+
+
+@pytest.mark.parametrize("model_deg, bench_deg", [(2.279, 2.298), (2.298, 2.279)])
+def test_model_just_within_the_bench_agrees(model_deg, bench_deg):
+    tolerance = {"err_deg": 0.02, "spread_db": 0.01}
+    assert study.disagreements([_pair(model_deg, bench_deg, 0.220, 0.229)], tolerance) == []
+
+
+@pytest.mark.parametrize("model_deg, bench_deg", [(2.279, 2.300), (2.300, 2.279)])
+def test_model_just_past_the_bench_disagrees(model_deg, bench_deg):
+    tolerance = {"err_deg": 0.02, "spread_db": 0.01}
+    found = study.disagreements([_pair(model_deg, bench_deg, 0.220, 0.231)], tolerance)
+    assert [item[3] for item in found] == ["err_deg", "spread_db"]
+
+
+def test_unreadable_figure_disagrees():
+    tolerance = {"err_deg": 0.02, "spread_db": 0.01}
+    found = study.disagreements([_pair(float("nan"), 2.279, 0.220, 0.220)], tolerance)
+    assert [item[3] for item in found] == ["err_deg"]

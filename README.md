@@ -15,8 +15,9 @@ four-to-eight-phase RC polyphase filter whose eight outputs sit on a 45 degree g
 ## 1 Getting started
 
 `make` installs the Python packages that are missing, builds every view of the default
-specification (specs/ppf8.toml), checks the arm symmetry of the filter netlists and runs the
-sign-off. `make test` runs the unit tests with pytest.
+specification (specs/ppf8.toml), checks the arm symmetry of the filter netlists and the
+capacitance spread of the extracted filter, runs the sign-off and compares the nodal model with
+the extracted phase bench. `make test` runs the unit tests with pytest.
 
 ## 2 Status
 

@@ -139,8 +139,8 @@ The worst extracted phase error, 0.76 deg, lies above the 0.65 deg of the sizing
 figures cover different things. The sizing holds the topology at the locked corners within
 0.65 deg, with only the wiring across each MiM unit in its model. The extraction adds the rest of
 the drawn wiring, such as 17 fF between a1 and a2 nodes, 5.6 fF between b1 and output nodes and
-spreads of up to 1.45 fF within one class of nodes, which moves the grid by a further 0.14 to
-0.26 deg. The plan budgets that part apart, at 0.35 deg for a spread of 2 fF (microsizer
+spreads of up to 1.45 fF within one class of nodes, which moves the grid by a further 0.06 to
+0.22 deg. The plan budgets that part apart, at 0.35 deg for a spread of 2 fF (microsizer
 architecture, section 15), so the two budgets together come to 1.0 deg against the 2 deg row.
 The model with wiring meets the extracted figures within 1e-6, and CI holds it there within
 0.02 deg and 0.01 dB (`make prediction`).

@@ -22,8 +22,10 @@ Doubling leaves an unwanted phase sequence beside the wanted one. Here the order
 is the set in which output k lags output k-1 by m times 45 degrees, so the wanted sequence has
 order 1 and common mode order 0. Doubling ideal quadrature gives order -3 at tan 22.5 deg
 (0.414) of the wanted sequence, and a unit test holds `model.residuals` to that value. Order -3
-is the sequence that microsizer architecture, section 4.1, calls the order-3 sequence. An RC
-stage with its capacitor to the 45 degree neighbour reduces it by 0.414 at best. Stage b1 of the
+is the sequence that microsizer architecture, section 4.1, calls the order-3 sequence. That
+section puts the reduction of one RC stage with its capacitor to the 45 degree neighbour at 0.414
+at best, which would leave 7 percent after two stages. The sized reference stages, loaded by one
+another and by the outputs, leave 3.5 to 6.2 percent (section 4). Stage b1 of the
 interpolating topology suppresses orders 3 and -3 by its resistor ratio alone, at every frequency
 and corner, and its 7 to 5 ratio lies 1 percent from the square root of 2.
 
@@ -49,9 +51,13 @@ across each MiM unit.
 
 The interpolating filter uses 7.2 um MiM units (108.0 fF) at a pole spread of 1.95. No
 candidate of the reference topology meets the budget, so the search returns the one of least
-phase error. That is 10 um units (206.0 fF) at a pole spread of 1.40, the narrowest grid
-that the search tries, with poles of 154, 173, 193 and 216 MHz at tt before rounding to whole
-units. The devices take 10,198 um2 (interpolating) and 13,560 um2 (reference).
+phase error. That is 10 um units (206.0 fF) at a pole spread of 1.40, with poles of 154, 173,
+193 and 216 MHz at tt before rounding to whole units. The devices take 10,198 um2
+(interpolating) and 13,560 um2 (reference). Both the MiM side and the pole spread of this
+candidate lie at the edge of what the search of `microsizer filter` tries (sides up to 10 um,
+spreads from 1.40), and its capacitors hold only 3 or 4 units. The reference figures below are
+therefore the best of that search, not of the topology, and a narrower grid or finer capacitors
+were not tried.
 
 ## 3 Phase and amplitude at the locked corners
 
@@ -146,7 +152,9 @@ The configuration is named ppf8_study_TOPOLOGY, so `signoff sim` without `--out`
 build/signoff/ppf8_study_TOPOLOGY.sim.phase and never to build/signoff/ppf8 of the sign-off.
 The signoff sim of the reference filter exits with status 1 because it misses both rows, and
 `make study` accepts that status for it alone. A bench run that fails leaves its log out, and
-`microsizer study --simulated` then stops on the missing log.
+`microsizer study --simulated` then stops on the missing log. The last step compares the model with the bench at every corner and tone
+and fails when they differ by more than the prediction tolerance of section 7 (0.02 deg and
+0.01 dB), so CI stops on a schematic that the model no longer describes.
 
 The reference filter was run on the schematic at the three locked corners only. It was not laid
 out, extracted, run with mismatch samples or run at the crossings.
@@ -174,11 +182,14 @@ classes carry the wiring across the MiM units of the first stage.
 | ports | vp, vn | 248.62 (vn) | 249.00 (vp) | 0.38 | 2 |
 
 Every class lies within the limit. The a2 class comes closest. Its net a2_3 has 111.4 fF to vss,
-against 108.9 to 109.9 fF for the other three nets, and the part of the layout that adds it has
-not been traced. Unit tests hold the
-check to a spread of 1.9 fF that passes and 2.1 fF that fails, to 5 fF added to out0 that fails,
-to the greatest and least net picked in both orders, and to a missing, cut, empty or garbled
-netlist that fails with a message.
+against 108.9 to 109.9 fF for the other three nets. A layout with the a2 columns of the section A
+array in reverse order, and one with the a2 tracks of the bus band in reverse order, extract to
+the same netlist, so neither placement causes it. The part of the layout that adds it has not
+been traced, and this is listed in signoff/pending.
+
+Unit tests hold the check to a spread of 1.9 fF that passes and 2.1 fF that fails, to 5 fF added
+to out0 that fails, to the greatest and least net picked in both orders, and to a missing, cut,
+empty or garbled netlist that fails with a message.
 
 ## 7 Extracted capacitances in the prediction
 
@@ -209,7 +220,9 @@ signoff/ppf8.toml` and `make prediction` on commit e87e574 (signoff 1.6c).
 
 The model and the bench agree within 1e-6 at every point. The tolerance is wide enough for the
 six significant digits that the sign-off prints and narrow enough for the errors below, each of
-which lies outside it at tt on the same extracted netlist.
+which lies outside it at tt on the same extracted netlist. The table comes from
+`python3 benches/prediction_errors.py` after the same sign-off run, which edits the sizing as
+each row says and compares the model with the bench values of that run.
 
 | Error in the model | Model at 140 MHz (deg) | Model at 240 MHz (deg) | Bench (deg) |
 |---|---|---|---|
@@ -295,7 +308,8 @@ With the extracted wiring the model and the bench agree. The mean lies within 0.
 tones and the sigma within 0.008 deg, which is less than the sampling error of a sigma from 40
 samples (11 percent). The bench's worst of 40, 0.788 deg at 240 MHz (sample 16), lies within the
 range of the model's worst of 40, 0.675 to 0.885 deg, and 0.018 deg above its median. The bench's
-own 11 sets span 0.701 to 0.890 deg, inside the model's range.
+own 11 sets span 0.701 to 0.890 deg, whose top lies 0.005 deg above the model's greatest, and
+their median of 0.803 deg lies 0.033 deg above the model's.
 
 Without the extracted wiring the model is optimistic at 140 MHz, because the wiring moves the
 nominal error there from 0.23 to 0.44 deg. The Monte Carlo of the filter is therefore run with
