@@ -90,14 +90,10 @@ def step_layout(block, arguments):
 
 def _corner_figures(block, sizing, **options):
     """Model figures at every locked corner and tone, as rows."""
-    rows = []
-    for corner in block.corners:
-        factors = model.corner_options(sizing, corner["name"])
-        for tone in block.tones:
-            figures = model.figures(sizing, tone, load=block.load["capacitance"], **factors,
-                                    **options)
-            rows.append({"corner": corner["name"], "fif": tone, **figures})
-    return rows
+    corners = model.sized_corners(sizing, [corner["name"] for corner in block.corners])
+    table = model.corner_figures(sizing, block.tones, corners, load=block.load["capacitance"],
+                                 **options)
+    return [{"corner": corner, "fif": tone, **figures} for (corner, tone), figures in table.items()]
 
 
 def _print_rows(rows, label=""):

@@ -24,12 +24,10 @@ def inner_names(path, sizing):
     """Name in netlist.subcircuit of every inner net of the extracted strings."""
     try:
         found = symmetry.survey(path, sizing)
-        devices, _ = symmetry.read(path, sizing["cell"])
     except symmetry.SymmetryError as error:
         raise ExtractedError(str(error)) from None
     if found.problems:
         raise ExtractedError(f"{path}: {found.problems[0]}")
-    by_name = {device.name: device for device in devices}
 
     names = {}
     for stage in sizing["stages"]:
@@ -48,11 +46,8 @@ def inner_names(path, sizing):
                 slots.remove(match)
                 label, branch, _, series = match
 
-                # walk from the output towards the start
-                net = output.lower()
-                for position, name in enumerate(part.devices[:-1], start=1):
-                    first, second = by_name[name].nodes[:2]
-                    net = second if first == net else first
+                # inner nets run from the output towards the start
+                for position, net in enumerate(part.inner, start=1):
                     names[net] = f"{stage['name']}_{label}_{branch}_{series - position}"
             if slots:
                 label, branch, start, series = slots[0]
@@ -97,16 +92,11 @@ def wiring(path, sizing):
 
 def predict(sizing, corners, tones, couplings, load):
     """Model figures with the extracted wiring, keyed by (corner name, tone)."""
-    table = {}
-    for corner in corners:
-        try:
-            factors = model.corner_options(sizing, corner)
-        except ValueError as error:
-            raise ExtractedError(str(error)) from None
-        for tone in tones:
-            table[(corner, tone)] = model.figures(sizing, tone, load=load, couplings=couplings,
-                                                  expand=True, **factors)
-    return table
+    try:
+        named = model.sized_corners(sizing, corners)
+    except ValueError as error:
+        raise ExtractedError(str(error)) from None
+    return model.corner_figures(sizing, tones, named, load=load, couplings=couplings, expand=True)
 
 
 # -----------------------------------------------------------------------------

@@ -208,6 +208,11 @@ def corner_options(sizing, corner):
             "body_farads": entry["body_farads"]}
 
 
+def sized_corners(sizing, names):
+    """Corners of the given names with the factors that the sizing holds for them."""
+    return [dict(corner_options(sizing, name), name=name) for name in names]
+
+
 def corner_figures(sizing, tones, corners, **options):
     """Figures for every corner and tone, keyed by (corner name, tone)."""
     table = {}

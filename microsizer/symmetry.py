@@ -183,6 +183,7 @@ class Part:
     start: str
     signature: tuple
     devices: list
+    inner: list = dataclasses.field(default_factory=list)    # string nets from the output
 
 
 @dataclasses.dataclass
@@ -344,7 +345,12 @@ def survey(path, sizing):
             chain = chain[::-1]
         signature = tuple(_unit(unit) + (unit.nodes[2] if len(unit.nodes) == 3 else None,)
                           for unit in chain)
-        arms[stage][arm].strings.append(Part(other, signature, [u.name for u in chain]))
+        net, inner = (start if forward else end), []
+        for unit in chain[:-1]:
+            first, second = unit.nodes[:2]
+            net = second if first == net else first
+            inner.append(net)
+        arms[stage][arm].strings.append(Part(other, signature, [u.name for u in chain], inner))
 
     # capacitor groups by their two nets
     groups = collections.defaultdict(list)
