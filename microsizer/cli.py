@@ -10,7 +10,8 @@ from pathlib import Path
 
 from microsizer import extracted
 from microsizer import filter as filter_step
-from microsizer import kit, layout, measure, model, montecarlo, netlist, parasitics, poles, spec
+from microsizer import gmid, kit, layout, measure, model, montecarlo, netlist, parasitics, poles
+from microsizer import spec
 from microsizer import study, symmetry, wiring
 from microsizer import sizing as sizing_file
 
@@ -299,6 +300,41 @@ def step_wiring(block, arguments):
     print("\n".join(wiring.report(found, fit)))
 
 
+def step_gmid(block, arguments):
+    corners = block.corners + block.crossings
+    folder = _build(block) / "gmid"
+    sweep = gmid.Sweep()
+    runs = len({gmid.condition(corner) for corner in corners})
+    print(f"gmid: nfet and pfet, L {', '.join(f'{length:g}' for length in sweep.lengths)} um, "
+          f"VGS {sweep.vgs[0]:g} to {sweep.vgs[1]:g} V by {sweep.vgs[2]:g}, VDS {sweep.vds[0]:g} "
+          f"to {sweep.vds[1]:g} V by {sweep.vds[2]:g}, {len(corners)} corners in {runs} runs, "
+          f"{gmid.workers(runs, arguments.jobs)} at a time", flush=True)
+    started = time.monotonic()
+    for (process, temp), paths, seconds in gmid.build(corners, folder, sweep, arguments.jobs):
+        names = ", ".join(_shown(path).name for path in paths)
+        print(f"  {process:>2s} {temp:6g} C  {seconds:5.1f} s  {names}")
+    print(f"gmid: tables in {_shown(folder)}, {time.monotonic() - started:.1f} s")
+
+    # One stored row of each device against a separate operating point and AC run
+    failed = 0
+    print(f"gmid check: L={gmid.CHECK_LENGTH:g} um, VDS {gmid.CHECK_VDS:g} V, VGS "
+          f"{', '.join(f'{device} {value:g} V' for device, value in gmid.CHECK_VGS.items())}, "
+          f"tolerance {100 * gmid.CHECK_TOLERANCE:g} %")
+    for corner in corners:
+        table = gmid.load(corner["name"], folder)
+        rows = gmid.check(table, folder / "check" / corner["name"])
+        misses = [row for row in rows if not row[5]]
+        worst = max(rows, key=lambda row: row[4])
+        print(f"  {corner['name']:18s} {len(rows) - len(misses)} of {len(rows)} within, "
+              f"largest {100 * worst[4]:.3f} % ({worst[0]} {worst[1]})")
+        for device, name, stored, separate, error, _ in misses:
+            print(f"    {device} {name}: table {stored:.6g}, separate run {separate:.6g}, "
+                  f"{100 * error:.2f} %")
+        failed += len(misses)
+    print(f"GMID CHECK {'FAIL' if failed else 'PASS'}")
+    return 1 if failed else 0
+
+
 STEPS = {
     "capacitance": step_capacitance,
     "crossings": step_crossings,
@@ -307,6 +343,7 @@ STEPS = {
     "study": step_study,
     "poles": step_poles,
     "filter": step_filter,
+    "gmid": step_gmid,
     "montecarlo": step_montecarlo,
     "schematic": step_schematic,
     "layout": step_layout,
@@ -333,6 +370,8 @@ def main(argv=None):
                         help="further sets that give the spread of the worst of 'montecarlo'")
     parser.add_argument("--simulated", action="store_true",
                         help="for 'study', the phase bench runs of signoff sim beside the model")
+    parser.add_argument("--jobs", type=int, help="parallel ngspice runs for 'gmid', "
+                        "by default one a core")
     arguments = parser.parse_args(argv)
     try:
         block = spec.load(arguments.specification)
@@ -340,7 +379,7 @@ def main(argv=None):
     except (spec.SpecError, sizing_file.SizingFileError, filter_step.SizingError,
             symmetry.SymmetryError, wiring.WiringError, measure.MeasureError, kit.KitError,
             montecarlo.MonteCarloError, parasitics.ParasiticsError, extracted.ExtractedError,
-            layout.LayoutError, study.StudyError, ValueError) as error:
+            layout.LayoutError, study.StudyError, gmid.GmidError, ValueError) as error:
         print(f"microsizer: {error}", file=sys.stderr)
         return 1
     except OSError as error:

@@ -1,0 +1,578 @@
+# -----------------------------------------------------------------------------
+# gmid.py  gm/ID tables of nfet_01v8 and pfet_01v8
+# -----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from microsizer import ngspice
+
+DEVICES = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
+LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 1.0, 2.0)
+VGS_STEPS = (0.0, 1.8, 0.01)
+VDS_STEPS = (0.1, 1.8, 0.1)
+
+# One finger with its diffusions drawn, as the kit's layout generator gives them
+WIDTH = 5.0
+DIFFUSION = 0.29
+
+GENERATOR = "microsizer gmid"
+COLUMNS = ("device", "length", "vds", "vgs", "id", "gm", "gds", "vth", "cgg", "cgs", "cgd")
+QUANTITIES = COLUMNS[4:]
+PARAMETERS = ("id", "gm", "gds", "vth", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo")
+HEADER_KEYS = ("corner", "process", "temp", "width", "models")
+DEFAULT_FOLDER = Path("build") / "gmid"
+SAFE_NAME = re.compile(r"^[A-Za-z0-9_.-]+$")
+
+# Check bias, in moderate inversion for both devices, with gate and drain
+# magnitudes as for every row of the table
+CHECK_LENGTH = 0.5
+CHECK_VDS = 0.9
+CHECK_VGS = {"nfet": 0.8, "pfet": 1.1}
+CHECK_TOLERANCE = 0.01
+AC_HERTZ = 1e6
+
+
+class GmidError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Sweep grid
+# -----------------------------------------------------------------------------
+
+def steps(start, stop, step):
+    count = int(round((stop - start) / step))
+    return [round(start + index * step, 6) for index in range(count + 1)]
+
+
+@dataclass(frozen=True)
+class Sweep:
+    lengths: tuple = LENGTHS
+    vgs: tuple = VGS_STEPS
+    vds: tuple = VDS_STEPS
+    width: float = WIDTH
+
+    def vgs_values(self):
+        return steps(*self.vgs)
+
+    def vds_values(self):
+        return steps(*self.vds)
+
+
+def _device(device):
+    if device not in DEVICES:
+        raise GmidError(f"device '{device}' is unknown, expected one of {', '.join(DEVICES)}")
+    return DEVICES[device]
+
+
+def _instance(device, index):
+    return f"x{device[0]}{index}"
+
+
+def _parameter(device, index, name):
+    return f"@m.{_instance(device, index)}.m{DEVICES[device]}[{name}]"
+
+
+def _geometry(width, length):
+    area = width * DIFFUSION
+    perimeter = 2 * (width + DIFFUSION)
+    return f"w={width:g} l={length:g} ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+def condition(corner):
+    """Process and temperature, the part of a corner that the devices see."""
+    for key in ("name", "process", "temp"):
+        if key not in corner:
+            raise GmidError(f"corner {corner.get('name', '?')}: field '{key}' is missing")
+    if not SAFE_NAME.match(str(corner["name"])):
+        raise GmidError(f"corner name '{corner['name']}' cannot name a table")
+    temp = corner["temp"]
+    if isinstance(temp, bool) or not isinstance(temp, (int, float)) or not math.isfinite(temp):
+        raise GmidError(f"corner {corner['name']}: temp '{temp}' is not a number")
+    return corner["process"], float(temp)
+
+
+def _models(process, kit):
+    try:
+        return ngspice.header(process, "typ", "typ", kit=kit)
+    except ngspice.NgspiceError as error:
+        raise GmidError(str(error)) from None
+
+
+def sweep_deck(process, temp, sweep, kit="sky130A"):
+    """One deck that sweeps VGS inside VDS for every device and length."""
+    vgs, vds = sweep.vgs_values(), sweep.vds_values()
+    lines = [f"* gm/ID sweep, process {process}, {temp:g} C", _models(process, kit),
+             f".temp {temp:g}",
+             f"vg g 0 {vgs[0]:g}",
+             f"vd d 0 {vds[0]:g}",
+             "* pfet gate and drain mirror the nfet's, with source and body at ground",
+             "eg gp 0 g 0 -1",
+             "ed dp 0 d 0 -1"]
+    saved = ["v(g)", "v(d)"]
+    for index, length in enumerate(sweep.lengths):
+        geometry = _geometry(sweep.width, length)
+        lines.append(f"{_instance('nfet', index)} d g 0 0 {DEVICES['nfet']} {geometry}")
+        lines.append(f"{_instance('pfet', index)} dp gp 0 0 {DEVICES['pfet']} {geometry}")
+        for device in DEVICES:
+            saved += [_parameter(device, index, name) for name in PARAMETERS]
+
+    # A single VDS is swept as a one-point outer loop
+    outer = f"vd {vds[0]:g} {vds[-1]:g} {sweep.vds[2]:g}" if len(vds) > 1 \
+        else f"vd {vds[0]:g} {vds[0]:g} 1"
+    lines += ["",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "option numdgt=12",
+              f"save {' '.join(saved)}",
+              f"dc vg {vgs[0]:g} {vgs[-1]:g} {sweep.vgs[2]:g} {outer}",
+              f"wrdata sweep.txt {' '.join(saved)}",
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines)
+
+
+def _parse_sweep(path, sweep):
+    if not path.is_file():
+        raise GmidError(f"{path}: the sweep wrote no data")
+    raw = pd.read_csv(path, sep=r"\s+")
+    expected = len(sweep.vgs_values()) * len(sweep.vds_values())
+    if len(raw) != expected:
+        raise GmidError(f"{path}: {len(raw)} rows, expected {expected}")
+    if raw.isna().any().any():
+        raise GmidError(f"{path}: empty or unparsed values")
+
+    frames = []
+    for index, length in enumerate(sweep.lengths):
+        for device in DEVICES:
+            value = {name: raw[_parameter(device, index, name)].to_numpy(dtype=float)
+                     for name in PARAMETERS}
+            # The kit reports intrinsic capacitances as charge derivatives
+            # (cgs = dQg/dVs < 0) and the overlaps apart, so both are summed
+            # into the capacitances that a gate drive sees.
+            frames.append(pd.DataFrame({
+                "device": device,
+                "length": length,
+                "vds": raw["v(d)"].abs().round(6),
+                "vgs": raw["v(g)"].abs().round(6),
+                "id": np.abs(value["id"]),
+                "gm": value["gm"],
+                "gds": value["gds"],
+                "vth": np.abs(value["vth"]),
+                "cgg": value["cgg"] + value["cgso"] + value["cgdo"] + value["cgbo"],
+                "cgs": -value["cgs"] + value["cgso"],
+                "cgd": -value["cgd"] + value["cgdo"],
+            }))
+    return pd.concat(frames, ignore_index=True)[list(COLUMNS)]
+
+
+def _header(corner_name, process, temp, sweep, kit, note=""):
+    files = f"{kit} continuous models, parameters_fet_{process}.spice and corners/{process}.spice"
+    return [f"# written by {GENERATOR} from {files}{note}",
+            f"# corner: {corner_name}",
+            f"# process: {process}",
+            f"# temp: {temp:g}",
+            f"# width: {sweep.width:g}",
+            f"# models: {kit} {process}",
+            "# units: length um, vds and vgs V (magnitudes, source and body at ground), "
+            "id A, gm and gds S, vth V, capacitances F with overlaps"]
+
+
+def write_table(path, frame, header):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_suffix(".partial")
+    with open(partial, "w") as handle:
+        handle.write("\n".join(header) + "\n")
+        frame.to_csv(handle, index=False, float_format="%.10g")
+    partial.replace(path)
+    return path
+
+
+# -----------------------------------------------------------------------------
+# Builds
+# -----------------------------------------------------------------------------
+
+def run_sweep(process, temp, sweep, folder, kit="sky130A"):
+    """One ngspice process over every device, length and bias of one condition."""
+    folder = Path(folder)
+    data = folder / "sweep.txt"
+    data.unlink(missing_ok=True)
+    try:
+        ngspice.run(sweep_deck(process, temp, sweep, kit), folder)
+    except ngspice.NgspiceError as error:
+        raise GmidError(str(error)) from None
+    return _parse_sweep(data, sweep)
+
+
+def workers(count, jobs=None):
+    return max(1, min(count, jobs or os.cpu_count() or 1))
+
+
+def build(corners, folder=DEFAULT_FOLDER, sweep=Sweep(), jobs=None, kit="sky130A"):
+    """Tables of every corner, one ngspice process per process and temperature.
+
+    Corners that differ only in supply or passives share the devices' models,
+    so they share one run and each gets its own table.
+    """
+    folder = Path(folder)
+    conditions = {}
+    for corner in corners:
+        conditions.setdefault(condition(corner), []).append(corner["name"])
+    if not conditions:
+        raise GmidError("no corners to sweep")
+    for process, _ in conditions:
+        _models(process, kit)
+
+    def one(key):
+        process, temp = key
+        label = f"{process}_{temp:g}".replace("-", "m")
+        started = time.monotonic()
+        frame = run_sweep(process, temp, sweep, folder / "run" / label, kit)
+        seconds = time.monotonic() - started
+        paths = []
+        for name in conditions[key]:
+            shared = [other for other in conditions[key] if other != name]
+            note = f", run shared with {', '.join(shared)}" if shared else ""
+            paths.append(write_table(folder / f"{name}.csv", frame,
+                                     _header(name, process, temp, sweep, kit, note)))
+        return key, paths, seconds
+
+    with ThreadPoolExecutor(max_workers=workers(len(conditions), jobs)) as pool:
+        return list(pool.map(one, conditions))
+
+
+# -----------------------------------------------------------------------------
+# Reader
+# -----------------------------------------------------------------------------
+
+@dataclass
+class Table:
+    path: Path
+    corner: str
+    process: str
+    temp: float
+    width: float
+    frame: pd.DataFrame
+
+
+def _read_header(path):
+    header = {}
+    with open(path, errors="replace") as handle:
+        first = handle.readline()
+        if not first.startswith(f"# written by {GENERATOR}"):
+            raise GmidError(f"{path}: first line does not name {GENERATOR}")
+        count = 1
+        for line in handle:
+            if not line.startswith("#"):
+                break
+            count += 1
+            key, _, value = line[1:].partition(":")
+            header[key.strip()] = value.strip()
+    missing = [key for key in HEADER_KEYS if key not in header]
+    if missing:
+        raise GmidError(f"{path}: header lacks {', '.join(missing)}")
+    return header, count
+
+
+def read_table(path):
+    """A validated table file."""
+    path = Path(path)
+    if not path.is_file():
+        raise GmidError(f"{path}: no such table")
+    header, count = _read_header(path)
+    try:
+        temp = float(header["temp"])
+        width = float(header["width"])
+    except ValueError:
+        raise GmidError(f"{path}: temp '{header['temp']}' or width '{header['width']}' "
+                        f"is not a number") from None
+    if not width > 0:
+        raise GmidError(f"{path}: width {width} is not positive")
+
+    try:
+        frame = pd.read_csv(path, skiprows=count)
+    except (pd.errors.ParserError, pd.errors.EmptyDataError) as error:
+        raise GmidError(f"{path}: {str(error).strip()}") from None
+    if list(frame.columns) != list(COLUMNS):
+        raise GmidError(f"{path}: columns {', '.join(map(str, frame.columns))}, "
+                        f"expected {', '.join(COLUMNS)}")
+    if frame.empty:
+        raise GmidError(f"{path}: no rows")
+    unknown = sorted(set(frame["device"]) - set(DEVICES))
+    if unknown:
+        raise GmidError(f"{path}: unknown device {', '.join(map(str, unknown))}")
+    numbers = frame[list(COLUMNS[1:])].apply(pd.to_numeric, errors="coerce")
+    bad = numbers.isna().any(axis=1) | ~np.isfinite(numbers).all(axis=1)
+    if bad.any():
+        row = int(bad.idxmax())
+        raise GmidError(f"{path}: row {row + 1} holds a value that is not a number")
+    frame[list(COLUMNS[1:])] = numbers
+    if (frame[["length", "id", "cgg"]] < 0).any().any():
+        raise GmidError(f"{path}: negative length, current or gate capacitance")
+
+    # Every device and length must cover the same full grid
+    grid = None
+    for key, group in frame.groupby(["device", "length"]):
+        points = set(zip(group["vds"], group["vgs"]))
+        if len(points) != len(group):
+            raise GmidError(f"{path}: {key[0]} L={key[1]:g} repeats a bias point")
+        vds, vgs = sorted(set(group["vds"])), sorted(set(group["vgs"]))
+        if len(points) != len(vds) * len(vgs) or len(vgs) < 2:
+            raise GmidError(f"{path}: {key[0]} L={key[1]:g} does not fill a VGS by VDS grid")
+        grid = grid or (vds, vgs)
+        if (vds, vgs) != grid:
+            raise GmidError(f"{path}: {key[0]} L={key[1]:g} has another grid than the rest")
+    return Table(path, header["corner"], header["process"], temp, width, frame)
+
+
+def load(corner, folder=DEFAULT_FOLDER):
+    """Table of a named corner from a table folder."""
+    folder = Path(folder)
+    path = folder / f"{corner}.csv"
+    if not SAFE_NAME.match(str(corner)) or not path.is_file():
+        known = sorted(entry.stem for entry in folder.glob("*.csv")) if folder.is_dir() else []
+        raise GmidError(f"no table for corner '{corner}' in {folder}, "
+                        f"found {', '.join(known) or 'none'}")
+    table = read_table(path)
+    if table.corner != corner:
+        raise GmidError(f"{path}: header names corner '{table.corner}', not '{corner}'")
+    return table
+
+
+def curve(table, device, length):
+    """Rows of one device and length with the sizing figures added."""
+    _device(device)
+    rows = table.frame[table.frame["device"] == device]
+    if rows.empty:
+        raise GmidError(f"{table.path}: no rows for {device}")
+    lengths = sorted(set(rows["length"]))
+    match = [value for value in lengths if abs(value - length) < 1e-9]
+    if not match:
+        raise GmidError(f"{table.path}: no {device} of L={length:g} um, the table holds "
+                        f"{', '.join(f'{value:g}' for value in lengths)}")
+    rows = rows[rows["length"] == match[0]].sort_values(["vds", "vgs"]).reset_index(drop=True)
+    return _figures(rows, table.width)
+
+
+def _figures(rows, width):
+    rows = rows.copy()
+    with np.errstate(divide="ignore", invalid="ignore"):
+        rows["gm_id"] = rows["gm"] / rows["id"]
+        rows["id_w"] = rows["id"] / width
+        rows["gm_gds"] = rows["gm"] / rows["gds"]
+        rows["ft"] = rows["gm"] / (2 * math.pi * rows["cgg"])
+    for name in ("cgg", "cgs", "cgd"):
+        rows[f"{name}_w"] = rows[name] / width
+    return rows
+
+
+FIGURES = ("vgs", "vth", "gm_id", "id_w", "gm_gds", "ft", "cgg_w", "cgs_w", "cgd_w")
+
+
+# -----------------------------------------------------------------------------
+# Interpolation
+# -----------------------------------------------------------------------------
+
+def _vds_pair(rows, vds):
+    grid = sorted(set(rows["vds"]))
+    if not grid[0] - 1e-9 <= vds <= grid[-1] + 1e-9:
+        raise GmidError(f"VDS {vds:g} V is outside the table's {grid[0]:g} to {grid[-1]:g} V")
+    upper = next(index for index, value in enumerate(grid) if value >= vds - 1e-9)
+    if abs(grid[upper] - vds) < 1e-9:
+        return [(grid[upper], 1.0)]
+    low, high = grid[upper - 1], grid[upper]
+    weight = (vds - low) / (high - low)
+    return [(low, 1.0 - weight), (high, weight)]
+
+
+def _at(rows, vgs):
+    values = rows["vgs"].to_numpy()
+    if not values[0] - 1e-9 <= vgs <= values[-1] + 1e-9:
+        raise GmidError(f"VGS {vgs:g} V is outside the table's {values[0]:g} to "
+                        f"{values[-1]:g} V")
+    return {name: float(np.interp(vgs, values, rows[name].to_numpy())) for name in FIGURES}
+
+
+def _inverted(rows, gm_id):
+    # Only the last falling branch of gm/ID is used. Leakage flattens it in
+    # deep weak inversion, and the kit's short pfet shows a hump (a second
+    # rise between about 0.45 and 0.65 V), so gm/ID is not single-valued below.
+    ratio = rows["gm_id"].to_numpy()
+    peak = len(ratio) - 1
+    while peak > 0 and ratio[peak - 1] > ratio[peak]:
+        peak -= 1
+    branch = ratio[peak:]
+    vgs = rows["vgs"].to_numpy()[peak:]
+    if len(branch) < 2 or not branch[-1] <= gm_id <= branch[0]:
+        raise GmidError(f"gm/ID {gm_id:g} /V is outside the falling branch, {branch[-1]:.3g} to "
+                        f"{branch[0]:.3g} /V, at VDS {rows['vds'].iloc[0]:g} V")
+    crossing = int(np.argmax(branch <= gm_id))
+    if crossing == 0:
+        return _at(rows, vgs[0])
+    high, low = branch[crossing - 1], branch[crossing]
+    fraction = (high - gm_id) / (high - low)
+    return _at(rows, vgs[crossing - 1] + fraction * (vgs[crossing] - vgs[crossing - 1]))
+
+
+def _blend(rows, vds, pick):
+    found = {}
+    for grid_vds, weight in _vds_pair(rows, vds):
+        values = pick(rows[rows["vds"] == grid_vds].reset_index(drop=True))
+        for name, value in values.items():
+            found[name] = found.get(name, 0.0) + weight * value
+    found["vds"] = vds
+    return found
+
+
+def at_vgs(rows, vgs, vds):
+    """Figures of a curve at a gate and drain bias, linear between grid rows."""
+    return _blend(rows, vds, lambda block: _at(block, vgs))
+
+
+def at_gm_id(rows, gm_id, vds):
+    """Figures of a curve where gm/ID takes a value in moderate or strong inversion."""
+    if not gm_id > 0:
+        raise GmidError(f"gm/ID {gm_id!r} is not positive")
+    return _blend(rows, vds, lambda block: _inverted(block, gm_id))
+
+
+# -----------------------------------------------------------------------------
+# Least and greatest over corners
+# -----------------------------------------------------------------------------
+
+def extreme(figures, sense):
+    """Corner and value of the least or greatest figure of a corner-to-value map."""
+    if sense not in ("least", "greatest"):
+        raise GmidError(f"sense '{sense}' is neither least nor greatest")
+    if not figures:
+        raise GmidError("no figures to compare")
+    for corner, value in figures.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value):
+            raise GmidError(f"corner {corner}: figure {value!r} is not a number")
+    pick = min if sense == "least" else max
+    corner = pick(figures, key=lambda name: figures[name])
+    return corner, figures[corner]
+
+
+def across(tables, device, length, vds, figure, gm_id=None, vgs=None):
+    """One figure of every table at a gm/ID or a VGS."""
+    if (gm_id is None) == (vgs is None):
+        raise GmidError("give exactly one of gm_id and vgs")
+    if figure not in FIGURES:
+        raise GmidError(f"figure '{figure}' is unknown, expected one of {', '.join(FIGURES)}")
+    found = {}
+    for table in tables:
+        rows = curve(table, device, length)
+        point = at_gm_id(rows, gm_id, vds) if gm_id is not None else at_vgs(rows, vgs, vds)
+        found[table.corner] = point[figure]
+    return found
+
+
+def worst(tables, device, length, vds, figure, gm_id=None, vgs=None):
+    """Corner with the least of a figure that the sizing wants large (ID/W, fT, gm/gds)."""
+    return extreme(across(tables, device, length, vds, figure, gm_id, vgs), "least")
+
+
+def best(tables, device, length, vds, figure, gm_id=None, vgs=None):
+    """Corner with the greatest of a figure that the sizing wants large."""
+    return extreme(across(tables, device, length, vds, figure, gm_id, vgs), "greatest")
+
+
+# -----------------------------------------------------------------------------
+# Check against a separate run
+# -----------------------------------------------------------------------------
+
+def check_deck(process, temp, width, kit="sky130A"):
+    """Both devices alone at the check bias, an operating point and a 1 MHz AC run."""
+    lines = [f"* gm/ID check, process {process}, {temp:g} C", _models(process, kit),
+             f".temp {temp:g}"]
+    control = ["op"]
+    for device, sign in (("nfet", 1), ("pfet", -1)):
+        tag = device[0]
+        lines += [f"vg{tag} g{tag} 0 {sign * CHECK_VGS[device]:g} ac 1",
+                  f"vd{tag} d{tag} 0 {sign * CHECK_VDS:g}",
+                  f"{_instance(device, 0)} d{tag} g{tag} 0 0 {DEVICES[device]} "
+                  f"{_geometry(width, CHECK_LENGTH)}"]
+        control += [f"let {device}_{name} = {_parameter(device, 0, name)}" for name in PARAMETERS]
+        control += [f"print {device}_{name}" for name in PARAMETERS]
+    control.append(f"ac lin 1 {AC_HERTZ:g} {AC_HERTZ:g}")
+    for device in DEVICES:
+        control += [f"let {device}_cgg_ac = abs(imag(i(vg{device[0]})))/{2 * math.pi * AC_HERTZ!r}",
+                    f"print {device}_cgg_ac"]
+    lines += ["", ".control", "option numdgt=12", *control, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def reference(process, temp, width, folder, kit="sky130A"):
+    """Figures of the separate run, in the table's terms."""
+    names = [f"{device}_{name}" for device in DEVICES for name in PARAMETERS]
+    names += [f"{device}_cgg_ac" for device in DEVICES]
+    try:
+        found = ngspice.run(check_deck(process, temp, width, kit), folder, names)
+    except ngspice.NgspiceError as error:
+        raise GmidError(str(error)) from None
+    figures = {}
+    for device in DEVICES:
+        value = {name: found[f"{device}_{name}"] for name in PARAMETERS}
+        figures[device] = {
+            "id": abs(value["id"]),
+            "gm": value["gm"],
+            "gds": value["gds"],
+            "vth": abs(value["vth"]),
+            "cgg": value["cgg"] + value["cgso"] + value["cgdo"] + value["cgbo"],
+            "cgs": -value["cgs"] + value["cgso"],
+            "cgd": -value["cgd"] + value["cgdo"],
+            "cgg_ac": found[f"{device}_cgg_ac"],
+        }
+    return figures
+
+
+def grid_row(table, device, length, vds, vgs):
+    """The stored row at one bias, never interpolated."""
+    frame = table.frame
+    rows = frame[(frame["device"] == device) & ((frame["length"] - length).abs() < 1e-9)
+                 & ((frame["vds"] - vds).abs() < 1e-9) & ((frame["vgs"] - vgs).abs() < 1e-9)]
+    if len(rows) != 1:
+        raise GmidError(f"{table.path}: no single {device} row at L={length:g} um, "
+                        f"VDS {vds:g} V, VGS {vgs:g} V")
+    return rows.iloc[0]
+
+
+def compare(stored, separate, tolerance=CHECK_TOLERANCE):
+    """Rows of (device, figure, table, separate run, relative error, within)."""
+    rows = []
+    for device, figures in separate.items():
+        for name, value in figures.items():
+            quantity = "cgg" if name == "cgg_ac" else name
+            table_value = stored[device][quantity]
+            if not (math.isfinite(value) and math.isfinite(table_value)) or value == 0:
+                raise GmidError(f"{device} {name}: {table_value!r} against {value!r} "
+                                f"cannot be compared")
+            error = abs(table_value / value - 1.0)
+            rows.append((device, name, table_value, value, error, error <= tolerance))
+    return rows
+
+
+def check(table, folder, kit="sky130A"):
+    """The table's row at the check bias of each device against a separate run."""
+    stored = {device: grid_row(table, device, CHECK_LENGTH, CHECK_VDS, CHECK_VGS[device])
+              for device in DEVICES}
+    separate = reference(table.process, table.temp, table.width, folder, kit)
+    return compare(stored, separate)
