@@ -13,10 +13,10 @@ LAYOUT    =  $(BUILD)/layout/ppf8_filter.gds
 EXTRACTED =  $(BUILD)/extracted/ppf8_filter.spice
 STUDY     =  $(BUILD)/study
 
-.PHONY: all install test filter schematic layout predict views symmetry capacitance \
+.PHONY: all install test filter schematic layout predict views gmid symmetry capacitance \
 	prediction signoff crossings study clean
 
-all: install views symmetry capacitance signoff prediction
+all: install views gmid symmetry capacitance signoff prediction
 
 # -----------------------------------------------------------------------------
 # Python packages
@@ -53,6 +53,11 @@ layout: $(LAYOUT)
 predict: $(PREDICT)
 
 views: schematic layout predict
+
+# gm/ID tables of both devices at every corner and crossing, each checked at
+# one bias against a separate operating point and AC run, about 10 s
+gmid:
+	$(TOOL) gmid $(SPEC)
 
 # -----------------------------------------------------------------------------
 # Checks
