@@ -303,6 +303,7 @@ def step_wiring(block, arguments):
 def step_gmid(block, arguments):
     corners = block.corners + block.crossings
     folder = _build(block) / "gmid"
+    staged = folder / "staged"
     sweep = gmid.Sweep()
     runs = len({gmid.condition(corner) for corner in corners})
     print(f"gmid: nfet and pfet, L {', '.join(f'{length:g}' for length in sweep.lengths)} um, "
@@ -310,10 +311,10 @@ def step_gmid(block, arguments):
           f"to {sweep.vds[1]:g} V by {sweep.vds[2]:g}, {len(corners)} corners in {runs} runs, "
           f"{gmid.workers(runs, arguments.jobs)} at a time", flush=True)
     started = time.monotonic()
-    for (process, temp), paths, seconds in gmid.build(corners, folder, sweep, arguments.jobs):
-        names = ", ".join(_shown(path).name for path in paths)
+    for (process, temp), paths, seconds in gmid.build(corners, staged, sweep, arguments.jobs):
+        names = ", ".join(path.name for path in paths)
         print(f"  {process:>2s} {temp:6g} C  {seconds:5.1f} s  {names}")
-    print(f"gmid: tables in {_shown(folder)}, {time.monotonic() - started:.1f} s")
+    print(f"gmid: {time.monotonic() - started:.1f} s")
 
     # One stored row of each device against a separate operating point and AC run
     failed = 0
@@ -321,7 +322,7 @@ def step_gmid(block, arguments):
           f"{', '.join(f'{device} {value:g} V' for device, value in gmid.CHECK_VGS.items())}, "
           f"tolerance {100 * gmid.CHECK_TOLERANCE:g} %")
     for corner in corners:
-        table = gmid.load(corner["name"], folder)
+        table = gmid.load(corner["name"], staged)
         rows = gmid.check(table, folder / "check" / corner["name"])
         misses = [row for row in rows if not row[5]]
         worst = max(rows, key=lambda row: row[4])
@@ -331,9 +332,17 @@ def step_gmid(block, arguments):
             print(f"    {device} {name}: table {stored:.6g}, separate run {separate:.6g}, "
                   f"{100 * error:.2f} %")
         failed += len(misses)
-    print(f"GMID CHECK {'FAIL' if failed else 'PASS'}")
-    return 1 if failed else 0
+    if failed:
+        print(f"gmid: the tables stay in {_shown(staged)}")
+        print("GMID CHECK FAIL")
+        return 1
 
+    # Tables that a later step reads are placed only once every one has passed
+    for corner in corners:
+        (staged / f"{corner['name']}.csv").replace(folder / f"{corner['name']}.csv")
+    print(f"gmid: tables in {_shown(folder)}")
+    print("GMID CHECK PASS")
+    return 0
 
 STEPS = {
     "capacitance": step_capacitance,

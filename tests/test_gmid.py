@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from microsizer import cli, gmid
+from microsizer import cli, gmid, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "gmid_tt_reduced.csv"
@@ -283,6 +283,24 @@ def test_table_meets_separate_run(tmp_path, check_frame):
     assert all(row[5] for row in rows), [row for row in rows if not row[5]]
 
 
+@pytest.mark.parametrize("device", ["nfet", "pfet"])
+def test_ft_against_the_current_gain(tmp_path, check_frame, device):
+    # Short-circuit current gain at 100 MHz, well below fT, extrapolated at
+    # -20 dB per decade.
+    sign = 1 if device == "nfet" else -1
+    vgs = gmid.CHECK_VGS[device]
+    deck = "\n".join([
+        "* current gain of one device", ngspice.header("tt", "typ", "typ"), ".temp 27",
+        f"vg g 0 {sign * vgs:g} ac 1", f"vd d 0 {sign * gmid.CHECK_VDS:g}",
+        f"x1 d g 0 0 {gmid.DEVICES[device]} {gmid._geometry(gmid.WIDTH, gmid.CHECK_LENGTH)}",
+        ".control", "ac lin 1 1e8 1e8", "let ft = 1e8*abs(i(vd))/abs(i(vg))", "print ft",
+        ".endc", ".end", ""])
+    found = ngspice.run(deck, tmp_path, ["ft"])["ft"]
+    table = _write(tmp_path, check_frame)
+    stored = gmid.at_vgs(gmid.curve(table, device, gmid.CHECK_LENGTH), vgs, gmid.CHECK_VDS)
+    assert stored["ft"] == pytest.approx(found, rel=0.01)
+
+
 def test_swapped_devices_are_caught(tmp_path, check_frame):
     swapped = check_frame.copy()
     swapped["device"] = swapped["device"].map({"nfet": "pfet", "pfet": "nfet"})
@@ -389,4 +407,6 @@ def test_command_exit_code(tmp_path, monkeypatch, capsys, spoil, status, verdict
     assert cli.main(["gmid", "specs/ppf8.toml", "--jobs", "2"]) == status
     output = capsys.readouterr().out
     assert output.rstrip().splitlines()[-1] == verdict
-    assert len(list((tmp_path / "build" / "gmid").glob("*.csv"))) == 7
+    placed = list((tmp_path / "build" / "gmid").glob("*.csv"))
+    staged = list((tmp_path / "build" / "gmid" / "staged").glob("*.csv"))
+    assert (len(placed), len(staged)) == ((7, 0) if status == 0 else (0, 7))

@@ -15,9 +15,9 @@ four-to-eight-phase RC polyphase filter whose eight outputs sit on a 45 degree g
 ## 1 Getting started
 
 `make` installs the Python packages that are missing, builds every view of the default
-specification (specs/ppf8.toml), checks the arm symmetry of the filter netlists and the
-capacitance spread of the extracted filter, runs the sign-off and compares the nodal model with
-the extracted phase bench. `make test` runs the unit tests with pytest.
+specification (specs/ppf8.toml) and the gm/ID tables of its corners, checks the arm symmetry
+of the filter netlists and the capacitance spread of the extracted filter, runs the sign-off
+and compares the nodal model with the extracted phase bench. `make test` runs the unit tests with pytest.
 
 ## 2 Status
 
@@ -41,7 +41,7 @@ The project needs the tools below on the PATH, with the SKY130 PDK under `$PDK_R
 | `signoff` | DRC, LVS, extraction and the benches on the extracted netlist (version 1.6c) |
 | ngspice | kit characterisation and the benches |
 | Magic | layout, from the Tcl that the tool writes |
-| Python 3.11 | the tool, with numpy, scipy, sympy, pandas and pytest |
+| Python 3.11 | the tool, with numpy, scipy, sympy, pandas and pytest, and matplotlib for the gm/ID plots |
 
 `signoff run signoff/ppf8.toml` is the project's sign-off. Only a run whose last line reads
 SIGNOFF PASS is signed off. Items that are not met yet are listed in signoff/pending, which CI
@@ -60,6 +60,7 @@ alone with `microsizer STEP specs/ppf8.toml` (or `python3 -m microsizer.cli STEP
 | schematic | build/netlist/ppf8_filter.spice, the LVS reference |
 | layout | build/layout/ppf8_filter.mag and .gds |
 | predict | build/ppf8/predict.json, the nodal model at every corner and tone |
+| gmid | build/gmid/CORNER.csv, gm/ID tables of nfet_01v8 and pfet_01v8 at every corner and crossing, each checked at one bias against a separate ngspice run (`--jobs`, `--plot FOLDER` for the plots) |
 | capacitance | nothing, checks the spread of the extracted capacitance within each class of filter nets (`--netlist`, by default the netlist of `signoff extract`) |
 | extracted | nothing, compares the nodal model with the extracted wiring against the phase bench of the last sign-off run (`--netlist`, `--values`) |
 | symmetry | nothing, checks that every arm of every stage holds the same devices (`--netlist` for another netlist) |
@@ -70,7 +71,8 @@ alone with `microsizer STEP specs/ppf8.toml` (or `python3 -m microsizer.cli STEP
 A step that fails writes nothing that a later step reads, and a failed layout run keeps the last
 good layout. `make symmetry` checks the LVS reference and the netlist of `signoff extract`, and
 `make capacitance` checks the same extracted netlist. `make prediction` runs the extracted step
-after the sign-off. CI runs all three.
+after the sign-off. CI runs all three, and `make gmid` before them. The tables are described
+in the gm/ID characterisation note.
 `make crossings` runs the phase bench on the schematic at the crossings, outside CI.
 `make study` sizes the interpolating and reference topologies and runs the phase bench on both
 schematics at the locked corners, in about 20 s, and CI runs it. Its figures are in the
