@@ -10,9 +10,8 @@ from pathlib import Path
 
 from microsizer import extracted
 from microsizer import filter as filter_step
-from microsizer import gmid, kit, layout, measure, model, montecarlo, netlist, parasitics, poles
-from microsizer import spec
-from microsizer import study, symmetry, wiring
+from microsizer import gmid, gmidplot, kit, layout, measure, model, montecarlo, netlist
+from microsizer import parasitics, poles, spec, study, symmetry, wiring
 from microsizer import sizing as sizing_file
 
 
@@ -341,6 +340,10 @@ def step_gmid(block, arguments):
     for corner in corners:
         (staged / f"{corner['name']}.csv").replace(folder / f"{corner['name']}.csv")
     print(f"gmid: tables in {_shown(folder)}")
+    if arguments.plot:
+        tables = [gmid.load(corner["name"], folder) for corner in block.corners]
+        for path in gmidplot.write(tables, arguments.plot):
+            print(f"gmid: plot {_shown(path)}")
     print("GMID CHECK PASS")
     return 0
 
@@ -381,6 +384,7 @@ def main(argv=None):
                         help="for 'study', the phase bench runs of signoff sim beside the model")
     parser.add_argument("--jobs", type=int, help="parallel ngspice runs for 'gmid', "
                         "by default one a core")
+    parser.add_argument("--plot", help="folder for the gm/ID plots of the locked corners")
     arguments = parser.parse_args(argv)
     try:
         block = spec.load(arguments.specification)

@@ -39,6 +39,7 @@ CHECK_VDS = 0.9
 CHECK_VGS = {"nfet": 0.8, "pfet": 1.1}
 CHECK_TOLERANCE = 0.01
 AC_HERTZ = 1e6
+BRANCH_DIP = 0.01
 
 
 class GmidError(Exception):
@@ -409,25 +410,39 @@ def _at(rows, vgs):
     return {name: float(np.interp(vgs, values, rows[name].to_numpy())) for name in FIGURES}
 
 
-def _inverted(rows, gm_id):
-    # Only the last falling branch of gm/ID is used. Leakage flattens it in
-    # deep weak inversion, and the kit's short pfet shows a hump (a second
-    # rise between about 0.45 and 0.65 V), so gm/ID is not single-valued below.
+def falling_branch(rows):
+    """Rows of one VDS on the last falling branch of gm/ID, from its top to the highest VGS.
+
+    Leakage flattens gm/ID in deep weak inversion, and the kit's pfet shows a
+    hump (a second rise, up to about 8 percent at L 0.15 um), so gm/ID is not
+    single-valued below the branch. Walking back from the highest VGS, a dip
+    of less than BRANCH_DIP below the greatest gm/ID so far is passed over,
+    because the long pfet wobbles by a fraction of a percent there.
+    """
     ratio = rows["gm_id"].to_numpy()
-    peak = len(ratio) - 1
-    while peak > 0 and ratio[peak - 1] > ratio[peak]:
-        peak -= 1
-    branch = ratio[peak:]
-    vgs = rows["vgs"].to_numpy()[peak:]
-    if len(branch) < 2 or not branch[-1] <= gm_id <= branch[0]:
-        raise GmidError(f"gm/ID {gm_id:g} /V is outside the falling branch, {branch[-1]:.3g} to "
-                        f"{branch[0]:.3g} /V, at VDS {rows['vds'].iloc[0]:g} V")
-    crossing = int(np.argmax(branch <= gm_id))
-    if crossing == 0:
-        return _at(rows, vgs[0])
-    high, low = branch[crossing - 1], branch[crossing]
+    start, greatest = len(ratio) - 1, ratio[-1]
+    for index in range(len(ratio) - 2, -1, -1):
+        if ratio[index] < greatest * (1.0 - BRANCH_DIP):
+            break
+        if ratio[index] > greatest:
+            start, greatest = index, ratio[index]
+    return rows.iloc[start:]
+
+
+def _inverted(rows, gm_id):
+    branch = falling_branch(rows)
+    ratio, vgs = branch["gm_id"].to_numpy(), branch["vgs"].to_numpy()
+    if len(ratio) < 2 or not ratio[-1] <= gm_id <= ratio[0]:
+        raise GmidError(f"gm/ID {gm_id:g} /V is outside the falling branch, {ratio[-1]:.3g} to "
+                        f"{ratio[0]:.3g} /V, at VDS {rows['vds'].iloc[0]:g} V")
+
+    # The crossing nearest strong inversion, where a wobble gives two
+    last = int(np.nonzero(ratio >= gm_id)[0][-1])
+    if last == len(ratio) - 1:
+        return _at(rows, vgs[last])
+    high, low = ratio[last], ratio[last + 1]
     fraction = (high - gm_id) / (high - low)
-    return _at(rows, vgs[crossing - 1] + fraction * (vgs[crossing] - vgs[crossing - 1]))
+    return _at(rows, vgs[last] + fraction * (vgs[last + 1] - vgs[last]))
 
 
 def _blend(rows, vds, pick):

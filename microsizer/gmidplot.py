@@ -20,15 +20,6 @@ CURRENT_FLOOR = 1e-11
 TRANSIT_FLOOR = 1e-4
 
 
-def falling_branch(rows):
-    """Rows of one VDS from the gm/ID peak of the last falling branch to the highest VGS."""
-    ratio = rows["gm_id"].to_numpy()
-    peak = len(ratio) - 1
-    while peak > 0 and ratio[peak - 1] > ratio[peak]:
-        peak -= 1
-    return rows.iloc[peak:]
-
-
 def _branch(table, device, length, vds):
     rows = gmid.curve(table, device, length)
     block = rows[(rows["vds"] - vds).abs() < 1e-9].reset_index(drop=True)
@@ -36,7 +27,7 @@ def _branch(table, device, length, vds):
         grid = sorted(set(rows["vds"]))
         raise gmid.GmidError(f"{table.path}: no {device} rows at VDS {vds:g} V, the table "
                              f"holds {grid[0]:g} to {grid[-1]:g} V")
-    branch = falling_branch(block)
+    branch = gmid.falling_branch(block)
     if len(branch) < 2:
         raise gmid.GmidError(f"{table.path}: {device} L={length:g} um has no falling gm/ID "
                              f"branch at VDS {vds:g} V")

@@ -7,6 +7,7 @@ import shutil
 from pathlib import Path
 
 import numpy as np
+import pandas as pd
 import pytest
 
 from microsizer import cli, gmid, ngspice
@@ -200,6 +201,31 @@ def test_short_pfet_hump_is_left_out(case):
     with pytest.raises(gmid.GmidError, match="outside the falling branch"):
         gmid.at_gm_id(rows, 20.0, 0.9)
     assert gmid.at_gm_id(rows, 10.0, 0.9)["vgs"] > 0.7
+
+
+def _synthetic(ratio):
+    return pd.DataFrame({"vgs": [0.1 * index for index in range(len(ratio))],
+                         "vds": 0.9, "gm_id": ratio,
+                         **{name: 0.0 for name in gmid.FIGURES if name not in ("vgs", "gm_id")}})
+
+
+def test_branch_starts_after_the_hump():
+    # Falls from 20 to 12, rises to 16 (the hump), then falls to 3
+    rows = _synthetic([5, 20, 12, 16, 14, 9, 3])
+    assert list(gmid.falling_branch(rows)["gm_id"]) == [16, 14, 9, 3]
+
+
+def test_branch_passes_a_small_wobble():
+    # A dip of 0.5 percent below the greatest so far is passed over, 1.5 percent is not
+    assert list(gmid.falling_branch(_synthetic([5, 20, 17.91, 18.0, 9, 3]))["gm_id"]) == \
+        [20, 17.91, 18.0, 9, 3]
+    assert list(gmid.falling_branch(_synthetic([5, 20, 17.73, 18.0, 9, 3]))["gm_id"]) == \
+        [18.0, 9, 3]
+
+
+def test_lookup_in_a_wobble_takes_the_strong_inversion_side():
+    rows = _synthetic([5, 20, 17.91, 18.0, 9, 3])
+    assert gmid.at_gm_id(rows, 17.95, 0.9)["vgs"] == pytest.approx(0.3 + 0.1 * 0.05 / 9.0)
 
 
 # -----------------------------------------------------------------------------

@@ -54,13 +54,6 @@ def test_missing_vds_fails(table, tmp_path):
         gmidplot.write([table], tmp_path / "plots", vds=1.2)
 
 
-def test_branch_starts_after_the_hump():
-    # Falls from 20 to 12, rises to 16 (the hump), then falls to 3
-    ratio = [5, 20, 12, 16, 14, 9, 3]
-    rows = pd.DataFrame({"vgs": [0.1 * index for index in range(len(ratio))], "gm_id": ratio})
-    assert list(gmidplot.falling_branch(rows)["gm_id"]) == [16, 14, 9, 3]
-
-
 def test_import_leaves_matplotlib_out():
     code = "import sys, microsizer.gmidplot; sys.exit('matplotlib' in sys.modules)"
     assert subprocess.run([sys.executable, "-c", code]).returncode == 0
