@@ -24,8 +24,8 @@ all: install views gmid symmetry capacitance signoff prediction
 # The microsizer command is installed again unless it is this checkout's own.
 
 install:
-	@$(PYTHON) -c "import numpy, scipy, sympy, pandas, pytest" 2>/dev/null || \
-		$(PYTHON) -m pip install --quiet numpy scipy sympy pandas pytest
+	@$(PYTHON) -c "import numpy, scipy, sympy, pandas, pytest, matplotlib" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet numpy scipy sympy pandas pytest matplotlib
 	@installed=$$(cd / && $(PYTHON) -c "import microsizer, os; \
 		print(os.path.dirname(os.path.realpath(microsizer.__file__)))" 2>/dev/null); \
 		[ "$$installed" = "$(realpath microsizer)" ] || $(PYTHON) -m pip install --quiet -e .

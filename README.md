@@ -71,8 +71,8 @@ alone with `microsizer STEP specs/ppf8.toml` (or `python3 -m microsizer.cli STEP
 A step that fails writes nothing that a later step reads, and a failed layout run keeps the last
 good layout. `make symmetry` checks the LVS reference and the netlist of `signoff extract`, and
 `make capacitance` checks the same extracted netlist. `make prediction` runs the extracted step
-after the sign-off. CI runs all three, and `make gmid` before them. The tables are described
-in the gm/ID characterisation note.
+after the sign-off. CI runs all three, and `make gmid` before them. The tables are described in
+the datasheet "gm/ID tables of nfet_01v8 and pfet_01v8".
 `make crossings` runs the phase bench on the schematic at the crossings, outside CI.
 `make study` sizes the interpolating and reference topologies and runs the phase bench on both
 schematics at the locked corners, in about 20 s, and CI runs it. Its figures are in the

@@ -42,6 +42,10 @@ The corners and their runs are listed in the table below.
 | ff_hot_low | crossing | ff | 125 | 1.62 | typ | ff 125 C |
 | ff_high_passives | crossing | ff | 125 | 1.98 | high | ff 125 C |
 
+The crossing at 125 C with low passives, where the constant-gm current is highest, is not yet a
+crossing of the specification, so it has no table of its own. It is an open item of
+signoff/pending.
+
 ## 3 Table format
 
 `python3 -m microsizer.cli gmid specs/ppf8.toml` writes build/gmid/CORNER.csv. The first line
@@ -92,9 +96,12 @@ capacitances per um of width. Lookups interpolate linearly in VGS along a row of
 and then linearly in VDS between the two grid rows that bracket the request. A bias outside the
 table fails.
 
-A lookup by gm/ID uses only the last falling branch of gm/ID at each VDS, found by walking back
-from the highest VGS while gm/ID rises. Below that branch, gm/ID is not single-valued (section
-10), and a request above the top of the branch fails rather than return a point below it.
+A lookup by gm/ID uses only the last falling branch of gm/ID at each VDS. It is found by walking
+back from the highest VGS and ends where gm/ID dips more than 1 percent below the greatest value
+passed so far. Below that branch, gm/ID is not single-valued (section 10), and a request above
+the top of the branch fails rather than return a point below it. Smaller dips are passed over,
+and where one leaves two crossings on the branch, the lookup takes the one nearer strong
+inversion.
 
 The reader's calls are listed in the table below.
 
@@ -118,6 +125,8 @@ vth, cgg, cgs and cgd must match the operating point, and its cgg must match the
 the AC run, each within 1 percent. That is 16 figures per corner. A miss prints both values, and
 the command ends with GMID CHECK FAIL and exit code 1. The check holds the table against the kit
 parameters that it was built from, so it does not see the terminal transconductance of section 9.
+The unit tests also hold the table's fT at the check bias against the short-circuit current gain
+of an AC run at 100 MHz, extrapolated at -20 dB per decade, within 1 percent for both devices.
 
 The largest error per corner is listed in the table below, from
 `python3 -m microsizer.cli gmid specs/ppf8.toml` on commit 67e7684 with ngspice-45, which
@@ -141,12 +150,12 @@ falling branch, above which a lookup by gm/ID fails.
 
 ```
 python3 - <<'EOF'
-from microsizer import gmid, gmidplot
+from microsizer import gmid
 table = gmid.load("tt")
 for device in gmid.DEVICES:
     for length in (0.15, 0.18, 0.5):
         rows = gmid.curve(table, device, length)
-        top = gmidplot.falling_branch(rows[rows["vds"] == 0.9]).iloc[0]
+        top = gmid.falling_branch(rows[rows["vds"] == 0.9]).iloc[0]
         print(f"{device} L {length:g} um, branch from {top['gm_id']:.1f} /V at {top['vgs']:.2f} V")
         for gm_id in (10, 15):
             point = gmid.at_gm_id(rows, gm_id, 0.9)
@@ -176,7 +185,9 @@ The pfet figures give VSG. The fT column uses the table's gm, which lies above t
 ## 8 Plots
 
 The plots below show ID/W and fT against gm/ID at VDS 0.9 V for L 0.15, 0.5 and 1 um at tt,
-ss_hot and ff_cold, on the falling branch of section 5. The axes stop at 10 pA/um and 100 kHz,
+ss_hot and ff_cold, on the falling branch of section 5. The nearly vertical stretches of the pfet
+curves at about 12 /V (ss_hot, L 0.15 um) and 17 /V (tt, L 0.5 and 1 um) are dips under 1 percent
+that the branch passes over. The axes stop at 10 pA/um and 100 kHz,
 because weak inversion holds gm/ID nearly flat over many decades of current. Each file carries
 the text "written by microsizer gmid --plot from build/gmid tables" in its PNG Description field.
 
@@ -184,14 +195,11 @@ the text "written by microsizer gmid --plot from build/gmid tables" in its PNG D
 
 ![gm/ID of pfet_01v8](gmid_pfet.png)
 
-The plots were drawn from the tables of section 6 (commit 67e7684) by
+The plots were drawn from the tables of section 6 on commit 52c216f by
 
 ```
-python3 -c "from microsizer import gmid, gmidplot; gmidplot.write([gmid.load(corner) for corner in ('tt', 'ss_hot', 'ff_cold')], 'doc')"
+python3 -m microsizer.cli gmid specs/ppf8.toml --plot doc
 ```
-
-The command `python3 -m microsizer.cli gmid specs/ppf8.toml --plot doc` is to draw them once
-the gmid step takes that option.
 
 ## 9 Terminal transconductance
 
@@ -239,18 +247,16 @@ gm/ID of the pfet does not fall steadily with VSG at every length and corner. At
 0.9 V, gm/ID of the 0.15 um pfet falls to 14.19 /V at VSG 0.41 V, rises again to 15.34 /V at
 0.63 V and only then falls for good. The falling branch of section 5 starts at the top of that
 second rise, so a lookup by gm/ID above it fails although the device reaches higher gm/ID at
-lower VSG. At ff_cold every length shows the hump, and the branch tops out between 19.6 and
-22.3 /V.
+lower VSG. At ff_cold every length shows the hump, and the branch tops out between 19.62 and
+22.33 /V.
 
-The pfets with a hump at VSD 0.9 V are listed in the table below, from the command after it on
-the tables of section 6 (commit 67e7684).
+The pfets whose dip exceeds 1 percent at VSD 0.9 V are listed in the table below, from the
+command after it on the tables of section 6 with the branch rule of commit 52c216f.
 
 | Corner | L (um) | Dip (1/V at VSG) | Branch top (1/V at VSG) | Highest gm/ID below (1/V) |
 |---|---|---|---|---|
 | tt | 0.15 | 14.19 at 0.41 V | 15.34 at 0.63 V | 25.13 |
 | tt | 0.18 | 14.96 at 0.60 V | 15.56 at 0.75 V | 28.41 |
-| tt | 2 | 17.53 at 0.91 V | 17.61 at 0.96 V | 31.69 |
-| ss_hot | 0.15 | 11.80 at 0.38 V | 11.88 at 0.47 V | 18.21 |
 | ff_cold | 0.15 | 17.50 at 0.41 V | 19.62 at 0.70 V | 31.07 |
 | ff_cold | 0.18 | 18.46 at 0.63 V | 19.85 at 0.85 V | 36.52 |
 | ff_cold | 0.25 | 19.34 at 0.84 V | 19.82 at 0.95 V | 37.39 |
@@ -259,16 +265,19 @@ the tables of section 6 (commit 67e7684).
 | ff_cold | 1 | 20.74 at 0.97 V | 21.40 at 1.06 V | 38.71 |
 | ff_cold | 2 | 21.20 at 0.96 V | 22.33 at 1.08 V | 40.79 |
 
+The smaller dips that the branch passes over are 0.7 percent at ss_hot and L 0.15 um (11.80 /V
+against 11.88 /V) and 0.5 percent at tt and L 2 um (17.53 /V against 17.61 /V).
+
 ```
 python3 - <<'EOF'
-from microsizer import gmid, gmidplot
+from microsizer import gmid
 tops = {}
 for corner in ("tt", "ss_hot", "ff_cold"):
     table = gmid.load(corner)
     for length in gmid.LENGTHS:
         rows = gmid.curve(table, "pfet", length)
         rows = rows[rows["vds"] == 0.9].reset_index(drop=True)
-        top = gmidplot.falling_branch(rows).index[0]
+        top = gmid.falling_branch(rows).index[0]
         below = rows.iloc[:top + 1]
         dip = below.loc[below["gm_id"].idxmax():, "gm_id"].idxmin()
         tops.setdefault(length, []).append((rows.loc[top, "gm_id"], corner))
@@ -283,11 +292,29 @@ EOF
 ```
 
 A worst or best by gm/ID of the pfet over the three locked corners is therefore bounded by the
-lowest branch top of the table, 11.88 /V (ss_hot) at L 0.15 um, 15.56 /V (tt) at L 0.18 um and
-17.61 /V (tt) at L 2 um. For every other length the bound lies between 19.82 and 21.65 /V
-(ff_cold).
+lowest branch top, 15.34 /V (tt) at L 0.15 um and 15.56 /V (tt) at L 0.18 um. For every other
+length the bound lies between 19.82 and 22.33 /V (ff_cold).
 
-## 11 Build cost
+## 11 Finger width
+
+The tables hold one finger of 5 um, and ID/W scales to other widths only for fingers of about
+that width, because the kit's models are binned in width and carry narrow-width terms. The
+buffers must therefore be drawn in fingers of the table's width, or the tables built again at
+their own (gmid.Sweep takes the width).
+
+The figures at tt, 27 C and VDS 0.9 V are listed in the table below, from
+`python3 benches/gmid_width.py` on commit 0a480eb. The ratio is ID/W against the 5 um finger.
+
+| Device | L (um) | VGS (V) | ID/W at W 1 um | at 2 um | at 10 um |
+|---|---|---|---|---|---|
+| nfet | 0.18 | 0.9 | 0.780 | 0.893 | 0.987 |
+| nfet | 0.5 | 0.9 | 0.840 | 0.905 | 1.047 |
+| pfet | 0.18 | 1.1 | 1.226 | 1.103 | 0.983 |
+| pfet | 0.5 | 1.1 | 1.687 | 1.250 | 0.908 |
+
+Cgg/W changes by less than 6 percent over the same widths.
+
+## 12 Build cost
 
 The build runs one ngspice process per process and temperature, and every process sweeps both
 devices at every length. The alternative, one process per length and VDS, was measured against
