@@ -62,8 +62,8 @@ def per_point(corner, folder, jobs):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         frames = list(pool.map(one, points))
     frame = pd.concat(frames, ignore_index=True)[list(gmid.COLUMNS)]
-    header = gmid._header(corner["name"], process, temp, sweep, "sky130A",
-                          ", one run per length and VDS")
+    header = gmid.table_header(corner["name"], process, temp, sweep, "sky130A",
+                               ", one run per length and VDS")
     path = gmid.write_table(folder / f"{corner['name']}.csv", frame, header)
     return gmid.read_table(path), len(points)
 
@@ -93,16 +93,20 @@ def differences(table, reference):
 def main():
     parser = argparse.ArgumentParser(description="wall time of the gm/ID builds")
     parser.add_argument("specification")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+                        help="workers of the parallel runs, by default one per core")
     arguments = parser.parse_args()
+    if arguments.jobs < 1:
+        raise gmid.GmidError(f"--jobs {arguments.jobs}: at least one worker is needed")
 
     block = spec.load(arguments.specification)
     corners = block.corners + block.crossings
     reference = next((corner for corner in block.corners if corner["name"] == REFERENCE), None)
     if reference is None:
         raise gmid.GmidError(f"{arguments.specification}: no corner named {REFERENCE}")
-    cores = os.cpu_count() or 1
+    cores = arguments.jobs
     conditions = len({gmid.condition(corner) for corner in corners})
-    print(f"cores: {cores}")
+    print(f"cores: {os.cpu_count()}, workers of the parallel runs: {cores}")
     print(f"ngspice: {ngspice_version()}")
     print(f"folder: {FOLDER.relative_to(ROOT)}", flush=True)
     shutil.rmtree(FOLDER, ignore_errors=True)
@@ -120,7 +124,7 @@ def main():
     whole = gmid.load(REFERENCE, FOLDER / "one")
 
     tables = {}
-    for label, jobs in (("serial", 1), ("one a core", cores)):
+    for label, jobs in (("serial", 1), ("parallel", cores)):
         (table, count), seconds = timed(
             lambda: per_point(reference, FOLDER / f"point_{jobs}", jobs))
         tables[label] = table

@@ -4,6 +4,7 @@
 
 import argparse
 import json
+import shutil
 import sys
 import time
 from pathlib import Path
@@ -302,7 +303,10 @@ def step_wiring(block, arguments):
 def step_gmid(block, arguments):
     corners = block.corners + block.crossings
     folder = _build(block) / "gmid"
-    staged = folder / "staged"
+    staged = _build(block) / "gmid.staged"
+    if arguments.jobs is not None and arguments.jobs < 1:
+        raise ValueError(f"--jobs {arguments.jobs}: at least one run is needed")
+    shutil.rmtree(staged, ignore_errors=True)
     sweep = gmid.Sweep()
     runs = len({gmid.condition(corner) for corner in corners})
     print(f"gmid: nfet and pfet, L {', '.join(f'{length:g}' for length in sweep.lengths)} um, "
@@ -319,10 +323,11 @@ def step_gmid(block, arguments):
     failed = 0
     print(f"gmid check: L={gmid.CHECK_LENGTH:g} um, VDS {gmid.CHECK_VDS:g} V, VGS "
           f"{', '.join(f'{device} {value:g} V' for device, value in gmid.CHECK_VGS.items())}, "
-          f"tolerance {100 * gmid.CHECK_TOLERANCE:g} %")
+          f"tolerance {100 * gmid.CHECK_TOLERANCE:g} % against the operating point and "
+          f"{100 * gmid.AC_TOLERANCE:g} % against the gate currents of the AC run")
     for corner in corners:
         table = gmid.load(corner["name"], staged)
-        rows = gmid.check(table, folder / "check" / corner["name"])
+        rows = gmid.check(table, staged / "check" / corner["name"])
         misses = [row for row in rows if not row[5]]
         worst = max(rows, key=lambda row: row[4])
         print(f"  {corner['name']:18s} {len(rows) - len(misses)} of {len(rows)} within, "
@@ -337,8 +342,8 @@ def step_gmid(block, arguments):
         return 1
 
     # Tables that a later step reads are placed only once every one has passed
-    for corner in corners:
-        (staged / f"{corner['name']}.csv").replace(folder / f"{corner['name']}.csv")
+    shutil.rmtree(folder, ignore_errors=True)
+    staged.rename(folder)
     print(f"gmid: tables in {_shown(folder)}")
     if arguments.plot:
         tables = [gmid.load(corner["name"], folder) for corner in block.corners]
@@ -346,6 +351,7 @@ def step_gmid(block, arguments):
             print(f"gmid: plot {_shown(path)}")
     print("GMID CHECK PASS")
     return 0
+
 
 STEPS = {
     "capacitance": step_capacitance,

@@ -39,6 +39,12 @@ CHECK_VDS = 0.9
 CHECK_VGS = {"nfet": 0.8, "pfet": 1.1}
 CHECK_TOLERANCE = 0.01
 AC_HERTZ = 1e6
+
+# The gate currents of the AC run see the terminals, which sit a fraction of
+# a percent away from the kit's charge derivatives, so they get a wider band.
+# It still holds a lost overlap or a flipped sign by a wide margin.
+AC_TOLERANCE = 0.02
+DRIVES = ("g", "d", "s")
 BRANCH_DIP = 0.01
 
 
@@ -75,15 +81,15 @@ def _device(device):
     return DEVICES[device]
 
 
-def _instance(device, index):
+def instance(device, index):
     return f"x{device[0]}{index}"
 
 
-def _parameter(device, index, name):
-    return f"@m.{_instance(device, index)}.m{DEVICES[device]}[{name}]"
+def parameter(device, index, name):
+    return f"@m.{instance(device, index)}.m{DEVICES[device]}[{name}]"
 
 
-def _geometry(width, length):
+def geometry(width, length):
     area = width * DIFFUSION
     perimeter = 2 * (width + DIFFUSION)
     return f"w={width:g} l={length:g} ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
@@ -106,7 +112,7 @@ def condition(corner):
     return corner["process"], float(temp)
 
 
-def _models(process, kit):
+def models(process, kit):
     try:
         return ngspice.header(process, "typ", "typ", kit=kit)
     except ngspice.NgspiceError as error:
@@ -116,7 +122,7 @@ def _models(process, kit):
 def sweep_deck(process, temp, sweep, kit="sky130A"):
     """One deck that sweeps VGS inside VDS for every device and length."""
     vgs, vds = sweep.vgs_values(), sweep.vds_values()
-    lines = [f"* gm/ID sweep, process {process}, {temp:g} C", _models(process, kit),
+    lines = [f"* gm/ID sweep, process {process}, {temp:g} C", models(process, kit),
              f".temp {temp:g}",
              f"vg g 0 {vgs[0]:g}",
              f"vd d 0 {vds[0]:g}",
@@ -125,11 +131,11 @@ def sweep_deck(process, temp, sweep, kit="sky130A"):
              "ed dp 0 d 0 -1"]
     saved = ["v(g)", "v(d)"]
     for index, length in enumerate(sweep.lengths):
-        geometry = _geometry(sweep.width, length)
-        lines.append(f"{_instance('nfet', index)} d g 0 0 {DEVICES['nfet']} {geometry}")
-        lines.append(f"{_instance('pfet', index)} dp gp 0 0 {DEVICES['pfet']} {geometry}")
+        shape = geometry(sweep.width, length)
+        lines.append(f"{instance('nfet', index)} d g 0 0 {DEVICES['nfet']} {shape}")
+        lines.append(f"{instance('pfet', index)} dp gp 0 0 {DEVICES['pfet']} {shape}")
         for device in DEVICES:
-            saved += [_parameter(device, index, name) for name in PARAMETERS]
+            saved += [parameter(device, index, name) for name in PARAMETERS]
 
     # A single VDS is swept as a one-point outer loop
     outer = f"vd {vds[0]:g} {vds[-1]:g} {sweep.vds[2]:g}" if len(vds) > 1 \
@@ -148,6 +154,22 @@ def sweep_deck(process, temp, sweep, kit="sky130A"):
     return "\n".join(lines)
 
 
+def figures_of(value):
+    """Table figures from the kit's device parameters of one instance."""
+    # The kit reports intrinsic capacitances as charge derivatives
+    # (cgs = dQg/dVs < 0) and the overlaps apart, so both are summed into the
+    # capacitances that a gate drive sees.
+    return {
+        "id": np.abs(value["id"]),
+        "gm": value["gm"],
+        "gds": value["gds"],
+        "vth": np.abs(value["vth"]),
+        "cgg": value["cgg"] + value["cgso"] + value["cgdo"] + value["cgbo"],
+        "cgs": -value["cgs"] + value["cgso"],
+        "cgd": -value["cgd"] + value["cgdo"],
+    }
+
+
 def _parse_sweep(path, sweep):
     if not path.is_file():
         raise GmidError(f"{path}: the sweep wrote no data")
@@ -161,28 +183,19 @@ def _parse_sweep(path, sweep):
     frames = []
     for index, length in enumerate(sweep.lengths):
         for device in DEVICES:
-            value = {name: raw[_parameter(device, index, name)].to_numpy(dtype=float)
+            value = {name: raw[parameter(device, index, name)].to_numpy(dtype=float)
                      for name in PARAMETERS}
-            # The kit reports intrinsic capacitances as charge derivatives
-            # (cgs = dQg/dVs < 0) and the overlaps apart, so both are summed
-            # into the capacitances that a gate drive sees.
             frames.append(pd.DataFrame({
                 "device": device,
                 "length": length,
                 "vds": raw["v(d)"].abs().round(6),
                 "vgs": raw["v(g)"].abs().round(6),
-                "id": np.abs(value["id"]),
-                "gm": value["gm"],
-                "gds": value["gds"],
-                "vth": np.abs(value["vth"]),
-                "cgg": value["cgg"] + value["cgso"] + value["cgdo"] + value["cgbo"],
-                "cgs": -value["cgs"] + value["cgso"],
-                "cgd": -value["cgd"] + value["cgdo"],
+                **figures_of(value),
             }))
     return pd.concat(frames, ignore_index=True)[list(COLUMNS)]
 
 
-def _header(corner_name, process, temp, sweep, kit, note=""):
+def table_header(corner_name, process, temp, sweep, kit, note=""):
     files = f"{kit} continuous models, parameters_fet_{process}.spice and corners/{process}.spice"
     return [f"# written by {GENERATOR} from {files}{note}",
             f"# corner: {corner_name}",
@@ -238,7 +251,7 @@ def build(corners, folder=DEFAULT_FOLDER, sweep=Sweep(), jobs=None, kit="sky130A
     if not conditions:
         raise GmidError("no corners to sweep")
     for process, _ in conditions:
-        _models(process, kit)
+        models(process, kit)
 
     def one(key):
         process, temp = key
@@ -251,7 +264,7 @@ def build(corners, folder=DEFAULT_FOLDER, sweep=Sweep(), jobs=None, kit="sky130A
             shared = [other for other in conditions[key] if other != name]
             note = f", run shared with {', '.join(shared)}" if shared else ""
             paths.append(write_table(folder / f"{name}.csv", frame,
-                                     _header(name, process, temp, sweep, kit, note)))
+                                     table_header(name, process, temp, sweep, kit, note)))
         return key, paths, seconds
 
     with ThreadPoolExecutor(max_workers=workers(len(conditions), jobs)) as pool:
@@ -274,21 +287,36 @@ class Table:
 
 def _read_header(path):
     header = {}
-    with open(path, errors="replace") as handle:
-        first = handle.readline()
-        if not first.startswith(f"# written by {GENERATOR}"):
-            raise GmidError(f"{path}: first line does not name {GENERATOR}")
-        count = 1
-        for line in handle:
-            if not line.startswith("#"):
-                break
-            count += 1
-            key, _, value = line[1:].partition(":")
-            header[key.strip()] = value.strip()
+    try:
+        with open(path, encoding="utf-8") as handle:
+            first = handle.readline()
+            if not first.startswith(f"# written by {GENERATOR}"):
+                raise GmidError(f"{path}: first line does not name {GENERATOR}")
+            count = 1
+            for line in handle:
+                if not line.startswith("#"):
+                    break
+                count += 1
+                key, _, value = line[1:].partition(":")
+                if key.strip() in header:
+                    raise GmidError(f"{path}: line {count} repeats the key '{key.strip()}'")
+                header[key.strip()] = value.strip()
+    except UnicodeDecodeError as error:
+        raise GmidError(f"{path}: not UTF-8 text ({error.reason})") from None
     missing = [key for key in HEADER_KEYS if key not in header]
     if missing:
         raise GmidError(f"{path}: header lacks {', '.join(missing)}")
     return header, count
+
+
+def _header_number(path, header, key):
+    try:
+        value = float(header[key])
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise GmidError(f"{path}: {key} '{header[key]}' is not a number")
+    return value
 
 
 def read_table(path):
@@ -297,17 +325,15 @@ def read_table(path):
     if not path.is_file():
         raise GmidError(f"{path}: no such table")
     header, count = _read_header(path)
-    try:
-        temp = float(header["temp"])
-        width = float(header["width"])
-    except ValueError:
-        raise GmidError(f"{path}: temp '{header['temp']}' or width '{header['width']}' "
-                        f"is not a number") from None
+    temp = _header_number(path, header, "temp")
+    width = _header_number(path, header, "width")
     if not width > 0:
-        raise GmidError(f"{path}: width {width} is not positive")
+        raise GmidError(f"{path}: width {width:g} is not positive")
 
+    # Lines are counted from one, with the column line after the header
+    first_row = count + 2
     try:
-        frame = pd.read_csv(path, skiprows=count)
+        frame = pd.read_csv(path, skiprows=count, index_col=False)
     except (pd.errors.ParserError, pd.errors.EmptyDataError) as error:
         raise GmidError(f"{path}: {str(error).strip()}") from None
     if list(frame.columns) != list(COLUMNS):
@@ -321,11 +347,14 @@ def read_table(path):
     numbers = frame[list(COLUMNS[1:])].apply(pd.to_numeric, errors="coerce")
     bad = numbers.isna().any(axis=1) | ~np.isfinite(numbers).all(axis=1)
     if bad.any():
-        row = int(bad.idxmax())
-        raise GmidError(f"{path}: row {row + 1} holds a value that is not a number")
+        raise GmidError(f"{path}: line {int(bad.idxmax()) + first_row} holds a value that "
+                        f"is not a number")
     frame[list(COLUMNS[1:])] = numbers
-    if (frame[["length", "id", "cgg"]] < 0).any().any():
-        raise GmidError(f"{path}: negative length, current or gate capacitance")
+    positive = ["length", "id", "gm", "gds", "cgg"]
+    bad = (frame[positive] <= 0).any(axis=1)
+    if bad.any():
+        raise GmidError(f"{path}: line {int(bad.idxmax()) + first_row} holds a length, current, "
+                        f"conductance or gate capacitance that is not positive")
 
     # Every device and length must cover the same full grid
     grid = None
@@ -384,6 +413,7 @@ def _figures(rows, width):
 
 
 FIGURES = ("vgs", "vth", "gm_id", "id_w", "gm_gds", "ft", "cgg_w", "cgs_w", "cgd_w")
+LARGER_IS_BETTER = ("gm_id", "id_w", "gm_gds", "ft")
 
 
 # -----------------------------------------------------------------------------
@@ -500,13 +530,21 @@ def across(tables, device, length, vds, figure, gm_id=None, vgs=None):
     return found
 
 
+def _wanted_large(figure):
+    if figure not in LARGER_IS_BETTER:
+        raise GmidError(f"figure '{figure}' has no worst or best, take the least or greatest "
+                        f"of across() with extreme()")
+
+
 def worst(tables, device, length, vds, figure, gm_id=None, vgs=None):
-    """Corner with the least of a figure that the sizing wants large (ID/W, fT, gm/gds)."""
+    """Corner with the least of a figure that the sizing wants large."""
+    _wanted_large(figure)
     return extreme(across(tables, device, length, vds, figure, gm_id, vgs), "least")
 
 
 def best(tables, device, length, vds, figure, gm_id=None, vgs=None):
     """Corner with the greatest of a figure that the sizing wants large."""
+    _wanted_large(figure)
     return extreme(across(tables, device, length, vds, figure, gm_id, vgs), "greatest")
 
 
@@ -515,47 +553,49 @@ def best(tables, device, length, vds, figure, gm_id=None, vgs=None):
 # -----------------------------------------------------------------------------
 
 def check_deck(process, temp, width, kit="sky130A"):
-    """Both devices alone at the check bias, an operating point and a 1 MHz AC run."""
-    lines = [f"* gm/ID check, process {process}, {temp:g} C", _models(process, kit),
+    """Each device alone at the check bias, an operating point and a 1 MHz AC run.
+
+    Three copies of each device are driven at the gate, the drain and the
+    source, so the gate current of each gives cgg, cgd and cgs.
+    """
+    lines = [f"* gm/ID check, process {process}, {temp:g} C", models(process, kit),
              f".temp {temp:g}"]
     control = ["op"]
     for device, sign in (("nfet", 1), ("pfet", -1)):
-        tag = device[0]
-        lines += [f"vg{tag} g{tag} 0 {sign * CHECK_VGS[device]:g} ac 1",
-                  f"vd{tag} d{tag} 0 {sign * CHECK_VDS:g}",
-                  f"{_instance(device, 0)} d{tag} g{tag} 0 0 {DEVICES[device]} "
-                  f"{_geometry(width, CHECK_LENGTH)}"]
-        control += [f"let {device}_{name} = {_parameter(device, 0, name)}" for name in PARAMETERS]
+        gate, drain = sign * CHECK_VGS[device], sign * CHECK_VDS
+        shape = geometry(width, CHECK_LENGTH)
+        for index, driven in enumerate(DRIVES):
+            tag = f"{device}_{driven}"
+            drives = {terminal: " ac 1" if terminal == driven else "" for terminal in DRIVES}
+            lines += [f"vg{tag} g{tag} 0 {gate:g}{drives['g']}",
+                      f"vd{tag} d{tag} 0 {drain:g}{drives['d']}",
+                      f"vs{tag} s{tag} 0 0{drives['s']}",
+                      f"{instance(device, index)} d{tag} g{tag} s{tag} 0 {DEVICES[device]} "
+                      f"{shape}"]
+        control += [f"let {device}_{name} = {parameter(device, 0, name)}" for name in PARAMETERS]
         control += [f"print {device}_{name}" for name in PARAMETERS]
     control.append(f"ac lin 1 {AC_HERTZ:g} {AC_HERTZ:g}")
     for device in DEVICES:
-        control += [f"let {device}_cgg_ac = abs(imag(i(vg{device[0]})))/{2 * math.pi * AC_HERTZ!r}",
-                    f"print {device}_cgg_ac"]
+        for driven, name in zip(DRIVES, ("cgg", "cgd", "cgs")):
+            control += [f"let {device}_{name}_ac = abs(imag(i(vg{device}_{driven})))/"
+                        f"{2 * math.pi * AC_HERTZ!r}",
+                        f"print {device}_{name}_ac"]
     lines += ["", ".control", "option numdgt=12", *control, ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def reference(process, temp, width, folder, kit="sky130A"):
     """Figures of the separate run, in the table's terms."""
-    names = [f"{device}_{name}" for device in DEVICES for name in PARAMETERS]
-    names += [f"{device}_cgg_ac" for device in DEVICES]
+    alternating = [f"{name}_ac" for name in ("cgg", "cgd", "cgs")]
+    names = [f"{device}_{name}" for device in DEVICES for name in PARAMETERS + tuple(alternating)]
     try:
         found = ngspice.run(check_deck(process, temp, width, kit), folder, names)
     except ngspice.NgspiceError as error:
         raise GmidError(str(error)) from None
     figures = {}
     for device in DEVICES:
-        value = {name: found[f"{device}_{name}"] for name in PARAMETERS}
-        figures[device] = {
-            "id": abs(value["id"]),
-            "gm": value["gm"],
-            "gds": value["gds"],
-            "vth": abs(value["vth"]),
-            "cgg": value["cgg"] + value["cgso"] + value["cgdo"] + value["cgbo"],
-            "cgs": -value["cgs"] + value["cgso"],
-            "cgd": -value["cgd"] + value["cgdo"],
-            "cgg_ac": found[f"{device}_cgg_ac"],
-        }
+        figures[device] = figures_of({name: found[f"{device}_{name}"] for name in PARAMETERS})
+        figures[device].update({name: found[f"{device}_{name}"] for name in alternating})
     return figures
 
 
@@ -570,18 +610,19 @@ def grid_row(table, device, length, vds, vgs):
     return rows.iloc[0]
 
 
-def compare(stored, separate, tolerance=CHECK_TOLERANCE):
+def compare(stored, separate, tolerance=CHECK_TOLERANCE, ac_tolerance=AC_TOLERANCE):
     """Rows of (device, figure, table, separate run, relative error, within)."""
     rows = []
     for device, figures in separate.items():
         for name, value in figures.items():
-            quantity = "cgg" if name == "cgg_ac" else name
+            quantity = name.removesuffix("_ac")
+            limit = ac_tolerance if quantity != name else tolerance
             table_value = stored[device][quantity]
             if not (math.isfinite(value) and math.isfinite(table_value)) or value == 0:
                 raise GmidError(f"{device} {name}: {table_value!r} against {value!r} "
                                 f"cannot be compared")
             error = abs(table_value / value - 1.0)
-            rows.append((device, name, table_value, value, error, error <= tolerance))
+            rows.append((device, name, table_value, value, error, error <= limit))
     return rows
 
 

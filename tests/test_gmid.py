@@ -52,7 +52,7 @@ def test_case_reads(case):
     assert np.allclose(rows["ft"], rows["gm"] / (2 * math.pi * rows["cgg"]))
 
 
-def test_nfet_and_pfet_differ(case):
+def test_case_pfet_carries_less_than_nfet(case):
     nfet = gmid.curve(case, "nfet", 0.5)
     pfet = gmid.curve(case, "pfet", 0.5)
     point = {"vds": 0.9, "vgs": 0.9}
@@ -120,12 +120,51 @@ def _negative_current(lines):
     (_drop_data_row, "does not fill a VGS by VDS grid"),
     (_garble, "not a number"),
     (_cut, "not a number|does not fill|Error"),
-    (_negative_current, "negative"),
+    (_negative_current, "not positive"),
     (lambda lines: [line.replace("nfet,", "nmos,", 1) for line in lines], "unknown device"),
 ])
 def test_garbled_table_fails(tmp_path, edit, message):
     with pytest.raises(gmid.GmidError, match=message):
         gmid.read_table(_rewrite(tmp_path, edit))
+
+
+def _field(column, text):
+    def edit(lines):
+        index = next(index for index, line in enumerate(lines) if line.startswith("nfet"))
+        fields = lines[index].rstrip("\n").split(",")
+        fields[COLUMN_INDEX[column]] = text
+        return lines[:index] + [",".join(fields) + "\n"] + lines[index + 1:]
+    return edit
+
+
+COLUMN_INDEX = {name: index for index, name in enumerate(gmid.COLUMNS)}
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: [line.replace("# width: 5", "# width: inf") for line in lines],
+     "width 'inf' is not a number"),
+    (lambda lines: [line.replace("# temp: 27", "# temp: inf") for line in lines],
+     "temp 'inf' is not a number"),
+    (lambda lines: [line.replace("# width: 5", "# width: 0") for line in lines],
+     "width 0 is not positive"),
+    (_field("length", "0"), "line 9 holds a length"),
+    (_field("gm", "-1e-3"), "line 9 holds a length"),
+    (_field("cgg", "0"), "line 9 holds a length"),
+    (_field("vth", "inf"), "line 9 holds a value that is not a number"),
+    (_field("gds", "nan"), "line 9 holds a value that is not a number"),
+    (lambda lines: lines[:2] + ["# corner: ss_hot\n"] + lines[2:], "repeats the key 'corner'"),
+    (lambda lines: lines[:-1] + [lines[-1].rstrip("\n") + ",1.0\n"], "Expected 11 fields"),
+])
+def test_bad_values_fail(tmp_path, edit, message):
+    with pytest.raises(gmid.GmidError, match=message):
+        gmid.read_table(_rewrite(tmp_path, edit))
+
+
+def test_non_utf8_table_fails(tmp_path):
+    path = tmp_path / "tt.csv"
+    path.write_bytes(CASE.read_bytes().replace(b"# corner: tt", b"# corner: t\xff"))
+    with pytest.raises(gmid.GmidError, match="not UTF-8"):
+        gmid.read_table(path)
 
 
 def test_missing_table_fails(tmp_path):
@@ -170,8 +209,26 @@ def test_gm_id_between_grid_rows(case):
     point = gmid.at_gm_id(rows, 12.0, 0.9)
     fraction = (low["gm_id"] - 12.0) / (low["gm_id"] - high["gm_id"])
     assert point["vgs"] == pytest.approx(above + 0.05 * fraction, rel=1e-9)
-    assert point["gm_id"] == pytest.approx(12.0, rel=0.02)
+    assert point["gm_id"] == pytest.approx(12.0, rel=1e-9)
     assert low["id_w"] < point["id_w"] < high["id_w"]
+
+
+def test_gm_id_between_vds_rows(case):
+    rows = gmid.curve(case, "nfet", 0.5)
+    low, high = gmid.at_gm_id(rows, 12.0, 0.5), gmid.at_gm_id(rows, 12.0, 0.9)
+    point = gmid.at_gm_id(rows, 12.0, 0.7)
+    for name in ("vgs", "id_w", "ft"):
+        assert point[name] == pytest.approx(0.5 * low[name] + 0.5 * high[name], rel=1e-12)
+    assert low["id_w"] != pytest.approx(high["id_w"], rel=1e-3)
+
+
+def test_width_of_the_table_scales_the_figures(tmp_path):
+    path = _rewrite(tmp_path, lambda lines: [line.replace("# width: 5", "# width: 2")
+                                             for line in lines])
+    narrow = gmid.read_table(path)
+    rows = gmid.curve(narrow, "nfet", 0.5)
+    assert np.allclose(rows["id_w"], rows["id"] / 2.0)
+    assert np.allclose(rows["cgg_w"], rows["cgg"] / 2.0)
 
 
 def test_grid_row_is_returned_exactly(case):
@@ -261,6 +318,14 @@ def test_worst_and_best_over_tables(case, order):
     assert best == ("fast", pytest.approx(1.25 * typical))
 
 
+@pytest.mark.parametrize("figure", ["cgg_w", "vth", "vgs"])
+def test_worst_needs_a_figure_wanted_large(case, figure):
+    with pytest.raises(gmid.GmidError, match="has no worst or best"):
+        gmid.worst([case], "nfet", 0.5, 0.9, figure, vgs=0.9)
+    with pytest.raises(gmid.GmidError, match="has no worst or best"):
+        gmid.best([case], "nfet", 0.5, 0.9, figure, vgs=0.9)
+
+
 def test_across_needs_one_bias(case):
     with pytest.raises(gmid.GmidError, match="exactly one"):
         gmid.across([case], "nfet", 0.5, 0.9, "ft")
@@ -284,6 +349,14 @@ def test_compare_at_the_tolerance(table_value, within):
     assert rows[0][5] is within
 
 
+@pytest.mark.parametrize("table_value, within", [
+    (1.0199, True), (0.9801, True), (1.0201, False), (0.9799, False),
+])
+def test_compare_at_the_ac_tolerance(table_value, within):
+    rows = gmid.compare({"pfet": {"cgs": table_value}}, {"pfet": {"cgs_ac": 1.0}})
+    assert rows[0][5] is within
+
+
 @pytest.mark.parametrize("table_value, separate_value", [
     (1.0, 0.0), (float("nan"), 1.0), (1.0, float("inf")),
 ])
@@ -293,7 +366,7 @@ def test_compare_refuses(table_value, separate_value):
 
 
 def _write(tmp_path, frame, corner="tt"):
-    header = gmid._header(corner, "tt", 27.0, CHECK_SWEEP, "sky130A")
+    header = gmid.table_header(corner, "tt", 27.0, CHECK_SWEEP, "sky130A")
     return gmid.read_table(gmid.write_table(tmp_path / f"{corner}.csv", frame, header))
 
 
@@ -305,7 +378,7 @@ def check_frame(tmp_path_factory):
 
 def test_table_meets_separate_run(tmp_path, check_frame):
     rows = gmid.check(_write(tmp_path, check_frame), tmp_path / "check")
-    assert len(rows) == 16
+    assert len(rows) == 20
     assert all(row[5] for row in rows), [row for row in rows if not row[5]]
 
 
@@ -318,7 +391,7 @@ def test_ft_against_the_current_gain(tmp_path, check_frame, device):
     deck = "\n".join([
         "* current gain of one device", ngspice.header("tt", "typ", "typ"), ".temp 27",
         f"vg g 0 {sign * vgs:g} ac 1", f"vd d 0 {sign * gmid.CHECK_VDS:g}",
-        f"x1 d g 0 0 {gmid.DEVICES[device]} {gmid._geometry(gmid.WIDTH, gmid.CHECK_LENGTH)}",
+        f"x1 d g 0 0 {gmid.DEVICES[device]} {gmid.geometry(gmid.WIDTH, gmid.CHECK_LENGTH)}",
         ".control", "ac lin 1 1e8 1e8", "let ft = 1e8*abs(i(vd))/abs(i(vg))", "print ft",
         ".endc", ".end", ""])
     found = ngspice.run(deck, tmp_path, ["ft"])["ft"]
@@ -335,13 +408,29 @@ def test_swapped_devices_are_caught(tmp_path, check_frame):
     assert ("nfet", "id") in missed and ("pfet", "id") in missed
 
 
-@pytest.mark.parametrize("column", ["id", "cgg"])
-def test_doubled_column_is_caught(tmp_path, check_frame, column):
+@pytest.mark.parametrize("column, caught", [
+    ("id", {"id"}), ("cgg", {"cgg", "cgg_ac"}), ("cgs", {"cgs", "cgs_ac"}),
+    ("cgd", {"cgd", "cgd_ac"}),
+])
+def test_doubled_column_is_caught(tmp_path, check_frame, column, caught):
     doubled = check_frame.copy()
     doubled[column] = 2 * doubled[column]
     rows = gmid.check(_write(tmp_path, doubled), tmp_path / "check")
-    assert {row[1] for row in rows if not row[5]} >= ({column, "cgg_ac"} if column == "cgg"
-                                                      else {column})
+    assert {row[1] for row in rows if not row[5]} >= caught
+
+
+@pytest.mark.parametrize("spoil, caught", [
+    (lambda value: dict(value, cgs=-value["cgs"]), "cgs_ac"),
+    (lambda value: dict(value, cgdo=0 * value["cgdo"]), "cgd_ac"),
+])
+def test_wrong_mapping_is_caught_by_the_gate_currents(tmp_path, monkeypatch, spoil, caught):
+    # The table and the operating point share the mapping, the AC run does not
+    original = gmid.figures_of
+    monkeypatch.setattr(gmid, "figures_of", lambda value: original(spoil(value)))
+    frame = gmid.run_sweep("tt", 27.0, CHECK_SWEEP, tmp_path / "sweep")
+    rows = gmid.check(_write(tmp_path, frame), tmp_path / "check")
+    missed = {row[1] for row in rows if not row[5]}
+    assert caught in missed and not missed & {"id", "gm", "cgs", "cgd"}
 
 
 def test_check_bias_off_the_grid_fails(tmp_path, check_frame):
@@ -434,5 +523,32 @@ def test_command_exit_code(tmp_path, monkeypatch, capsys, spoil, status, verdict
     output = capsys.readouterr().out
     assert output.rstrip().splitlines()[-1] == verdict
     placed = list((tmp_path / "build" / "gmid").glob("*.csv"))
-    staged = list((tmp_path / "build" / "gmid" / "staged").glob("*.csv"))
+    staged = list((tmp_path / "build" / "gmid.staged").glob("*.csv"))
     assert (len(placed), len(staged)) == ((7, 0) if status == 0 else (0, 7))
+
+
+def test_failed_check_keeps_the_last_good_tables(tmp_path, monkeypatch, capsys):
+    _project(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(gmid, "Sweep", lambda: CHECK_SWEEP)
+    assert cli.main(["gmid", "specs/ppf8.toml", "--jobs", "2"]) == 0
+    good = (tmp_path / "build" / "gmid" / "tt.csv").read_text()
+
+    original = gmid._parse_sweep
+
+    def spoiled(path, sweep):
+        frame = original(path, sweep)
+        frame["cgd"] = 2 * frame["cgd"]
+        return frame
+    monkeypatch.setattr(gmid, "_parse_sweep", spoiled)
+    assert cli.main(["gmid", "specs/ppf8.toml", "--jobs", "2"]) == 1
+    assert (tmp_path / "build" / "gmid" / "tt.csv").read_text() == good
+    assert "cgd_ac" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("jobs", ["0", "-3"])
+def test_jobs_below_one_fail(tmp_path, monkeypatch, capsys, jobs):
+    _project(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["gmid", "specs/ppf8.toml", "--jobs", jobs]) == 1
+    assert "at least one run" in capsys.readouterr().err

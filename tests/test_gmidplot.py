@@ -20,7 +20,7 @@ def table(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gmidplot")
     frame = gmid.run_sweep("tt", 27.0, SWEEP, folder / "run")
     path = gmid.write_table(folder / "tt.csv", frame,
-                            gmid._header("tt", "tt", 27.0, SWEEP, "sky130A"))
+                            gmid.table_header("tt", "tt", 27.0, SWEEP, "sky130A"))
     return gmid.read_table(path)
 
 
