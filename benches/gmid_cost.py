@@ -18,7 +18,7 @@ import pandas as pd
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from microsizer import gmid, spec  # noqa: E402
+from microsizer import gmid, ngspice, spec  # noqa: E402
 
 FOLDER = ROOT / "build" / "gmid_cost"
 REFERENCE = "tt"
@@ -42,6 +42,25 @@ def timed(action):
     started = time.monotonic()
     result = action()
     return result, time.monotonic() - started
+
+
+# -----------------------------------------------------------------------------
+# Model loads
+# -----------------------------------------------------------------------------
+
+def load_times(folder):
+    """One operating point with the tool's model header and with the combined library."""
+    library = ngspice.library() / "sky130.lib.spice"
+    headers = {"tool header": ngspice.header("tt", "typ", "typ"),
+               "combined library, .lib tt": f".lib {library} tt"}
+    found = {}
+    for index, (label, header) in enumerate(headers.items()):
+        deck = "\n".join([f"* model load, {label}", header, "vg g 0 0.9", "vd d 0 0.9",
+                          f"x1 d g 0 0 {gmid.DEVICES['nfet']} {gmid.geometry(gmid.WIDTH, 0.15)}",
+                          ".control", "op", "let amps = -i(vd)", "print amps", ".endc", ".end", ""])
+        (figures, seconds) = timed(lambda: ngspice.run(deck, folder / str(index), ["amps"]))
+        found[label] = (seconds, figures["amps"])
+    return found
 
 
 # -----------------------------------------------------------------------------
@@ -110,6 +129,15 @@ def main():
     print(f"ngspice: {ngspice_version()}")
     print(f"folder: {FOLDER.relative_to(ROOT)}", flush=True)
     shutil.rmtree(FOLDER, ignore_errors=True)
+
+    # Model loads
+    loads = load_times(FOLDER / "load")
+    for label, (seconds, amps) in loads.items():
+        print(f"  model load and one operating point, {label}: {seconds:.2f} s, "
+              f"ID {1e6 * amps:.2f} uA")
+    currents = [amps for _, amps in loads.values()]
+    if abs(currents[0] / currents[1] - 1) > TOLERANCE:
+        raise gmid.GmidError("the tool header and the combined library give other currents")
 
     # Runs
     runs = []
