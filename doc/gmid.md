@@ -5,7 +5,9 @@
 The tables hold the kit's two 1.8 V devices, sky130_fd_pr__nfet_01v8 and
 sky130_fd_pr__pfet_01v8, as the sizing reads them, with gm/ID and the figures that go with it at
 every point of a fixed bias grid. One ngspice deck holds both devices at every length and sweeps
-VGS inside VDS in a single DC analysis. Body and source are tied to ground. The pfet gate and
+VGS inside VDS in a single DC analysis. Body and source are tied to ground, so the tables do not
+hold the body effect of a device whose source sits above its body, such as the input pair of an
+error amplifier. The pfet gate and
 drain are driven at the negatives of the nfet's, so both devices see the same bias magnitudes,
 and the pfet rows give VSG and VSD.
 
@@ -27,7 +29,7 @@ A table is written for each corner and crossing of the block specification (spec
 The devices see only the process and the temperature. Supply and the resistor and capacitor
 corners do not change the transistor models, so corners that share process and temperature share
 one ngspice run and get one table each, whose first line names the corners it shares the run
-with. Seven tables come from five runs, which run in parallel with up to one worker a core
+with. Seven tables come from five runs, which run in parallel with up to one worker per core
 (`--jobs` sets the count).
 
 The corners and their runs are listed in the table below.
@@ -57,9 +59,14 @@ names the generator and the model files, for example
 
 and ends with ", run shared with ..." where another corner shares the run. Comment lines follow
 with the keys corner, process, temp, width, models and units, then one CSV header line and the
-rows. The reader refuses a file whose first line does not name the generator, whose header lacks
-a key, whose columns differ, which holds a value that is not a number, or in which a device and
-length does not fill the same VGS by VDS grid as the rest.
+rows. The tables are written to build/gmid.staged first and take the place of build/gmid only
+when every one has passed the check of section 6, so a failed run leaves the last good tables.
+
+The reader refuses a file that is not UTF-8 text, whose first line does not name the generator,
+whose header lacks or repeats a key or gives a temperature or width that is not a finite number,
+whose columns differ, or which holds a value that is not a finite number. It also refuses a
+length, current, gm, gds or cgg that is not positive, and a device and length that does not fill
+the same VGS by VDS grid as the rest. The message names the file line.
 
 The columns are listed in the table below. Biases are magnitudes for both devices.
 
@@ -85,7 +92,7 @@ are reported apart. The table negates cgs and cgd and adds the overlaps (cgg + c
 cgbo, -cgs + cgso, -cgd + cgdo), which gives the capacitances that a gate drive sees. Without
 the overlaps, cgg of an nfet of L 0.15 um at VGS = VDS = 0.9 V reads 3.91 fF against 6.31 fF
 from the gate current of an AC run at 1 MHz, and fT would read 61 percent high. The table's cgg
-at that bias is 6.38 fF, 1.0 percent above the AC run. These figures come from the command of
+at that bias is 6.38 fF, 1.0 percent above the AC run. These figures come from the run of
 section 9.
 
 ## 5 Reader
@@ -103,7 +110,9 @@ the top of the branch fails rather than return a point below it. Smaller dips ar
 and where one leaves two crossings on the branch, the lookup takes the one nearer strong
 inversion.
 
-The reader's calls are listed in the table below.
+Worst and best take only the figures that the sizing wants large (gm/ID, ID/W, gm/gds and fT),
+because for a capacitance or a threshold the least value is not the worst. The reader's calls are
+listed in the table below.
 
 | Call | Returns |
 |---|---|
@@ -113,6 +122,7 @@ The reader's calls are listed in the table below.
 | `gmid.at_gm_id(rows, gm_id, vds)` | figures where gm/ID takes a value on the falling branch |
 | `gmid.worst(tables, device, length, vds, figure, gm_id=...)` | corner and value of the least figure (`vgs=...` also accepted) |
 | `gmid.best(tables, device, length, vds, figure, gm_id=...)` | corner and value of the greatest figure |
+| `gmid.extreme(gmid.across(...), "least")` | the least or greatest of any figure, for example a capacitance |
 | `gmidplot.write(tables, folder, lengths, vds)` | the plots of section 8 |
 
 ## 6 Check
@@ -120,32 +130,39 @@ The reader's calls are listed in the table below.
 After the tables are written, the same command checks one stored row of each device in every
 table against a separate run. The separate deck holds each device alone with the table's
 geometry at L 0.5 um, VDS 0.9 V, and VGS 0.8 V (nfet) or VSG 1.1 V (pfet), in moderate
-inversion for both. It runs an operating point and an AC run at 1 MHz. The table's id, gm, gds,
-vth, cgg, cgs and cgd must match the operating point, and its cgg must match the gate current of
-the AC run, each within 1 percent. That is 16 figures per corner. A miss prints both values, and
-the command ends with GMID CHECK FAIL and exit code 1. The check holds the table against the kit
-parameters that it was built from, so it does not see the terminal transconductance of section 9.
-The unit tests also hold the table's fT at the check bias against the short-circuit current gain
-of an AC run at 100 MHz, extrapolated at -20 dB per decade, within 1 percent for both devices.
+inversion for both. Three copies of each device are driven at the gate, the drain and the source
+in an AC run at 1 MHz, and the gate current of each copy gives cgg, cgd and cgs at the
+terminals. The table's id, gm, gds, vth, cgg, cgs and cgd must match the operating point within
+1 percent, and its cgg, cgs and cgd must match the gate currents within 2 percent. That is 20
+figures per corner. The gate currents are the independent part of the check, because the table
+and the operating point share the mapping of section 4, and they catch a lost overlap or a
+flipped sign by far more than 2 percent. A miss prints both values, and the command ends with
+GMID CHECK FAIL and exit code 1.
+
+The check holds the table against the kit parameters that it was built from, so it does not see
+the terminal transconductance of section 9. The unit tests also hold the table's fT at the check
+bias against the short-circuit current gain of an AC run at 100 MHz, extrapolated at -20 dB per
+decade, within 1 percent for both devices.
 
 The largest error per corner is listed in the table below, from
-`python3 -m microsizer.cli gmid specs/ppf8.toml` on commit 67e7684 with ngspice-45, which
-printed 16 of 16 within for every corner and GMID CHECK PASS.
+`python3 -m microsizer.cli gmid specs/ppf8.toml` on commit f72fd95 with ngspice-45, which
+printed 20 of 20 within for every corner and GMID CHECK PASS. In every corner the largest error
+is a gate current, and the margin is thinnest at ff and 125 C.
 
 | Corner | Largest error | Figure |
 |---|---|---|
-| tt | 0.449 % | nfet cgg_ac |
-| ss_hot | 0.571 % | pfet cgg_ac |
-| ff_cold | 0.524 % | nfet cgg_ac |
-| ss_cold_low | 0.373 % | nfet cgg_ac |
-| ff_hot_low | 0.680 % | pfet cgg_ac |
-| ss_low_passives | 0.373 % | nfet cgg_ac |
-| ff_high_passives | 0.680 % | pfet cgg_ac |
+| tt | 0.639 % | nfet cgs_ac |
+| ss_hot | 0.796 % | pfet cgs_ac |
+| ff_cold | 0.748 % | nfet cgs_ac |
+| ss_cold_low | 0.536 % | nfet cgs_ac |
+| ff_hot_low | 0.941 % | pfet cgs_ac |
+| ss_low_passives | 0.536 % | nfet cgs_ac |
+| ff_high_passives | 0.941 % | pfet cgs_ac |
 
 ## 7 Sizing figures
 
 A few figures at tt and VDS 0.9 V are listed in the table below. They come from the command
-below, run on the tables of section 6 (commit 67e7684). The last column gives the top of the
+below, run on the tables of section 6 (commit f72fd95). The last column gives the top of the
 falling branch, above which a lookup by gm/ID fails.
 
 ```
@@ -185,9 +202,10 @@ The pfet figures give VSG. The fT column uses the table's gm, which lies above t
 ## 8 Plots
 
 The plots below show ID/W and fT against gm/ID at VDS 0.9 V for L 0.15, 0.5 and 1 um at tt,
-ss_hot and ff_cold, on the falling branch of section 5. The nearly vertical stretches of the pfet
-curves at about 12 /V (ss_hot, L 0.15 um) and 17 /V (tt, L 0.5 and 1 um) are dips under 1 percent
-that the branch passes over. The axes stop at 10 pA/um and 100 kHz,
+ss_hot and ff_cold, on the falling branch of section 5. Where a pfet curve runs nearly vertical,
+gm/ID stays almost constant over a decade of current. At tt and L 0.5 and 1 um this is a plateau
+near 17 /V, and at ss_hot and L 0.15 um a dip of 0.68 percent near 11.9 /V that the branch passes
+over (section 10). The axes stop at 10 pA/um and 100 kHz,
 because weak inversion holds gm/ID nearly flat over many decades of current. Each file carries
 the text "written by microsizer gmid --plot from build/gmid tables" in its PNG Description field.
 
@@ -195,7 +213,7 @@ the text "written by microsizer gmid --plot from build/gmid tables" in its PNG D
 
 ![gm/ID of pfet_01v8](gmid_pfet.png)
 
-The plots were drawn from the tables of section 6 on commit 52c216f by
+The plots were drawn on commit f72fd95, with the tables of section 6, by
 
 ```
 python3 -m microsizer.cli gmid specs/ppf8.toml --plot doc
@@ -208,38 +226,16 @@ so it lies above the transconductance seen at the terminals. The sizing must all
 difference, which is largest for a short device at high current.
 
 The figures are listed in the table below, for an nfet at tt, 27 C and VDS 0.9 V. Terminal gm
-is the real part of the drain current of an AC run at 1 MHz per volt of gate drive. They come
-from the command after the table, run on commit 67e7684, and the table rows are the stored rows
-of build/gmid/tt.csv at the same bias.
+is the real part of the drain current of an AC run at 1 MHz per volt of gate drive, and the
+table columns are the stored rows of build/gmid/tt.csv at the same bias. They come from
+`python3 benches/gmid_terminal.py` on commit f72fd95.
 
-| L (um) | VGS (V) | ID (uA) | gm, table (mS) | gm, terminals (mS) | Difference |
-|---|---|---|---|---|---|
-| 0.15 | 0.9 | 232.2 | 1.789 | 1.738 | 2.9 % |
-| 0.5 | 0.8 | 44.69 | 0.4456 | 0.4425 | 0.7 % |
+| L (um) | VGS (V) | ID (uA) | gm, table (mS) | gm, terminals (mS) | Difference | cgg, intrinsic (fF) | cgg, table (fF) | cgg, AC (fF) |
+|---|---|---|---|---|---|---|---|---|
+| 0.15 | 0.9 | 232.22 | 1.7885 | 1.7376 | 2.9 % | 3.912 | 6.375 | 6.309 |
+| 0.5 | 0.8 | 44.69 | 0.4456 | 0.4425 | 0.7 % | 13.477 | 15.941 | 15.869 |
 
-```
-python3 - <<'EOF'
-from microsizer import gmid, ngspice
-names = ("id", "gm", "cgg", "cgso", "cgdo", "cgbo")
-for length, vgs in ((0.15, 0.9), (0.5, 0.8)):
-    deck = ["* nfet alone", gmid._models("tt", "sky130A"), ".temp 27",
-            f"vg g 0 {vgs} ac 1", "vd d 0 0.9",
-            f"xn0 d g 0 0 {gmid.DEVICES['nfet']} {gmid._geometry(gmid.WIDTH, length)}",
-            ".control", "option numdgt=12", "op"]
-    deck += [f"let op_{name} = {gmid._parameter('nfet', 0, name)}" for name in names]
-    deck += [f"print op_{name}" for name in names]
-    deck += ["ac lin 1 1e6 1e6", "let ac_gm = -real(i(vd))",
-             "let ac_cgg = abs(imag(i(vg)))/6.283185307179586e6", "print ac_gm", "print ac_cgg",
-             ".endc", ".end", ""]
-    found = ngspice.run("\n".join(deck), f"build/gmid_terminal/L{length:g}")
-    row = gmid.grid_row(gmid.load("tt"), "nfet", length, 0.9, vgs)
-    print(f"L {length:g} um, VGS {vgs:g} V:", ", ".join(f"{name} {value:.4g}" for name, value in found.items()),
-          f"| table id {row['id']:.4g}, gm {row['gm']:.4g}, cgg {row['cgg']:.4g}")
-EOF
-```
-
-The same run gives the capacitances of section 4: op_cgg is the intrinsic cgg (3.912 fF at
-L 0.15 um), ac_cgg the cgg of the gate current (6.309 fF) and the table's cgg 6.375 fF.
+The intrinsic cgg is the kit's device parameter without the overlaps, the figure of section 4.
 
 ## 10 Hump of the pfet
 
@@ -250,8 +246,8 @@ second rise, so a lookup by gm/ID above it fails although the device reaches hig
 lower VSG. At ff_cold every length shows the hump, and the branch tops out between 19.62 and
 22.33 /V.
 
-The pfets whose dip exceeds 1 percent at VSD 0.9 V are listed in the table below, from the
-command after it on the tables of section 6 with the branch rule of commit 52c216f.
+The pfets whose dip exceeds 1 percent at VSD 0.9 V are listed in the table below, from
+`python3 benches/gmid_hump.py` on commit 35a93ff.
 
 | Corner | L (um) | Dip (1/V at VSG) | Branch top (1/V at VSG) | Highest gm/ID below (1/V) |
 |---|---|---|---|---|
@@ -265,31 +261,9 @@ command after it on the tables of section 6 with the branch rule of commit 52c21
 | ff_cold | 1 | 20.74 at 0.97 V | 21.40 at 1.06 V | 38.71 |
 | ff_cold | 2 | 21.20 at 0.96 V | 22.33 at 1.08 V | 40.79 |
 
-The smaller dips that the branch passes over are 0.7 percent at ss_hot and L 0.15 um (11.80 /V
-against 11.88 /V) and 0.5 percent at tt and L 2 um (17.53 /V against 17.61 /V).
-
-```
-python3 - <<'EOF'
-from microsizer import gmid
-tops = {}
-for corner in ("tt", "ss_hot", "ff_cold"):
-    table = gmid.load(corner)
-    for length in gmid.LENGTHS:
-        rows = gmid.curve(table, "pfet", length)
-        rows = rows[rows["vds"] == 0.9].reset_index(drop=True)
-        top = gmid.falling_branch(rows).index[0]
-        below = rows.iloc[:top + 1]
-        dip = below.loc[below["gm_id"].idxmax():, "gm_id"].idxmin()
-        tops.setdefault(length, []).append((rows.loc[top, "gm_id"], corner))
-        if dip < top:
-            print(f"{corner:8s} L {length:4g}  dip {rows.loc[dip, 'gm_id']:5.2f} /V at {rows.loc[dip, 'vgs']:.2f} V, "
-                  f"branch top {rows.loc[top, 'gm_id']:5.2f} /V at {rows.loc[top, 'vgs']:.2f} V, "
-                  f"highest below {below['gm_id'].max():5.2f} /V")
-for length, found in tops.items():
-    value, corner = min(found)
-    print(f"L {length:4g}  lowest branch top {value:5.2f} /V ({corner})")
-EOF
-```
+The same run prints the two smaller dips that the branch passes over, 0.68 percent at ss_hot and
+L 0.15 um (11.798 /V against 11.879 /V) and 0.43 percent at tt and L 2 um (17.532 /V against
+17.607 /V).
 
 A worst or best by gm/ID of the pfet over the three locked corners is therefore bounded by the
 lowest branch top, 15.34 /V (tt) at L 0.15 um and 15.56 /V (tt) at L 0.18 um. For every other
@@ -303,7 +277,7 @@ buffers must therefore be drawn in fingers of the table's width, or the tables b
 their own (gmid.Sweep takes the width).
 
 The figures at tt, 27 C and VDS 0.9 V are listed in the table below, from
-`python3 benches/gmid_width.py` on commit 0a480eb. The ratio is ID/W against the 5 um finger.
+`python3 benches/gmid_width.py` on commit 35a93ff. The ratio is ID/W against the 5 um finger.
 
 | Device | L (um) | VGS (V) | ID/W at W 1 um | at 2 um | at 10 um |
 |---|---|---|---|---|---|
@@ -318,23 +292,27 @@ Cgg/W changes by less than 6 percent over the same widths.
 
 The build runs one ngspice process per process and temperature, and every process sweeps both
 devices at every length. The alternative, one process per length and VDS, was measured against
-it by `python3 benches/gmid_cost.py specs/ppf8.toml` on commit 67e7684, on a machine of 8 cores
+it by `python3 benches/gmid_cost.py specs/ppf8.toml` on commit 06b885f, on a machine of 8 cores
 with ngspice-45 and OMP_NUM_THREADS=1. The script times every corner and crossing with one
-worker a core (a), tt alone with one worker (b), and tt as 126 processes (7 lengths by 18 VDS,
-same VGS grid) with one worker and with one worker a core (c).
+worker per core (a), tt alone with one worker (b), and tt as 126 processes (7 lengths by 18 VDS,
+same VGS grid) with one worker and with one worker per core (c).
 
 The wall times are listed in the table below, with the ratio to tt alone.
 
 | Run | Processes | Workers | Wall time (s) | Ratio |
 |---|---|---|---|---|
-| a, every corner and crossing | 5 | 5 | 7.13 | 3.49 |
-| b, tt alone | 1 | 1 | 2.05 | 1.00 |
-| c, tt per point, serial | 126 | 1 | 31.46 | 15.38 |
-| c, tt per point, one a core | 126 | 8 | 5.88 | 2.87 |
+| a, every corner and crossing | 5 | 5 | 5.48 | 3.91 |
+| b, tt alone | 1 | 1 | 1.40 | 1.00 |
+| c, tt per point, serial | 126 | 1 | 22.32 | 15.93 |
+| c, tt per point, one worker per core | 126 | 8 | 4.55 | 3.25 |
 
-Both per-point tables hold the same 45,612 rows as the tt table of run b. The largest relative
-difference over all rows was 1.85e-9 (gds, nfet L 0.15 um, VDS 0.4 V, VGS 1.74 V), against the
-script's limit of 1e-6. The script compares both tables after they are written and read back
-at 10 significant digits. Sweeping every length and VDS in one process thus leaves the figures
-unchanged, while splitting the sweep costs 15 times the wall time when run serially and still
-2.9 times with a worker on every core.
+One model load per corner is thus 16 times faster than the per-point build run serially, and
+still 3.3 times faster than the per-point build spread over every core. Both per-point tables
+hold the same 45,612 rows as the tt table of run b, and the largest relative difference over all
+rows was 1.85e-9 (gds, nfet L 0.15 um, VDS 0.4 V, VGS 1.74 V), against the script's limit of
+1e-6.
+
+The tool's model header includes the kit's continuous model files directly. In the same run, a
+model load with one operating point took 0.19 s with that header and 2.90 s with the `.lib tt`
+section of the combined library, and both gave 232.22 uA for an nfet of L 0.15 um at VGS = VDS =
+0.9 V. With the combined library, each of the 126 per-point processes would pay the longer load.
