@@ -7,9 +7,8 @@ sky130_fd_pr__pfet_01v8, as the sizing reads them, with gm/ID and the figures th
 every point of a fixed bias grid. One ngspice deck holds both devices at every length and sweeps
 VGS inside VDS in a single DC analysis. Body and source are tied to ground, so the tables do not
 hold the body effect of a device whose source sits above its body, such as the input pair of an
-error amplifier. The pfet gate and
-drain are driven at the negatives of the nfet's, so both devices see the same bias magnitudes,
-and the pfet rows give VSG and VSD.
+error amplifier. The pfet gate and drain are driven at the negatives of the nfet's, so both
+devices see the same bias magnitudes, and the pfet rows give VSG and VSD.
 
 The sweep is listed in the table below.
 
