@@ -20,8 +20,8 @@ LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 1.0, 2.0)
 VGS_STEPS = (0.0, 1.8, 0.01)
 VDS_STEPS = (0.1, 1.8, 0.1)
 
-# One finger with its diffusions drawn, as the kit's layout generator gives them
-WIDTH = 5.0
+# One finger, with drain and source diffusions 0.29 um long
+WIDTH     = 5.0
 DIFFUSION = 0.29
 
 GENERATOR = "microsizer gmid"
@@ -34,18 +34,18 @@ SAFE_NAME = re.compile(r"^[A-Za-z0-9_.-]+$")
 
 # Check bias, in moderate inversion for both devices, with gate and drain
 # magnitudes as for every row of the table
-CHECK_LENGTH = 0.5
-CHECK_VDS = 0.9
-CHECK_VGS = {"nfet": 0.8, "pfet": 1.1}
+CHECK_LENGTH    = 0.5
+CHECK_VDS       = 0.9
+CHECK_VGS       = {"nfet": 0.8, "pfet": 1.1}
 CHECK_TOLERANCE = 0.01
-AC_HERTZ = 1e6
+AC_HERTZ        = 1e6
 
 # The gate currents of the AC run see the terminals, which sit a fraction of
 # a percent away from the kit's charge derivatives, so they get a wider band.
 # It still holds a lost overlap or a flipped sign by a wide margin.
 AC_TOLERANCE = 0.02
-DRIVES = ("g", "d", "s")
-BRANCH_DIP = 0.01
+DRIVES       = ("g", "d", "s")
+BRANCH_DIP   = 0.01
 
 
 class GmidError(Exception):
