@@ -4,7 +4,6 @@
 
 import math
 import os
-import re
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -14,6 +13,7 @@ import numpy as np
 import pandas as pd
 
 from microsizer import ngspice
+from microsizer.kit import SAFE_NAME, KitError, checked_corner
 
 DEVICES = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 1.0, 2.0)
@@ -30,7 +30,6 @@ QUANTITIES = COLUMNS[4:]
 PARAMETERS = ("id", "gm", "gds", "vth", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo")
 HEADER_KEYS = ("corner", "process", "temp", "width", "models")
 DEFAULT_FOLDER = Path("build") / "gmid"
-SAFE_NAME = re.compile(r"^[A-Za-z0-9_.-]+$")
 
 # Check bias, in moderate inversion for both devices, with gate and drain
 # magnitudes as for every row of the table
@@ -101,15 +100,11 @@ def geometry(width, length):
 
 def condition(corner):
     """Process and temperature, the part of a corner that the devices see."""
-    for key in ("name", "process", "temp"):
-        if key not in corner:
-            raise GmidError(f"corner {corner.get('name', '?')}: field '{key}' is missing")
-    if not SAFE_NAME.match(str(corner["name"])):
-        raise GmidError(f"corner name '{corner['name']}' cannot name a table")
-    temp = corner["temp"]
-    if isinstance(temp, bool) or not isinstance(temp, (int, float)) or not math.isfinite(temp):
-        raise GmidError(f"corner {corner['name']}: temp '{temp}' is not a number")
-    return corner["process"], float(temp)
+    try:
+        corner = checked_corner(corner)
+    except KitError as error:
+        raise GmidError(str(error)) from None
+    return corner["process"], float(corner["temp"])
 
 
 def models(process, kit):

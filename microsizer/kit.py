@@ -38,7 +38,7 @@ class KitError(Exception):
 # Inputs
 # -----------------------------------------------------------------------------
 
-def _corner(corner):
+def checked_corner(corner):
     if not isinstance(corner, dict):
         raise KitError(f"corner {corner!r} is not a table")
     for key in CORNER_KEYS:
@@ -137,7 +137,7 @@ def _positive(value, what):
 
 def resistor_ohms(lengths_widths, corner, folder=None):
     """Resistance of res_high_po for (w, l) pairs in um, all in one run."""
-    corner = _corner(corner)
+    corner = checked_corner(corner)
     sizes = [_size(*pair, RESISTOR) for pair in lengths_widths]
     if not sizes:
         raise KitError("resistor_ohms: no sizes given")
@@ -151,7 +151,7 @@ def resistor_ohms(lengths_widths, corner, folder=None):
 
 def capacitor_farads(width, length, corner, folder=None):
     """Capacitance of one cap_mim_m3_1 of w by l um from an AC run."""
-    corner = _corner(corner)
+    corner = checked_corner(corner)
     width, length = _size(width, length, CAPACITOR)
     folder = Path(folder) if folder else DEFAULT_FOLDER / f"capacitor_{corner['name']}"
 
@@ -163,7 +163,7 @@ def capacitor_farads(width, length, corner, folder=None):
 
 def resistor_body_farads(width, length, corner, folder=None):
     """Capacitance of one res_high_po to its body, both ends driven together."""
-    corner = _corner(corner)
+    corner = checked_corner(corner)
     width, length = _size(width, length, RESISTOR)
     folder = Path(folder) if folder else DEFAULT_FOLDER / f"body_{corner['name']}"
 
@@ -214,7 +214,7 @@ def rc_factors(resistor, sides, corners, folder=DEFAULT_FOLDER):
     sides = [_size(side, side, CAPACITOR)[0] for side in sides]
     if len(set(sides)) < 3:
         raise KitError(f"rc_factors: three different MiM sides are needed, got {sides}")
-    corners = [_corner(corner) for corner in corners]
+    corners = [checked_corner(corner) for corner in corners]
     if not corners:
         raise KitError("rc_factors: no corners given")
     names = [corner["name"] for corner in corners]
@@ -298,7 +298,7 @@ def _unit_sigma(kind, width, length, samples, seed, corner, folder):
     }[kind]
     width, length = _size(width, length, device)
     _mismatch_inputs(samples, seed, 2, f"{kind} sigma")
-    corner = _corner(corner or REFERENCE)
+    corner = checked_corner(corner or REFERENCE)
     folder = Path(folder) if folder else DEFAULT_FOLDER / default
 
     elements, control, names = parts([(width, length)] * samples)

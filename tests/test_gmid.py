@@ -480,7 +480,7 @@ def test_wrong_kit_fails(tmp_path):
     (dict(TYPICAL, process="xx"), "process 'xx' is unknown"),
     ({"name": "tt", "process": "tt"}, "field 'temp' is missing"),
     (dict(TYPICAL, temp="hot"), "is not a number"),
-    (dict(TYPICAL, name="t t"), "cannot name a table"),
+    (dict(TYPICAL, name="t t"), "cannot name a run folder"),
 ])
 def test_bad_corner_fails(tmp_path, corner, message):
     with pytest.raises(gmid.GmidError, match=message):
