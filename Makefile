@@ -34,17 +34,18 @@ install:
 # Flow steps
 # -----------------------------------------------------------------------------
 
-$(SIZING): $(SPEC) signoff/ppf8.limits.toml microsizer/filter.py microsizer/kit.py \
-		microsizer/model.py microsizer/layout/units.py
+$(SIZING): $(SPEC) signoff/ppf8.limits.toml microsizer/filter/search.py \
+		microsizer/kit/passives.py microsizer/filter/model.py microsizer/filter/layout/units.py
 	$(TOOL) filter $(SPEC)
 
-$(NETLIST): $(SIZING) microsizer/netlist.py microsizer/sizing.py
+$(NETLIST): $(SIZING) microsizer/filter/netlist.py microsizer/filter/sizing.py
 	$(TOOL) schematic $(SPEC)
 
-$(LAYOUT): $(SIZING) microsizer/sizing.py $(wildcard microsizer/layout/*.py)
+$(LAYOUT): $(SIZING) microsizer/filter/sizing.py $(wildcard microsizer/filter/layout/*.py) \
+		microsizer/magic.py microsizer/tcl.py
 	$(TOOL) layout $(SPEC)
 
-$(PREDICT): $(SIZING) microsizer/model.py microsizer/sizing.py microsizer/cli.py
+$(PREDICT): $(SIZING) microsizer/filter/model.py microsizer/filter/sizing.py microsizer/cli.py
 	$(TOOL) predict $(SPEC)
 
 filter: $(SIZING)

@@ -18,7 +18,8 @@ import pandas as pd
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from microsizer import gmid, ngspice, spec  # noqa: E402
+from microsizer import ngspice, spec  # noqa: E402
+from microsizer.kit import gmid  # noqa: E402
 
 FOLDER = ROOT / "build" / "gmid_cost"
 REFERENCE = "tt"

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from microsizer import gmid  # noqa: E402
+from microsizer.kit import gmid  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 VDS = 0.9

@@ -10,7 +10,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from microsizer import gmid, ngspice  # noqa: E402
+from microsizer import ngspice  # noqa: E402
+from microsizer.kit import gmid  # noqa: E402
 
 HERTZ = 1e6
 POINTS = ((0.15, 0.9), (0.5, 0.8))

@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from microsizer import gmid  # noqa: E402
+from microsizer.kit import gmid  # noqa: E402
 
 WIDTHS = (1.0, 2.0, 5.0, 10.0)
 LENGTHS = (0.18, 0.5)

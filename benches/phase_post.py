@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from microsizer import measure  # noqa: E402
+from microsizer.filter import measure  # noqa: E402
 
 
 def main():

@@ -10,7 +10,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from microsizer import extracted, spec  # noqa: E402
+from microsizer import spec  # noqa: E402
+from microsizer.filter import extracted  # noqa: E402
 
 SIZING = Path("build/ppf8/filter.json")
 RUN = Path("build/signoff/ppf8")

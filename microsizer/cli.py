@@ -9,11 +9,12 @@ import sys
 import time
 from pathlib import Path
 
-from microsizer import extracted
-from microsizer import filter as filter_step
-from microsizer import gmid, gmidplot, kit, layout, measure, model, montecarlo, netlist
-from microsizer import parasitics, poles, spec, study, symmetry, wiring
-from microsizer import sizing as sizing_file
+from microsizer import spec
+from microsizer.filter import extracted, layout, measure, model, montecarlo, netlist
+from microsizer.filter import parasitics, poles, study, symmetry, wiring
+from microsizer.filter import search as filter_step
+from microsizer.filter import sizing as sizing_file
+from microsizer.kit import gmid, gmidplot, passives
 
 
 def _build(block):
@@ -226,9 +227,9 @@ def step_montecarlo(block, arguments):
     if arguments.seed < 0:
         raise ValueError(f"--seed {arguments.seed}: a seed is a whole number of 0 or more")
     unit = sizing["capacitor_unit"]
-    if unit["model"] != kit.CAPACITOR:
-        raise ValueError(f"capacitor_unit.model: the MiM sigma is measured for {kit.CAPACITOR}, "
-                         f"not {unit['model']}")
+    if unit["model"] != passives.CAPACITOR:
+        raise ValueError(f"capacitor_unit.model: the MiM sigma is measured for "
+                         f"{passives.CAPACITOR}, not {unit['model']}")
     started = time.monotonic()
 
     # Wiring from the extracted netlist replaces the sizing's own unit wiring
@@ -242,14 +243,15 @@ def step_montecarlo(block, arguments):
         wiring_text = "the sizing's own unit wiring"
 
     resistor = sizing["resistor_unit"]
-    resistor_sigma = kit.unit_sigma(resistor["w"], resistor["l"], samples=kit.MISMATCH_SAMPLES,
-                                    folder=_build(block) / "kit" / "resistor_sigma")
-    capacitor_sigma = kit.capacitor_sigma(unit["w"], unit["l"],
-                                          folder=_build(block) / "kit" / "mim_sigma")
+    resistor_sigma = passives.unit_sigma(resistor["w"], resistor["l"],
+                                         samples=passives.MISMATCH_SAMPLES,
+                                         folder=_build(block) / "kit" / "resistor_sigma")
+    capacitor_sigma = passives.capacitor_sigma(unit["w"], unit["l"],
+                                               folder=_build(block) / "kit" / "mim_sigma")
     print(f"montecarlo: {arguments.samples} samples at {montecarlo.CORNER}, seed {arguments.seed}, "
           f"{wiring_text}")
     print(f"unit sigma   resistor {100 * resistor_sigma:.3f} %, MiM {100 * capacitor_sigma:.4f} % "
-          f"(kit, {kit.MISMATCH_SAMPLES} units each)")
+          f"(kit, {passives.MISMATCH_SAMPLES} units each)")
 
     rows = montecarlo.run(sizing, block.tones, resistor_sigma, capacitor_sigma,
                           arguments.samples, arguments.seed, **options)
@@ -396,8 +398,9 @@ def main(argv=None):
         block = spec.load(arguments.specification)
         status = STEPS[arguments.step](block, arguments)
     except (spec.SpecError, sizing_file.SizingFileError, filter_step.SizingError,
-            symmetry.SymmetryError, wiring.WiringError, measure.MeasureError, kit.KitError,
-            montecarlo.MonteCarloError, parasitics.ParasiticsError, extracted.ExtractedError,
+            symmetry.SymmetryError, wiring.WiringError, measure.MeasureError,
+            passives.KitError, montecarlo.MonteCarloError, parasitics.ParasiticsError,
+            extracted.ExtractedError,
             layout.LayoutError, study.StudyError, gmid.GmidError, ValueError) as error:
         print(f"microsizer: {error}", file=sys.stderr)
         return 1

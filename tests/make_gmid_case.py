@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from microsizer import gmid  # noqa: E402
+from microsizer.kit import gmid  # noqa: E402
 
 SOURCE = ROOT / "build" / "gmid" / "tt.csv"
 TARGET = ROOT / "tests" / "cases" / "gmid_tt_reduced.csv"

@@ -318,7 +318,7 @@ def test_montecarlo_netlist_of_another_cell_stops(tmp_path, capsys, monkeypatch)
 
 def _values_beside_model(tmp_path, netlist, shift_deg=0.0, shift_db=0.0):
     """values.csv holding the model's own figures, shifted at tt and 240 MHz."""
-    from microsizer import extracted
+    from microsizer.filter import extracted
     sizing = json.loads((tmp_path / "build" / "ppf8" / "filter.json").read_text())
     couplings, _ = extracted.wiring(netlist, sizing)
     predicted = extracted.predict(sizing, ["tt", "ss_hot", "ff_cold"], [140e6, 240e6],

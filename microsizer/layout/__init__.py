@@ -1,8 +1,0 @@
-# -----------------------------------------------------------------------------
-# __init__.py  Layout generator of the polyphase filter
-# -----------------------------------------------------------------------------
-
-from .build import build, write_script
-from .filter import LayoutError
-
-__all__ = ["build", "write_script", "LayoutError"]

@@ -84,10 +84,11 @@ The repository is laid out as follows.
 
 | Path | Contents |
 |---|---|
-| microsizer/ | the Python package, one module per step |
-| microsizer/layout/ | Magic Tcl writers |
+| microsizer/ | the Python package: the command line, the specification reader, the ngspice and Magic runners and the Tcl writer that every block shares |
+| microsizer/kit/ | kit characterisation: passive corner factors, gm/ID tables and their plots |
+| microsizer/filter/ | ppf8_filter: pole search, nodal model, netlist, sizing-file reader, symmetry, wiring, extracted wiring, study, Monte Carlo, capacitance spread, phase-grid measures and the layout generator |
 | specs/ | block specifications |
 | benches/ | ngspice decks and their post scripts |
 | signoff/ | sign-off configuration, the locked limits and the open items |
-| tests/ | pytest tests, own cases in tests/cases/, fault patches in tests/faults/ |
+| tests/ | pytest tests in the same folders as the package (tests/filter/, tests/kit/), own cases in tests/cases/, fault patches in tests/faults/ |
 | doc/ | design review and study notes |

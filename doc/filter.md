@@ -82,7 +82,7 @@ listed in signoff/pending.
 
 ## 4 Layout
 
-The layout is written as Magic Tcl by microsizer/layout and drawn with the kit's device
+The layout is written as Magic Tcl by microsizer/filter/layout and drawn with the kit's device
 generators. Section A sits at the inputs and section B, eight identical slices, under the
 outputs. A bus band along the bottom carries one metal2 track for each node with a vss track on
 either side, and every riser crosses the whole band. The capacitors of a1 and a2 form one array

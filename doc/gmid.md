@@ -96,8 +96,8 @@ section 9.
 
 ## 5 Reader
 
-The reader in microsizer.gmid loads one table per corner and returns the rows of one device and
-length with the sizing figures added: gm/ID, ID/W, gm/gds, fT = gm / (2 pi cgg) and the
+The reader in microsizer.kit.gmid loads one table per corner and returns the rows of one device
+and length with the sizing figures added: gm/ID, ID/W, gm/gds, fT = gm / (2 pi cgg) and the
 capacitances per um of width. Lookups interpolate linearly in VGS along a row of constant VDS
 and then linearly in VDS between the two grid rows that bracket the request. A bias outside the
 table fails.
@@ -166,7 +166,7 @@ falling branch, above which a lookup by gm/ID fails.
 
 ```
 python3 - <<'EOF'
-from microsizer import gmid
+from microsizer.kit import gmid
 table = gmid.load("tt")
 for device in gmid.DEVICES:
     for length in (0.15, 0.18, 0.5):
