@@ -2,50 +2,83 @@
 # Makefile  Sizing flow, views and sign-off of ppf8
 # -----------------------------------------------------------------------------
 
-SPEC      ?= specs/ppf8.toml
-PYTHON    ?= python3
-TOOL      =  $(PYTHON) -m microsizer.cli
-BUILD     =  build
-SIZING    =  $(BUILD)/ppf8/filter.json
-PREDICT   =  $(BUILD)/ppf8/predict.json
-NETLIST   =  $(BUILD)/netlist/ppf8_filter.spice
-LAYOUT    =  $(BUILD)/layout/ppf8_filter.gds
-EXTRACTED =  $(BUILD)/extracted/ppf8_filter.spice
-STUDY     =  $(BUILD)/study
+SPEC        ?= specs/ppf8.toml
+BASE_PYTHON ?= python3
+VENV        =  .venv
+PYTHON      =  $(VENV)/bin/python
+INSTALLED   =  $(VENV)/installed
+TOOL        =  $(PYTHON) -m microsizer.cli
+PACKAGES    =  numpy scipy sympy pandas pytest matplotlib
+
+BUILD       =  build
+CELL        =  ppf8_filter
+CONFIG      =  signoff/ppf8.toml
+LIMITS      =  signoff/ppf8.limits.toml
+SIZING      =  $(BUILD)/ppf8/filter.json
+PREDICT     =  $(BUILD)/ppf8/predict.json
+NETLIST     =  $(BUILD)/netlist/$(CELL).spice
+LAYOUT      =  $(BUILD)/layout/$(CELL).gds
+EXTRACTED   =  $(BUILD)/extracted/$(CELL).spice
+CHECKS      =  $(BUILD)/checks
+STUDY       =  $(BUILD)/study
 
 .PHONY: all install test filter schematic layout predict views gmid symmetry capacitance \
 	prediction signoff crossings study clean
 
-all: install views gmid symmetry capacitance signoff prediction
+all: views gmid symmetry capacitance signoff prediction
+
+# -----------------------------------------------------------------------------
+# Sources of each target
+# -----------------------------------------------------------------------------
+
+ROOT_CODE    = microsizer/__init__.py microsizer/cli.py microsizer/spec.py
+KIT_CODE     = microsizer/ngspice.py microsizer/kit/passives.py
+LAYOUT_CODE  = $(wildcard microsizer/filter/layout/*.py) microsizer/magic.py microsizer/tcl.py
+MODEL_CODE   = $(addprefix microsizer/filter/, model.py measure.py netlist.py sizing.py)
+SIZING_CODE  = $(ROOT_CODE) $(KIT_CODE) $(MODEL_CODE) $(LAYOUT_CODE) \
+	microsizer/filter/search.py microsizer/filter/poles.py
+GMID_CODE    = $(ROOT_CODE) $(KIT_CODE) microsizer/kit/gmid.py
+WIRING_CODE  = $(ROOT_CODE) $(MODEL_CODE) microsizer/filter/parasitics.py \
+	microsizer/filter/symmetry.py microsizer/filter/extracted.py
+STUDY_CODE   = $(SIZING_CODE) microsizer/filter/study.py
+BENCHES      = benches/phase.sp benches/phase_post.py
+SIGNOFF_IN   = $(CONFIG) $(LIMITS) signoff/pending $(BENCHES) $(wildcard tests/faults/*.patch)
 
 # -----------------------------------------------------------------------------
 # Python packages
 # -----------------------------------------------------------------------------
-# The microsizer command is installed again unless it is this checkout's own.
+# The tool lives in a virtual environment inside the checkout, so that two
+# clones never share one editable install. It sees the machine's packages and
+# fetches only those that are missing.
 
-install:
-	@$(PYTHON) -c "import numpy, scipy, sympy, pandas, pytest, matplotlib" 2>/dev/null || \
-		$(PYTHON) -m pip install --quiet numpy scipy sympy pandas pytest matplotlib
-	@installed=$$(cd / && $(PYTHON) -c "import microsizer, os; \
-		print(os.path.dirname(os.path.realpath(microsizer.__file__)))" 2>/dev/null); \
-		[ "$$installed" = "$(realpath microsizer)" ] || $(PYTHON) -m pip install --quiet -e .
+install: $(INSTALLED)
+
+# A venv without its own pip borrows the machine's, which saves 10 s; where the
+# machine has none, ensurepip puts one in.
+$(INSTALLED): pyproject.toml
+	[ -x $(PYTHON) ] || $(BASE_PYTHON) -m venv --system-site-packages --without-pip $(VENV)
+	$(PYTHON) -m pip --version >/dev/null 2>&1 || $(BASE_PYTHON) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -c "import importlib, sys; [importlib.import_module(name) for name in sys.argv[1:]]" \
+		$(PACKAGES) 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-deps -e .
+	touch $@
 
 # -----------------------------------------------------------------------------
 # Flow steps
 # -----------------------------------------------------------------------------
 
-$(SIZING): $(SPEC) signoff/ppf8.limits.toml microsizer/filter/search.py \
-		microsizer/kit/passives.py microsizer/filter/model.py microsizer/filter/layout/units.py
+$(SIZING): $(SPEC) $(LIMITS) $(SIZING_CODE) | $(INSTALLED)
 	$(TOOL) filter $(SPEC)
 
-$(NETLIST): $(SIZING) microsizer/filter/netlist.py microsizer/filter/sizing.py
+$(NETLIST): $(SIZING) $(ROOT_CODE) $(MODEL_CODE) | $(INSTALLED)
 	$(TOOL) schematic $(SPEC)
 
-$(LAYOUT): $(SIZING) microsizer/filter/sizing.py $(wildcard microsizer/filter/layout/*.py) \
-		microsizer/magic.py microsizer/tcl.py
+$(LAYOUT): $(SIZING) $(ROOT_CODE) $(LAYOUT_CODE) microsizer/filter/netlist.py \
+		microsizer/filter/sizing.py | $(INSTALLED)
 	$(TOOL) layout $(SPEC)
 
-$(PREDICT): $(SIZING) microsizer/filter/model.py microsizer/filter/sizing.py microsizer/cli.py
+$(PREDICT): $(SIZING) $(ROOT_CODE) $(MODEL_CODE) | $(INSTALLED)
 	$(TOOL) predict $(SPEC)
 
 filter: $(SIZING)
@@ -53,44 +86,63 @@ schematic: $(NETLIST)
 layout: $(LAYOUT)
 predict: $(PREDICT)
 
-views: schematic layout predict
+views: $(NETLIST) $(LAYOUT) $(PREDICT)
 
 # gm/ID tables of both devices at every corner and crossing, each checked at
 # one bias against a separate operating point and AC run, about 10 s
-gmid:
+$(CHECKS)/gmid: $(SPEC) $(LIMITS) $(GMID_CODE) | $(INSTALLED)
 	$(TOOL) gmid $(SPEC)
+	@mkdir -p $(@D) && touch $@
+
+gmid: $(CHECKS)/gmid
 
 # -----------------------------------------------------------------------------
 # Checks
 # -----------------------------------------------------------------------------
 
-test:
+test: | $(INSTALLED)
 	$(PYTHON) -m pytest -q
 
-$(EXTRACTED): $(LAYOUT) $(NETLIST)
-	@echo "signoff extract: Magic extraction of ppf8_filter"
-	signoff extract signoff/ppf8.toml ppf8_filter
+$(EXTRACTED): $(LAYOUT) $(NETLIST) $(CONFIG)
+	@echo "signoff extract: Magic extraction of $(CELL)"
+	signoff extract $(CONFIG) $(CELL)
 
 # Arm symmetry of the LVS reference and of the extracted filter
-symmetry: views $(EXTRACTED)
+$(CHECKS)/symmetry: $(NETLIST) $(EXTRACTED) $(SIZING) $(ROOT_CODE) microsizer/filter/symmetry.py \
+		microsizer/filter/sizing.py | $(INSTALLED)
 	$(TOOL) symmetry $(SPEC) --netlist $(NETLIST)
 	$(TOOL) symmetry $(SPEC) --netlist $(EXTRACTED)
+	@mkdir -p $(@D) && touch $@
 
 # Capacitance spread within each class of nets of the extracted filter
-capacitance: views $(EXTRACTED)
+$(CHECKS)/capacitance: $(EXTRACTED) $(SIZING) $(ROOT_CODE) microsizer/filter/parasitics.py \
+		microsizer/filter/sizing.py | $(INSTALLED)
 	$(TOOL) capacitance $(SPEC) --netlist $(EXTRACTED)
+	@mkdir -p $(@D) && touch $@
+
+symmetry: $(CHECKS)/symmetry
+capacitance: $(CHECKS)/capacitance
+
+# The sign-off exits 0 on SIGNOFF OPEN, where every failing item is a row of
+# signoff/pending, and 1 on SIGNOFF FAIL. The faults rebuild the views in
+# patched copies, so the views stand for the sources that they read.
+$(CHECKS)/signoff: $(NETLIST) $(LAYOUT) $(PREDICT) $(SIGNOFF_IN) | $(INSTALLED)
+	@echo "signoff run: DRC, LVS, extraction, the phase bench at three corners and 40 samples, and the faults, about two minutes"
+	signoff run $(CONFIG)
+	@mkdir -p $(@D) && touch $@
+
+signoff: $(CHECKS)/signoff
 
 # Nodal model with the extracted wiring against the phase bench of the last
 # sign-off run, on the netlist that the run extracted
-prediction:
+$(CHECKS)/prediction: $(CHECKS)/signoff $(SIZING) $(WIRING_CODE) | $(INSTALLED)
 	$(TOOL) extracted $(SPEC)
+	@mkdir -p $(@D) && touch $@
 
-signoff: views
-	@echo "signoff run: DRC, LVS, extraction, the phase bench at three corners and 40 samples, about a minute"
-	signoff run signoff/ppf8.toml
+prediction: $(CHECKS)/prediction
 
 # Crossings of the operating range, run outside CI on the schematic
-crossings: schematic
+crossings: $(NETLIST) | $(INSTALLED)
 	$(TOOL) crossings $(SPEC)
 	signoff sim $(BUILD)/ppf8/crossings.toml phase --schematic --samples 0
 
@@ -98,7 +150,7 @@ crossings: schematic
 # corners, about 20 s. The reference filter misses the phase and spread rows,
 # so its signoff sim exits 1 by design. A run that fails outright leaves a log
 # out, and the comparison after it stops on that.
-study: $(SIZING)
+$(CHECKS)/study: $(SIZING) $(SPEC) $(LIMITS) $(STUDY_CODE) $(BENCHES) | $(INSTALLED)
 	$(TOOL) study $(SPEC)
 	OMP_NUM_THREADS=1 signoff sim $(STUDY)/interpolating/signoff.toml phase --schematic \
 		--samples 0 -j 2 --out $(STUDY)/interpolating/sim
@@ -106,6 +158,9 @@ study: $(SIZING)
 	OMP_NUM_THREADS=1 signoff sim $(STUDY)/reference/signoff.toml phase --schematic \
 		--samples 0 -j 2 --out $(STUDY)/reference/sim || [ $$? -eq 1 ]
 	$(TOOL) study $(SPEC) --simulated
+	@mkdir -p $(@D) && touch $@
+
+study: $(CHECKS)/study
 
 clean:
 	rm -rf $(BUILD)

@@ -2,14 +2,19 @@
 # magic.py  Batch Magic runs of the layout generators
 # -----------------------------------------------------------------------------
 
+import contextlib
+import ctypes
 import os
 import shutil
+import signal
 import subprocess
 import tempfile
+import threading
 import time
 from pathlib import Path
 
 MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
+PR_SET_PDEATHSIG = 1
 
 
 class MagicError(Exception):
@@ -23,6 +28,68 @@ def script(cell, body):
             "select top cell", "writeall force", f"gds write {cell}.gds", "quit -noprompt"]
 
 
+# -----------------------------------------------------------------------------
+# Interruption
+# -----------------------------------------------------------------------------
+
+def _follow_parent(parent):
+    """Have the kernel kill Magic when the tool dies, SIGKILL included."""
+    libc = ctypes.CDLL(None, use_errno=True)
+    libc.prctl(PR_SET_PDEATHSIG, signal.SIGKILL)
+    if os.getppid() != parent:
+        os._exit(1)
+
+
+@contextlib.contextmanager
+def _signals_unwind():
+    """Turn SIGTERM and SIGHUP into an exit that runs every cleanup on the way."""
+    if threading.current_thread() is not threading.main_thread():
+        yield
+        return
+
+    def stop(number, frame):
+        raise SystemExit(128 + number)
+
+    previous = {number: signal.signal(number, stop) for number in (signal.SIGTERM, signal.SIGHUP)}
+    try:
+        yield
+    finally:
+        for number, handler in previous.items():
+            signal.signal(number, handler)
+
+
+def _owner(name, cell):
+    """Process id in a scratch folder's name, None for a name without one."""
+    field = name[len(cell) + 2:].split(".")[0]
+    return int(field) if field.isdigit() else None
+
+
+def _alive(pid):
+    if pid is None:
+        return False
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def clear_stale(out_dir, cell):
+    """Remove the scratch folders of runs that ended without cleaning up."""
+    cleared = []
+    for folder in sorted(Path(out_dir).glob(f".{cell}.*")):
+        if folder.is_dir() and not _alive(_owner(folder.name, cell)):
+            shutil.rmtree(folder, ignore_errors=True)
+            cleared.append(folder)
+    return cleared
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
 def run(script_path, log_path):
     """Run one script in batch Magic with the kit's magicrc; returns the seconds taken."""
     root = os.environ.get("PDK_ROOT")
@@ -34,11 +101,19 @@ def run(script_path, log_path):
     command = [magic, "-dnull", "-noconsole", "-rcfile", str(Path(root) / MAGICRC),
                script_path.name]
     started = time.monotonic()
+    parent = os.getpid()
     with open(log_path, "w") as log:
-        done = subprocess.run(command, cwd=script_path.parent, stdin=subprocess.DEVNULL,
-                              stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise MagicError(f"magic failed with code {done.returncode}")
+        process = subprocess.Popen(command, cwd=script_path.parent, stdin=subprocess.DEVNULL,
+                                   stdout=log, stderr=subprocess.STDOUT,
+                                   preexec_fn=lambda: _follow_parent(parent))
+        try:
+            code = process.wait()
+        finally:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+    if code != 0:
+        raise MagicError(f"magic failed with code {code}")
     return time.monotonic() - started
 
 
@@ -47,11 +122,19 @@ def build(cell, write, out_dir):
 
     write(folder) writes the script into the scratch folder and returns its
     path. The views in out_dir are replaced only once Magic has written a GDS,
-    so a failed run leaves the last good layout in place.
+    so a failed run leaves the last good layout in place. The scratch folder
+    carries the process id, so that a later run can tell a killed run's folder
+    from one still in use.
     """
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    scratch = Path(tempfile.mkdtemp(prefix=f".{cell}.", dir=out_dir))
+    clear_stale(out_dir, cell)
+    with _signals_unwind():
+        return _build(cell, write, out_dir)
+
+
+def _build(cell, write, out_dir):
+    scratch = Path(tempfile.mkdtemp(prefix=f".{cell}.{os.getpid()}.", dir=out_dir))
     try:
         path = write(scratch)
         log = scratch / f"{cell}.log"
@@ -66,12 +149,18 @@ def build(cell, write, out_dir):
                 raise MagicError(f"{error}, see {kept}; the last layout is kept") from None
             raise MagicError(f"{error}; the last layout is kept") from None
 
-        # new views replace the old ones only now
-        for stale in [out_dir / f"{cell}.mag", out_dir / f"{cell}.gds",
-                      out_dir / f"{cell}.failed.log", *out_dir.glob("sky130_fd_pr__*.mag")]:
-            stale.unlink(missing_ok=True)
-        for made in scratch.iterdir():
-            os.replace(made, out_dir / made.name)
+        # New views replace the old ones only now. A signal that arrives here
+        # is held until the set is whole, so a kill never leaves half of it.
+        held = {signal.SIGINT, signal.SIGTERM, signal.SIGHUP}
+        signal.pthread_sigmask(signal.SIG_BLOCK, held)
+        try:
+            for stale in [out_dir / f"{cell}.mag", out_dir / f"{cell}.gds",
+                          out_dir / f"{cell}.failed.log", *out_dir.glob("sky130_fd_pr__*.mag")]:
+                stale.unlink(missing_ok=True)
+            for made in scratch.iterdir():
+                os.replace(made, out_dir / made.name)
+        finally:
+            signal.pthread_sigmask(signal.SIG_UNBLOCK, held)
     finally:
         shutil.rmtree(scratch, ignore_errors=True)
     return seconds
