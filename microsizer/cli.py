@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from microsizer import spec
+from microsizer import files, spec
 from microsizer.filter import extracted, layout, measure, model, montecarlo, netlist
 from microsizer.filter import parasitics, poles, study, symmetry, wiring
 from microsizer.filter import search as filter_step
@@ -25,9 +25,19 @@ def _sizing_path(block):
     return _build(block) / block.name / "filter.json"
 
 
-def _read_sizing(block, predict=False):
-    corners = [corner["name"] for corner in block.corners] if predict else None
-    return sizing_file.read(_sizing_path(block), corners)
+def _sizing_file(block):
+    """Path of the sizing file, which only the filter step writes."""
+    path = _shown(_sizing_path(block))
+    files.check_folder(path.parent)
+    if not path.is_file():
+        raise sizing_file.SizingFileError(f"{path}: sizing file not found, run "
+                                          f"`microsizer filter {block.path}` first")
+    return path
+
+
+def _read_sizing(block):
+    corners = [corner["name"] for corner in block.corners]
+    return sizing_file.read(_sizing_file(block), corners)
 
 
 def _mhz(hertz):
@@ -37,7 +47,7 @@ def _mhz(hertz):
 def _shown(path):
     try:
         return Path(path).resolve().relative_to(Path.cwd().resolve())
-    except ValueError:
+    except (TypeError, ValueError):
         return path
 
 
@@ -58,6 +68,8 @@ def step_poles(block, arguments):
 
 
 def step_filter(block, arguments):
+    files.check_folder(_build(block) / "kit")
+    files.check_folder(_sizing_path(block).parent)
     low, high = block.filter["capacitor_sides"]
     print(f"filter: kit runs at {len(block.corners) + len(block.crossings)} corners, then a "
           f"search of MiM sides {low:g} to {high:g} um and pole spreads", flush=True)
@@ -83,9 +95,12 @@ def step_schematic(block, arguments):
 
 
 def step_layout(block, arguments):
+    # the sizing and the folder are checked before Magic is announced
+    _read_sizing(block)
+    folder = files.folder(_build(block) / "layout")
     print(f"layout: Magic draws the filter of {_shown(_sizing_path(block))}, about 10 s",
           flush=True)
-    result = layout.build(_sizing_path(block), _build(block) / "layout")
+    result = layout.build(_sizing_path(block), folder)
     print(f"{_shown(result['gds'])}: {result['width']:.2f} x {result['height']:.2f} um, "
           f"Magic {result['magic_seconds']:g} s")
 
@@ -105,12 +120,11 @@ def _print_rows(rows, label=""):
 
 
 def step_predict(block, arguments):
-    sizing = _read_sizing(block, predict=True)
-    rows = _corner_figures(block, sizing,
-                           unit_wiring=sizing["capacitor_unit"].get("wiring_farads", 0.0))
+    sizing = _read_sizing(block)
+    rows = _corner_figures(block, sizing, unit_wiring=sizing["capacitor_unit"]["wiring_farads"])
     _print_rows(rows)
     path = _build(block) / block.name / "predict.json"
-    path.write_text(json.dumps(rows, indent=1) + "\n")
+    files.write_text(path, json.dumps(rows, indent=1) + "\n")
 
 
 def step_crossings(block, arguments):
@@ -121,21 +135,19 @@ def step_crossings(block, arguments):
         for key, value in corner.items():
             lines.append(f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value}")
         lines.append("")
-    path = _build(block) / block.name / "crossings.toml"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines))
+    path = files.write_text(_build(block) / block.name / "crossings.toml", "\n".join(lines))
     print(_shown(path))
 
 
 def _study_simulated(block):
-    folder = _build(block) / "study"
+    folder = files.check_folder(_build(block) / "study")
     result = study.read_study(folder / "study.json")
     rows = study.simulated(result, folder)
     print("\n".join(study.simulated_report(rows)))
-    path = folder / "simulated.json"
-    path.write_text(json.dumps({"generator": "written by microsizer study --simulated from the "
-                                             "phase bench runs of signoff sim",
-                                "figures": rows}, indent=1) + "\n")
+    path = files.write_text(folder / "simulated.json", json.dumps(
+        {"generator": "written by microsizer study --simulated from the phase bench runs of "
+                      "signoff sim",
+         "figures": rows}, indent=1) + "\n")
     print(_shown(path))
 
     # the schematic model must meet the bench on the same schematic
@@ -153,9 +165,9 @@ def _study_simulated(block):
 def step_study(block, arguments):
     if arguments.simulated:
         return _study_simulated(block)
-    landed_path = _sizing_path(block)
+    landed_path = _sizing_file(block)
     landed = study.read_landed(landed_path, block)
-    folder = _build(block) / "study"
+    folder = files.check_folder(_build(block) / "study")
     tones = " and ".join(f"{tone / 1e6:g}" for tone in block.tones)
     print(f"study: {' and '.join(study.TOPOLOGIES)} filters sized for {tones} MHz, kit runs "
           f"in {_shown(folder / 'kit')}, about 10 s", flush=True)
@@ -177,7 +189,7 @@ def _signoff_folder(block):
 
 
 def step_extracted(block, arguments):
-    sizing = _read_sizing(block, predict=True)
+    sizing = _read_sizing(block)
     path = arguments.netlist or (_signoff_folder(block) / "netlists" / f"{sizing['cell']}.spice")
     values = arguments.values or (_signoff_folder(block) / "spec" / "values.csv")
     print(f"extracted: nodal model with the wiring of {_shown(path)} against {_shown(values)}")
@@ -220,12 +232,13 @@ def step_capacitance(block, arguments):
 
 
 def step_montecarlo(block, arguments):
-    sizing = _read_sizing(block, predict=True)
+    sizing = _read_sizing(block)
     for name in ("samples", "sets"):
         if getattr(arguments, name) < 2:
             raise ValueError(f"--{name} {getattr(arguments, name)}: at least 2 are needed")
     if arguments.seed < 0:
         raise ValueError(f"--seed {arguments.seed}: a seed is a whole number of 0 or more")
+    files.check_folder(_build(block) / "kit")
     unit = sizing["capacitor_unit"]
     if unit["model"] != passives.CAPACITOR:
         raise ValueError(f"capacitor_unit.model: the MiM sigma is measured for "
@@ -239,7 +252,7 @@ def step_montecarlo(block, arguments):
         options["expand"] = True
         wiring_text = f"wiring of {_shown(arguments.netlist)}"
     else:
-        options["unit_wiring"] = unit.get("wiring_farads", 0.0)
+        options["unit_wiring"] = unit["wiring_farads"]
         wiring_text = "the sizing's own unit wiring"
 
     resistor = sizing["resistor_unit"]
@@ -296,6 +309,9 @@ def step_wiring(block, arguments):
     missing = [side for side in fit if side not in sides]
     if len(fit) != 2 or missing:
         raise ValueError(f"--fit needs two of the sides {sides}, got {fit}")
+    # the sizing and the folder are checked before the long runs are announced
+    _read_sizing(block)
+    files.check_folder(_build(block) / "wiring")
     print(f"wiring: layout and extraction of the filter at MiM sides "
           f"{', '.join(f'{side:g}' for side in sides)} um, about a minute a side", flush=True)
     found = wiring.run(_sizing_path(block), sides, _build(block) / "wiring", project=block.root)
@@ -308,6 +324,9 @@ def step_gmid(block, arguments):
     staged = _build(block) / "gmid.staged"
     if arguments.jobs is not None and arguments.jobs < 1:
         raise ValueError(f"--jobs {arguments.jobs}: at least one run is needed")
+    for path in (staged, folder, arguments.plot):
+        if path:
+            files.check_folder(path)
     shutil.rmtree(staged, ignore_errors=True)
     sweep = gmid.Sweep()
     runs = len({gmid.condition(corner) for corner in corners})
@@ -405,7 +424,7 @@ def main(argv=None):
         print(f"microsizer: {error}", file=sys.stderr)
         return 1
     except OSError as error:
-        where = f"{error.filename}: " if error.filename else ""
+        where = f"{_shown(error.filename)}: " if error.filename else ""
         print(f"microsizer: {where}{error.strerror or error}", file=sys.stderr)
         return 1
     return status or 0

@@ -9,6 +9,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from microsizer import files
+
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 RESISTOR_FILES = {"typ": "nom", "low": "low", "high": "high"}
 CAPACITOR_FILES = {"typ": "nom", "low": "low", "high": "high"}
@@ -142,8 +144,7 @@ def run(deck, folder, figures=()):
     program = shutil.which("ngspice")
     if program is None:
         raise NgspiceError("ngspice is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = files.folder(folder)
     deck_path = folder / "deck.spice"
     log_path = folder / "ngspice.log"
     deck_path.write_text(deck)

@@ -196,8 +196,14 @@ def load(path, root=None):
     sides = tables["filter"]["capacitor_sides"]
     if len(sides) != 2 or sides[0] >= sides[1]:
         raise SpecError("filter.capacitor_sides: expected [smallest, largest]")
-    if sorted(tables["tones"]["frequencies"]) != tables["tones"]["frequencies"]:
-        raise SpecError("tones.frequencies: expected ascending tones")
+    tones = tables["tones"]["frequencies"]
+    if len(tones) < 2:
+        raise SpecError("tones.frequencies: expected two tones or more, the poles are placed "
+                        "between the lowest and the highest")
+    for low, high in zip(tones, tones[1:]):
+        if not low < high:
+            raise SpecError(f"tones.frequencies: expected ascending tones, {high / 1e6:g} MHz "
+                            f"is not above {low / 1e6:g} MHz")
 
     root = Path(root) if root else path.resolve().parent.parent
     limits = _toml(root / tables["block"]["limits"], "limits file")

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from microsizer import cli
+from microsizer import cli, files
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -126,13 +126,16 @@ def test_unwritable_build_folder_gives_one_line(tmp_path, capsys, monkeypatch):
     error = capsys.readouterr().err
     assert error.startswith("microsizer: ") and error.count("\n") == 1
 
-    def refuse(self, *arguments, **options):
-        raise PermissionError(13, "Permission denied", str(self))
+    # The rename of the finished temporary file is refused as a read-only
+    # folder would refuse it, which root never sees.
+    def refuse(source, target):
+        raise PermissionError(13, "Permission denied", str(source), None, str(target))
 
-    monkeypatch.setattr(Path, "write_text", refuse)
+    monkeypatch.setattr(files.os, "replace", refuse)
     assert cli.main(["predict", "specs/ppf8.toml"]) == 1
     error = capsys.readouterr().err
     assert error.count("\n") == 1 and "predict.json: Permission denied" in error
+    assert sorted(path.name for path in (tmp_path / "build" / "ppf8").iterdir()) == ["filter.json"]
 
 
 # -----------------------------------------------------------------------------
@@ -350,3 +353,100 @@ def test_extracted_step_verdict_at_the_tolerance(tmp_path, capsys, monkeypatch,
     printed = capsys.readouterr().out
     assert ("PREDICTION PASS" in printed) == (status == 0)
     assert ("PREDICTION FAIL, 1 of 12 figures outside the tolerance" in printed) == (status == 1)
+
+
+# -----------------------------------------------------------------------------
+# Strict sizing file, steps out of order and files in place of folders
+# -----------------------------------------------------------------------------
+
+def _tree(folder):
+    """Every path under folder with its bytes, or the bytes of folder if it is a file."""
+    if folder.is_file():
+        return folder.read_bytes()
+    return {str(path.relative_to(folder)): path.read_bytes() if path.is_file() else None
+            for path in sorted(folder.rglob("*"))}
+
+
+def test_misspelt_wiring_stops_predict_and_keeps_its_output(tmp_path, capsys, monkeypatch):
+    _project(tmp_path)
+    _sized(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["predict", "specs/ppf8.toml"]) == 0
+    capsys.readouterr()
+    path = tmp_path / "build" / "ppf8" / "filter.json"
+    sizing = json.loads(path.read_text())
+    unit = sizing["capacitor_unit"]
+    unit["wiring_farad"] = unit.pop("wiring_farads")
+    path.write_text(json.dumps(sizing, indent=1) + "\n")
+
+    before = _tree(tmp_path / "build")
+    assert cli.main(["predict", "specs/ppf8.toml"]) == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert printed.err == ("microsizer: build/ppf8/filter.json: capacitor_unit.wiring_farad: "
+                           "unknown field\n")
+    assert _tree(tmp_path / "build") == before
+
+
+@pytest.mark.parametrize("step", ["schematic", "layout", "predict", "symmetry", "capacitance",
+                                  "montecarlo", "extracted", "study", "wiring"])
+def test_step_before_filter_asks_for_it(tmp_path, capsys, monkeypatch, step):
+    _project(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    assert cli.main([step, "specs/ppf8.toml"]) == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert printed.err == ("microsizer: build/ppf8/filter.json: sizing file not found, run "
+                           "`microsizer filter specs/ppf8.toml` first\n")
+    assert not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("blocker, step", [
+    ("build/layout", "layout"), ("build/netlist", "schematic"), ("build/ppf8", "filter"),
+    ("build/ppf8", "crossings"), ("build/ppf8", "predict"), ("build/ppf8", "layout"),
+    ("build/kit", "filter"), ("build/kit", "montecarlo"), ("build/study", "study"),
+    ("build/wiring", "wiring"), ("build", "gmid"), ("build", "filter"), ("build", "schematic"),
+    ("build", "crossings")])
+def test_file_in_place_of_a_build_folder_is_named(tmp_path, capsys, monkeypatch, blocker, step):
+    _project(tmp_path)
+    if blocker not in ("build", "build/ppf8"):
+        _sized(tmp_path)
+    (tmp_path / blocker).parent.mkdir(parents=True, exist_ok=True)
+    (tmp_path / blocker).write_text("a file\n")
+    before = _tree(tmp_path / "build")
+    monkeypatch.chdir(tmp_path)
+    assert cli.main([step, "specs/ppf8.toml"]) == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert printed.err == f"microsizer: {blocker}: expected a folder, found a file\n"
+    assert _tree(tmp_path / "build") == before
+
+
+def test_plot_folder_that_is_a_file_stops_gmid_before_its_runs(tmp_path, capsys, monkeypatch):
+    _project(tmp_path)
+    (tmp_path / "plots").write_text("a file\n")
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["gmid", "specs/ppf8.toml", "--plot", "plots"]) == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert printed.err == "microsizer: plots: expected a folder, found a file\n"
+    assert not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("frequencies, shown", [
+    ("[140e6, 140e6]", "expected ascending tones, 140 MHz is not above 140 MHz"),
+    ("[140e6, 240e6, 240e6]", "expected ascending tones, 240 MHz is not above 240 MHz"),
+    ("[140e6]", "expected two tones or more"),
+])
+@pytest.mark.parametrize("step", ["spec", "poles", "filter", "study"])
+def test_tones_that_do_not_ascend_stop_in_the_specification(tmp_path, capsys, monkeypatch,
+                                                             frequencies, shown, step):
+    _project(tmp_path, lambda text: text.replace("frequencies = [140e6, 240e6]",
+                                                 f"frequencies = {frequencies}"))
+    monkeypatch.chdir(tmp_path)
+    assert cli.main([step, "specs/ppf8.toml"]) == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert printed.err.startswith(f"microsizer: tones.frequencies: {shown}")
+    assert printed.err.count("\n") == 1
+    assert not (tmp_path / "build").exists()

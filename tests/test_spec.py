@@ -44,6 +44,10 @@ def test_project_spec_reads():
      "filter.rc_span"),
     (lambda text: text.replace("frequencies = [140e6, 240e6]", "frequencies = [240e6, 140e6]"),
      "tones.frequencies"),
+    (lambda text: text.replace("frequencies = [140e6, 240e6]", "frequencies = [140e6, 140e6]"),
+     "tones.frequencies"),
+    (lambda text: text.replace("frequencies = [140e6, 240e6]", "frequencies = [140e6]"),
+     "tones.frequencies"),
     (lambda text: text.replace('source_ohms = 50.0', 'source_ohms = "fifty"'), "load.source_ohms"),
     (lambda text: text.replace("[budget]", "[budgets]"), "budgets"),
 ])
@@ -51,6 +55,19 @@ def test_bad_field_is_named(tmp_path, edit, field):
     path = _copy(tmp_path, edit)
     with pytest.raises(spec.SpecError, match=field.replace(".", r"\.")):
         spec.load(path)
+
+
+def test_tones_just_apart_read(tmp_path):
+    path = _copy(tmp_path, lambda text: text.replace("frequencies = [140e6, 240e6]",
+                                                     "frequencies = [140e6, 140000001.0]"))
+    assert spec.load(path).tones == [140e6, 140000001.0]
+
+
+def test_limits_file_is_found_from_the_folder_above_the_specification(tmp_path):
+    path = _copy(tmp_path)
+    block = spec.load(path)
+    assert block.root == tmp_path
+    assert (block.root / block.limits).is_file()
 
 
 def test_missing_file_fails(tmp_path):

@@ -58,7 +58,7 @@ def elements(sizing, resistor_factor=1.0, capacitor_factor=1.0, load=50e-15,
     unit_ohms = sizing["resistor_unit"]["ohms"] * resistor_factor
     unit_farads = sizing["capacitor_unit"]["farads"] * capacitor_factor
     if body_farads is None:
-        body_farads = sizing["resistor_unit"].get("body_farads", 0.0)
+        body_farads = sizing["resistor_unit"]["body_farads"]
     branches = []
     for stage in sizing["stages"]:
         name = stage["name"]

@@ -4,6 +4,8 @@
 
 from pathlib import Path
 
+from microsizer import files
+
 
 # -----------------------------------------------------------------------------
 # Device list
@@ -79,11 +81,9 @@ def subcircuit(sizing, ideal=False):
 
 def write(sizing, path, ideal=False):
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
     kind = "ideal elements" if ideal else "kit devices"
-    path.write_text(f"* {path.name}: written by microsizer.netlist from the sizing, "
-                    f"{kind}\n" + subcircuit(sizing, ideal))
-    return path
+    return files.write_text(path, f"* {path.name}: written by microsizer.netlist from the "
+                                  f"sizing, {kind}\n" + subcircuit(sizing, ideal))
 
 
 # -----------------------------------------------------------------------------

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from microsizer import files
 from microsizer.filter import model, netlist, poles
 from microsizer.filter.layout import units as units_layout
 from microsizer.kit import passives
@@ -327,7 +328,4 @@ def _sizing(resistor, side, unit, wiring, stage_list):
 
 
 def write(sizing, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(sizing, indent=1) + "\n")
-    return path
+    return files.write_text(path, json.dumps(sizing, indent=1) + "\n")

@@ -7,6 +7,7 @@ import json
 import math
 from pathlib import Path
 
+from microsizer import files
 from microsizer import spec as spec_file
 from microsizer.filter import measure, model, netlist
 from microsizer.filter import search as filter_step
@@ -105,7 +106,7 @@ def corner_rows(block, sizing):
     The wired figures add the drawn wiring across every MiM unit, as the
     sizing judges its budget. The sequences are those of the schematic.
     """
-    wiring = sizing["capacitor_unit"].get("wiring_farads", 0.0)
+    wiring = sizing["capacitor_unit"]["wiring_farads"]
     rows = []
     for corner in block.corners:
         options = _corner_options(block, sizing, corner["name"])
@@ -219,18 +220,15 @@ def write(block, sizings, result, folder):
     folder = Path(folder)
     written = []
     for topology, sizing in sizings.items():
-        place = folder / topology
-        place.mkdir(parents=True, exist_ok=True)
-        sizing_path = place / "filter.json"
+        place = files.folder(folder / topology)
         labelled = {"generator": f"written by microsizer study, {topology} topology", **sizing}
-        sizing_path.write_text(json.dumps(labelled, indent=1) + "\n")
+        sizing_path = files.write_text(place / "filter.json",
+                                       json.dumps(labelled, indent=1) + "\n")
         schematic = netlist.write(sizing, place / f"{sizing['cell']}.spice")
-        config = place / "signoff.toml"
-        config.write_text(signoff_config(block, topology, _project_path(schematic, block.root)))
+        config = files.write_text(place / "signoff.toml", signoff_config(
+            block, topology, _project_path(schematic, block.root)))
         written += [sizing_path, schematic, config]
-    path = folder / "study.json"
-    path.write_text(json.dumps(result, indent=1) + "\n")
-    written.append(path)
+    written.append(files.write_text(folder / "study.json", json.dumps(result, indent=1) + "\n"))
     return written
 
 

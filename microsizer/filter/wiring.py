@@ -10,6 +10,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from microsizer import files
 from microsizer.filter import layout, netlist, parasitics
 from microsizer.filter import sizing as sizing_file
 from microsizer.kit import passives
@@ -194,8 +195,7 @@ def build_side(sizing, side, root, project=".", config=CONFIG, cores=1):
     shutil.copytree(Path(project) / Path(config).parent, root / Path(config).parent)
 
     sized = variant(sizing, side, root / "kit")
-    sizing_path = root / "filter.json"
-    sizing_path.write_text(json.dumps(sized, indent=1) + "\n")
+    sizing_path = files.write_text(root / "filter.json", json.dumps(sized, indent=1) + "\n")
     netlist.write(sized, root / NETLIST.format(cell=cell))
     try:
         layout.build(sizing_path, root / LAYOUT)

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from microsizer import ngspice
+from microsizer import files, ngspice
 from microsizer.kit.passives import SAFE_NAME, KitError, checked_corner
 
 DEVICES = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
@@ -204,7 +204,7 @@ def table_header(corner_name, process, temp, sweep, kit, note=""):
 
 def write_table(path, frame, header):
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
+    files.folder(path.parent)
     partial = path.with_suffix(".partial")
     with open(partial, "w") as handle:
         handle.write("\n".join(header) + "\n")

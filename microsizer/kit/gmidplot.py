@@ -2,8 +2,7 @@
 # gmidplot.py  Plots of the gm/ID tables per device
 # -----------------------------------------------------------------------------
 
-from pathlib import Path
-
+from microsizer import files
 from microsizer.kit import gmid
 
 DESCRIPTION = "written by microsizer gmid --plot from build/gmid tables"
@@ -63,8 +62,7 @@ def write(tables, folder, lengths=(0.15, 0.5, 1.0), vds=0.9):
     except ImportError:
         raise gmid.GmidError("plots need matplotlib (pip install matplotlib)") from None
 
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = files.folder(folder)
     paths = []
     for device, model in gmid.DEVICES.items():
         gate, drain = BIAS_NAMES[device]

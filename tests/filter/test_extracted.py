@@ -27,11 +27,7 @@ ADDED = ["Cx0 out0 vss 5e-15",
 
 @pytest.fixture(scope="module")
 def sizing():
-    found = json.loads((CASES / "symmetry_sizing.json").read_text())
-    unit = found["resistor_unit"]
-    found["choice"] = {"corner_factors": {"tt": {
-        "resistor": 1.0, "capacitor": 1.0, "body_farads": unit["body_farads"]}}}
-    return found
+    return json.loads((CASES / "symmetry_sizing.json").read_text())
 
 
 def _variant(tmp_path, add=(), replace=()):

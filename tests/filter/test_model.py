@@ -112,6 +112,7 @@ def test_ngspice_sense_out1_lags_out0(simulated):
 
 
 def test_model_equals_ngspice(sizing, simulated):
-    predicted = model.solve(sizing, TONE)
+    # the ideal network has no body capacitance on its resistors
+    predicted = model.solve(sizing, TONE, body_farads=0.0)
     assert np.max(np.abs(predicted - simulated)) < 1e-3 * np.max(np.abs(simulated))
     assert measure.phase_error(predicted) == pytest.approx(measure.phase_error(simulated), abs=0.01)

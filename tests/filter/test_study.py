@@ -250,6 +250,9 @@ def test_written_files_name_their_generator(block, studied, result, tmp_path):
                                                     / "{cell}.spice")
     assert sizing_file.read(tmp_path / "reference" / "filter.json")["stages"] \
         == studied["reference"]["stages"]
+    corners = [corner["name"] for corner in block.corners]
+    sizing_file.read(tmp_path / "interpolating" / "filter.json", corners)
+    assert not list(tmp_path.rglob(".*.tmp"))
     assert study.read_study(tmp_path / "study.json")["topologies"].keys() == {
         "interpolating", "reference"}
 

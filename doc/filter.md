@@ -56,6 +56,23 @@ The MiM unit is 7.2 um square (108.0 fF at tt, 1.144 times that at ss_hot and 0.
 ff_cold). The filter holds 180 resistor units and 56 capacitor units besides dummies, whose
 footprints take 10,198 um2.
 
+The sizing is written to build/ppf8/filter.json through a temporary file in the same folder, so
+an interrupted run leaves the previous sizing whole. Every later step reads the whole file before
+it starts any work and stops on an unknown, missing or garbled field, which it names with its
+place (for example `capacitor_unit.wiring_farad: unknown field`). A step run before the filter
+step stops and asks for it. The fields that some step reads are required, as listed in the table
+below. The other fields of the choice and of the corner factors are written for the reader, and
+they are checked only when present.
+
+| Section | Required fields | Read by |
+|---|---|---|
+| top level | cell, ports, resistor_unit, capacitor_unit, stages, choice | every step |
+| resistor_unit | model, w, l, ohms, body_farads | schematic, layout, nodal model, montecarlo |
+| capacitor_unit | model, w, l, farads, wiring_farads | schematic, layout, predict, montecarlo, study |
+| stages | name, kind, inputs, outputs, resistor, then capacitor (rc) or neighbour (interpolating) | every step |
+| choice | meets_budget (true), corner_factors | predict, extracted, montecarlo, study |
+| choice.corner_factors | resistor and capacitor of every corner, body_farads of tt, ss_hot and ff_cold | predict, extracted, montecarlo, study |
+
 ## 3 Drawn wiring across a MiM unit
 
 The extraction finds capacitance between the two plate nets of every capacitor group beyond the
