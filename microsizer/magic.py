@@ -13,6 +13,8 @@ import threading
 import time
 from pathlib import Path
 
+from microsizer import files
+
 MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
 PR_SET_PDEATHSIG = 1
 
@@ -58,31 +60,11 @@ def _signals_unwind():
             signal.signal(number, handler)
 
 
-def _owner(name, cell):
-    """Process id in a scratch folder's name, None for a name without one."""
-    field = name[len(cell) + 2:].split(".")[0]
-    return int(field) if field.isdigit() else None
-
-
-def _alive(pid):
-    if pid is None:
-        return False
-    try:
-        os.kill(pid, 0)
-    except ProcessLookupError:
-        return False
-    except PermissionError:
-        return True
-    return True
-
-
 def clear_stale(out_dir, cell):
     """Remove the scratch folders of runs that ended without cleaning up."""
-    cleared = []
-    for folder in sorted(Path(out_dir).glob(f".{cell}.*")):
-        if folder.is_dir() and not _alive(_owner(folder.name, cell)):
-            shutil.rmtree(folder, ignore_errors=True)
-            cleared.append(folder)
+    cleared = [folder for folder in files.stale(out_dir, f".{cell}.") if folder.is_dir()]
+    for folder in cleared:
+        shutil.rmtree(folder, ignore_errors=True)
     return cleared
 
 
@@ -126,8 +108,7 @@ def build(cell, write, out_dir):
     carries the process id, so that a later run can tell a killed run's folder
     from one still in use.
     """
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
+    out_dir = files.folder(out_dir)
     clear_stale(out_dir, cell)
     with _signals_unwind():
         return _build(cell, write, out_dir)

@@ -100,9 +100,12 @@ files.write_text({str(path)!r}, "new\\n" * 100000)
         child.wait()
     assert path.read_text() == "old\n"
 
-    # nothing cleans up after SIGKILL, so the hidden temporary file stays
+    # the killed writer leaves its temporary file, and the next write clears it
     left = set(_listing(tmp_path)) - {"filter.json", "ready"}
-    assert len(left) == 1 and left.pop().startswith(".filter.json.")
+    assert len(left) == 1 and left.pop().startswith(f".filter.json.{child.pid}.")
+    files.write_text(path, "newer\n")
+    assert path.read_text() == "newer\n"
+    assert _listing(tmp_path) == ["filter.json", "ready"]
 
 
 def test_temporary_file_error_names_the_target(tmp_path, monkeypatch):
@@ -147,3 +150,52 @@ def test_folder_is_made_once_and_then_kept(tmp_path):
     assert (made / "ppf8_filter.spice").read_text() == "kept\n"
     assert files.check_folder(tmp_path / "build" / "absent") == tmp_path / "build" / "absent"
     assert not (tmp_path / "build" / "absent").exists()
+
+
+# -----------------------------------------------------------------------------
+# Leftovers
+# -----------------------------------------------------------------------------
+
+def ended_pid():
+    child = subprocess.Popen(["true"])
+    child.wait()
+    return child.pid
+
+
+def test_stale_picks_only_ended_owners(tmp_path):
+    ended = ended_pid()
+    names = {
+        f".predict.json.{ended}.0a1b2c3d.tmp": True,
+        ".predict.json.0a1b2c3d.tmp": True,
+        f".predict.json.{os.getpid()}.4e5f6a7b.tmp": False,
+        f".predict.json.{os.getppid()}.8c9d0e1f.tmp": False,
+        f".filter.json.{ended}.0a1b2c3d.tmp": False,
+        "predict.json": False,
+    }
+    for name in names:
+        (tmp_path / name).write_text("part\n")
+    found = [path.name for path in files.stale(tmp_path, ".predict.json.")]
+    assert found == sorted(name for name, picked in names.items() if picked)
+
+
+def test_write_leaves_a_live_writers_temporary_file(tmp_path):
+    live = tmp_path / f".predict.json.{os.getppid()}.4e5f6a7b.tmp"
+    live.write_text("part\n")
+    files.write_text(tmp_path / "predict.json", "[]\n")
+    assert live.is_file()
+
+
+@pytest.mark.parametrize("name, prefix, expected", [
+    (".ppf8_filter.1234.abcd", ".ppf8_filter.", 1234),
+    (".ppf8_filter.abcd", ".ppf8_filter.", None),
+    (".ppf8_filter.", ".ppf8_filter.", None),
+    (".other.1234.abcd", ".ppf8_filter.", None),
+])
+def test_owner_reads_the_process_id(name, prefix, expected):
+    assert files.owner(name, prefix) == expected
+
+
+def test_alive_tells_a_running_process_from_an_ended_one():
+    assert files.alive(os.getpid())
+    assert not files.alive(ended_pid())
+    assert not files.alive(None)
