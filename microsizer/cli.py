@@ -66,11 +66,14 @@ def step_filter(block, arguments):
     filter_step.require_budget(sizing, block)
     path = filter_step.write(sizing, _sizing_path(block))
     choice = sizing["choice"]
+    bound, _ = filter_step.cell_bound(block)
     print(f"{_shown(path)}: capacitor units {choice['capacitor_units']} of "
           f"{sizing['capacitor_unit']['w']:g} um, resistor unit "
           f"{sizing['resistor_unit']['ohms']:.1f} Ohm, pole spread {choice['pole_spread']:.2f}, "
           f"predicted {choice['predicted_err_deg']:.3f} deg, {choice['predicted_spread_db']:.3f} dB, "
-          f"devices {choice['device_area_um2']:,.0f} um2, {time.monotonic() - started:.0f} s")
+          f"devices {choice['device_area_um2']:,.0f} um2, cell {choice['cell_width_um']:.2f} x "
+          f"{choice['cell_height_um']:.2f} um = {choice['cell_area_um2']:,.0f} um2 "
+          f"(bound {bound:,.0f} um2), {time.monotonic() - started:.0f} s")
     if choice["sides_outside_rc_span"]:
         print(f"filter: {choice['sides_outside_rc_span']} MiM sides were not tried, "
               "their RC span leaves filter.rc_span")

@@ -49,12 +49,13 @@ FIELDS = {
         "source_ohms": (NUMBER, 0.0, 1e3),
     },
     "budget": {
-        "current_ma":      (NUMBER, 0.0, 100.0),
-        "phase_deg":       (NUMBER, 0.0, 45.0),
-        "spread_db":       (NUMBER, 0.0, 6.0),
-        "class_spread_ff": (NUMBER, 0.0, 100.0),
-        "prediction_deg":  (NUMBER, 0.0, 10.0),
-        "prediction_db":   (NUMBER, 0.0, 3.0),
+        "current_ma":       (NUMBER, 0.0, 100.0),
+        "phase_deg":        (NUMBER, 0.0, 45.0),
+        "spread_db":        (NUMBER, 0.0, 6.0),
+        "class_spread_ff":  (NUMBER, 0.0, 100.0),
+        "prediction_deg":   (NUMBER, 0.0, 10.0),
+        "prediction_db":    (NUMBER, 0.0, 3.0),
+        "buffers_area_um2": (NUMBER, 0.0, 1e6),
     },
     "filter": {
         "rc_span":          (NUMBERS, 0.2, 5.0),
@@ -207,6 +208,10 @@ def load(path, root=None):
     corners = _corners("limits corner", limits.get("corner"))
     crossings = _corners("crossing", data.get("crossing", [])) if "crossing" in data else []
     area = _area(limits)
+    buffers = tables["budget"]["buffers_area_um2"]
+    if buffers >= area:
+        raise SpecError(f"budget.buffers_area_um2: {buffers:,.0f} um2 leaves nothing of the "
+                        f"area row of {area:,.0f} um2 for the filter")
 
     return Spec(path=path, root=root, name=tables["block"]["name"], kit=tables["block"]["kit"],
                 topology=tables["block"]["topology"], tones=tables["tones"]["frequencies"],

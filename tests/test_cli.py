@@ -71,6 +71,20 @@ def test_filter_over_the_area_row_stops(tmp_path, capsys, monkeypatch):
     assert not (tmp_path / "build" / "ppf8" / "filter.json").exists()
 
 
+def test_filter_cell_over_the_bound_stops(tmp_path, capsys, monkeypatch):
+    _project(tmp_path, _tones("14e6", "24e6"))
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["filter", "specs/ppf8.toml"]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1
+    assert error.startswith("microsizer: the preferred filter cell is predicted at 868.26 x "
+                            "147.63 um = 128,181 um2, over the bound of 40,000 um2 (the area row "
+                            "of 60,000 um2 in signoff/ppf8.limits.toml less "
+                            "budget.buffers_area_um2 of 20,000 um2)")
+    assert error.endswith("; no sizing is written\n")
+    assert not (tmp_path / "build" / "ppf8" / "filter.json").exists()
+
+
 # -----------------------------------------------------------------------------
 # Sizing file read by the later steps
 # -----------------------------------------------------------------------------

@@ -32,6 +32,7 @@ def test_project_spec_reads():
     assert block.tones == [140e6, 240e6]
     assert [corner["name"] for corner in block.corners] == ["tt", "ss_hot", "ff_cold"]
     assert len(block.crossings) == 4
+    assert block.budget["buffers_area_um2"] == 20000.0
 
 
 @pytest.mark.parametrize("edit, field", [
@@ -46,10 +47,26 @@ def test_project_spec_reads():
      "tones.frequencies"),
     (lambda text: text.replace('source_ohms = 50.0', 'source_ohms = "fifty"'), "load.source_ohms"),
     (lambda text: text.replace("[budget]", "[budgets]"), "budgets"),
+    (lambda text: text.replace("buffers_area_um2 = 20000.0\n", ""), "budget.buffers_area_um2"),
+    (lambda text: text.replace("buffers_area_um2 = 20000.0", "buffers_area_um2 = -1.0"),
+     "budget.buffers_area_um2"),
+    (lambda text: text.replace("buffers_area_um2 = 20000.0", 'buffers_area_um2 = "20k"'),
+     "budget.buffers_area_um2"),
 ])
 def test_bad_field_is_named(tmp_path, edit, field):
     path = _copy(tmp_path, edit)
     with pytest.raises(spec.SpecError, match=field.replace(".", r"\.")):
+        spec.load(path)
+
+
+def test_buffers_just_under_the_area_row(tmp_path):
+    path = _copy(tmp_path, lambda text: text.replace("buffers_area_um2 = 20000.0",
+                                                     "buffers_area_um2 = 59999.0"))
+    assert spec.load(path).budget["buffers_area_um2"] == 59999.0
+    path.write_text(path.read_text().replace("buffers_area_um2 = 59999.0",
+                                             "buffers_area_um2 = 60000.0"))
+    with pytest.raises(spec.SpecError, match=r"budget\.buffers_area_um2: 60,000 um2 leaves "
+                                             r"nothing of the area row of 60,000 um2"):
         spec.load(path)
 
 

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from microsizer.filter import model, netlist, poles
+from microsizer.filter.layout import cell as layout_cell
 from microsizer.filter.layout import units as units_layout
 from microsizer.kit import passives
 
@@ -102,6 +103,40 @@ def device_area(resistor, side, stage_list):
 
 
 # -----------------------------------------------------------------------------
+# Drawn cell
+# -----------------------------------------------------------------------------
+
+def cell_box(sizing):
+    """Bounding box of the cell that the layout step draws from a sizing.
+
+    The layout generator's floorplan is worked out without Magic. Sides are
+    rounded to the nanometre grid of the GDS.
+    """
+    try:
+        _, summary = layout_cell.generate(sizing)
+    except layout_cell.LayoutError as error:
+        raise SizingError(f"the filter cell cannot be drawn: {error}") from None
+    except (KeyError, TypeError, IndexError, ValueError) as error:
+        raise SizingError(f"the filter cell cannot be drawn from this sizing: {error!r}") \
+            from None
+    width, height = round(summary["width"], 3), round(summary["height"], 3)
+    return {"cell_width_um": width, "cell_height_um": height, "cell_area_um2": width * height}
+
+
+def cell_bound(spec):
+    """Area left to the filter cell, and where it comes from."""
+    buffers = spec.budget["buffers_area_um2"]
+    origin = (f"the area row of {spec.area_um2:,.0f} um2 in {spec.limits} less "
+              f"budget.buffers_area_um2 of {buffers:,.0f} um2")
+    return spec.area_um2 - buffers, origin
+
+
+def _box_text(box):
+    return (f"{box['cell_width_um']:.2f} x {box['cell_height_um']:.2f} um = "
+            f"{box['cell_area_um2']:,.0f} um2")
+
+
+# -----------------------------------------------------------------------------
 # Stages
 # -----------------------------------------------------------------------------
 
@@ -153,6 +188,22 @@ def _worst(sizing, spec, corners):
 # Sizing
 # -----------------------------------------------------------------------------
 
+def _meets(candidate, phase_budget, spread_budget):
+    return candidate["err_deg"] <= phase_budget and candidate["spread_db"] <= spread_budget
+
+
+def ranked(candidates, phase_budget, spread_budget):
+    """Candidates in order of preference.
+
+    Those within the topology budget come first by fewest capacitor units,
+    then the others by least error.
+    """
+    meeting = [item for item in candidates if _meets(item, phase_budget, spread_budget)]
+    others = [item for item in candidates if not _meets(item, phase_budget, spread_budget)]
+    return (sorted(meeting, key=lambda item: (item["units"], item["err_deg"]))
+            + sorted(others, key=lambda item: (item["err_deg"], item["units"])))
+
+
 def choose(candidates, phase_budget, spread_budget):
     """Fewest capacitor units within the topology budget, else the least error.
 
@@ -160,11 +211,62 @@ def choose(candidates, phase_budget, spread_budget):
     """
     if not candidates:
         raise SizingError("no filter candidate to choose from")
-    meeting = [item for item in candidates
-               if item["err_deg"] <= phase_budget and item["spread_db"] <= spread_budget]
-    if meeting:
-        return min(meeting, key=lambda item: (item["units"], item["err_deg"])), True
-    return min(candidates, key=lambda item: (item["err_deg"], item["units"])), False
+    chosen = ranked(candidates, phase_budget, spread_budget)[0]
+    return chosen, _meets(chosen, phase_budget, spread_budget)
+
+
+def choose_cell(candidates, phase_budget, spread_budget, bound, box, origin="the bound"):
+    """The preferred candidate whose drawn cell fits within bound.
+
+    box(candidate) predicts the cell. It is called in order of preference
+    and only until a cell fits, because a floorplan takes 20 to 50 ms. A
+    candidate whose devices alone exceed the bound is passed over without
+    one, as the devices take disjoint parts of the cell.
+    Returns the candidate, whether it meets the budget, and its cell.
+    """
+    if not candidates:
+        raise SizingError("no filter candidate to choose from")
+    order = ranked(candidates, phase_budget, spread_budget)
+    smallest, predicted, over, undrawn = None, 0, 0, {}
+    for index, candidate in enumerate(order):
+        if candidate["area_um2"] > bound:
+            over += 1
+            continue
+        try:
+            found = box(candidate)
+        except SizingError as error:
+            undrawn[index] = str(error)
+            continue
+        if found["cell_area_um2"] <= bound:
+            return candidate, _meets(candidate, phase_budget, spread_budget), found
+        predicted += 1
+        if smallest is None or found["cell_area_um2"] < smallest["cell_area_um2"]:
+            smallest = found
+
+    # the preferred cell is predicted anyway, so that the refusal names a box
+    label = (f"the smallest of {predicted} predicted filter cells" if predicted > 1
+             else "the one predicted filter cell")
+    if smallest is None:
+        label = "the preferred filter cell"
+        for index, candidate in enumerate(order):
+            if index in undrawn:
+                continue
+            try:
+                smallest = box(candidate)
+                break
+            except SizingError as error:
+                undrawn[index] = str(error)
+        else:
+            raise SizingError(f"none of the {len(order)} filter candidates can be drawn, so no "
+                              f"cell area is predicted ({next(iter(undrawn.values()))})")
+    message = (f"{label} is predicted at {_box_text(smallest)}, over the bound of "
+               f"{bound:,.0f} um2 ({origin})")
+    if over:
+        share = f"all {over}" if over == len(order) else f"{over} of the {len(order)}"
+        message += f", and {share} candidates exceed it in devices alone"
+    if undrawn:
+        message += f", and {len(undrawn)} cannot be drawn ({next(iter(undrawn.values()))})"
+    raise SizingError(message + "; no sizing is written")
 
 
 def rc_span(spec, factors):
@@ -203,12 +305,14 @@ def fit_sides(spec):
     return (low, (low + high) / 2, high)
 
 
-def size(spec, folder, factors=None):
+def size(spec, folder, factors=None, cell=True):
     """Size the filter of a specification; returns the sizing dictionary.
 
     Candidates whose devices alone exceed the area row are dropped, and a
     unit side whose RC span over the corners leaves the stated span is not
-    tried. choice.meets_budget tells whether the topology budget is met.
+    tried. With cell, the chosen candidate is the preferred one whose drawn
+    cell fits the bound of cell_bound(). choice.meets_budget tells whether
+    the topology budget is met.
     """
     folder = Path(folder)
     typical = dict(spec.corners[0], name="typical", process="tt", temp=27.0, res="typ", cap="typ")
@@ -261,7 +365,7 @@ def size(spec, folder, factors=None):
             candidates.append({"spread": float(spread), "side": side, "counts": counts,
                                "units": total, "area_um2": area, "err_deg": error,
                                "spread_db": amplitude, "poles_hz": grid,
-                               "rc_span": [rc_low, rc_high]})
+                               "rc_span": [rc_low, rc_high], "sizing": sizing})
     if not candidates:
         if oversized:
             raise SizingError(f"the devices alone take at least {min(oversized):,.0f} um2, "
@@ -269,7 +373,13 @@ def size(spec, folder, factors=None):
         raise SizingError("filter.capacitor_sides: no side keeps the RC span within "
                           f"filter.rc_span, {'; '.join(outside[:2])}")
 
-    chosen, meeting = choose(candidates, spec.budget["phase_deg"], spec.budget["spread_db"])
+    budgets = spec.budget["phase_deg"], spec.budget["spread_db"]
+    if cell:
+        bound, origin = cell_bound(spec)
+        chosen, meeting, box = choose_cell(candidates, *budgets, bound,
+                                           lambda item: cell_box(item["sizing"]), origin)
+    else:
+        chosen, meeting = choose(candidates, *budgets)
 
     side = chosen["side"]
     unit = passives.capacitor_farads(side, side, typical, folder=folder / "capacitor_typical")
@@ -298,6 +408,8 @@ def size(spec, folder, factors=None):
         "predicted_spread_db": amplitude,
         "corner_factors": corner_factors,
     }
+    if cell:
+        sizing["choice"].update(box)
     return sizing
 
 

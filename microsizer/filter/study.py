@@ -40,9 +40,12 @@ def size(block, folder):
     """Sizing of every topology for the same tones.
 
     The topology budget is not enforced here, because the reference topology
-    is expected to miss it and the study must still report it.
+    is expected to miss it and the study must still report it. Only the
+    landed topology has a layout generator, so only its cell is predicted
+    and held to the area bound.
     """
-    return {topology: filter_step.size(topology_spec(block, topology), Path(folder))
+    return {topology: filter_step.size(topology_spec(block, topology), Path(folder),
+                                       cell=topology == LANDED)
             for topology in TOPOLOGIES}
 
 

@@ -130,7 +130,7 @@ def test_netlist_of_sized_filter_has_kit_devices_only(sized):
 def test_reference_topology_sizes(block, tmp_path):
     reference = spec.load(ROOT / "specs" / "ppf8.toml")
     reference.topology = "reference"
-    sized = sizing_step.size(reference, tmp_path)
+    sized = sizing_step.size(reference, tmp_path, cell=False)
     kinds = [stage["kind"] for stage in sized["stages"]]
     assert kinds == ["rc", "rc", "rc", "rc"]
 
@@ -226,10 +226,10 @@ def test_area_row_just_past_the_chosen_filter(block, sized, tmp_path):
     chosen = sized["choice"]["device_area_um2"]
     tight = copy.copy(block)
     tight.area_um2 = chosen
-    again = sizing_step.size(tight, tmp_path / "at")
+    again = sizing_step.size(tight, tmp_path / "at", cell=False)
     assert again["choice"]["capacitor_units"] == sized["choice"]["capacitor_units"]
     tight.area_um2 = chosen - 0.5
-    smaller = sizing_step.size(tight, tmp_path / "below")
+    smaller = sizing_step.size(tight, tmp_path / "below", cell=False)
     assert smaller["choice"]["device_area_um2"] <= chosen - 0.5
 
 
