@@ -42,6 +42,18 @@ budget stops with its best figures and writes no sizing file, and one whose unit
 the 60,000 um2 area row stops as well. The model counts the body capacitance of every resistor
 unit and the drawn wiring across the plates of every MiM unit (section 3).
 
+The filter step also predicts the bounding box of the cell that the layout step will draw. It
+works out the floorplan of the layout generator without Magic, in 20 to 50 ms, for one candidate
+after another in the order of preference above, and keeps the first whose cell takes no more
+than 40,000 um2. The bound is the 60,000 um2 area row less the 20,000 um2 that
+budget.buffers_area_um2 of the specification holds back for the buffers, bias and coupling
+capacitors. A candidate whose devices alone exceed the bound is passed over without a floorplan,
+because the device footprints take disjoint parts of the cell. When no cell fits, the step stops
+with the predicted box and the bound and writes no sizing file. The box is kept in the choice
+section of the sizing file as cell_width_um, cell_height_um and cell_area_um2. With tones of 14
+and 24 MHz the preferred cell is predicted at 868.26 by 147.63 um (128,181 um2), and the step
+stops (`microsizer filter` on a copy of the specification with those tones, commit 3e6bccb).
+
 The chosen filter is listed in the table below. The poles are centred on 182.5 MHz, the geometric
 centre of 140 MHz times 0.716 and 240 MHz times 1.385.
 
@@ -92,6 +104,19 @@ end, and every bottom plate is on the input node of its stage. In each slice of 
 node and main risers take the nearest lane that keeps a riser pitch of 0.64 um from the
 capacitor riser and its two vss shields, and a sizing that leaves no such lane is refused.
 MiM units are drawn from 3 to 30 um.
+
+The box that the filter step predicts is held against the GDS that Magic writes at the three
+sizings in the table below. The landed box comes from `microsizer layout specs/ppf8.toml` and the
+two others from `python3 -m microsizer.filter.layout` on test cases that change the MiM side and
+the unit counts of the landed sizing, all on commit 3e6bccb. The unit tests allow 0.005 um on
+each side, one step of Magic's grid, and hold the landed box exactly. Every box agreed to the
+1 nm grid of the GDS.
+
+| Sizing | MiM side (um) | Units a1, a2, b2 | Predicted (um) | Drawn (um) | Area (um2) |
+|---|---|---|---|---|---|
+| landed | 7.2 | 9, 3, 1 | 341.74 x 92.83 | 341.74 x 92.83 | 31,724 |
+| test case | 10.0 | 9, 3, 1 | 421.54 x 101.23 | 421.54 x 101.23 | 42,672 |
+| test case | 4.4 | 25, 7, 2 | 425.94 x 90.43 | 425.94 x 90.43 | 38,518 |
 
 Section A departs from the common-centroid interleaving of microsizer architecture, section 9.
 Interleaved units give each arm other neighbours, and the first extraction of such an array read
@@ -155,7 +180,8 @@ are listed in the table below.
 | worst of 40 mismatch samples, extracted, tt | 0.79 deg (240 MHz, sample 16) | 4 deg | CI run of commit 1d52d16 |
 | worst of 40 mismatch samples, schematic, tt | 1.03 deg (240 MHz, sample 16) | 4 deg | `signoff sim signoff/ppf8.toml phase --schematic --corner tt --samples 40`, commit 1d52d16 |
 | worst crossing, schematic | 0.96 deg, 0.30 dB (ss with low passives, -40 C, 140 MHz) | 2 deg, 0.5 dB | `make crossings`, commit 1d52d16 |
-| cell area | 31,724 um2 | 60,000 um2 for the whole block | CI run of commit 1d52d16 |
+| cell area, predicted | 341.74 x 92.83 um, 31,724 um2 | 40,000 um2, the area row less 20,000 um2 for the buffers | `microsizer filter specs/ppf8.toml`, commit 3e6bccb |
+| cell area, drawn | 31,724 um2 | 60,000 um2 for the whole block | CI run of commit 1d52d16 |
 
 ## 6 Faults
 
@@ -180,6 +206,7 @@ commits 255126c to e7d11b2, which hold the same filter.
 
 ## 7 Open items
 
-The phase rows are judged on this cell with ideal drive until the buffers exist. The possible
-double count of the MiM plate overlap is listed in signoff/pending, with the parts of the plan
-that are not built.
+The phase rows are judged on this cell with ideal drive until the buffers exist. The 20,000 um2
+held back for the buffers, bias and coupling capacitors is a budget until they are drawn, and
+the area row is judged on the whole block. The possible double count of the MiM plate overlap
+is listed in signoff/pending, with the parts of the plan that are not built.
