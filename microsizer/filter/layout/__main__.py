@@ -11,7 +11,7 @@ from .cell import LayoutError
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:
-        print("usage: python3 -m microsizer.layout SIZING.json OUTDIR", file=sys.stderr)
+        print("usage: python3 -m microsizer.filter.layout SIZING.json OUTDIR", file=sys.stderr)
         return 2
     try:
         result = build(argv[0], argv[1])
