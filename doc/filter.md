@@ -45,7 +45,8 @@ unit and the drawn wiring across the plates of every MiM unit (section 3).
 The filter step also predicts the bounding box of the cell that the layout step will draw. It
 works out the floorplan of the layout generator without Magic, in 20 to 50 ms, for one candidate
 after another in the order of preference above, and keeps the first whose cell takes no more
-than 40,000 um2. The bound is the 60,000 um2 area row less the 20,000 um2 that
+than 40,000 um2. Where some candidates meet the topology budget, only those are tried, so that a
+refusal names the area and not the budget. The bound is the 60,000 um2 area row less the 20,000 um2 that
 budget.buffers_area_um2 of the specification holds back for the buffers, bias and coupling
 capacitors. A candidate whose devices alone exceed the bound is passed over without a floorplan,
 because the device footprints take disjoint parts of the cell. When no cell fits, the step stops
