@@ -89,7 +89,7 @@ predict: $(PREDICT)
 views: $(NETLIST) $(LAYOUT) $(PREDICT)
 
 # gm/ID tables of both devices at every corner and crossing, each checked at
-# one bias against a separate operating point and AC run, about 10 s
+# one bias against a separate operating point and AC run, about 30 s on 2 cores
 $(CHECKS)/gmid: $(SPEC) $(LIMITS) $(GMID_CODE) | $(INSTALLED)
 	$(TOOL) gmid $(SPEC)
 	@mkdir -p $(@D) && touch $@
@@ -127,7 +127,7 @@ capacitance: $(CHECKS)/capacitance
 # signoff/pending, and 1 on SIGNOFF FAIL. The faults rebuild the views in
 # patched copies, so the views stand for the sources that they read.
 $(CHECKS)/signoff: $(NETLIST) $(LAYOUT) $(PREDICT) $(SIGNOFF_IN) | $(INSTALLED)
-	@echo "signoff run: DRC, LVS, extraction, the phase bench at three corners and 40 samples, and the faults, about two minutes"
+	@echo "signoff run: DRC, LVS, extraction, the phase bench at three corners and 40 samples, and the faults, about three minutes on 2 cores"
 	signoff run $(CONFIG)
 	@mkdir -p $(@D) && touch $@
 
@@ -147,7 +147,7 @@ crossings: $(NETLIST) | $(INSTALLED)
 	signoff sim $(BUILD)/ppf8/crossings.toml phase --schematic --samples 0
 
 # Both filter topologies, model and phase bench on the schematic at the locked
-# corners, about 20 s. The reference filter misses the phase and spread rows,
+# corners, about 35 s on 2 cores. The reference filter misses the phase and spread rows,
 # so its signoff sim exits 1 by design. A run that fails outright leaves a log
 # out, and the comparison after it stops on that.
 $(CHECKS)/study: $(SIZING) $(SPEC) $(LIMITS) $(STUDY_CODE) $(BENCHES) | $(INSTALLED)

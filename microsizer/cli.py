@@ -101,7 +101,7 @@ def step_layout(block, arguments):
     # the sizing and the folder are checked before Magic is announced
     _read_sizing(block)
     folder = files.folder(_build(block) / "layout")
-    print(f"layout: Magic draws the filter of {_shown(_sizing_path(block))}, about 10 s",
+    print(f"layout: Magic draws the filter of {_shown(_sizing_path(block))}, about 15 s",
           flush=True)
     result = layout.build(_sizing_path(block), folder)
     print(f"{_shown(result['gds'])}: {result['width']:.2f} x {result['height']:.2f} um, "

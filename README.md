@@ -14,10 +14,36 @@ four-to-eight-phase RC polyphase filter whose eight outputs sit on a 45 degree g
 
 ## 1 Getting started
 
-`make` installs the Python packages that are missing, builds every view of the default
-specification (specs/ppf8.toml) and the gm/ID tables of its corners, checks the arm symmetry
-of the filter netlists and the capacitance spread of the extracted filter, runs the sign-off
-and compares the nodal model with the extracted phase bench. `make test` runs the unit tests with pytest.
+`make` first makes a virtual environment in .venv inside the checkout (`make install`). It sees
+the machine's Python packages, fetches from PyPI only those of numpy, scipy, sympy, pandas,
+pytest and matplotlib that are missing, and holds the tool itself as an editable install of this
+checkout, so the machine's Python and any other clone are left alone. `make` then builds every
+view of the default specification (specs/ppf8.toml) and the gm/ID tables of its corners, checks
+the arm symmetry of the filter netlists and the capacitance spread of the extracted filter, runs
+the sign-off and compares the nodal model with the extracted phase bench. `make test` runs the
+unit tests with pytest. The steps can be run alone with `.venv/bin/microsizer STEP
+specs/ppf8.toml`, or with `microsizer STEP specs/ppf8.toml` once `.venv/bin/activate` is sourced.
+
+The wall times below were measured in a fresh clone of commit 7fdeece on this project's machine,
+with every command held to 2 cores by `taskset -c 0,1`.
+
+| Command | Wall time | Work done |
+|---|---|---|
+| `make`, first run | 4 min 21 s | virtual environment, every view, gm/ID tables, checks, sign-off and prediction |
+| `make`, second run | 0.03 s | none |
+| `make test` | 4 min 27 s | 712 tests |
+
+Every step and check of the flow is a file target whose prerequisites are its inputs and the
+modules that it runs, and each check leaves a stamp in build/checks/ when it passes. A second
+`make` therefore finds nothing to do, and a changed source reruns only what depends on it (a
+change to microsizer/kit/gmid.py reruns the gm/ID tables alone, one to benches/phase_post.py the
+sign-off and the prediction). The faults of the sign-off rebuild the views in patched copies of
+the project, so every source of the views is an input of the sign-off as well.
+
+`make` exits 0 when the sign-off ends in SIGNOFF OPEN. `signoff run` gives that verdict, with
+exit code 0, when every failing item is a row of signoff/pending, which lists the figures not
+yet met and the parts of the plan not yet built. A SIGNOFF FAIL, an item that fails without a
+pending row, or any failing step or check stops `make` with exit code 1.
 
 ## 2 Status
 
@@ -41,7 +67,7 @@ The project needs the tools below on the PATH, with the SKY130 PDK under `$PDK_R
 | `signoff` | DRC, LVS, extraction and the benches on the extracted netlist (version 1.6c) |
 | ngspice | kit characterisation and the benches |
 | Magic | layout, from the Tcl that the tool writes |
-| Python 3.11 | the tool, with numpy, scipy, sympy, pandas and pytest, and matplotlib for the gm/ID plots |
+| Python 3.11 or later | the tool, in .venv, with numpy, scipy, sympy, pandas and pytest, and matplotlib for the gm/ID plots |
 
 `signoff run signoff/ppf8.toml` is the project's sign-off. Only a run whose last line reads
 SIGNOFF PASS is signed off. Items that are not met yet are listed in signoff/pending, which CI
@@ -50,33 +76,48 @@ prints on every run.
 ## 4 Flow
 
 Each step reads the file of the step before and writes its own, so that any step can be rerun
-alone with `microsizer STEP specs/ppf8.toml` (or `python3 -m microsizer.cli STEP ...`).
+alone with `microsizer STEP specs/ppf8.toml` (or `.venv/bin/python -m microsizer.cli STEP ...`).
+The specification names its limits file in block.limits, as a path from the project root, which
+is the folder above the one that holds the specification. For specs/ppf8.toml that is
+signoff/ppf8.limits.toml of this repository.
 
-| Step | Writes |
-|---|---|
-| spec | nothing, checks the specification |
-| poles | prints a pole grid |
-| filter | build/ppf8/filter.json, unit cells, counts and corner factors |
-| schematic | build/netlist/ppf8_filter.spice, the LVS reference |
-| layout | build/layout/ppf8_filter.mag and .gds |
-| predict | build/ppf8/predict.json, the nodal model at every corner and tone |
-| gmid | build/gmid/CORNER.csv, gm/ID tables of nfet_01v8 and pfet_01v8 at every corner and crossing, each checked at one bias against a separate ngspice run (`--jobs`, `--plot FOLDER` for the plots) |
-| capacitance | nothing, checks the spread of the extracted capacitance within each class of filter nets (`--netlist`, by default the netlist of `signoff extract`) |
-| extracted | nothing, compares the nodal model with the extracted wiring against the phase bench of the last sign-off run (`--netlist`, `--values`) |
-| symmetry | nothing, checks that every arm of every stage holds the same devices (`--netlist` for another netlist) |
-| crossings | build/ppf8/crossings.toml, the crossings of the operating range as corners |
-| montecarlo | prints the nodal model's unit-mismatch Monte Carlo at tt, worst, mean and sigma at each tone and the spread of the worst over further seeds (`--samples`, `--seed`, `--sets`, `--netlist` for the extracted wiring) |
-| study | build/study/, both topologies sized for the same tones with their schematics, signoff configurations and model figures (`--simulated` reads the phase bench runs beside the model) |
+The steps are listed in the table below. The times were measured in the first `make` of
+section 1, on 2 cores.
 
-A step that fails writes nothing that a later step reads, and a failed layout run keeps the last
-good layout. `make symmetry` checks the LVS reference and the netlist of `signoff extract`, and
-`make capacitance` checks the same extracted netlist. `make prediction` runs the extracted step
-after the sign-off. CI runs all three, and `make gmid` before them. The tables are described in
-the datasheet "gm/ID tables of nfet_01v8 and pfet_01v8".
-`make crossings` runs the phase bench on the schematic at the crossings, outside CI.
-`make study` sizes the interpolating and reference topologies and runs the phase bench on both
-schematics at the locked corners, in about 20 s, and CI runs it. Its figures are in the
-ppf8_filter topology study.
+| Step | Writes | Time |
+|---|---|---|
+| spec | nothing, checks the specification | |
+| poles | prints a pole grid | |
+| filter | build/ppf8/filter.json, unit cells, counts, corner factors and the predicted cell box | 12 s |
+| schematic | build/netlist/ppf8_filter.spice, the LVS reference | 2 s |
+| layout | build/layout/ppf8_filter.mag and .gds | 17 s |
+| predict | build/ppf8/predict.json, the nodal model at every corner and tone | 2 s |
+| gmid | build/gmid/CORNER.csv, gm/ID tables of nfet_01v8 and pfet_01v8 at every corner and crossing, each checked at one bias against a separate ngspice run (`--jobs`, `--plot FOLDER` for the plots) | 27 s |
+| symmetry | nothing, checks that every arm of every stage holds the same devices (`--netlist` for another netlist) | 2 s a netlist |
+| capacitance | nothing, checks the spread of the extracted capacitance within each class of filter nets (`--netlist`, by default the netlist of `signoff extract`) | 2 s |
+| extracted | nothing, compares the nodal model with the extracted wiring against the phase bench of the last sign-off run (`--netlist`, `--values`) | 2 s |
+| crossings | build/ppf8/crossings.toml, the crossings of the operating range as corners | |
+| montecarlo | prints the nodal model's unit-mismatch Monte Carlo at tt, worst, mean and sigma at each tone and the spread of the worst over further seeds (`--samples`, `--seed`, `--sets`, `--netlist` for the extracted wiring) | |
+| study | build/study/, both topologies sized for the same tones with their schematics, signoff configurations and model figures (`--simulated` reads the phase bench runs beside the model) | |
+| wiring | build/wiring/, the filter drawn and extracted at several MiM sides and the law of the drawn wiring per unit that the sizing uses (`--sides`, `--fit`), about a minute a side | |
+
+In the same run, `signoff extract` took 4 s and `signoff run signoff/ppf8.toml` 177 s, of which
+the faults took 107 s.
+
+A step that fails writes nothing that a later step reads. Every output file is written to a
+temporary file in its folder and then renamed, and a failed layout run keeps the last good
+layout. The layout step draws in a scratch folder, and Magic ends with the step, also when the
+step is killed. A later run removes the scratch folders and temporary files that a killed run
+left. A step run before the filter step stops and asks for it, and the sizing file is read
+strictly, so an unknown or missing field stops every step that reads it.
+
+`make symmetry` checks the LVS reference and the netlist of `signoff extract`, and `make
+capacitance` checks the same extracted netlist. `make prediction` runs the extracted step after
+the sign-off. CI runs all three, and `make gmid` before them. The tables are described in the
+datasheet "gm/ID tables of nfet_01v8 and pfet_01v8". `make crossings` runs the phase bench on the
+schematic at the crossings, outside CI. `make study` sizes the interpolating and reference
+topologies and runs the phase bench on both schematics at the locked corners, in 34 s on 2 cores
+(commit 7fdeece), and CI runs it. Its figures are in the ppf8_filter topology study.
 
 ## 5 Layout of the repository
 
