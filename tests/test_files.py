@@ -156,20 +156,13 @@ def test_folder_is_made_once_and_then_kept(tmp_path):
 # Leftovers
 # -----------------------------------------------------------------------------
 
-def ended_pid():
-    child = subprocess.Popen(["true"])
-    child.wait()
-    return child.pid
-
-
-def test_stale_picks_only_ended_owners(tmp_path):
-    ended = ended_pid()
+def test_stale_picks_only_ended_owners(tmp_path, ended_pid):
     names = {
-        f".predict.json.{ended}.0a1b2c3d.tmp": True,
+        f".predict.json.{ended_pid}.0a1b2c3d.tmp": True,
         ".predict.json.0a1b2c3d.tmp": True,
         f".predict.json.{os.getpid()}.4e5f6a7b.tmp": False,
         f".predict.json.{os.getppid()}.8c9d0e1f.tmp": False,
-        f".filter.json.{ended}.0a1b2c3d.tmp": False,
+        f".filter.json.{ended_pid}.0a1b2c3d.tmp": False,
         "predict.json": False,
     }
     for name in names:
@@ -195,7 +188,7 @@ def test_owner_reads_the_process_id(name, prefix, expected):
     assert files.owner(name, prefix) == expected
 
 
-def test_alive_tells_a_running_process_from_an_ended_one():
+def test_alive_tells_a_running_process_from_an_ended_one(ended_pid):
     assert files.alive(os.getpid())
-    assert not files.alive(ended_pid())
+    assert not files.alive(ended_pid)
     assert not files.alive(None)

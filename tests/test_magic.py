@@ -129,25 +129,18 @@ def test_killed_step_takes_magic_along_and_next_run_clears_its_folder(tmp_path):
 # Scratch folders
 # -----------------------------------------------------------------------------
 
-def ended_pid():
-    child = subprocess.Popen(["true"])
-    child.wait()
-    return child.pid
-
-
-def test_clear_stale_removes_only_folders_of_ended_runs(tmp_path):
-    ended = ended_pid()
+def test_clear_stale_removes_only_folders_of_ended_runs(tmp_path, ended_pid):
     names = {
-        f".{CELL}.{ended}.abc123": False,
+        f".{CELL}.{ended_pid}.abc123": False,
         f".{CELL}.x7k2m9q1": False,
         f".{CELL}.{os.getpid()}.def456": True,
         f".{CELL}.{os.getppid()}.ghi789": True,
-        f".other_cell.{ended}.jkl012": True,
+        f".other_cell.{ended_pid}.jkl012": True,
     }
     for name in names:
         (tmp_path / name).mkdir()
         (tmp_path / name / "part.mag").write_text("partial\n")
-    (tmp_path / f".{CELL}.{ended}.file").write_text("not a folder\n")
+    (tmp_path / f".{CELL}.{ended_pid}.file").write_text("not a folder\n")
 
     cleared = magic.clear_stale(tmp_path, CELL)
 
@@ -155,7 +148,7 @@ def test_clear_stale_removes_only_folders_of_ended_runs(tmp_path):
                                                            if not kept)
     for name, kept in names.items():
         assert (tmp_path / name).is_dir() == kept
-    assert (tmp_path / f".{CELL}.{ended}.file").is_file()
+    assert (tmp_path / f".{CELL}.{ended_pid}.file").is_file()
 
 
 def test_clear_stale_in_a_missing_folder_clears_nothing(tmp_path):

@@ -9,7 +9,6 @@ from pathlib import Path
 import klayout.db
 import pytest
 
-from microsizer import spec
 from microsizer.filter import layout
 from microsizer.filter import search as filter_step
 from microsizer.filter import sizing as sizing_file
@@ -19,16 +18,6 @@ CASES = ROOT / "tests" / "cases"
 
 # Sides of the predicted box against the GDS, one step of Magic's grid
 TOLERANCE_UM = 0.005
-
-
-@pytest.fixture(scope="module")
-def block():
-    return spec.load(ROOT / "specs" / "ppf8.toml")
-
-
-@pytest.fixture(scope="module")
-def sized(block, tmp_path_factory):
-    return filter_step.size(block, tmp_path_factory.mktemp("kit"))
 
 
 def _candidate(units, error, area, spread=0.1):

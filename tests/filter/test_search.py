@@ -19,16 +19,6 @@ from microsizer.kit import passives
 ROOT = Path(__file__).resolve().parents[2]
 
 
-@pytest.fixture(scope="module")
-def block():
-    return spec.load(ROOT / "specs" / "ppf8.toml")
-
-
-@pytest.fixture(scope="module")
-def sized(block, tmp_path_factory):
-    return sizing_step.size(block, tmp_path_factory.mktemp("kit"))
-
-
 def _candidate(units, error, spread=0.1):
     return {"units": units, "err_deg": error, "spread_db": spread}
 
