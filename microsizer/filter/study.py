@@ -18,7 +18,8 @@ LANDED = "interpolating"
 ORDERS = (-3, -2, -1, 0, 2, 3, 4)
 RELATIVE_TOLERANCE = 1e-9
 
-BENCH = {"name": "phase", "deck": "benches/phase.sp", "post": "python3 benches/phase_post.py"}
+BENCH = {"name": "phase", "deck": "benches/phase.sp",
+         "post": ".venv/bin/python benches/phase_post.py"}
 SIM_FOLDER = "sim"
 
 

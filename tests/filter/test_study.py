@@ -225,7 +225,7 @@ def test_signoff_config_runs_the_phase_bench_on_the_study_schematic(block):
     assert config["library"] == {"cells": ["ppf8_filter"],
                                  "schematic": "build/study/reference/{cell}.spice"}
     assert config["bench"] == [{"name": "phase", "deck": "benches/phase.sp",
-                                "post": "python3 benches/phase_post.py"}]
+                                "post": ".venv/bin/python benches/phase_post.py"}]
     assert not any(name.startswith("fault") for name in config)
 
 
