@@ -17,7 +17,9 @@ four-to-eight-phase RC polyphase filter whose eight outputs sit on a 45 degree g
 `make` first makes a virtual environment in .venv inside the checkout (`make install`). It sees
 the machine's Python packages, fetches from PyPI only those of numpy, scipy, sympy, pandas,
 pytest and matplotlib that are missing, and holds the tool itself as an editable install of this
-checkout, so the machine's Python and any other clone are left alone. `make` then builds every
+checkout, for which pip fetches the setuptools build backend. The machine's Python and any other
+clone are left alone. The sign-off configuration runs its post script and its own fault check
+with the Python of .venv, so `make install` must come before a `signoff run` by hand. `make` then builds every
 view of the default specification (specs/ppf8.toml) and the gm/ID tables of its corners, checks
 the arm symmetry of the filter netlists and the capacitance spread of the extracted filter, runs
 the sign-off and compares the nodal model with the extracted phase bench. `make test` runs the
