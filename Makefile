@@ -31,7 +31,7 @@ all: views gmid symmetry capacitance signoff prediction
 # Sources of each target
 # -----------------------------------------------------------------------------
 
-ROOT_CODE    = microsizer/__init__.py microsizer/cli.py microsizer/spec.py
+ROOT_CODE    = microsizer/__init__.py microsizer/cli.py microsizer/spec.py microsizer/files.py
 KIT_CODE     = microsizer/ngspice.py microsizer/kit/passives.py
 LAYOUT_CODE  = $(wildcard microsizer/filter/layout/*.py) microsizer/magic.py microsizer/tcl.py
 MODEL_CODE   = $(addprefix microsizer/filter/, model.py measure.py netlist.py sizing.py)

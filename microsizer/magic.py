@@ -99,11 +99,11 @@ def run(script_path, log_path):
     return time.monotonic() - started
 
 
-def build(cell, write, out_dir):
-    """Draw cell in a scratch folder inside out_dir and then replace its views.
+def build(cell, lines, out_dir):
+    """Draw cell from the script lines in a scratch folder inside out_dir.
 
-    write(folder) writes the script into the scratch folder and returns its
-    path. The views in out_dir are replaced only once Magic has written a GDS,
+    The script is kept beside the views as CELL.tcl. The views in out_dir
+    are replaced only once Magic has written a GDS,
     so a failed run leaves the last good layout in place. The scratch folder
     carries the process id, so that a later run can tell a killed run's folder
     from one still in use.
@@ -111,13 +111,14 @@ def build(cell, write, out_dir):
     out_dir = files.folder(out_dir)
     clear_stale(out_dir, cell)
     with _signals_unwind():
-        return _build(cell, write, out_dir)
+        return _build(cell, lines, out_dir)
 
 
-def _build(cell, write, out_dir):
+def _build(cell, lines, out_dir):
     scratch = Path(tempfile.mkdtemp(prefix=f".{cell}.{os.getpid()}.", dir=out_dir))
     try:
-        path = write(scratch)
+        path = scratch / f"{cell}.tcl"
+        path.write_text("\n".join(lines) + "\n")
         log = scratch / f"{cell}.log"
         try:
             seconds = run(path, log)

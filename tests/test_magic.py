@@ -155,27 +155,31 @@ def test_clear_stale_in_a_missing_folder_clears_nothing(tmp_path):
     assert magic.clear_stale(tmp_path / "absent", CELL) == []
 
 
-def test_scratch_folder_names_its_process(tmp_path):
+def test_scratch_folder_names_its_process(tmp_path, monkeypatch):
     seen = []
 
-    def write(scratch):
-        seen.append(scratch.name)
+    def stop(script_path, log_path):
+        seen.append(script_path)
+        assert script_path.read_text() == "box 0 0 1 1\n"
         raise magic.MagicError("stop before Magic")
 
+    monkeypatch.setattr(magic, "run", stop)
     with pytest.raises(magic.MagicError, match="stop before Magic"):
-        magic.build(CELL, write, tmp_path)
-    assert seen[0].startswith(f".{CELL}.{os.getpid()}.")
+        magic.build(CELL, ["box 0 0 1 1"], tmp_path)
+    assert seen[0].name == f"{CELL}.tcl"
+    assert seen[0].parent.name.startswith(f".{CELL}.{os.getpid()}.")
     assert scratch_folders(tmp_path) == []
 
 
-def test_signal_handlers_are_restored_after_a_build(tmp_path):
+def test_signal_handlers_are_restored_after_a_build(tmp_path, monkeypatch):
     before = {number: signal.getsignal(number) for number in (signal.SIGTERM, signal.SIGHUP)}
 
-    def write(scratch):
+    def stop(script_path, log_path):
         assert signal.getsignal(signal.SIGTERM) is not before[signal.SIGTERM]
         raise magic.MagicError("stop before Magic")
 
+    monkeypatch.setattr(magic, "run", stop)
     with pytest.raises(magic.MagicError):
-        magic.build(CELL, write, tmp_path)
+        magic.build(CELL, ["box 0 0 1 1"], tmp_path)
     for number, handler in before.items():
         assert signal.getsignal(number) is handler

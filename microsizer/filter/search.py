@@ -9,8 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from microsizer import files
-from microsizer.filter import model, netlist, poles
-from microsizer.filter.layout import cell as layout_cell
+from microsizer.filter import layout, model, netlist, poles
 from microsizer.filter.layout import units as units_layout
 from microsizer.kit import passives
 
@@ -114,12 +113,9 @@ def cell_box(sizing):
     rounded to the nanometre grid of the GDS.
     """
     try:
-        _, summary = layout_cell.generate(sizing)
-    except layout_cell.LayoutError as error:
+        _, summary = layout.floorplan(sizing)
+    except layout.LayoutError as error:
         raise SizingError(f"the filter cell cannot be drawn: {error}") from None
-    except (KeyError, TypeError, IndexError, ValueError) as error:
-        raise SizingError(f"the filter cell cannot be drawn from this sizing: {error!r}") \
-            from None
     width, height = round(summary["width"], 3), round(summary["height"], 3)
     return {"cell_width_um": width, "cell_height_um": height, "cell_area_um2": width * height}
 

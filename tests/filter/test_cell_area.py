@@ -194,7 +194,7 @@ def test_reference_filter_cannot_be_drawn():
 def test_garbled_sizing_cannot_be_drawn():
     sizing = sizing_file.read(CASES / "ppf8_filter_sizing.json")
     del sizing["capacitor_unit"]
-    with pytest.raises(filter_step.SizingError, match="cannot be drawn from this sizing"):
+    with pytest.raises(filter_step.SizingError, match="cannot be drawn: .*capacitor_unit"):
         filter_step.cell_box(sizing)
 
 

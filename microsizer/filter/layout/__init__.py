@@ -2,7 +2,7 @@
 # __init__.py  Layout generator of the polyphase filter
 # -----------------------------------------------------------------------------
 
-from .build import build, write_script
+from .build import build, floorplan, write_script
 from .cell import LayoutError
 
-__all__ = ["build", "write_script", "LayoutError"]
+__all__ = ["build", "floorplan", "write_script", "LayoutError"]

@@ -17,17 +17,21 @@ def read(sizing_path):
         raise LayoutError(str(error)) from None
 
 
+def floorplan(sizing):
+    """Magic script and summary of the cell, or LayoutError where it cannot be drawn."""
+    try:
+        return generate(sizing)
+    except (KeyError, TypeError, IndexError, ValueError) as error:
+        raise LayoutError(f"sizing of {sizing.get('cell')} cannot be drawn: {error!r}") from None
+
+
 def write_script(sizing, out_dir):
     """Write the Tcl script into out_dir and return its path and summary."""
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    cell = sizing["cell"]
-    try:
-        script, summary = generate(sizing)
-    except (KeyError, TypeError, IndexError, ValueError) as error:
-        raise LayoutError(f"sizing of {cell} cannot be drawn: {error!r}") from None
-    path = out_dir / f"{cell}.tcl"
-    path.write_text("\n".join(magic.script(cell, script.lines)) + "\n")
+    script, summary = floorplan(sizing)
+    path = out_dir / f"{sizing['cell']}.tcl"
+    path.write_text("\n".join(magic.script(sizing["cell"], script.lines)) + "\n")
     return path, script, summary
 
 
@@ -36,19 +40,13 @@ def build(sizing_path, out_dir):
     sizing = read(sizing_path)
     out_dir = Path(out_dir)
     cell = sizing["cell"]
-    drawn = {}
-
-    def write(scratch):
-        try:
-            path, _, drawn["summary"] = write_script(sizing, scratch)
-        except LayoutError as error:
-            raise LayoutError(f"{sizing_path}: {error}") from None
-        return path
-
     try:
-        seconds = magic.build(cell, write, out_dir)
+        script, summary = floorplan(sizing)
+    except LayoutError as error:
+        raise LayoutError(f"{sizing_path}: {error}") from None
+    try:
+        seconds = magic.build(cell, magic.script(cell, script.lines), out_dir)
     except magic.MagicError as error:
         raise LayoutError(str(error)) from None
-    summary = drawn["summary"]
     summary["magic_seconds"] = round(seconds, 1)
     return {"gds": out_dir / f"{cell}.gds", "mag": out_dir / f"{cell}.mag", **summary}

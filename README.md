@@ -14,17 +14,17 @@ four-to-eight-phase RC polyphase filter whose eight outputs sit on a 45 degree g
 
 ## 1 Getting started
 
-`make` first makes a virtual environment in .venv inside the checkout (`make install`). It sees
-the machine's Python packages, fetches from PyPI only those of numpy, scipy, sympy, pandas,
-pytest and matplotlib that are missing, and holds the tool itself as an editable install of this
-checkout, for which pip fetches the setuptools build backend. The machine's Python and any other
-clone are left alone. The sign-off configuration runs its post script and its own fault check
-with the Python of .venv, so `make install` must come before a `signoff run` by hand. `make` then builds every
-view of the default specification (specs/ppf8.toml) and the gm/ID tables of its corners, checks
-the arm symmetry of the filter netlists and the capacitance spread of the extracted filter, runs
-the sign-off and compares the nodal model with the extracted phase bench. `make test` runs the
-unit tests with pytest. The steps can be run alone with `.venv/bin/microsizer STEP
-specs/ppf8.toml`, or with `microsizer STEP specs/ppf8.toml` once `.venv/bin/activate` is sourced.
+`make` first makes a virtual environment in .venv inside the checkout (`make install`). It sees the
+machine's Python packages, fetches from PyPI only those of numpy, scipy, sympy, pandas, pytest and
+matplotlib that are missing, and holds the tool itself as an editable install of this checkout, for
+which pip fetches the setuptools build backend. The machine's Python and any other clone are left
+alone. The sign-off configuration runs its post script and its own fault check with the Python of
+.venv, so `make install` must come before a `signoff run` by hand. `make` then builds every view of
+the default specification (specs/ppf8.toml) and the gm/ID tables of its corners, checks the arm
+symmetry of the filter netlists and the capacitance spread of the extracted filter, runs the
+sign-off and compares the nodal model with the extracted phase bench. `make test` runs the unit
+tests with pytest. The steps can be run alone with `.venv/bin/microsizer STEP specs/ppf8.toml`, or
+with `microsizer STEP specs/ppf8.toml` once `.venv/bin/activate` is sourced.
 
 The wall times below were measured in a fresh clone of commit 7fdeece on this project's machine,
 with every command held to 2 cores by `taskset -c 0,1`.
