@@ -334,31 +334,40 @@ def step_gmid(block, arguments):
     sweep = gmid.Sweep()
     runs = len({gmid.condition(corner) for corner in corners})
     print(f"gmid: nfet and pfet, L {', '.join(f'{length:g}' for length in sweep.lengths)} um, "
+          f"VSB {', '.join(f'{value:g}' for value in sweep.vsb)} V, "
           f"VGS {sweep.vgs[0]:g} to {sweep.vgs[1]:g} V by {sweep.vgs[2]:g}, VDS {sweep.vds[0]:g} "
-          f"to {sweep.vds[1]:g} V by {sweep.vds[2]:g}, {len(corners)} corners in {runs} runs, "
-          f"{gmid.workers(runs, arguments.jobs)} at a time", flush=True)
+          f"to {sweep.vds[1]:g} V by {sweep.vds[2]:g}, {len(corners)} corners from {runs} "
+          f"conditions, a sweep and a ramp each, {gmid.workers(2 * runs, arguments.jobs)} "
+          f"runs at a time", flush=True)
     started = time.monotonic()
     for (process, temp), paths, seconds in gmid.build(corners, staged, sweep, arguments.jobs):
         names = ", ".join(path.name for path in paths)
-        print(f"  {process:>2s} {temp:6g} C  {seconds:5.1f} s  {names}")
+        print(f"  {process:>2s} {temp:6g} C  sweep {seconds[0]:5.1f} s  ramp {seconds[1]:5.1f} s"
+              f"  {names}")
     print(f"gmid: {time.monotonic() - started:.1f} s")
 
-    # One stored row of each device against a separate operating point and AC run
+    # Stored rows of each device against a separate operating point and AC run
     failed = 0
-    print(f"gmid check: L={gmid.CHECK_LENGTH:g} um, VDS {gmid.CHECK_VDS:g} V, VGS "
-          f"{', '.join(f'{device} {value:g} V' for device, value in gmid.CHECK_VGS.items())}, "
-          f"tolerance {100 * gmid.CHECK_TOLERANCE:g} % against the operating point and "
-          f"{100 * gmid.AC_TOLERANCE:g} % against the gate currents of the AC run")
+    print(f"gmid check: {100 * gmid.CHECK_TOLERANCE:g} % against the operating point and the "
+          f"drain currents of the AC run, {100 * gmid.AC_TOLERANCE:g} % against its gate "
+          f"currents, at")
+    for point in gmid.CHECK_POINTS:
+        print(f"  {point.name:9s} L={point.length:g} um, VDS {point.vds:g} V, VGS "
+              f"{', '.join(f'{device} {value:g} V' for device, value in point.vgs.items())}, "
+              f"VSB {point.vsb:g} V")
     for corner in corners:
         table = gmid.load(corner["name"], staged)
         rows = gmid.check(table, staged / "check" / corner["name"])
-        misses = [row for row in rows if not row[5]]
-        worst = max(rows, key=lambda row: row[4])
+        misses = [row for row in rows if not row[6]]
+        worst = max(rows, key=lambda row: row[5])
         print(f"  {corner['name']:18s} {len(rows) - len(misses)} of {len(rows)} within, "
-              f"largest {100 * worst[4]:.3f} % ({worst[0]} {worst[1]})")
-        for device, name, stored, separate, error, _ in misses:
-            print(f"    {device} {name}: table {stored:.6g}, separate run {separate:.6g}, "
-                  f"{100 * error:.2f} %")
+              f"largest {100 * worst[5]:.3f} % ({worst[0]} {worst[1]} {worst[2]})")
+        for point in gmid.CHECK_POINTS:
+            local = max((row for row in rows if row[0] == point.name), key=lambda row: row[5])
+            print(f"    {point.name:9s} largest {100 * local[5]:.3f} % ({local[1]} {local[2]})")
+        for where, device, name, stored, separate, error, _ in misses:
+            print(f"    {where} {device} {name}: table {stored:.6g}, separate run "
+                  f"{separate:.6g}, {100 * error:.2f} %")
         failed += len(misses)
     if failed:
         print(f"gmid: the tables stay in {_shown(staged)}")
@@ -413,7 +422,7 @@ def main(argv=None):
     parser.add_argument("--simulated", action="store_true",
                         help="for 'study', the phase bench runs of signoff sim beside the model")
     parser.add_argument("--jobs", type=int, help="parallel ngspice runs for 'gmid', "
-                        "by default one a core")
+                        "by default one for each CPU that the process may use")
     parser.add_argument("--plot", help="folder for the gm/ID plots of the locked corners")
     arguments = parser.parse_args(argv)
     try:

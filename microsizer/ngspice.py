@@ -34,6 +34,14 @@ class NgspiceError(Exception):
     pass
 
 
+def cpus():
+    """CPUs that this process may run on, which a container or taskset can narrow."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 # -----------------------------------------------------------------------------
 # Model header
 # -----------------------------------------------------------------------------

@@ -3,7 +3,6 @@
 # -----------------------------------------------------------------------------
 
 import math
-import os
 import re
 import statistics
 from concurrent.futures import ThreadPoolExecutor
@@ -224,7 +223,7 @@ def rc_factors(resistor, sides, corners, folder=DEFAULT_FOLDER):
 
     # One run folder a corner, at most four ngspice processes on the shared machine
     jobs = [REFERENCE] + corners
-    workers = max(1, min(MAX_PROCESSES, os.cpu_count() or 1, len(jobs)))
+    workers = max(1, min(MAX_PROCESSES, ngspice.cpus(), len(jobs)))
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {corner["name"]: pool.submit(_corner_values, corner, resistor, sides,

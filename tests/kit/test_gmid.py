@@ -17,9 +17,10 @@ ROOT = Path(__file__).resolve().parents[2]
 CASE = ROOT / "tests" / "cases" / "gmid_tt_reduced.csv"
 TYPICAL = {"name": "tt", "process": "tt", "temp": 27, "res": "typ", "cap": "typ", "vdd": 1.8}
 
-# Small sweep that holds the check bias of both devices
-CHECK_SWEEP = gmid.Sweep(lengths=(0.18, gmid.CHECK_LENGTH), vgs=(0.6, 1.2, 0.1),
-                         vds=(gmid.CHECK_VDS, gmid.CHECK_VDS, 0.1))
+# Small sweep that holds every check bias of both devices
+MODERATE, STRONG, BODY = gmid.CHECK_POINTS
+CHECK_SWEEP = gmid.Sweep(lengths=(STRONG.length, MODERATE.length), vgs=(0.6, 1.2, 0.1),
+                         vds=(MODERATE.vds, MODERATE.vds, 0.1), vsb=(0.0, BODY.vsb))
 
 
 @pytest.fixture(scope="module")
@@ -49,8 +50,41 @@ def test_case_reads(case):
     assert case.width == gmid.WIDTH
     rows = gmid.curve(case, "nfet", 0.5)
     assert set(rows["vds"]) == {0.5, 0.9, 1.3}
+    assert set(rows["vsb"]) == {0.0}
+    assert set(case.frame["vsb"]) == {0.0, 0.4}
     assert np.allclose(rows["id_w"], rows["id"] / gmid.WIDTH)
     assert np.allclose(rows["ft"], rows["gm"] / (2 * math.pi * rows["cgg"]))
+
+
+def test_terminal_figures_by_default(case):
+    terminal = gmid.curve(case, "nfet", 0.15)
+    kit = gmid.curve(case, "nfet", 0.15, figures="kit")
+    for name in ("gm", "gds", "cgg"):
+        assert np.array_equal(kit[name], kit[f"{name}_kit"])
+    assert np.array_equal(terminal["id"], kit["id"])
+
+    # The kit's gm lies above the terminals in strong inversion at the shortest length
+    strong = _row(terminal, 0.9, 1.2)
+    assert 1.02 < strong["gm_kit"] / strong["gm"] < 1.08
+    assert _row(kit, 0.9, 1.2)["ft"] > strong["ft"]
+
+
+def test_unknown_figure_set_fails(case):
+    with pytest.raises(gmid.GmidError, match="figures 'intrinsic' are unknown"):
+        gmid.curve(case, "nfet", 0.5, figures="intrinsic")
+
+
+@pytest.mark.parametrize("device, vgs", [("nfet", 0.8), ("pfet", 1.1)])
+def test_body_bias_raises_the_threshold(case, device, vgs):
+    zero = gmid.at_vgs(gmid.curve(case, device, 0.5), vgs, 0.9)
+    body = gmid.at_vgs(gmid.curve(case, device, 0.5, vsb=0.4), vgs, 0.9)
+    assert body["vth"] > zero["vth"] + 0.05
+    assert body["id_w"] < 0.6 * zero["id_w"]
+
+
+def test_body_bias_off_the_table_fails(case):
+    with pytest.raises(gmid.GmidError, match="no nfet of VSB=0.2 V, the table holds 0, 0.4"):
+        gmid.curve(case, "nfet", 0.5, vsb=0.2)
 
 
 def test_case_pfet_carries_less_than_nfet(case):
@@ -94,7 +128,7 @@ def _drop_data_row(lines):
 def _garble(lines):
     index = next(index for index, line in enumerate(lines) if line.startswith("pfet"))
     fields = lines[index].split(",")
-    fields[5] = "1.2.3e-4"
+    fields[COLUMN_INDEX["id"]] = "1.2.3e-4"
     return lines[:index] + [",".join(fields)] + lines[index + 1:]
 
 
@@ -105,8 +139,13 @@ def _cut(lines):
 def _negative_current(lines):
     index = next(index for index, line in enumerate(lines) if line.startswith("nfet"))
     fields = lines[index].split(",")
-    fields[4] = "-" + fields[4]
+    fields[COLUMN_INDEX["id"]] = "-" + fields[COLUMN_INDEX["id"]]
     return lines[:index] + [",".join(fields)] + lines[index + 1:]
+
+
+def _drop_body_bias(lines):
+    # Every pfet row of L 0.5 um at VSB 0.4 V
+    return [line for line in lines if not line.startswith("pfet,0.5,0.4,")]
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -116,12 +155,13 @@ def _negative_current(lines):
     (lambda lines: [line.replace("# temp: 27", "# temp: warm") for line in lines],
      "is not a number"),
     (lambda lines: [line for line in lines if line.startswith("#")], "no rows|No columns"),
-    (lambda lines: [line.replace(",cgd", ",cdg") if line.startswith("device") else line
-                    for line in lines], "columns"),
+    (lambda lines: [line.replace(",cgd_kit", ",cdg_kit") if line.startswith("device")
+                    else line for line in lines], "columns"),
     (_drop_data_row, "does not fill a VGS by VDS grid"),
     (_garble, "not a number"),
     (_cut, "not a number|does not fill|Error"),
     (_negative_current, "not positive"),
+    (_drop_body_bias, "pfet L=0.5 um holds VSB 0 V, the rest 0, 0.4 V"),
     (lambda lines: [line.replace("nfet,", "nmos,", 1) for line in lines], "unknown device"),
 ])
 def test_garbled_table_fails(tmp_path, edit, message):
@@ -149,12 +189,14 @@ COLUMN_INDEX = {name: index for index, name in enumerate(gmid.COLUMNS)}
     (lambda lines: [line.replace("# width: 5", "# width: 0") for line in lines],
      "width 0 is not positive"),
     (_field("length", "0"), "line 9 holds a length"),
-    (_field("gm", "-1e-3"), "line 9 holds a length"),
+    (_field("id", "-1e-3"), "line 9 holds a length"),
     (_field("cgg", "0"), "line 9 holds a length"),
+    (_field("cgg_kit", "-1e-15"), "line 9 holds a length"),
+    (_field("vsb", "-0.2"), "line 9 holds a negative VSB"),
     (_field("vth", "inf"), "line 9 holds a value that is not a number"),
     (_field("gds", "nan"), "line 9 holds a value that is not a number"),
     (lambda lines: lines[:2] + ["# corner: ss_hot\n"] + lines[2:], "repeats the key 'corner'"),
-    (lambda lines: lines[:-1] + [lines[-1].rstrip("\n") + ",1.0\n"], "Expected 11 fields"),
+    (lambda lines: lines[:-1] + [lines[-1].rstrip("\n") + ",1.0\n"], "Expected 16 fields"),
 ])
 def test_bad_values_fail(tmp_path, edit, message):
     with pytest.raises(gmid.GmidError, match=message):
@@ -354,7 +396,7 @@ def test_compare_at_the_tolerance(table_value, within):
     (1.0199, True), (0.9801, True), (1.0201, False), (0.9799, False),
 ])
 def test_compare_at_the_ac_tolerance(table_value, within):
-    rows = gmid.compare({"pfet": {"cgs": table_value}}, {"pfet": {"cgs_ac": 1.0}})
+    rows = gmid.compare({"pfet": {"cgs_kit": table_value}}, {"pfet": {"cgs_ac": 1.0}})
     assert rows[0][5] is within
 
 
@@ -377,27 +419,36 @@ def check_frame(tmp_path_factory):
     return gmid.run_sweep("tt", 27.0, CHECK_SWEEP, folder)
 
 
+def _missed(rows):
+    return {(row[0], row[1], row[2]) for row in rows if not row[6]}
+
+
 def test_table_meets_separate_run(tmp_path, check_frame):
     rows = gmid.check(_write(tmp_path, check_frame), tmp_path / "check")
-    assert len(rows) == 20
-    assert all(row[5] for row in rows), [row for row in rows if not row[5]]
+    assert len(rows) == 70
+    assert {row[0] for row in rows} == {"moderate", "strong", "body"}
+    assert not _missed(rows), [row for row in rows if not row[6]]
+
+    # The terminal figures meet the AC run far inside the band
+    terminal = [row for row in rows if row[2] in ("id", "gm", "gds", "cgg")]
+    assert len(terminal) == 24 and max(row[5] for row in terminal) < 1e-3
 
 
 @pytest.mark.parametrize("device", ["nfet", "pfet"])
 def test_ft_against_the_current_gain(tmp_path, check_frame, device):
     # Short-circuit current gain at 100 MHz, well below fT, extrapolated at
     # -20 dB per decade.
-    sign = 1 if device == "nfet" else -1
-    vgs = gmid.CHECK_VGS[device]
+    sign = gmid.sign(device)
+    vgs = MODERATE.vgs[device]
     deck = "\n".join([
         "* current gain of one device", ngspice.header("tt", "typ", "typ"), ".temp 27",
-        f"vg g 0 {sign * vgs:g} ac 1", f"vd d 0 {sign * gmid.CHECK_VDS:g}",
-        f"x1 d g 0 0 {gmid.DEVICES[device]} {gmid.geometry(gmid.WIDTH, gmid.CHECK_LENGTH)}",
+        f"vg g 0 {sign * vgs:g} ac 1", f"vd d 0 {sign * MODERATE.vds:g}",
+        f"x1 d g 0 0 {gmid.DEVICES[device]} {gmid.geometry(gmid.WIDTH, MODERATE.length)}",
         ".control", "ac lin 1 1e8 1e8", "let ft = 1e8*abs(i(vd))/abs(i(vg))", "print ft",
         ".endc", ".end", ""])
     found = ngspice.run(deck, tmp_path, ["ft"])["ft"]
     table = _write(tmp_path, check_frame)
-    stored = gmid.at_vgs(gmid.curve(table, device, gmid.CHECK_LENGTH), vgs, gmid.CHECK_VDS)
+    stored = gmid.at_vgs(gmid.curve(table, device, MODERATE.length), vgs, MODERATE.vds)
     assert stored["ft"] == pytest.approx(found, rel=0.01)
 
 
@@ -405,19 +456,47 @@ def test_swapped_devices_are_caught(tmp_path, check_frame):
     swapped = check_frame.copy()
     swapped["device"] = swapped["device"].map({"nfet": "pfet", "pfet": "nfet"})
     rows = gmid.check(_write(tmp_path, swapped), tmp_path / "check")
-    missed = {(row[0], row[1]) for row in rows if not row[5]}
-    assert ("nfet", "id") in missed and ("pfet", "id") in missed
+    missed = _missed(rows)
+    for point in gmid.CHECK_POINTS:
+        assert (point.name, "nfet", "id") in missed and (point.name, "pfet", "id") in missed
+
+
+def test_ignored_body_bias_is_caught(tmp_path, check_frame):
+    # Every row at VSB 0.4 V holds the figures of VSB 0
+    flat = check_frame.copy()
+    zero = flat[flat["vsb"] == 0.0].reset_index(drop=True)
+    flat.loc[flat["vsb"] == BODY.vsb, list(gmid.QUANTITIES)] = zero[list(gmid.QUANTITIES)].values
+    rows = gmid.check(_write(tmp_path, flat), tmp_path / "check")
+    missed = _missed(rows)
+    assert {("body", device, name) for device in gmid.DEVICES
+            for name in ("id", "gm", "vth")} <= missed
+    assert not {row for row in missed if row[0] != "body"}
+
+
+def test_kit_figures_in_the_terminal_columns_are_caught(tmp_path, check_frame):
+    kit = check_frame.copy()
+    for name in ("gm", "gds", "cgg"):
+        kit[name] = kit[f"{name}_kit"]
+    missed = _missed(gmid.check(_write(tmp_path, kit), tmp_path / "check"))
+    assert {("strong", device, name) for device in gmid.DEVICES
+            for name in ("gm", "gds")} <= missed
+
+    # The kit's cgg lies 2.4 percent above the pfet's gate current there, and
+    # 1.5 percent above the nfet's, inside the 2 percent band
+    assert ("strong", "pfet", "cgg") in missed
+    assert ("strong", "nfet", "cgg") not in missed
 
 
 @pytest.mark.parametrize("column, caught", [
-    ("id", {"id"}), ("cgg", {"cgg", "cgg_ac"}), ("cgs", {"cgs", "cgs_ac"}),
-    ("cgd", {"cgd", "cgd_ac"}),
+    ("id", {"id"}), ("gm", {"gm"}), ("gds", {"gds"}), ("cgg", {"cgg"}),
+    ("cgg_kit", {"cgg_kit"}), ("cgs_kit", {"cgs_kit", "cgs_ac"}),
+    ("cgd_kit", {"cgd_kit", "cgd_ac"}),
 ])
 def test_doubled_column_is_caught(tmp_path, check_frame, column, caught):
     doubled = check_frame.copy()
     doubled[column] = 2 * doubled[column]
     rows = gmid.check(_write(tmp_path, doubled), tmp_path / "check")
-    assert {row[1] for row in rows if not row[5]} >= caught
+    assert {row[2] for row in rows if not row[6]} == caught
 
 
 @pytest.mark.parametrize("spoil, caught", [
@@ -430,12 +509,12 @@ def test_wrong_mapping_is_caught_by_the_gate_currents(tmp_path, monkeypatch, spo
     monkeypatch.setattr(gmid, "figures_of", lambda value: original(spoil(value)))
     frame = gmid.run_sweep("tt", 27.0, CHECK_SWEEP, tmp_path / "sweep")
     rows = gmid.check(_write(tmp_path, frame), tmp_path / "check")
-    missed = {row[1] for row in rows if not row[5]}
-    assert caught in missed and not missed & {"id", "gm", "cgs", "cgd"}
+    missed = {row[2] for row in rows if not row[6]}
+    assert caught in missed and not missed & {"id", "gm", "cgs_kit", "cgd_kit"}
 
 
 def test_check_bias_off_the_grid_fails(tmp_path, check_frame):
-    table = _write(tmp_path, check_frame[check_frame["length"] == 0.18])
+    table = _write(tmp_path, check_frame[check_frame["length"] == STRONG.length])
     with pytest.raises(gmid.GmidError, match="no single nfet row"):
         gmid.check(table, tmp_path / "check")
 
@@ -444,7 +523,7 @@ def test_check_bias_off_the_grid_fails(tmp_path, check_frame):
 # Builds
 # -----------------------------------------------------------------------------
 
-TINY = gmid.Sweep(lengths=(0.5,), vgs=(0.0, 1.8, 0.3), vds=(0.5, 1.0, 0.5))
+TINY = gmid.Sweep(lengths=(0.5,), vgs=(0.0, 1.8, 0.3), vds=(0.5, 1.0, 0.5), vsb=(0.0, 0.4))
 
 
 def test_corners_of_one_condition_share_a_run(tmp_path):
@@ -463,12 +542,78 @@ def test_corners_of_one_condition_share_a_run(tmp_path):
 
 def test_sweep_rows_follow_the_bias(tmp_path):
     frame = gmid.run_sweep("tt", 27.0, TINY, tmp_path)
-    assert len(frame) == 2 * 1 * 7 * 2
+    assert len(frame) == 2 * 1 * 2 * 7 * 2
+    assert list(frame.columns) == list(gmid.COLUMNS)
     assert sorted(set(frame["vds"])) == [0.5, 1.0]
+    assert sorted(set(frame["vsb"])) == [0.0, 0.4]
     assert sorted(set(frame["vgs"])) == [0.0, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8]
-    nfet = frame[frame["device"] == "nfet"]
-    assert nfet.sort_values("vgs").groupby("vds")["id"].apply(
-        lambda current: current.is_monotonic_increasing).all()
+    for device in gmid.DEVICES:
+        rows = frame[frame["device"] == device]
+        assert rows.sort_values("vgs").groupby(["vsb", "vds"])["id"].apply(
+            lambda current: current.is_monotonic_increasing).all()
+        assert (rows["cgg"] > 0).all()
+        on = rows[rows["vgs"] == 1.8].set_index(["vsb", "vds"])["id"]
+        assert (on.loc[0.4] < on.loc[0.0]).all()
+
+
+def _ramp_data(tmp_path, ramp):
+    sweep = gmid.Sweep(lengths=(0.5,), vgs=(0.0, 0.2, 0.1), vds=(0.9, 0.9, 0.1), vsb=(0.0,))
+    names = [f"i(vq{gmid.copy_label(device, 0, 0, 'd0')})" for device in gmid.DEVICES]
+    lines = [" ".join(["time", "v(r)"] + names)]
+    lines += [f"{index} {value!r} -1e-15 1e-15" for index, value in enumerate(ramp)]
+    path = tmp_path / "ramp.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path, sweep
+
+
+def test_ramp_reads_the_gate_current(tmp_path):
+    path, sweep = _ramp_data(tmp_path, [-0.05, 0.0, 0.1, 0.2, 0.3])
+    frame = gmid._parse_ramp(path, sweep)
+    assert len(frame) == 2 * 3
+    assert np.allclose(frame["cgg"], 1e-15)
+
+    # The last step's middle just reaches the top row
+    path, sweep = _ramp_data(tmp_path, [-0.05, 0.0, 0.1, 0.19, 0.2102])
+    assert len(gmid._parse_ramp(path, sweep)) == 2 * 3
+
+
+@pytest.mark.parametrize("ramp, message", [
+    ([-0.05, 0.1, 0.1, 0.2, 0.3], "does not rise"),
+    ([0.05, 0.1, 0.2, 0.3], "does not rise"),
+    ([-0.05, 0.0, 0.1, 0.19, 0.2098], "does not rise"),
+    ([-0.05], "1 rows, expected at least 3"),
+])
+def test_bad_ramp_fails(tmp_path, ramp, message):
+    path, sweep = _ramp_data(tmp_path, ramp)
+    with pytest.raises(gmid.GmidError, match=message):
+        gmid._parse_ramp(path, sweep)
+
+
+def test_missing_ramp_data_fails(tmp_path):
+    _, sweep = _ramp_data(tmp_path, [-0.05, 0.0, 0.1, 0.2, 0.3])
+    with pytest.raises(gmid.GmidError, match="wrote no data"):
+        gmid._parse_ramp(tmp_path / "none.txt", sweep)
+
+
+def test_rows_without_a_ramp_fail(tmp_path):
+    path, sweep = _ramp_data(tmp_path, [-0.05, 0.0, 0.1, 0.2, 0.3])
+    ramped = gmid._parse_ramp(path, sweep)
+    swept = ramped.drop(columns="cgg").assign(**{name: 1.0 for name in gmid.QUANTITIES
+                                                 if name != "cgg"})
+    assert len(gmid.merge(swept.copy(), ramped.copy())) == len(swept)
+    with pytest.raises(gmid.GmidError, match="no pfet row at L=0.5 um, VSB 0 V, VDS 0.9 V, "
+                                             "VGS 0.2 V"):
+        gmid.merge(swept, ramped.iloc[:-1].copy())
+
+
+@pytest.mark.parametrize("allowed, jobs, count, expected", [
+    ({0, 1}, None, 10, 2), ({0, 1, 2, 3, 4, 5, 6, 7}, None, 10, 8), ({3}, None, 10, 1),
+    ({0, 1}, 5, 10, 5), ({0, 1}, None, 1, 1),
+])
+def test_workers_follow_the_allowed_cpus(monkeypatch, allowed, jobs, count, expected):
+    monkeypatch.setattr(ngspice.os, "sched_getaffinity", lambda pid: allowed, raising=False)
+    assert ngspice.cpus() == len(allowed)
+    assert gmid.workers(count, jobs) == expected
 
 
 def test_wrong_kit_fails(tmp_path):
@@ -539,7 +684,7 @@ def test_failed_check_keeps_the_last_good_tables(tmp_path, monkeypatch, capsys):
 
     def spoiled(path, sweep):
         frame = original(path, sweep)
-        frame["cgd"] = 2 * frame["cgd"]
+        frame["cgd_kit"] = 2 * frame["cgd_kit"]
         return frame
     monkeypatch.setattr(gmid, "_parse_sweep", spoiled)
     assert cli.main(["gmid", "specs/ppf8.toml", "--jobs", "2"]) == 1
