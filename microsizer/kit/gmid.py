@@ -388,13 +388,19 @@ def _ngspice(deck, folder, data):
 def run_dc(process, temp, sweep, folder, kit="sky130A"):
     """The DC sweep of one condition, every figure but cgg."""
     path = _ngspice(sweep_deck(process, temp, sweep, kit), folder, "sweep.txt")
-    return _parse_sweep(path, sweep)
+    frame = _parse_sweep(path, sweep)
+
+    # The raw data runs to 55 MB a condition, the deck and log stay
+    path.unlink()
+    return frame
 
 
 def run_ramp(process, temp, sweep, folder, kit="sky130A"):
     """The gate ramp of one condition, cgg at every row."""
     path = _ngspice(ramp_deck(process, temp, sweep, kit), folder, "ramp.txt")
-    return _parse_ramp(path, sweep)
+    frame = _parse_ramp(path, sweep)
+    path.unlink()
+    return frame
 
 
 def run_sweep(process, temp, sweep, folder, kit="sky130A"):
