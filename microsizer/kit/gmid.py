@@ -35,8 +35,8 @@ DEFAULT_FOLDER = Path("build") / "gmid"
 
 # Terminal gm and gds are central differences over copies of each device
 # whose gate or drain sits one step off the grid. Half a millivolt keeps the
-# truncation error below 0.01 percent in weak inversion, and the currents
-# still differ in their sixth digit.
+# truncation error in weak inversion under 0.01 percent and stays well above
+# the resolution of the solved currents.
 STEP   = 0.5e-3
 COPIES = {"": (0, 0), "gu": (1, 0), "gl": (-1, 0), "du": (0, 1), "dl": (0, -1)}
 
