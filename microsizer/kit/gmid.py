@@ -3,8 +3,9 @@
 # -----------------------------------------------------------------------------
 
 import math
+import multiprocessing
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -44,7 +45,10 @@ COPIES = {"": (0, 0), "gu": (1, 0), "gl": (-1, 0), "du": (0, 1), "dl": (0, -1)}
 # makes each current the charge step over its time step, which is the chord
 # slope of the gate charge and belongs to the middle of the step. The ramp
 # starts below the grid so that the first row is read after the start-up
-# steps, and ends one step above it.
+# steps, and ends one step above it. The gate currents are femtoamperes,
+# far below the default current tolerance of 1 pA, so the tolerance is set
+# below them. At the default the solver stops early and cgg moves by up to
+# 0.8 percent with the other devices in the deck.
 RAMP_STEP  = 0.01
 RAMP_START = -0.05
 RAMP_RATE  = 1.0
@@ -241,7 +245,7 @@ def ramp_deck(process, temp, sweep, kit="sky130A"):
                               f"{DEVICES[device]} {shape}"]
                     saved.append(f"i(vq{label})")
     lines += ["",
-              ".option method=gear maxord=1",
+              ".option method=gear maxord=1 abstol=1e-20",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
@@ -359,6 +363,12 @@ def table_text(frame):
     return frame.to_csv(index=False, float_format="%.10g")
 
 
+def _write_tables(tables, frame):
+    """Tables of the corners that share one run, the rows formatted once."""
+    text = table_text(frame)
+    return [write_table(path, frame, header, text) for path, header in tables]
+
+
 def write_table(path, frame, header, text=None):
     """A table file, from the rows or from their text when corners share a run."""
     path = Path(path)
@@ -440,27 +450,32 @@ def build(corners, folder=DEFAULT_FOLDER, sweep=Sweep(), jobs=None, kit="sky130A
         return frame, time.monotonic() - started
 
     def write(key):
-        (swept, dc_seconds), (ramped, ramp_seconds) = done[(key, "sweep")], done[(key, "ramp")]
-        frame = merge(swept, ramped)
-        text = table_text(frame)
-        paths = []
+        frame = merge(done[(key, "sweep")][0], done[(key, "ramp")][0])
+        tables = []
         for name in conditions[key]:
             shared = [other for other in conditions[key] if other != name]
             note = f", run shared with {', '.join(shared)}" if shared else ""
-            header = table_header(name, key[0], key[1], sweep, kit, note)
-            paths.append(write_table(folder / f"{name}.csv", frame, header, text))
-        return key, paths, (dc_seconds, ramp_seconds)
+            tables.append((folder / f"{name}.csv",
+                           table_header(name, key[0], key[1], sweep, kit, note)))
+        return writers.submit(_write_tables, tables, frame)
 
-    # Tables are written while the runs of other conditions go on
+    # Formatting a table holds the interpreter for about 10 s, so the tables
+    # are written by their own processes while the runs of other conditions
+    # go on. Spawned processes are used because this one runs threads.
     runs = [(key, run) for key in conditions for run in ("sweep", "ramp")]
+    count = workers(len(runs), jobs)
     done, written = {}, {}
-    with ThreadPoolExecutor(max_workers=workers(len(runs), jobs)) as pool:
+    with ThreadPoolExecutor(max_workers=count) as pool, \
+            ProcessPoolExecutor(max_workers=min(count, len(conditions)),
+                                mp_context=multiprocessing.get_context("spawn")) as writers:
         futures = {pool.submit(one, job): job for job in runs}
         for future in as_completed(futures):
             key, run = futures[future]
             done[(key, run)] = future.result()
             if all((key, other) in done for other in ("sweep", "ramp")):
                 written[key] = write(key)
+        written = {key: (key, future.result(), (done[(key, "sweep")][1], done[(key, "ramp")][1]))
+                   for key, future in written.items()}
     return [written[key] for key in conditions]
 
 
