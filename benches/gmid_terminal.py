@@ -1,53 +1,105 @@
+#!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# gmid_terminal.py  Table figures against the terminals of one nfet
+# gmid_terminal.py  Table, kit and AC figures at the terminals
 # -----------------------------------------------------------------------------
-# Run from the repository root after `make gmid`: python3 benches/gmid_terminal.py
 
+import argparse
 import math
 import sys
-import tempfile
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
 from microsizer import ngspice  # noqa: E402
 from microsizer.kit import gmid  # noqa: E402
 
-HERTZ = 1e6
-POINTS = ((0.15, 0.9), (0.5, 0.8))
-VDS = 0.9
-NAMES = ("id", "gm", "cgg", "cgso", "cgdo", "cgbo")
+CORNERS = ("tt", "ss_hot", "ff_cold")
+LENGTHS = (0.15, 0.5)
+VDS     = 0.9
+BIASES  = {"moderate": gmid.CHECK_POINTS[0].vgs, "strong": gmid.CHECK_POINTS[1].vgs}
+HERTZ   = 1e6
+
+# Figure, its kit column, display unit and scale
+FIGURES = (("gm", "gm_kit", "mS", 1e3), ("gds", "gds_kit", "uS", 1e6),
+           ("cgg", "cgg_kit", "fF", 1e15))
 
 
-def deck(length, vgs):
-    lines = ["* nfet alone, operating point and AC run", gmid.models("tt", "sky130A"), ".temp 27",
-             f"vg g 0 {vgs:g} ac 1", f"vd d 0 {VDS:g}",
-             f"{gmid.instance('nfet', 0)} d g 0 0 {gmid.DEVICES['nfet']} "
-             f"{gmid.geometry(gmid.WIDTH, length)}",
-             ".control", "option numdgt=12", "op"]
-    lines += [f"let op_{name} = {gmid.parameter('nfet', 0, name)}" for name in NAMES]
-    lines += [f"print op_{name}" for name in NAMES]
-    lines += [f"ac lin 1 {HERTZ:g} {HERTZ:g}", "let ac_gm = -real(i(vd))",
-              f"let ac_cgg = abs(imag(i(vg)))/{2 * math.pi * HERTZ!r}",
-              "print ac_gm", "print ac_cgg", ".endc", ".end", ""]
+def points():
+    return [(device, length, bias, vgs[device]) for device in gmid.DEVICES
+            for length in LENGTHS for bias, vgs in BIASES.items()]
+
+
+def deck(table):
+    """Every point alone, one copy driven at the gate and one at the drain, 1 MHz AC."""
+    lines = [f"* terminal figures, process {table.process}, {table.temp:g} C",
+             gmid.models(table.process, "sky130A"), f".temp {table.temp:g}"]
+    control = [f"ac lin 1 {HERTZ:g} {HERTZ:g}"]
+    omega = repr(2 * math.pi * HERTZ)
+    for index, (device, length, _, vgs) in enumerate(points()):
+        polarity = gmid.sign(device)
+        shape = gmid.geometry(table.width, length)
+        for driven in ("g", "d"):
+            tag = f"{index}{driven}"
+            lines += [f"vg{tag} g{tag} 0 {polarity * vgs:g}{' ac 1' if driven == 'g' else ''}",
+                      f"vd{tag} d{tag} 0 {polarity * VDS:g}{' ac 1' if driven == 'd' else ''}",
+                      f"x{tag} d{tag} g{tag} 0 0 {gmid.DEVICES[device]} {shape}"]
+        control += [f"let p{index}_gm = -real(i(vd{index}g))",
+                    f"let p{index}_gds = -real(i(vd{index}d))",
+                    f"let p{index}_cgg = -imag(i(vg{index}g))/{omega}",
+                    *(f"print p{index}_{name}" for name in ("gm", "gds", "cgg"))]
+    lines += ["", ".control", "option numdgt=12", *control, ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def main():
-    table = gmid.load("tt")
-    print(f"nfet at tt, 27 C, VDS {VDS:g} V, W {gmid.WIDTH:g} um; table rows of build/gmid/tt.csv")
-    print(f"{'L um':>5s} {'VGS V':>6s} {'ID uA':>7s} {'gm table mS':>12s} {'gm AC mS':>9s} "
-          f"{'diff':>6s} {'cgg intrinsic fF':>17s} {'cgg table fF':>13s} {'cgg AC fF':>10s}")
-    with tempfile.TemporaryDirectory() as folder:
-        for index, (length, vgs) in enumerate(POINTS):
-            names = [f"op_{name}" for name in NAMES] + ["ac_gm", "ac_cgg"]
-            found = ngspice.run(deck(length, vgs), Path(folder) / str(index), names)
-            row = gmid.grid_row(table, "nfet", length, VDS, vgs)
-            print(f"{length:5g} {vgs:6g} {1e6 * row['id']:7.2f} {1e3 * row['gm']:12.4f} "
-                  f"{1e3 * found['ac_gm']:9.4f} {100 * (row['gm'] / found['ac_gm'] - 1):5.1f}% "
-                  f"{1e15 * found['op_cgg']:17.3f} {1e15 * row['cgg']:13.3f} "
-                  f"{1e15 * found['ac_cgg']:10.3f}")
+def difference(value, reference):
+    if not (math.isfinite(value) and math.isfinite(reference)) or reference == 0:
+        raise gmid.GmidError(f"{value!r} against {reference!r} cannot be compared")
+    return 100 * (value / reference - 1)
+
+
+def measure(table, folder):
+    """Rows of (point, stored row, AC figures) for one table."""
+    names = [f"p{index}_{name}" for index in range(len(points())) for name in ("gm", "gds", "cgg")]
+    try:
+        found = ngspice.run(deck(table), folder, names)
+    except ngspice.NgspiceError as error:
+        raise gmid.GmidError(str(error)) from None
+    rows = []
+    for index, (device, length, bias, vgs) in enumerate(points()):
+        stored = gmid.grid_row(table, device, length, VDS, vgs)
+        rows.append(((device, length, bias, vgs), stored,
+                     {name: found[f"p{index}_{name}"] for name in ("gm", "gds", "cgg")}))
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="table, kit and AC figures at the terminals")
+    parser.add_argument("--tables", default=str(ROOT / gmid.DEFAULT_FOLDER))
+    parser.add_argument("--scratch", default=str(ROOT / "build" / "gmid_terminal"))
+    arguments = parser.parse_args(argv)
+
+    measured = {corner: measure(gmid.load(corner, arguments.tables),
+                                Path(arguments.scratch) / corner) for corner in CORNERS}
+    print(f"VDS {VDS:g} V, VSB 0, W {gmid.WIDTH:g} um, AC at {HERTZ / 1e6:g} MHz; differences "
+          f"of the table and the kit from the AC run")
+    for figure, kit, unit, scale in FIGURES:
+        print(f"{figure} ({unit})")
+        print(f"  {'corner':8s} {'device':6s} {'L um':>5s} {'bias':8s} {'VGS V':>5s} "
+              f"{'ID uA':>8s} {'table':>9s} {'kit':>9s} {'AC':>9s} {'table %':>8s} {'kit %':>7s}")
+        for corner, rows in measured.items():
+            for (device, length, bias, vgs), stored, ac in rows:
+                print(f"  {corner:8s} {device:6s} {length:5g} {bias:8s} {vgs:5g} "
+                      f"{1e6 * stored['id']:8.2f} {scale * stored[figure]:9.4f} "
+                      f"{scale * stored[kit]:9.4f} {scale * ac[figure]:9.4f} "
+                      f"{difference(stored[figure], ac[figure]):8.3f} "
+                      f"{difference(stored[kit], ac[figure]):7.3f}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        sys.exit(main())
+    except gmid.GmidError as error:
+        print(f"gmid_terminal: {error}", file=sys.stderr)
+        sys.exit(1)

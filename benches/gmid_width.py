@@ -22,7 +22,7 @@ def main():
     with tempfile.TemporaryDirectory() as folder:
         for index, width in enumerate(WIDTHS):
             sweep = gmid.Sweep(lengths=LENGTHS, vgs=(0.9, 1.1, 0.2), vds=(VDS, VDS, 0.1),
-                               width=width)
+                               vsb=(0.0,), width=width)
             frame = gmid.run_sweep("tt", 27.0, sweep, Path(folder) / str(index))
             for device, vgs in VGS.items():
                 for length in LENGTHS:
