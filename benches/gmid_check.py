@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 from microsizer.kit import gmid  # noqa: E402
 
 LOCKED = ("tt", "ss_hot", "ff_cold")
+DC     = ("id", "gm", "gds")
 
 
 def corners(folder):
@@ -81,7 +82,19 @@ def report(results):
     lines.append("largest over every corner")
     for name, (corner, row) in overall(found).items():
         lines.append(f"  {name:9s} {100 * row[5]:.3f} % ({corner} {row[1]} {row[2]})")
+    corner, row = direct(results)
+    lines.append(f"  {' '.join(DC)} at every bias {100 * row[5]:.3f} % "
+                 f"({corner} {row[0]} {row[1]} {row[2]})")
     return lines, misses
+
+
+def direct(results):
+    """Corner and row of the largest error of the terminal DC figures."""
+    entries = [(corner, row) for corner, rows in results.items() for row in rows
+               if row[2] in DC]
+    if not entries:
+        raise gmid.GmidError(f"the check holds no {', '.join(DC)} rows")
+    return max(entries, key=lambda entry: entry[1][5])
 
 
 def main(argv=None):

@@ -84,6 +84,20 @@ def test_check_overall_in_both_orders(order):
     assert all(corner == "ss_hot" for corner, _ in found.values())
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_check_direct_figures_in_both_orders(order):
+    rows = {"tt": [_row("strong", "nfet", "gds", 0.0002), _row("strong", "pfet", "cgg", 0.004)],
+            "ss_hot": [_row("body", "pfet", "gm", 0.0005)]}
+    names = ("tt", "ss_hot")
+    corner, row = check_bench.direct({names[index]: rows[names[index]] for index in order})
+    assert (corner, row[1], row[2]) == ("ss_hot", "pfet", "gm")
+
+
+def test_check_without_direct_figures_fails():
+    with pytest.raises(gmid.GmidError, match="no id, gm, gds rows"):
+        check_bench.direct({"tt": [_row("strong", "pfet", "cgg", 0.004)]})
+
+
 def test_check_counts_a_miss_just_past_the_limit():
     rows = gmid.compare({"nfet": {"id": 1.0101, "gm": 1.0099}}, {"nfet": {"id": 1.0, "gm": 1.0}})
     results = {"tt": [(point.name, *row) for point in gmid.CHECK_POINTS for row in rows]}
