@@ -79,8 +79,9 @@ def main(argv=None):
     parser.add_argument("--scratch", default=str(ROOT / "build" / "gmid_terminal"))
     arguments = parser.parse_args(argv)
 
-    measured = {corner: measure(gmid.load(corner, arguments.tables),
-                                Path(arguments.scratch) / corner) for corner in CORNERS}
+    tables = {corner: gmid.load(corner, arguments.tables) for corner in CORNERS}
+    measured = {corner: measure(table, Path(arguments.scratch) / corner)
+                for corner, table in tables.items()}
     print(f"VDS {VDS:g} V, VSB 0, W {gmid.WIDTH:g} um, AC at {HERTZ / 1e6:g} MHz; differences "
           f"of the table and the kit from the AC run")
     for figure, kit, unit, scale in FIGURES:
@@ -94,6 +95,17 @@ def main(argv=None):
                       f"{scale * stored[kit]:9.4f} {scale * ac[figure]:9.4f} "
                       f"{difference(stored[figure], ac[figure]):8.3f} "
                       f"{difference(stored[kit], ac[figure]):7.3f}")
+
+    # Rows where a terminal figure is not positive
+    print("rows of gm or gds not above zero, of every length, VSB and VDS")
+    for corner, table in tables.items():
+        for device in gmid.DEVICES:
+            rows = table.frame[table.frame["device"] == device]
+            for name in ("gm", "gds"):
+                found = rows[rows[name] <= 0]
+                where = (f", VGS up to {found['vgs'].max():g} V, VDS from {found['vds'].min():g} V"
+                         if len(found) else "")
+                print(f"  {corner:8s} {device} {name:3s} {len(found):6d} of {len(rows)}{where}")
     return 0
 
 
