@@ -106,6 +106,19 @@ def main(argv=None):
                 where = (f", VGS up to {found['vgs'].max():g} V, VDS from {found['vds'].min():g} V"
                          if len(found) else "")
                 print(f"  {corner:8s} {device} {name:3s} {len(found):6d} of {len(rows)}{where}")
+
+    # Falling branches of gm/ID that reach such a row
+    print("falling gm/ID branches that hold a gm not above zero")
+    for corner, table in tables.items():
+        for device in gmid.DEVICES:
+            count, reached = 0, 0
+            for length in sorted(set(table.frame["length"])):
+                for vsb in sorted(set(table.frame["vsb"])):
+                    rows = gmid.curve(table, device, length, vsb)
+                    for _, block in rows.groupby("vds"):
+                        count += 1
+                        reached += bool((gmid.falling_branch(block)["gm"] <= 0).any())
+            print(f"  {corner:8s} {device} {reached} of {count}")
     return 0
 
 
