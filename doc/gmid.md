@@ -4,11 +4,20 @@
 
 The tables hold the kit's two 1.8 V devices, sky130_fd_pr__nfet_01v8 and
 sky130_fd_pr__pfet_01v8, as the sizing reads them, with gm/ID and the figures that go with it at
-every point of a fixed bias grid. One ngspice deck holds both devices at every length and sweeps
-VGS inside VDS in a single DC analysis. Body and source are tied to ground, so the tables do not
-hold the body effect of a device whose source sits above its body, such as the input pair of an
-error amplifier. The pfet gate and drain are driven at the negatives of the nfet's, so both
-devices see the same bias magnitudes, and the pfet rows give VSG and VSD.
+every point of a fixed bias grid. The grid has a body-bias axis, with the body below the source
+of the nfet and above the source of the pfet. Sources sit at ground, and the pfet gate, drain
+and body are driven at the negatives of the nfet's, so both devices see the same bias
+magnitudes and the pfet rows give VSG, VSD and VBS.
+
+Each process and temperature is swept by two decks, and each deck reads the kit models once and
+holds every device, length and body bias. One circuit evaluates every device at every point of
+every analysis, so the DC sweep and the gate ramp are kept in separate decks.
+
+- The sweep deck runs one DC analysis of VGS inside VDS. It holds five copies of each device,
+  length and body bias, one on the grid and four with the gate or the drain 0.5 mV above or
+  below it (280 instances).
+- The ramp deck runs one transient analysis of a gate ramp. It holds one copy of each device,
+  length, body bias and VDS (1,008 instances).
 
 The sweep is listed in the table below.
 
@@ -20,20 +29,22 @@ The sweep is listed in the table below.
 | diffusions | 0.29 um long, so AD = AS = 1.45 um2 and PD = PS = 10.58 um |
 | VGS (VSG) | 0 to 1.8 V by 10 mV, 181 points |
 | VDS (VSD) | 0.1 to 1.8 V by 0.1 V, 18 points |
-| rows per table | 45,612 (2 devices, 7 lengths, 18 VDS, 181 VGS) |
+| VSB (VBS of the pfet) | 0, 0.2, 0.4, 0.6 V |
+| rows per table | 182,448 (2 devices, 7 lengths, 4 VSB, 18 VDS, 181 VGS) |
 
 ## 2 Corners
 
 A table is written for each corner and crossing of the block specification (specs/ppf8.toml).
 The devices see only the process and the temperature. Supply and the resistor and capacitor
 corners do not change the transistor models, so corners that share process and temperature share
-one ngspice run and get one table each, whose first line names the corners it shares the run
-with. Seven tables come from five runs, which run in parallel with up to one worker per core
-(`--jobs` sets the count).
+one pair of runs and get one table each, whose first line names the corners it shares the runs
+with. Seven tables come from five conditions, each with a sweep run and a ramp run. The ten runs
+go in parallel with up to one worker per CPU that the process may use (its affinity), and
+`--jobs` sets the count.
 
-The corners and their runs are listed in the table below.
+The corners and their conditions are listed in the table below.
 
-| Corner | Kind | Process | Temperature (C) | VDD (V) | Passives | Run |
+| Corner | Kind | Process | Temperature (C) | VDD (V) | Passives | Condition |
 |---|---|---|---|---|---|---|
 | tt | locked corner | tt | 27 | 1.8 | typ | tt 27 C |
 | ss_hot | locked corner | ss | 125 | 1.62 | high | ss 125 C |
@@ -56,16 +67,10 @@ names the generator and the model files, for example
 # written by microsizer gmid from sky130A continuous models, parameters_fet_tt.spice and corners/tt.spice
 ```
 
-and ends with ", run shared with ..." where another corner shares the run. Comment lines follow
+and ends with ", run shared with ..." where another corner shares the runs. Comment lines follow
 with the keys corner, process, temp, width, models and units, then one CSV header line and the
 rows. The tables are written to build/gmid.staged first and take the place of build/gmid only
-when every one has passed the check of section 6, so a failed run leaves the last good tables.
-
-The reader refuses a file that is not UTF-8 text, whose first line does not name the generator,
-whose header lacks or repeats a key or gives a temperature or width that is not a finite number,
-whose columns differ, or which holds a value that is not a finite number. It also refuses a
-length, current, gm, gds or cgg that is not positive, and a device and length that does not fill
-the same VGS by VDS grid as the rest. The message names the file line.
+when every one has passed the check of section 7, so a failed run leaves the last good tables.
 
 The columns are listed in the table below. Biases are magnitudes for both devices.
 
@@ -73,95 +78,296 @@ The columns are listed in the table below. Biases are magnitudes for both device
 |---|---|---|
 | device | | nfet or pfet |
 | length | um | drawn length |
+| vsb | V | VSB, or VBS of the pfet |
 | vds | V | VDS, or VSD of the pfet |
 | vgs | V | VGS, or VSG of the pfet |
-| id | A | drain current magnitude |
-| gm | S | transconductance, kit device parameter |
-| gds | S | output conductance, kit device parameter |
-| vth | V | threshold voltage magnitude |
-| cgg | F | gate capacitance, intrinsic and overlaps |
-| cgs | F | gate to source capacitance, intrinsic and overlap |
-| cgd | F | gate to drain capacitance, intrinsic and overlap |
+| id | A | drain terminal current |
+| gm | S | terminal transconductance, dID/dVGS |
+| gds | S | terminal output conductance, dID/dVDS |
+| cgg | F | terminal gate capacitance, from the gate ramp |
+| vth | V | threshold voltage magnitude, kit device parameter |
+| gm_kit | S | transconductance, kit device parameter |
+| gds_kit | S | output conductance, kit device parameter |
+| gmb_kit | S | body transconductance, kit device parameter |
+| cgg_kit | F | gate capacitance, kit device parameter with overlaps |
+| cgs_kit | F | gate to source capacitance, kit device parameter with overlap |
+| cgd_kit | F | gate to drain capacitance, kit device parameter with overlap |
 
-## 4 Capacitances
+The reader refuses a file that is not UTF-8 text, whose first line does not name the generator,
+whose header lacks or repeats a key or gives a temperature or width that is not a finite number,
+whose columns differ, or which holds a value that is not a finite number. It also refuses a
+length, current, cgg or cgg_kit that is not positive, a negative VSB, a device, length and VSB
+that does not fill the same VGS by VDS grid as the rest, and a device and length whose VSB values
+differ from the rest. The message names the file line. Terminal gm may be negative (section 4),
+so gm and gds are not required to be positive.
 
-The kit's device parameters cgg, cgs and cgd are derivatives of the intrinsic gate charge, so
-cgs (dQg/dVs) comes out negative in inversion, and the overlap capacitances cgso, cgdo and cgbo
-are reported apart. The table negates cgs and cgd and adds the overlaps (cgg + cgso + cgdo +
-cgbo, -cgs + cgso, -cgd + cgdo), which gives the capacitances that a gate drive sees. Without
-the overlaps, cgg of an nfet of L 0.15 um at VGS = VDS = 0.9 V reads 3.91 fF against 6.31 fF
-from the gate current of an AC run at 1 MHz, and fT would read 61 percent high. The table's cgg
-at that bias is 6.38 fF, 1.0 percent above the AC run. These figures come from the run of
-section 9.
+The figures of this datasheet that come from the tables were taken on the seven tables in
+build/gmid, written by the command above, which printed GMID CHECK PASS. Their run folders
+(build/gmid/run) hold the decks of that build. The sweep deck equals that of commit a648665. The
+ramp deck is an earlier one, with Gear integration of order 2 and a ramp that ends at 1.8 V, so
+the cgg column, and the fT and Cgg/W taken from it, is not exactly what commit a648665 writes.
+The benches and plots were run on commit 1dadf57, whose microsizer package is that of commit
+a648665.
 
-## 5 Reader
+## 4 Terminal figures
 
-The reader in microsizer.kit.gmid loads one table per corner and returns the rows of one device
-and length with the sizing figures added: gm/ID, ID/W, gm/gds, fT = gm / (2 pi cgg) and the
-capacitances per um of width. Lookups interpolate linearly in VGS along a row of constant VDS
-and then linearly in VDS between the two grid rows that bracket the request. A bias outside the
-table fails.
+The table's id, gm, gds and cgg are figures at the device terminals. The kit's device parameters
+are taken at the internal source and drain nodes, behind the diffusion resistance, so they are
+kept beside them as the *_kit columns.
+
+- id is the current of a 0 V source in series with the drain.
+- gm and gds are central differences of id over the copies of the sweep deck whose gate or drain
+  sits 0.5 mV above and below the grid. That step keeps the truncation error below 0.01 percent
+  in weak inversion while the currents still differ in their sixth digit.
+- cgg is the gate current of a ramp of 1 V/s, in steps of 10 mV with backward Euler (Gear
+  order 1). Each current is then the change of gate charge over its step divided by the step, the
+  chord slope of the charge, and it is read at the middle of the step. The ramp starts 50 mV below
+  the grid, so that the first row is read after the start-up steps, and ends 10 mV above it.
+
+The kit reports its intrinsic capacitances as charge derivatives (cgs = dQg/dVs, negative in
+inversion) and the overlap capacitances cgso, cgdo and cgbo apart. The kit columns negate cgs
+and cgd and add the overlaps (cgg + cgso + cgdo + cgbo, -cgs + cgso, -cgd + cgdo), which gives
+the capacitances that a gate drive sees. The tables have no terminal cgs or cgd.
+
+The figures at VDS 0.9 V and VSB 0 are listed in the table below, at the moderate and strong
+biases of the check (section 7), with the kit's figures and the table's cgg set against the gate and drain currents of a
+separate AC run at 1 MHz. They come from `python3 benches/gmid_terminal.py` on commit 1dadf57.
+The pfet rows give VSG. The table's gm and gds equal those of the AC run within 0.001 percent at
+every row, and the kit's gm and gds lie above them by nearly the same fraction.
+
+| Corner | Device | L (um) | VGS (V) | ID (uA) | gm (mS) | gds (uS) | cgg (fF) | gm_kit, gds_kit above AC | cgg_kit above AC | cgg against AC |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | nfet | 0.15 | 0.8 | 89.77 | 1.0592 | 50.98 | 6.127 | 1.75 % | 0.60 % | 0.005 % |
+| tt | nfet | 0.15 | 1.2 | 868.41 | 2.3014 | 214.61 | 6.540 | 4.16 % | 1.50 % | 0.001 % |
+| tt | nfet | 0.5 | 0.8 | 44.69 | 0.4425 | 4.106 | 15.870 | 0.71 % | 0.45 % | 0.006 % |
+| tt | nfet | 0.5 | 1.2 | 363.51 | 1.0613 | 30.15 | 17.012 | 1.77 % | 1.15 % | 0.001 % |
+| tt | pfet | 0.15 | 1.1 | 143.75 | 0.6346 | 79.79 | 5.546 | 4.11 % | 2.04 % | 0.002 % |
+| tt | pfet | 0.15 | 1.2 | 212.85 | 0.7435 | 100.58 | 5.579 | 4.89 % | 2.44 % | 0.001 % |
+| tt | pfet | 0.5 | 1.1 | 7.79 | 0.0885 | 0.753 | 13.348 | 0.50 % | 0.34 % | 0.010 % |
+| tt | pfet | 0.5 | 1.2 | 19.99 | 0.1552 | 1.705 | 14.310 | 0.87 % | 0.61 % | 0.007 % |
+| ss_hot | nfet | 0.15 | 0.8 | 79.65 | 0.8399 | 26.98 | 6.006 | 1.36 % | 0.50 % | 0.003 % |
+| ss_hot | nfet | 0.15 | 1.2 | 712.41 | 1.8533 | 134.90 | 6.412 | 3.28 % | 1.25 % | -0.060 % |
+| ss_hot | nfet | 0.5 | 0.8 | 46.66 | 0.3746 | 3.678 | 15.528 | 0.60 % | 0.38 % | 0.004 % |
+| ss_hot | nfet | 0.5 | 1.2 | 285.64 | 0.7647 | 25.72 | 16.779 | 1.29 % | 0.83 % | -0.070 % |
+| ss_hot | pfet | 0.15 | 1.1 | 183.63 | 0.6126 | 65.60 | 5.455 | 3.93 % | 1.99 % | -0.047 % |
+| ss_hot | pfet | 0.15 | 1.2 | 248.74 | 0.6867 | 83.40 | 5.493 | 4.51 % | 2.26 % | -0.060 % |
+| ss_hot | pfet | 0.5 | 1.1 | 23.26 | 0.1446 | 1.853 | 13.840 | 0.83 % | 0.57 % | -0.272 % |
+| ss_hot | pfet | 0.5 | 1.2 | 40.01 | 0.1896 | 3.188 | 14.419 | 1.09 % | 0.77 % | -0.261 % |
+| ff_cold | nfet | 0.15 | 0.8 | 177.03 | 1.9289 | 157.30 | 6.268 | 3.41 % | 1.09 % | 0.006 % |
+| ff_cold | nfet | 0.15 | 1.2 | 1205.52 | 2.7569 | 545.70 | 6.649 | 5.82 % | 1.76 % | 0.001 % |
+| ff_cold | nfet | 0.5 | 0.8 | 42.90 | 0.5176 | 4.823 | 16.239 | 0.83 % | 0.52 % | 0.008 % |
+| ff_cold | nfet | 0.5 | 1.2 | 457.61 | 1.3948 | 36.90 | 17.176 | 2.32 % | 1.50 % | 0.000 % |
+| ff_cold | pfet | 0.15 | 1.1 | 133.30 | 0.6817 | 118.08 | 5.645 | 4.65 % | 2.28 % | 0.002 % |
+| ff_cold | pfet | 0.15 | 1.2 | 208.41 | 0.8156 | 146.09 | 5.662 | 5.63 % | 2.77 % | 0.001 % |
+| ff_cold | pfet | 0.5 | 1.1 | 1.78 | 0.0350 | 0.244 | 12.564 | 0.19 % | 0.13 % | 0.018 % |
+| ff_cold | pfet | 0.5 | 1.2 | 8.95 | 0.1132 | 0.955 | 14.126 | 0.63 % | 0.44 % | 0.014 % |
+
+The kit's gm and gds therefore lie 0.19 to 5.82 percent above the terminals, most for the short
+devices in strong inversion, and its cgg lies 0.13 to 2.77 percent above. fT taken from the kit's
+gm and cgg would read up to 4 percent high. The sizing reads the terminal figures, and the
+kit's remain available (section 6). The cgg errors at ss_hot come from the gate ramp and are
+discussed in section 7.
+
+Terminal gm is not above zero in some rows of the off state, where leakage such as gate-induced
+drain leakage outgrows the channel current. The same run counts 5,431 such pfet rows at tt (VSG
+up to 0.43 V), 430 pfet rows at ss_hot (VSG up to 0.2 V), and 1,437 nfet and 12,839 pfet rows at
+ff_cold (VGS up to 0.15 V and 0.59 V), of 91,224 rows per device. Terminal gds is positive in
+every row of the three tables, and none of their 3,024 falling branches of gm/ID (section 6)
+reaches a row of negative gm.
+
+## 5 Body effect
+
+The threshold rises with VSB, and the current at a fixed gate bias falls. The thresholds at VDS
+0.9 V are listed in the table below, taken at VGS 0.8 V (VSG 1.1 V for the pfet). They come from `python3 benches/gmid_body.py` on commit 1dadf57.
+
+| Corner | Device | L (um) | vth at VSB 0 (V) | 0.2 V | 0.4 V | 0.6 V |
+|---|---|---|---|---|---|---|
+| tt | nfet | 0.15 | 0.708 | 0.744 | 0.774 | 0.799 |
+| tt | nfet | 0.5 | 0.628 | 0.673 | 0.713 | 0.750 |
+| tt | pfet | 0.15 | 0.698 | 0.740 | 0.772 | 0.798 |
+| tt | pfet | 0.5 | 0.982 | 1.031 | 1.076 | 1.117 |
+| ss_hot | nfet | 0.15 | 0.640 | 0.681 | 0.717 | 0.747 |
+| ss_hot | nfet | 0.5 | 0.555 | 0.602 | 0.644 | 0.684 |
+| ss_hot | pfet | 0.15 | 0.573 | 0.623 | 0.665 | 0.701 |
+| ss_hot | pfet | 0.5 | 0.834 | 0.887 | 0.935 | 0.980 |
+| ff_cold | nfet | 0.15 | 0.740 | 0.774 | 0.801 | 0.821 |
+| ff_cold | nfet | 0.5 | 0.673 | 0.716 | 0.754 | 0.789 |
+| ff_cold | pfet | 0.15 | 0.752 | 0.787 | 0.812 | 0.831 |
+| ff_cold | pfet | 0.5 | 1.079 | 1.126 | 1.168 | 1.206 |
+
+At VSB 0.4 V the threshold lies 60 to 101 mV above its value at VSB 0, and more at L 0.5 um than
+at 0.15 um. The current per width at that bias and at 1.2 V is listed in the table below, from
+the same run, with its ratio to the current at VSB 0.
+
+| Corner | Device | L (um) | VGS (V) | ID/W at VSB 0 (uA/um) | ratio at 0.2 V | 0.4 V | 0.6 V |
+|---|---|---|---|---|---|---|---|
+| tt | nfet | 0.15 | 0.8 | 17.954 | 0.689 | 0.478 | 0.336 |
+| tt | nfet | 0.15 | 1.2 | 173.683 | 0.924 | 0.861 | 0.808 |
+| tt | nfet | 0.5 | 0.8 | 8.938 | 0.645 | 0.395 | 0.231 |
+| tt | nfet | 0.5 | 1.2 | 72.701 | 0.886 | 0.785 | 0.696 |
+| tt | pfet | 0.15 | 1.1 | 28.751 | 0.867 | 0.763 | 0.682 |
+| tt | pfet | 0.15 | 1.2 | 42.570 | 0.898 | 0.817 | 0.754 |
+| tt | pfet | 0.5 | 1.1 | 1.558 | 0.543 | 0.279 | 0.140 |
+| tt | pfet | 0.5 | 1.2 | 3.999 | 0.665 | 0.423 | 0.257 |
+| ss_hot | nfet | 0.15 | 0.8 | 15.929 | 0.690 | 0.479 | 0.337 |
+| ss_hot | nfet | 0.15 | 1.2 | 142.483 | 0.914 | 0.840 | 0.776 |
+| ss_hot | nfet | 0.5 | 0.8 | 9.331 | 0.705 | 0.481 | 0.316 |
+| ss_hot | nfet | 0.5 | 1.2 | 57.127 | 0.890 | 0.794 | 0.708 |
+| ss_hot | pfet | 0.15 | 1.1 | 36.726 | 0.879 | 0.778 | 0.693 |
+| ss_hot | pfet | 0.15 | 1.2 | 49.748 | 0.901 | 0.818 | 0.748 |
+| ss_hot | pfet | 0.5 | 1.1 | 4.652 | 0.707 | 0.486 | 0.323 |
+| ss_hot | pfet | 0.5 | 1.2 | 8.003 | 0.770 | 0.584 | 0.435 |
+| ff_cold | nfet | 0.15 | 0.8 | 35.407 | 0.702 | 0.489 | 0.360 |
+| ff_cold | nfet | 0.15 | 1.2 | 241.105 | 0.937 | 0.885 | 0.847 |
+| ff_cold | nfet | 0.5 | 0.8 | 8.580 | 0.582 | 0.315 | 0.160 |
+| ff_cold | nfet | 0.5 | 1.2 | 91.523 | 0.884 | 0.782 | 0.692 |
+| ff_cold | pfet | 0.15 | 1.1 | 26.659 | 0.871 | 0.778 | 0.711 |
+| ff_cold | pfet | 0.15 | 1.2 | 41.682 | 0.906 | 0.837 | 0.787 |
+| ff_cold | pfet | 0.5 | 1.1 | 0.356 | 0.373 | 0.144 | 0.060 |
+| ff_cold | pfet | 0.5 | 1.2 | 1.790 | 0.519 | 0.247 | 0.110 |
+
+At a fixed gm/ID the shift goes mostly into the gate bias. The gate bias and current per width
+at gm/ID 15 /V, VDS 0.9 V and tt are listed in the table below, from the same run.
+
+| Device | L (um) | Figure | VSB 0 | 0.2 V | 0.4 V | 0.6 V |
+|---|---|---|---|---|---|---|
+| nfet | 0.15 | VGS (V) | 0.738 | 0.773 | 0.802 | 0.826 |
+| nfet | 0.15 | ID/W (uA/um) | 7.808 | 8.395 | 8.824 | 9.171 |
+| nfet | 0.5 | VGS (V) | 0.710 | 0.752 | 0.790 | 0.826 |
+| nfet | 0.5 | ID/W (uA/um) | 2.945 | 3.015 | 3.067 | 3.120 |
+| pfet | 0.15 | VSG (V) | 0.677 | 0.741 | 0.786 | 0.820 |
+| pfet | 0.15 | ID/W (uA/um) | 0.652 | 0.917 | 1.121 | 1.293 |
+| pfet | 0.5 | VSG (V) | 1.018 | 1.073 | 1.121 | 1.164 |
+| pfet | 0.5 | ID/W (uA/um) | 0.531 | 0.570 | 0.598 | 0.620 |
+
+The error amplifier's input pair sits on a tail, and the constant-gm reference has a resistor in
+the source of one device, so both see VSB of about 0.1 to 0.5 V. They must be sized from the rows
+at that VSB (`gmid.curve(table, device, length, vsb=...)`), because the tables do not
+interpolate in VSB, and a VSB between two stored values is bracketed by reading both.
+
+- Input pair. At the same gm/ID the pair needs 64 to 109 mV more gate bias at VSB 0.4 V than at
+  VSB 0 (tt), which comes off the input common-mode range and the tail's headroom. Its width at
+  a given current changes less, by 4 percent for the nfet of L 0.5 um and by 13 percent for the
+  pfet of 0.5 um and the nfet of 0.15 um. The short pfet moves by 72 percent, because gm/ID
+  15 /V lies in its hump at VSB 0 (section 10).
+- Constant-gm reference. The device with the source resistor runs at a threshold 34 to 53 mV
+  higher at VSB 0.2 V and 60 to 101 mV higher at 0.4 V than its partner with the source at
+  ground. That difference subtracts from the gate-voltage difference that sets the current in the
+  resistor, so a reference sized at VSB 0 carries less current than intended and its gm is no
+  longer set by the resistor alone.
+
+## 6 Reader
+
+The reader in microsizer.kit.gmid loads one table per corner and returns the rows of one device,
+length and VSB with the sizing figures added: gm/ID, ID/W, gm/gds, fT = gm / (2 pi cgg) and the
+capacitances per um of width. By default gm, gds and cgg are the terminal figures of section 4,
+and `figures="kit"` takes them from the kit columns instead, at the same terminal current. VSB
+must be a stored value, and any other fails with a message that lists the stored ones. Lookups
+interpolate linearly in VGS along a row of constant VDS and then linearly in VDS between the two
+grid rows that bracket the request. A bias outside the table fails.
 
 A lookup by gm/ID uses only the last falling branch of gm/ID at each VDS. It is found by walking
 back from the highest VGS and ends where gm/ID dips more than 1 percent below the greatest value
 passed so far. Below that branch, gm/ID is not single-valued (section 10), and a request above
 the top of the branch fails rather than return a point below it. Smaller dips are passed over,
 and where one leaves two crossings on the branch, the lookup takes the one nearer strong
-inversion.
+inversion. The branch ends before the rows of negative terminal gm (section 4).
 
-Worst and best take only the figures that the sizing wants large (gm/ID, ID/W, gm/gds and fT),
-because for a capacitance or a threshold the least value is not the worst. The reader's calls are
-listed in the table below.
+The figures are vgs, vth, gm_id, id_w, gm_gds, ft, cgg_w, cgs_kit_w and cgd_kit_w. Worst and
+best take only the figures that the sizing wants large (gm/ID, ID/W, gm/gds and fT), because for
+a capacitance or a threshold the least value is not the worst. The reader's calls are listed in
+the table below.
 
 | Call | Returns |
 |---|---|
 | `gmid.load(corner, folder)` | the table of one corner, checked on reading |
-| `gmid.curve(table, device, length)` | rows of one device and length with the sizing figures |
+| `gmid.curve(table, device, length, vsb=0.0, figures="terminal")` | rows of one device, length and VSB with the sizing figures |
 | `gmid.at_vgs(rows, vgs, vds)` | figures at a gate and drain bias |
 | `gmid.at_gm_id(rows, gm_id, vds)` | figures where gm/ID takes a value on the falling branch |
-| `gmid.worst(tables, device, length, vds, figure, gm_id=...)` | corner and value of the least figure (`vgs=...` also accepted) |
-| `gmid.best(tables, device, length, vds, figure, gm_id=...)` | corner and value of the greatest figure |
+| `gmid.across(tables, device, length, vds, figure, gm_id=..., vsb=0.0, figures="terminal")` | one figure of every table, by corner (`vgs=...` also accepted) |
+| `gmid.worst(tables, device, length, vds, figure, gm_id=..., vsb=0.0, figures="terminal")` | corner and value of the least figure (`vgs=...` also accepted) |
+| `gmid.best(tables, device, length, vds, figure, gm_id=..., vsb=0.0, figures="terminal")` | corner and value of the greatest figure |
 | `gmid.extreme(gmid.across(...), "least")` | the least or greatest of any figure, for example a capacitance |
+| `gmid.grid_row(table, device, length, vds, vgs, vsb=0.0)` | the stored row at one bias, never interpolated |
 | `gmidplot.write(tables, folder, lengths, vds)` | the plots of section 8 |
 
-## 6 Check
+## 7 Check
 
-After the tables are written, the same command checks one stored row of each device in every
-table against a separate run. The separate deck holds each device alone with the table's
-geometry at L 0.5 um, VDS 0.9 V, and VGS 0.8 V (nfet) or VSG 1.1 V (pfet), in moderate
-inversion for both. Three copies of each device are driven at the gate, the drain and the source
-in an AC run at 1 MHz, and the gate current of each copy gives cgg, cgd and cgs at the
-terminals. The table's id, gm, gds, vth, cgg, cgs and cgd must match the operating point within
-1 percent, and its cgg, cgs and cgd must match the gate currents within 2 percent. That is 20
-figures per corner. The gate currents are the independent part of the check, because the table
-and the operating point share the mapping of section 4, and they catch a lost overlap or a
-flipped sign by far more than 2 percent. A miss prints both values, and the command ends with
-GMID CHECK FAIL and exit code 1.
+After the tables are written, the same command checks stored rows of each device in every table
+against a separate deck at the three biases listed in the table below (`gmid.CHECK_POINTS`).
 
-The check holds the table against the kit parameters that it was built from, so it does not see
-the terminal transconductance of section 9. The unit tests also hold the table's fT at the check
-bias against the short-circuit current gain of an AC run at 100 MHz, extrapolated at -20 dB per
-decade, within 1 percent for both devices.
+| Bias | L (um) | VDS (V) | VGS nfet (V) | VSG pfet (V) | VSB (V) |
+|---|---|---|---|---|---|
+| moderate | 0.5 | 0.9 | 0.8 | 1.1 | 0 |
+| strong | 0.15 | 0.9 | 1.2 | 1.2 | 0 |
+| body | 0.5 | 0.9 | 0.8 | 1.1 | 0.4 |
 
-The largest error per corner is listed in the table below, from
-`python3 -m microsizer.cli gmid specs/ppf8.toml` on commit f72fd95 with ngspice-45, which
-printed 20 of 20 within for every corner and GMID CHECK PASS. In every corner the largest error
-is a gate current, and the margin is thinnest at ff and 125 C.
+The separate deck holds each device alone at each bias, with the table's geometry, in an
+operating point and an AC run at 1 MHz. Three copies of each device are driven at the gate, the
+drain and the source. The tolerances are as follows.
 
-| Corner | Largest error | Figure |
-|---|---|---|
-| tt | 0.639 % | nfet cgs_ac |
-| ss_hot | 0.796 % | pfet cgs_ac |
-| ff_cold | 0.748 % | nfet cgs_ac |
-| ss_cold_low | 0.536 % | nfet cgs_ac |
-| ff_hot_low | 0.941 % | pfet cgs_ac |
-| ss_low_passives | 0.536 % | nfet cgs_ac |
-| ff_high_passives | 0.941 % | pfet cgs_ac |
+- id, gm and gds must lie within 1 percent of the operating point's drain current and of the
+  drain currents of the AC run with gate and drain driven.
+- cgg must lie within 2 percent of the gate current of the AC run.
+- vth and the kit columns must lie within 1 percent of the operating point's device parameters.
+- At the moderate bias, cgs_kit and cgd_kit must also lie within 2 percent of the gate currents
+  with source and drain driven (cgs_ac, cgd_ac). The kit's pair lies a fraction of a percent off
+  the terminals in moderate inversion, so it is held there only.
 
-## 7 Sizing figures
+That is 26 figures at the moderate bias and 22 at each of the others, 70 per corner. A miss
+prints both values, and the command ends with GMID CHECK FAIL and exit code 1. The unit tests
+also hold fT at the moderate bias against the short-circuit current gain of an AC run at
+100 MHz, extrapolated at -20 dB per decade, within 1 percent for both devices.
 
-A few figures at tt and VDS 0.9 V are listed in the table below. They come from the command
-below, run on the tables of section 6 (commit f72fd95). The last column gives the top of the
+The largest errors are listed in the table below, from `python3 benches/gmid_check.py` on commit
+1dadf57. The bench loads every table of build/gmid, runs the check of each corner in
+build/gmid_check and printed 70 of 70 within for every corner and GMID CHECK PASS. The terminal
+id, gm and gds lie within 0.002 percent of the AC run at every bias and corner.
+
+| Corner | Within | Moderate | Strong | Body |
+|---|---|---|---|---|
+| tt | 70 of 70 | 0.639 % (nfet cgs_ac) | 0.001 % (pfet cgg) | 0.012 % (pfet cgg) |
+| ss_hot | 70 of 70 | 0.796 % (pfet cgs_ac) | 0.060 % (pfet cgg) | 0.440 % (pfet cgg) |
+| ff_cold | 70 of 70 | 0.748 % (nfet cgs_ac) | 0.001 % (pfet cgg) | 0.016 % (nfet cgg) |
+| ss_cold_low | 70 of 70 | 0.536 % (nfet cgs_ac) | 0.003 % (pfet cgg) | 0.019 % (nfet cgg) |
+| ss_low_passives | 70 of 70 | 0.536 % (nfet cgs_ac) | 0.003 % (pfet cgg) | 0.019 % (nfet cgg) |
+| ff_hot_low | 70 of 70 | 0.941 % (pfet cgs_ac) | 0.054 % (nfet cgg) | 0.553 % (pfet cgg) |
+| ff_high_passives | 70 of 70 | 0.941 % (pfet cgs_ac) | 0.054 % (nfet cgg) | 0.553 % (pfet cgg) |
+| every corner | | 0.941 % (ff_high_passives pfet cgs_ac) | 0.060 % (ss_hot pfet cgg) | 0.553 % (ff_high_passives pfet cgg) |
+
+The cgg of the gate ramp depends on the other instances in the same deck. The gate current at
+1 V/s is some 10 fA, far below the current tolerance of the Newton iteration, so the point at
+which the iteration stops, and with it the gate charge, depends on the rest of the circuit. This
+is why the body bias at 125 C shows the largest cgg errors of the check, while the DC figures are
+unaffected. The effect was measured with `python3 benches/gmid_ramp.py` on commit 1dadf57, on
+ramp decks of commit a648665 that hold the pfet of the body bias (L 0.5 um, VSB 0.4 V, VSD
+0.9 V) at one VSB and VSD, and it is not confined to 125 C. The cgg at VSG 1.1 V against the AC
+gate current is listed in the table below.
+
+| Condition | With its own nfet only | Beside a pfet of L 0.15 um | Beside it, reltol 1e-6 |
+|---|---|---|---|
+| tt 27 C | -0.0067 % | -0.8212 % | -0.0067 % |
+| ss 125 C | -0.0036 % | -0.4238 % | -0.0036 % |
+
+The same run sets the tables' cgg against the AC gate current at 840 rows per locked corner
+(every length and VSB, VDS 0.1, 0.9 and 1.8 V, VGS 0.2 to 1.8 V by 0.4 V). The largest errors
+are listed in the table below. Every one lies well inside the 2 percent tolerance.
+
+| Corner | Device | Largest error | At L, VSB, VDS, VGS | Rows beyond 0.1 % |
+|---|---|---|---|---|
+| tt | nfet | -0.126 % | 2 um, 0.4 V, 0.9 V, 1.8 V | 4 of 420 |
+| tt | pfet | -0.604 % | 2 um, 0.6 V, 0.1 V, 1.4 V | 58 of 420 |
+| ss_hot | nfet | -0.141 % | 2 um, 0.4 V, 0.9 V, 1.8 V | 5 of 420 |
+| ss_hot | pfet | -0.358 % | 2 um, 0.6 V, 0.1 V, 1.4 V | 53 of 420 |
+| ff_cold | nfet | -0.117 % | 2 um, 0.2 V, 0.9 V, 1.8 V | 4 of 420 |
+| ff_cold | pfet | -0.061 % | 2 um, 0.6 V, 0.1 V, 1.0 V | 0 of 420 |
+
+## 8 Sizing figures
+
+### 8.1 Figures at tt
+
+A few figures at tt and VDS 0.9 V, with the terminal figures, are listed in the table below.
+They come from the command below, run on commit 1dadf57. The last column gives the top of the
 falling branch, above which a lookup by gm/ID fails.
 
 ```
@@ -182,29 +388,29 @@ EOF
 
 | Device | L (um) | gm/ID (1/V) | VGS (V) | ID/W (uA/um) | fT (GHz) | gm/gds | Branch top (1/V at V) |
 |---|---|---|---|---|---|---|---|
-| nfet | 0.15 | 10 | 0.842 | 28.33 | 35.96 | 19.6 | 24.4 at 0.00 |
-| nfet | 0.15 | 15 | 0.741 | 8.14 | 16.23 | 22.0 | |
-| nfet | 0.18 | 10 | 0.862 | 26.11 | 28.78 | 36.7 | 24.7 at 0.00 |
-| nfet | 0.18 | 15 | 0.776 | 9.11 | 15.55 | 41.3 | |
-| nfet | 0.5 | 10 | 0.799 | 8.89 | 4.44 | 108.0 | 27.0 at 0.00 |
-| nfet | 0.5 | 15 | 0.710 | 2.98 | 2.36 | 130.4 | |
-| pfet | 0.15 | 10 | 0.841 | 5.19 | 7.82 | 8.7 | 15.3 at 0.63 |
-| pfet | 0.15 | 15 | 0.681 | 0.69 | 1.74 | 8.7 | |
-| pfet | 0.18 | 10 | 0.961 | 5.27 | 7.05 | 20.3 | 15.6 at 0.75 |
-| pfet | 0.18 | 15 | 0.812 | 0.82 | 1.84 | 21.3 | |
-| pfet | 0.5 | 10 | 1.135 | 2.25 | 1.30 | 108.3 | 30.5 at 0.00 |
-| pfet | 0.5 | 15 | 1.019 | 0.54 | 0.53 | 135.4 | |
+| nfet | 0.15 | 10 | 0.837 | 26.98 | 34.56 | 19.7 | 24.3 at 0.24 |
+| nfet | 0.15 | 15 | 0.738 | 7.81 | 15.63 | 22.1 | |
+| nfet | 0.18 | 10 | 0.858 | 25.09 | 27.91 | 37.1 | 24.6 at 0.27 |
+| nfet | 0.18 | 15 | 0.773 | 8.75 | 15.02 | 41.3 | |
+| nfet | 0.5 | 10 | 0.798 | 8.76 | 4.39 | 108.4 | 26.8 at 0.25 |
+| nfet | 0.5 | 15 | 0.710 | 2.95 | 2.33 | 130.5 | |
+| pfet | 0.15 | 10 | 0.836 | 4.96 | 7.55 | 8.7 | 15.3 at 0.63 |
+| pfet | 0.15 | 15 | 0.677 | 0.65 | 1.66 | 8.7 | |
+| pfet | 0.18 | 10 | 0.957 | 5.06 | 6.83 | 20.4 | 15.5 at 0.75 |
+| pfet | 0.18 | 15 | 0.810 | 0.78 | 1.78 | 21.3 | |
+| pfet | 0.5 | 10 | 1.133 | 2.21 | 1.28 | 108.7 | 29.0 at 0.51 |
+| pfet | 0.5 | 15 | 1.018 | 0.53 | 0.52 | 135.5 | |
 
-The pfet figures give VSG. The fT column uses the table's gm, which lies above the terminal gm
-(section 9).
+The pfet figures give VSG. The branch of the nfet starts near VGS 0.25 V, below which gm/ID of
+the drain terminal current falls again.
 
-## 8 Plots
+### 8.2 Plots
 
-The plots below show ID/W and fT against gm/ID at VDS 0.9 V for L 0.15, 0.5 and 1 um at tt,
-ss_hot and ff_cold, on the falling branch of section 5. Where a pfet curve runs nearly vertical,
-gm/ID stays almost constant over a decade of current. At tt and L 0.5 and 1 um this is a plateau
-near 17 /V, and at ss_hot and L 0.15 um a dip of 0.68 percent near 11.9 /V that the branch passes
-over (section 10). The axes stop at 10 pA/um and 100 kHz,
+The plots below show ID/W and fT against gm/ID at VDS 0.9 V and VSB 0 for L 0.15, 0.5 and 1 um
+at tt, ss_hot and ff_cold, with the terminal figures, on the falling branch of section 6. Where a
+pfet curve runs nearly vertical, gm/ID stays almost constant over a decade of current. At tt and
+L 0.5 and 1 um this is a plateau near 17 /V, and at ss_hot and L 0.15 um a dip of 0.60 percent
+near 11.8 /V that the branch passes over (section 10). The axes stop at 10 pA/um and 100 kHz,
 because weak inversion holds gm/ID nearly flat over many decades of current. Each file carries
 the text "written by microsizer gmid --plot from build/gmid tables" in its PNG Description field.
 
@@ -212,61 +418,99 @@ the text "written by microsizer gmid --plot from build/gmid tables" in its PNG D
 
 ![gm/ID of pfet_01v8](gmid_pfet.png)
 
-The plots were drawn on commit f72fd95, with the tables of section 6, by
+The plots were drawn by gmidplot.write from the locked corners' tables on commit 1dadf57, with
 
 ```
-python3 -m microsizer.cli gmid specs/ppf8.toml --plot doc
+python3 -c "from microsizer.kit import gmid, gmidplot; gmidplot.write([gmid.load(corner) for corner in ('tt', 'ss_hot', 'ff_cold')], 'doc')"
 ```
 
-## 9 Terminal transconductance
+`python3 -m microsizer.cli gmid specs/ppf8.toml --plot doc` draws the same plots after a build.
 
-The kit's gm is taken at the internal source and drain nodes, behind the diffusion resistance,
-so it lies above the transconductance seen at the terminals. The sizing must allow for the
-difference, which is largest for a short device at high current.
+## 9 Corner order near threshold
 
-The figures are listed in the table below, for an nfet at tt, 27 C and VDS 0.9 V. Terminal gm
-is the real part of the drain current of an AC run at 1 MHz per volt of gate drive, and the
-table columns are the stored rows of build/gmid/tt.csv at the same bias. They come from
-`python3 benches/gmid_terminal.py` on commit f72fd95.
+The slowest corner is not the same at every gate bias. Near threshold the cold corner's higher
+threshold outweighs the hot corner's lower mobility, so ff_cold can carry the least current and
+ss_hot the most. The drain current of one 5 um finger at VDS 0.9 V and VSB 0 is listed in the
+table below, from `python3 benches/gmid_corners.py` on commit 1dadf57. The pfet rows give VSG.
 
-| L (um) | VGS (V) | ID (uA) | gm, table (mS) | gm, terminals (mS) | Difference | cgg, intrinsic (fF) | cgg, table (fF) | cgg, AC (fF) |
-|---|---|---|---|---|---|---|---|---|
-| 0.15 | 0.9 | 232.22 | 1.7885 | 1.7376 | 2.9 % | 3.912 | 6.375 | 6.309 |
-| 0.5 | 0.8 | 44.69 | 0.4456 | 0.4425 | 0.7 % | 13.477 | 15.941 | 15.869 |
+| Device | L (um) | VGS (V) | ss_hot (uA) | tt (uA) | ff_cold (uA) | Slowest |
+|---|---|---|---|---|---|---|
+| nfet | 0.15 | 0.6 | 5.554 | 3.178 | 3.807 | tt |
+| nfet | 0.15 | 0.8 | 79.65 | 89.77 | 177.0 | ss_hot |
+| nfet | 0.15 | 1.0 | 351.0 | 425.4 | 662.9 | ss_hot |
+| nfet | 0.15 | 1.2 | 712.4 | 868.4 | 1206 | ss_hot |
+| nfet | 0.15 | 1.4 | 1085 | 1335 | 1762 | ss_hot |
+| nfet | 0.15 | 1.6 | 1459 | 1803 | 2325 | ss_hot |
+| nfet | 0.15 | 1.8 | 1829 | 2258 | 2887 | ss_hot |
+| nfet | 0.5 | 0.6 | 4.343 | 1.968 | 0.8574 | ff_cold |
+| nfet | 0.5 | 0.8 | 46.66 | 44.69 | 42.90 | ff_cold |
+| nfet | 0.5 | 1.0 | 147.3 | 173.8 | 207.4 | ss_hot |
+| nfet | 0.5 | 1.2 | 285.6 | 363.5 | 457.6 | ss_hot |
+| nfet | 0.5 | 1.4 | 450.0 | 592.0 | 755.1 | ss_hot |
+| nfet | 0.5 | 1.6 | 630.5 | 842.1 | 1075 | ss_hot |
+| nfet | 0.5 | 1.8 | 816.0 | 1100 | 1402 | ss_hot |
+| pfet | 0.15 | 0.6 | 7.542 | 1.001 | 0.1895 | ff_cold |
+| pfet | 0.15 | 0.8 | 44.01 | 16.83 | 8.082 | ff_cold |
+| pfet | 0.15 | 1.0 | 126.8 | 86.69 | 73.07 | ff_cold |
+| pfet | 0.15 | 1.2 | 248.7 | 212.8 | 208.4 | ff_cold |
+| pfet | 0.15 | 1.4 | 396.7 | 377.8 | 391.2 | tt |
+| pfet | 0.15 | 1.6 | 556.0 | 562.5 | 597.7 | ss_hot |
+| pfet | 0.15 | 1.8 | 711.2 | 748.4 | 806.4 | ss_hot |
+| pfet | 0.5 | 0.6 | 0.05648 | 0.0007504 | 0.000005297 | ff_cold |
+| pfet | 0.5 | 0.8 | 1.205 | 0.06493 | 0.00289 | ff_cold |
+| pfet | 0.5 | 1.0 | 11.26 | 1.999 | 0.2146 | ff_cold |
+| pfet | 0.5 | 1.2 | 40.01 | 19.99 | 8.951 | ff_cold |
+| pfet | 0.5 | 1.4 | 85.69 | 63.02 | 48.18 | ff_cold |
+| pfet | 0.5 | 1.6 | 144.1 | 126.5 | 116.3 | ff_cold |
+| pfet | 0.5 | 1.8 | 210.5 | 205.4 | 207.1 | tt |
 
-The intrinsic cgg is the kit's device parameter without the overlaps, the figure of section 4.
+The gate voltages where the slowest corner changes are listed in the table below, from the same
+run, on the full 10 mV grid and linear between grid points, with the thresholds at a gate bias
+of 1.2 V.
+
+| Device | L (um) | vth ss_hot, tt, ff_cold (V) | Slowest corner by gate bias |
+|---|---|---|---|
+| nfet | 0.15 | 0.642, 0.710, 0.743 | tt below 0.735 V, ss_hot above |
+| nfet | 0.5 | 0.556, 0.629, 0.674 | ff_cold below 0.823 V, ss_hot above |
+| pfet | 0.15 | 0.574, 0.700, 0.753 | ff_cold below 1.257 V, tt to 1.553 V, ss_hot above |
+| pfet | 0.5 | 0.834, 0.982, 1.079 | ff_cold below 1.776 V, tt above |
+
+The pfet of L 0.5 um at VSG 1.2 V carries 40.01 uA at ss_hot, 19.99 uA at tt and 8.95 uA at
+ff_cold, and ss_hot is never its slowest corner between 0.6 and 1.8 V. The buffer sizing must
+therefore take the least current over the corners at each device's own bias (`gmid.worst` by
+id_w), and must not assume ss_hot.
 
 ## 10 Hump of the pfet
 
 gm/ID of the pfet does not fall steadily with VSG at every length and corner. At tt and VSD
-0.9 V, gm/ID of the 0.15 um pfet falls to 14.19 /V at VSG 0.41 V, rises again to 15.34 /V at
-0.63 V and only then falls for good. The falling branch of section 5 starts at the top of that
-second rise, so a lookup by gm/ID above it fails although the device reaches higher gm/ID at
-lower VSG. At ff_cold every length shows the hump, and the branch tops out between 19.62 and
-22.33 /V.
+0.9 V, terminal gm/ID of the 0.15 um pfet falls to 14.19 /V at VSG 0.41 V, rises again to
+15.32 /V at 0.63 V and only then falls for good. The falling branch of section 6 starts at the
+top of that second rise, so a lookup by gm/ID above it fails although the device reaches higher
+gm/ID at lower VSG. At ff_cold every length shows the hump, and the branch tops out between 19.58
+and 22.32 /V.
 
-The pfets whose dip exceeds 1 percent at VSD 0.9 V are listed in the table below, from
-`python3 benches/gmid_hump.py` on commit 35a93ff.
+The pfets whose dip exceeds 1 percent at VSD 0.9 V and VSB 0 are listed in the table below, from
+`python3 benches/gmid_hump.py` on commit 1dadf57.
 
 | Corner | L (um) | Dip (1/V at VSG) | Branch top (1/V at VSG) | Highest gm/ID below (1/V) |
 |---|---|---|---|---|
-| tt | 0.15 | 14.19 at 0.41 V | 15.34 at 0.63 V | 25.13 |
-| tt | 0.18 | 14.96 at 0.60 V | 15.56 at 0.75 V | 28.41 |
-| ff_cold | 0.15 | 17.50 at 0.41 V | 19.62 at 0.70 V | 31.07 |
-| ff_cold | 0.18 | 18.46 at 0.63 V | 19.85 at 0.85 V | 36.52 |
-| ff_cold | 0.25 | 19.34 at 0.84 V | 19.82 at 0.95 V | 37.39 |
-| ff_cold | 0.35 | 20.09 at 0.90 V | 20.79 at 1.01 V | 38.40 |
-| ff_cold | 0.5 | 20.77 at 0.92 V | 21.65 at 1.03 V | 39.28 |
-| ff_cold | 1 | 20.74 at 0.97 V | 21.40 at 1.06 V | 38.71 |
-| ff_cold | 2 | 21.20 at 0.96 V | 22.33 at 1.08 V | 40.79 |
+| tt | 0.15 | 14.19 at 0.41 V | 15.32 at 0.63 V | 24.56 |
+| tt | 0.18 | 14.96 at 0.60 V | 15.54 at 0.75 V | 26.52 |
+| ff_cold | 0.15 | 17.49 at 0.41 V | 19.58 at 0.70 V | 23.90 |
+| ff_cold | 0.18 | 18.45 at 0.63 V | 19.82 at 0.85 V | 29.25 |
+| ff_cold | 0.25 | 19.34 at 0.84 V | 19.79 at 0.94 V | 34.12 |
+| ff_cold | 0.35 | 20.09 at 0.90 V | 20.78 at 1.01 V | 34.86 |
+| ff_cold | 0.5 | 20.77 at 0.92 V | 21.64 at 1.03 V | 35.35 |
+| ff_cold | 1 | 20.74 at 0.97 V | 21.40 at 1.06 V | 34.72 |
+| ff_cold | 2 | 21.20 at 0.96 V | 22.32 at 1.08 V | 33.12 |
 
-The same run prints the two smaller dips that the branch passes over, 0.68 percent at ss_hot and
-L 0.15 um (11.798 /V against 11.879 /V) and 0.43 percent at tt and L 2 um (17.532 /V against
-17.607 /V).
+The same run prints the two smaller dips that the branch passes over, 0.60 percent at ss_hot and
+L 0.15 um (11.792 /V against 11.864 /V) and 0.42 percent at tt and L 2 um (17.531 /V against
+17.605 /V).
 
 A worst or best by gm/ID of the pfet over the three locked corners is therefore bounded by the
-lowest branch top, 15.34 /V (tt) at L 0.15 um and 15.56 /V (tt) at L 0.18 um. For every other
-length the bound lies between 19.82 and 22.33 /V (ff_cold).
+lowest branch top, 15.32 /V (tt) at L 0.15 um and 15.54 /V (tt) at L 0.18 um. For every other
+length the bound lies between 19.79 /V (ff_cold, L 0.25 um) and 21.08 /V (ss_hot, L 0.5 um).
 
 ## 11 Finger width
 
@@ -275,8 +519,9 @@ that width, because the kit's models are binned in width and carry narrow-width 
 buffers must therefore be drawn in fingers of the table's width, or the tables built again at
 their own (gmid.Sweep takes the width).
 
-The figures at tt, 27 C and VDS 0.9 V are listed in the table below, from
-`python3 benches/gmid_width.py` on commit 35a93ff. The ratio is ID/W against the 5 um finger.
+The figures at tt, 27 C, VDS 0.9 V and VSB 0 are listed in the table below, from
+`python3 benches/gmid_width.py` on commit 1dadf57, which runs its own sweep and ramp at each
+width. The ratio is ID/W against the 5 um finger.
 
 | Device | L (um) | VGS (V) | ID/W at W 1 um | at 2 um | at 10 um |
 |---|---|---|---|---|---|
@@ -285,7 +530,7 @@ The figures at tt, 27 C and VDS 0.9 V are listed in the table below, from
 | pfet | 0.18 | 1.1 | 1.226 | 1.103 | 0.983 |
 | pfet | 0.5 | 1.1 | 1.687 | 1.250 | 0.908 |
 
-Cgg/W changes by less than 6 percent over the same widths.
+Cgg/W lies within 5.5 percent of the 5 um finger's at every width listed.
 
 ## 12 Build cost
 
