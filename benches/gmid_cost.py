@@ -31,11 +31,11 @@ OLD_MODULE = "microsizer/kit/gmid.py"
 KEYS       = list(gmid.KEYS)
 TOLERANCE  = 1e-6
 
-# The gate ramp's time steps follow every instance in the deck, so its cgg
-# moves with the deck's contents (0.42 percent for a pfet at 125 C when a
-# 0.15 um pfet was added, under 0.01 percent at tt). It gets its own limit.
-LIMITS = {name: TOLERANCE for name in gmid.QUANTITIES}
-LIMITS["cgg"] = 1e-3
+# gm, gds and cgg are differences of solved currents and charges over a
+# millivolt, or ten for the ramp, so the solver's last digits, which follow
+# the size of the deck, weigh a hundred times more in them
+DIFFERENCES = ("gm", "gds", "cgg")
+LIMITS = {name: 1e-4 if name in DIFFERENCES else TOLERANCE for name in gmid.QUANTITIES}
 
 # Terminal gm crosses zero in the off state at high VDS, where the
 # gate-induced drain leakage takes over. Rows whose magnitudes both lie below
@@ -354,7 +354,7 @@ def main():
         print(f"GMID COST FAIL: {'; '.join(problems)}")
         return 1
     print(f"GMID COST PASS: per-point tables equal the one-condition table within "
-          f"{TOLERANCE:g}, cgg within {LIMITS['cgg']:g}")
+          f"{TOLERANCE:g}, {', '.join(DIFFERENCES)} within {LIMITS['cgg']:g}")
     return 0
 
 

@@ -76,8 +76,9 @@ def test_just_within_each_limit_passes(case, name):
 
 
 def test_limits_of_the_bench():
-    assert bench.LIMITS["cgg"] == 1e-3
-    assert all(bench.LIMITS[name] == 1e-6 for name in gmid.QUANTITIES if name != "cgg")
+    assert all(bench.LIMITS[name] == 1e-4 for name in ("gm", "gds", "cgg"))
+    assert all(bench.LIMITS[name] == 1e-6 for name in gmid.QUANTITIES
+               if name not in ("gm", "gds", "cgg"))
 
 
 def test_sign_flip_is_relative_to_the_larger_magnitude(case):
