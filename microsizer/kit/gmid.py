@@ -46,9 +46,10 @@ COPIES = {"": (0, 0), "gu": (1, 0), "gl": (-1, 0), "du": (0, 1), "dl": (0, -1)}
 # slope of the gate charge and belongs to the middle of the step. The ramp
 # starts below the grid so that the first row is read after the start-up
 # steps, and ends one step above it. The gate currents are femtoamperes,
-# far below the default current tolerance of 1 pA, so the tolerance is set
-# below them. At the default the solver stops early and cgg moves by up to
-# 0.8 percent with the other devices in the deck.
+# far below the default current tolerance of 1 pA, and each is a charge
+# step of a few tenths of a percent, so both tolerances are tightened. At
+# the defaults the solver stops early and cgg moves by up to 0.8 percent
+# with the other devices in the deck.
 RAMP_STEP  = 0.01
 RAMP_START = -0.05
 RAMP_RATE  = 1.0
@@ -245,7 +246,7 @@ def ramp_deck(process, temp, sweep, kit="sky130A"):
                               f"{DEVICES[device]} {shape}"]
                     saved.append(f"i(vq{label})")
     lines += ["",
-              ".option method=gear maxord=1 abstol=1e-20",
+              ".option method=gear maxord=1 reltol=1e-5 abstol=1e-20",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
