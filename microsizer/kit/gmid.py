@@ -182,9 +182,11 @@ def sweep_deck(process, temp, sweep, kit="sky130A"):
     # Gate and drain nodes one step off the grid
     for copy, (gate, drain) in COPIES.items():
         if gate:
-            lines += [f"vg{copy} g{copy} g {gate * STEP:g}", f"vgp{copy} gp{copy} gp {-gate * STEP:g}"]
+            lines += [f"vg{copy} g{copy} g {gate * STEP:g}",
+                      f"vgp{copy} gp{copy} gp {-gate * STEP:g}"]
         if drain:
-            lines += [f"vd{copy} d{copy} d {drain * STEP:g}", f"vdp{copy} dp{copy} dp {-drain * STEP:g}"]
+            lines += [f"vd{copy} d{copy} d {drain * STEP:g}",
+                      f"vdp{copy} dp{copy} dp {-drain * STEP:g}"]
 
     saved = ["v(g)", "v(d)"]
     for index, length in enumerate(sweep.lengths):
@@ -293,8 +295,10 @@ def _parse_sweep(path, sweep):
     for index, length in enumerate(sweep.lengths):
         for body, vsb in enumerate(sweep.vsb):
             for device in DEVICES:
-                current = {copy: -sign(device) * raw[f"i(vm{copy_label(device, index, body, copy)})"]
-                           .to_numpy(dtype=float) for copy in COPIES}
+                current = {}
+                for copy in COPIES:
+                    meter = f"i(vm{copy_label(device, index, body, copy)})"
+                    current[copy] = -sign(device) * raw[meter].to_numpy(dtype=float)
                 label = copy_label(device, index, body, "")
                 value = {name: raw[f"@m.x{label}.m{DEVICES[device]}[{name}]"].to_numpy(dtype=float)
                          for name in PARAMETERS}

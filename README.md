@@ -94,7 +94,7 @@ section 1, on 2 cores.
 | schematic | build/netlist/ppf8_filter.spice, the LVS reference | 2 s |
 | layout | build/layout/ppf8_filter.mag and .gds | 17 s |
 | predict | build/ppf8/predict.json, the nodal model at every corner and tone | 2 s |
-| gmid | build/gmid/CORNER.csv, gm/ID tables of nfet_01v8 and pfet_01v8 at every corner and crossing, each checked at one bias against a separate ngspice run (`--jobs`, `--plot FOLDER` for the plots) | 27 s |
+| gmid | build/gmid/CORNER.csv, gm/ID tables of nfet_01v8 and pfet_01v8 at every corner and crossing, with a body-bias axis and the figures seen at the terminals, each checked at three biases against a separate ngspice run (`--jobs`, by default the CPUs that the process may use, `--plot FOLDER` for the plots) | GMID_TIME |
 | symmetry | nothing, checks that every arm of every stage holds the same devices (`--netlist` for another netlist) | 2 s a netlist |
 | capacitance | nothing, checks the spread of the extracted capacitance within each class of filter nets (`--netlist`, by default the netlist of `signoff extract`) | 2 s |
 | extracted | nothing, compares the nodal model with the extracted wiring against the phase bench of the last sign-off run (`--netlist`, `--values`) | 2 s |
