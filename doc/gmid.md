@@ -534,29 +534,52 @@ Cgg/W lies within 5.5 percent of the 5 um finger's at every width listed.
 
 ## 12 Build cost
 
-The build runs one ngspice process per process and temperature, and every process sweeps both
-devices at every length. The alternative, one process per length and VDS, was measured against
-it by `python3 benches/gmid_cost.py specs/ppf8.toml` on commit 06b885f, on a machine of 8 cores
-with ngspice-45 and OMP_NUM_THREADS=1. The script times every corner and crossing with one
-worker per core (a), tt alone with one worker (b), and tt as 126 processes (7 lengths by 18 VDS,
-same VGS grid) with one worker and with one worker per core (c).
+Each process and temperature runs one sweep deck and one ramp deck, and each deck reads the kit
+models once. `python3 benches/gmid_cost.py specs/ppf8.toml` measured this build on commit
+e2ba9df (OMP_NUM_THREADS=1, ngspice-45, 8 allowed CPUs, one worker per CPU for the parallel
+runs). In the same run it timed the tables of commit e7b8702
+(one deck per process and temperature, VSB 0 only and the kit's figures, the set before the
+body-bias axis), loaded from that commit's module, and the per-point build of the new sweep for
+tt, one sweep deck and one ramp deck per length, VSB and VDS.
 
-The wall times are listed in the table below, with the ratio to tt alone.
+The wall times are listed in the table below.
 
-| Run | Processes | Workers | Wall time (s) | Ratio |
-|---|---|---|---|---|
-| a, every corner and crossing | 5 | 5 | 5.48 | 3.91 |
-| b, tt alone | 1 | 1 | 1.40 | 1.00 |
-| c, tt per point, serial | 126 | 1 | 22.32 | 15.93 |
-| c, tt per point, one worker per core | 126 | 8 | 4.55 | 3.25 |
+| Run | Processes | Workers | Wall time (s) | Against the old set | Against the new set |
+|---|---|---|---|---|---|
+| old set, every corner and crossing | 5 | 5 | 14.93 | 1.00 | 0.19 |
+| new set, every corner and crossing | 10 | 8 | 77.38 | 5.18 | 1.00 |
+| new set, tt alone | 2 | 1 | 73.48 | 4.92 | 0.95 |
+| new set, tt alone | 2 | 2 | 50.21 | 3.36 | 0.65 |
+| new set, tt per point | 1008 | 1 | 494.50 | 33.13 | 6.39 |
+| new set, tt per point | 1008 | 8 | 76.12 | 5.10 | 0.98 |
 
-One model load per corner is thus 16 times faster than the per-point build run serially, and
-still 3.3 times faster than the per-point build spread over every core. Both per-point tables
-hold the same 45,612 rows as the tt table of run b, and the largest relative difference over all
-rows was 1.85e-9 (gds, nfet L 0.15 um, VDS 0.4 V, VGS 1.74 V), against the script's limit of
-1e-6.
+The new set holds four times the rows of the old one, with five copies of each device in the
+sweep and a transient ramp beside it, and costs 5.2 times as much on 8 CPUs. Built per point,
+the tt table takes 6.7 times as long on one worker as its two decks in series, and on 8 workers
+it still takes 1.5 times as long as the two decks run side by side on 2. The old set took 5.48 s
+on 8 cores in the run of commit 06b885f. The model loads of this run were slower (0.46 s with
+the tool's header and 10.40 s with the `.lib tt` section of the combined library, against 0.19
+and 2.90 s then), so the old set is compared within this run only.
 
-The tool's model header includes the kit's continuous model files directly. In the same run, a
-model load with one operating point took 0.19 s with that header and 2.90 s with the `.lib tt`
-section of the combined library, and both gave 232.22 uA for an nfet of L 0.15 um at VGS = VDS =
-0.9 V. With the combined library, each of the 126 per-point processes would pay the longer load.
+Formatting a table of 182,448 rows holds the Python interpreter for about 10 s, so the tables
+are written by spawned processes while the runs of other conditions go on. In the old set the
+seven tables were written one after the other.
+
+The per-point tables were compared row by row with the tt table of the two decks in series. The
+largest relative differences are listed in the table below. Rows whose two values both lie below
+1e-6 of the column's largest magnitude are left out, because terminal gm crosses zero in the off
+state.
+
+| Figure | Largest difference | Limit | At |
+|---|---|---|---|
+| id | 1.6e-8 | 1e-6 | nfet L 1 um, VSB 0.4 V, VDS 1.8 V, VGS 0.43 V |
+| gm | 2.0e-5 | 1e-4 | nfet L 2 um, VSB 0.6 V, VDS 1.8 V, VGS 0.37 V |
+| gds | 1.3e-5 | 1e-4 | nfet L 0.15 um, VSB 0.2 V, VDS 1.8 V, VGS 0.34 V |
+| cgg | 2.0e-4 | 1e-4 | pfet L 2 um, VSB 0.4 V, VDS 0.3 V, VGS 0.82 V |
+| vth and the kit columns | 1.5e-9 | 1e-6 | |
+
+The bench therefore ended with GMID COST FAIL on cgg, and the miss stands. The central
+differences and the ramp are differences of solved currents and charges over 1 and 10 mV, so the
+solver's last digits, which follow the size of the deck, weigh more in them. The cgg of both
+builds lies within the ramp's own agreement with the AC runs (section 4), but the limit of 1e-4
+was set before the run and is not raised after it.
