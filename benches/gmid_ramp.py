@@ -5,6 +5,7 @@
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -18,17 +19,20 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 HERTZ   = 1e6
 
 # Rows of the survey
-SURVEY_VDS = (0.1, 0.9, 1.8)
-SURVEY_VGS = (0.2, 0.6, 1.0, 1.4, 1.8)
+SURVEY_VDS   = (0.1, 0.9, 1.8)
+SURVEY_VGS   = (0.2, 0.6, 1.0, 1.4, 1.8)
+SURVEY_LIMIT = 1e-3
 
-# Ramp decks around the body check bias of the pfet, with and without a
-# shorter pfet beside it, and with the Newton tolerance tightened
+# Ramp decks around the body check bias of the pfet: the tool's deck alone,
+# beside a shorter pfet, and beside it with the current tolerance at the
+# default of 1 pA
 BODY       = gmid.CHECK_POINTS[2]
 NEIGHBOUR  = 0.15
 CONDITIONS = (("tt", 27.0), ("ss", 125.0))
-DECKS      = (("alone", (BODY.length,), ""),
-              ("beside L 0.15", (NEIGHBOUR, BODY.length), ""),
-              ("beside L 0.15, reltol 1e-6", (NEIGHBOUR, BODY.length), ".option reltol=1e-6"))
+DECKS      = (("tool's deck alone", (BODY.length,), True),
+              ("beside a pfet of L 0.15", (NEIGHBOUR, BODY.length), True),
+              ("beside it, abstol 1 pA", (NEIGHBOUR, BODY.length), False))
+ABSTOL     = re.compile(r"^(\.option\b.*?) abstol=\S+(.*)$", re.MULTILINE)
 
 
 def rows(table):
@@ -87,6 +91,23 @@ def errors(stored, separate):
     return found
 
 
+def beyond(found, limit=SURVEY_LIMIT):
+    """Count of errors whose magnitude exceeds the limit."""
+    for value in found:
+        if not math.isfinite(value):
+            raise gmid.GmidError(f"error {value!r} is not a number")
+    return sum(1 for value in found if abs(value) > limit)
+
+
+def default_tolerance(deck):
+    """The ramp deck with its abstol option removed, so ngspice takes its default."""
+    found = ABSTOL.findall(deck)
+    if len(found) != 1:
+        raise gmid.GmidError(f"the ramp deck sets abstol on {len(found)} option lines, "
+                             f"expected 1")
+    return ABSTOL.sub(r"\1\2", deck)
+
+
 def largest(points, found):
     """Point and error of the largest magnitude, the first of equals."""
     if not found or len(points) != len(found):
@@ -109,11 +130,11 @@ def survey(tables, scratch):
             local = [index for index, point in enumerate(points) if point[0] == device]
             point, error = largest([points[index] for index in local],
                                    [found[index] for index in local])
-            over = sum(1 for index in local if abs(found[index]) > 1e-3)
+            over = beyond([found[index] for index in local])
             _, length, vsb, vds, vgs = point
             print(f"  {corner:8s} {device}  largest {100 * error:+.3f} % at L {length:g} um, "
                   f"VSB {vsb:g} V, VDS {vds:g} V, VGS {vgs:g} V; {over} of {len(local)} "
-                  f"rows beyond 0.1 %")
+                  f"rows beyond {100 * SURVEY_LIMIT:g} %")
 
 
 def neighbours(scratch):
@@ -123,11 +144,11 @@ def neighbours(scratch):
     for process, temp in CONDITIONS:
         reference = gmid.reference(process, temp, gmid.WIDTH,
                                    Path(scratch) / "reference" / process)[BODY.name]["pfet"]
-        for label, lengths, option in DECKS:
+        for index, (label, lengths, tool) in enumerate(DECKS):
             sweep = gmid.Sweep(lengths=lengths, vds=(BODY.vds, BODY.vds, 0.1), vsb=(BODY.vsb,))
-            deck = gmid.ramp_deck(process, temp, sweep).replace(
-                ".control", f"{option}\n.control", 1)
-            folder = Path(scratch) / "decks" / f"{process}_{len(lengths)}_{bool(option)}"
+            deck = gmid.ramp_deck(process, temp, sweep)
+            deck = deck if tool else default_tolerance(deck)
+            folder = Path(scratch) / "decks" / f"{process}_{index}"
             try:
                 ngspice.run(deck, folder)
             except ngspice.NgspiceError as error:

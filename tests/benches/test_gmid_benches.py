@@ -236,3 +236,34 @@ def test_ramp_needs_stored_rows():
     table = gmid.read_table(CASE)
     with pytest.raises(gmid.GmidError, match="no row at"):
         ramp_bench.stored_cgg(table, [("nfet", 0.15, 0.0, 0.9, 0.81)])
+
+
+@pytest.mark.parametrize("found, count", [([1.0001e-3, 0.9999e-3], 1),
+                                          ([-1.0001e-3, -0.9999e-3], 1),
+                                          ([1e-3, -1e-3], 0)])
+def test_ramp_counts_rows_just_past_the_limit(found, count):
+    assert ramp_bench.beyond(found) == count
+
+
+def test_ramp_count_refuses_a_garbled_error():
+    with pytest.raises(gmid.GmidError, match="not a number"):
+        ramp_bench.beyond([1e-4, float("nan")])
+
+
+def test_ramp_tool_deck_loses_only_its_abstol():
+    sweep = gmid.Sweep(lengths=(0.5,), vds=(0.9, 0.9, 0.1), vsb=(0.4,))
+    deck = gmid.ramp_deck("tt", 27.0, sweep)
+    loose = ramp_bench.default_tolerance(deck)
+    assert "abstol" not in loose
+    assert loose.replace(".option method=gear maxord=1\n",
+                         ".option method=gear maxord=1 abstol=1e-20\n") == deck
+
+
+@pytest.mark.parametrize("deck, count", [
+    ("* ramp\n.option method=gear maxord=1\n.end\n", 0),
+    ("* ramp abstol=1e-20\n.option method=gear maxord=1\n.end\n", 0),
+    ("* ramp\n.option abstol=1e-20\n.option method=gear abstol=1e-18\n.end\n", 2),
+])
+def test_ramp_deck_without_one_abstol_fails(deck, count):
+    with pytest.raises(gmid.GmidError, match=f"abstol on {count} option lines"):
+        ramp_bench.default_tolerance(deck)
