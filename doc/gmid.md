@@ -10,14 +10,18 @@ and body are driven at the negatives of the nfet's, so both devices see the same
 magnitudes and the pfet rows give VSG, VSD and VBS.
 
 Each process and temperature is swept by two decks, and each deck reads the kit models once and
-holds every device, length and body bias. One circuit evaluates every device at every point of
-every analysis, so the DC sweep and the gate ramp are kept in separate decks.
+holds every device, length and body bias.
 
 - The sweep deck runs one DC analysis of VGS inside VDS. It holds five copies of each device,
   length and body bias, one on the grid and four with the gate or the drain 0.5 mV above or
   below it (280 instances).
 - The ramp deck runs one transient analysis of a gate ramp. It holds one copy of each device,
   length, body bias and VDS (1,008 instances).
+
+The plan (microsizer architecture) asked for one ngspice process per process and temperature,
+loading the models once. The tables keep two decks instead, because one circuit evaluates every
+device at every point of every analysis. Both sets of instances in one circuit would multiply
+the work of the DC sweep by 1288/280 = 4.6.
 
 The sweep is listed in the table below.
 
@@ -40,7 +44,9 @@ corners do not change the transistor models, so corners that share process and t
 one pair of runs and get one table each, whose first line names the corners it shares the runs
 with. Seven tables come from five conditions, each with a sweep run and a ramp run. The ten runs
 go in parallel with up to one worker per CPU that the process may use (its affinity), and
-`--jobs` sets the count.
+`--jobs` sets the count. Formatting one table of 182,448 rows holds the Python interpreter for
+about 10 s, so the tables of each condition are formatted and written by a spawned process of
+their own while the runs of the other conditions go on.
 
 The corners and their conditions are listed in the table below.
 
@@ -102,12 +108,10 @@ differ from the rest. The message names the file line. Terminal gm may be negati
 so gm and gds are not required to be positive.
 
 The figures of this datasheet that come from the tables were taken on the seven tables in
-build/gmid, written by the command above, which printed GMID CHECK PASS. Their run folders
-(build/gmid/run) hold the decks of that build. The sweep deck equals that of commit a648665. The
-ramp deck is an earlier one, with Gear integration of order 2 and a ramp that ends at 1.8 V, so
-the cgg column, and the fT and Cgg/W taken from it, is not exactly what commit a648665 writes.
-The benches and plots were run on commit 1dadf57, whose microsizer package is that of commit
-a648665.
+build/gmid, written by the command above with the gm/ID module of commit 792ba98, which printed
+GMID CHECK PASS with 70 of 70 figures within at every corner. The sweep and ramp decks of that
+build equal those that commit b3b4069 generates. The benches and plots were run on commit
+e70d3ab, whose microsizer package is that of commit b3b4069.
 
 ## 4 Terminal figures
 
@@ -118,11 +122,36 @@ kept beside them as the *_kit columns.
 - id is the current of a 0 V source in series with the drain.
 - gm and gds are central differences of id over the copies of the sweep deck whose gate or drain
   sits 0.5 mV above and below the grid. That step keeps the truncation error below 0.01 percent
-  in weak inversion while the currents still differ in their sixth digit.
+  in weak inversion and stays well above the resolution of the solved currents.
 - cgg is the gate current of a ramp of 1 V/s, in steps of 10 mV with backward Euler (Gear
   order 1). Each current is then the change of gate charge over its step divided by the step, the
   chord slope of the charge, and it is read at the middle of the step. The ramp starts 50 mV below
   the grid, so that the first row is read after the start-up steps, and ends 10 mV above it.
+  The deck sets the absolute current tolerance to 1e-20 A (`.option abstol=1e-20`). The gate
+  currents of the ramp are femtoamperes, far below ngspice's default tolerance of 1 pA, and at
+  the default the iteration of each time step stops before the gate charge has settled, so cgg
+  moves with the other devices in the deck (section 7).
+
+The plan (microsizer architecture) called for cgg from an AC run at every point of the grid. The
+tables take it from the gate ramp instead, because one transient gives the whole VGS axis of
+every copy, while AC runs need an operating point and an AC analysis at each of the 181 VGS
+values. Both were run over the full grid of tt, 27 C on one core by
+`python3 benches/gmid_ramp_ac.py` on commit e70d3ab, whose AC deck holds the ramp deck's 1,008
+copies with their gates driven at 1 MHz. Its output is listed in the table below.
+
+| Figure | Value |
+|---|---|
+| gate ramp, 1 transient | 19.1 s |
+| AC runs, 181 operating points and AC analyses | 761.7 s, 39.9 times the ramp |
+| rows compared | 182,448 |
+| median of abs(ramp / AC - 1) | 1.92e-5 |
+| 99 percent of rows within | 1.69e-4 |
+| 99.9 percent of rows within | 2.02e-4 |
+| largest | 2.20e-4 (pfet, L 2 um, VSB 0.6 V, VSD 0.1 V, VSG 0.9 V) |
+
+The ramp's cgg therefore agrees with the AC runs within 2.2e-4 at every row of the grid, well
+inside the bench's limit of 1e-3 (it printed GMID RAMP PASS), and the ramp takes a fortieth of
+their time.
 
 The kit reports its intrinsic capacitances as charge derivatives (cgs = dQg/dVs, negative in
 inversion) and the overlap capacitances cgso, cgdo and cgbo apart. The kit columns negate cgs
@@ -130,43 +159,43 @@ and cgd and add the overlaps (cgg + cgso + cgdo + cgbo, -cgs + cgso, -cgd + cgdo
 the capacitances that a gate drive sees. The tables have no terminal cgs or cgd.
 
 The figures at VDS 0.9 V and VSB 0 are listed in the table below, at the moderate and strong
-biases of the check (section 7), with the kit's figures and the table's cgg set against the gate and drain currents of a
-separate AC run at 1 MHz. They come from `python3 benches/gmid_terminal.py` on commit 1dadf57.
-The pfet rows give VSG. The table's gm and gds equal those of the AC run within 0.001 percent at
-every row, and the kit's gm and gds lie above them by nearly the same fraction.
+biases of the check (section 7), with the kit's figures and the table's cgg set against the gate
+and drain currents of a separate AC run at 1 MHz. They come from
+`python3 benches/gmid_terminal.py` on commit e70d3ab. The pfet rows give VSG. The table's gm and
+gds equal those of the AC run within 0.001 percent at every row.
 
-| Corner | Device | L (um) | VGS (V) | ID (uA) | gm (mS) | gds (uS) | cgg (fF) | gm_kit, gds_kit above AC | cgg_kit above AC | cgg against AC |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | nfet | 0.15 | 0.8 | 89.77 | 1.0592 | 50.98 | 6.127 | 1.75 % | 0.60 % | 0.005 % |
-| tt | nfet | 0.15 | 1.2 | 868.41 | 2.3014 | 214.61 | 6.540 | 4.16 % | 1.50 % | 0.001 % |
-| tt | nfet | 0.5 | 0.8 | 44.69 | 0.4425 | 4.106 | 15.870 | 0.71 % | 0.45 % | 0.006 % |
-| tt | nfet | 0.5 | 1.2 | 363.51 | 1.0613 | 30.15 | 17.012 | 1.77 % | 1.15 % | 0.001 % |
-| tt | pfet | 0.15 | 1.1 | 143.75 | 0.6346 | 79.79 | 5.546 | 4.11 % | 2.04 % | 0.002 % |
-| tt | pfet | 0.15 | 1.2 | 212.85 | 0.7435 | 100.58 | 5.579 | 4.89 % | 2.44 % | 0.001 % |
-| tt | pfet | 0.5 | 1.1 | 7.79 | 0.0885 | 0.753 | 13.348 | 0.50 % | 0.34 % | 0.010 % |
-| tt | pfet | 0.5 | 1.2 | 19.99 | 0.1552 | 1.705 | 14.310 | 0.87 % | 0.61 % | 0.007 % |
-| ss_hot | nfet | 0.15 | 0.8 | 79.65 | 0.8399 | 26.98 | 6.006 | 1.36 % | 0.50 % | 0.003 % |
-| ss_hot | nfet | 0.15 | 1.2 | 712.41 | 1.8533 | 134.90 | 6.412 | 3.28 % | 1.25 % | -0.060 % |
-| ss_hot | nfet | 0.5 | 0.8 | 46.66 | 0.3746 | 3.678 | 15.528 | 0.60 % | 0.38 % | 0.004 % |
-| ss_hot | nfet | 0.5 | 1.2 | 285.64 | 0.7647 | 25.72 | 16.779 | 1.29 % | 0.83 % | -0.070 % |
-| ss_hot | pfet | 0.15 | 1.1 | 183.63 | 0.6126 | 65.60 | 5.455 | 3.93 % | 1.99 % | -0.047 % |
-| ss_hot | pfet | 0.15 | 1.2 | 248.74 | 0.6867 | 83.40 | 5.493 | 4.51 % | 2.26 % | -0.060 % |
-| ss_hot | pfet | 0.5 | 1.1 | 23.26 | 0.1446 | 1.853 | 13.840 | 0.83 % | 0.57 % | -0.272 % |
-| ss_hot | pfet | 0.5 | 1.2 | 40.01 | 0.1896 | 3.188 | 14.419 | 1.09 % | 0.77 % | -0.261 % |
-| ff_cold | nfet | 0.15 | 0.8 | 177.03 | 1.9289 | 157.30 | 6.268 | 3.41 % | 1.09 % | 0.006 % |
-| ff_cold | nfet | 0.15 | 1.2 | 1205.52 | 2.7569 | 545.70 | 6.649 | 5.82 % | 1.76 % | 0.001 % |
-| ff_cold | nfet | 0.5 | 0.8 | 42.90 | 0.5176 | 4.823 | 16.239 | 0.83 % | 0.52 % | 0.008 % |
-| ff_cold | nfet | 0.5 | 1.2 | 457.61 | 1.3948 | 36.90 | 17.176 | 2.32 % | 1.50 % | 0.000 % |
-| ff_cold | pfet | 0.15 | 1.1 | 133.30 | 0.6817 | 118.08 | 5.645 | 4.65 % | 2.28 % | 0.002 % |
-| ff_cold | pfet | 0.15 | 1.2 | 208.41 | 0.8156 | 146.09 | 5.662 | 5.63 % | 2.77 % | 0.001 % |
-| ff_cold | pfet | 0.5 | 1.1 | 1.78 | 0.0350 | 0.244 | 12.564 | 0.19 % | 0.13 % | 0.018 % |
-| ff_cold | pfet | 0.5 | 1.2 | 8.95 | 0.1132 | 0.955 | 14.126 | 0.63 % | 0.44 % | 0.014 % |
+| Corner | Device | L (um) | VGS (V) | ID (uA) | gm (mS) | gds (uS) | cgg (fF) | gm_kit above AC | gds_kit above AC | cgg_kit above AC | cgg against AC |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | nfet | 0.15 | 0.8 | 89.77 | 1.0592 | 50.9812 | 6.1265 | 1.747 % | 1.747 % | 0.600 % | -0.002 % |
+| tt | nfet | 0.15 | 1.2 | 868.41 | 2.3014 | 214.6066 | 6.5398 | 4.158 % | 4.158 % | 1.496 % | 0.000 % |
+| tt | nfet | 0.5 | 0.8 | 44.69 | 0.4425 | 4.1059 | 15.8688 | 0.707 % | 0.707 % | 0.449 % | -0.003 % |
+| tt | nfet | 0.5 | 1.2 | 363.51 | 1.0613 | 30.1537 | 17.0119 | 1.768 % | 1.768 % | 1.145 % | 0.000 % |
+| tt | pfet | 0.15 | 1.1 | 143.75 | 0.6346 | 79.7878 | 5.5457 | 4.106 % | 4.106 % | 2.044 % | -0.001 % |
+| tt | pfet | 0.15 | 1.2 | 212.85 | 0.7435 | 100.5782 | 5.5793 | 4.889 % | 4.889 % | 2.435 % | 0.000 % |
+| tt | pfet | 0.5 | 1.1 | 7.79 | 0.0885 | 0.7528 | 13.3462 | 0.495 % | 0.495 % | 0.336 % | -0.005 % |
+| tt | pfet | 0.5 | 1.2 | 19.99 | 0.1552 | 1.7051 | 14.3083 | 0.871 % | 0.871 % | 0.611 % | -0.004 % |
+| ss_hot | nfet | 0.15 | 0.8 | 79.65 | 0.8399 | 26.9834 | 6.0059 | 1.364 % | 1.364 % | 0.495 % | -0.002 % |
+| ss_hot | nfet | 0.15 | 1.2 | 712.41 | 1.8533 | 134.8965 | 6.4157 | 3.277 % | 3.277 % | 1.246 % | 0.000 % |
+| ss_hot | nfet | 0.5 | 0.8 | 46.66 | 0.3746 | 3.6776 | 15.5266 | 0.597 % | 0.597 % | 0.382 % | -0.002 % |
+| ss_hot | nfet | 0.5 | 1.2 | 285.64 | 0.7647 | 25.7212 | 16.7904 | 1.287 % | 1.287 % | 0.830 % | 0.000 % |
+| ss_hot | pfet | 0.15 | 1.1 | 183.63 | 0.6126 | 65.6017 | 5.4575 | 3.934 % | 3.934 % | 1.991 % | 0.000 % |
+| ss_hot | pfet | 0.15 | 1.2 | 248.74 | 0.6867 | 83.4042 | 5.4963 | 4.511 % | 4.511 % | 2.263 % | 0.000 % |
+| ss_hot | pfet | 0.5 | 1.1 | 23.26 | 0.1446 | 1.8533 | 13.8770 | 0.825 % | 0.825 % | 0.571 % | -0.002 % |
+| ss_hot | pfet | 0.5 | 1.2 | 40.01 | 0.1896 | 3.1880 | 14.4565 | 1.091 % | 1.091 % | 0.766 % | -0.002 % |
+| ff_cold | nfet | 0.15 | 0.8 | 177.03 | 1.9289 | 157.2956 | 6.2677 | 3.407 % | 3.407 % | 1.087 % | -0.003 % |
+| ff_cold | nfet | 0.15 | 1.2 | 1205.52 | 2.7569 | 545.7011 | 6.6488 | 5.824 % | 5.824 % | 1.756 % | 0.000 % |
+| ff_cold | nfet | 0.5 | 0.8 | 42.90 | 0.5176 | 4.8226 | 16.2367 | 0.828 % | 0.828 % | 0.524 % | -0.004 % |
+| ff_cold | nfet | 0.5 | 1.2 | 457.61 | 1.3948 | 36.9034 | 17.1759 | 2.317 % | 2.317 % | 1.500 % | 0.000 % |
+| ff_cold | pfet | 0.15 | 1.1 | 133.30 | 0.6817 | 118.0762 | 5.6447 | 4.653 % | 4.653 % | 2.276 % | -0.001 % |
+| ff_cold | pfet | 0.15 | 1.2 | 208.41 | 0.8156 | 146.0892 | 5.6619 | 5.634 % | 5.634 % | 2.769 % | 0.000 % |
+| ff_cold | pfet | 0.5 | 1.1 | 1.78 | 0.0350 | 0.2442 | 12.5601 | 0.193 % | 0.193 % | 0.127 % | -0.010 % |
+| ff_cold | pfet | 0.5 | 1.2 | 8.95 | 0.1132 | 0.9548 | 14.1233 | 0.627 % | 0.626 % | 0.436 % | -0.007 % |
 
 The kit's gm and gds therefore lie 0.19 to 5.82 percent above the terminals, most for the short
 devices in strong inversion, and its cgg lies 0.13 to 2.77 percent above. fT taken from the kit's
 gm and cgg would read up to 4 percent high. The sizing reads the terminal figures, and the
-kit's remain available (section 6). The cgg errors at ss_hot come from the gate ramp and are
-discussed in section 7.
+kit's remain available (section 6). The table's cgg lies within 0.010 percent of the AC run at
+every row.
 
 Terminal gm is not above zero in some rows of the off state, where leakage such as gate-induced
 drain leakage outgrows the channel current. The same run counts 5,431 such pfet rows at tt (VSG
@@ -178,7 +207,8 @@ reaches a row of negative gm.
 ## 5 Body effect
 
 The threshold rises with VSB, and the current at a fixed gate bias falls. The thresholds at VDS
-0.9 V are listed in the table below, taken at VGS 0.8 V (VSG 1.1 V for the pfet). They come from `python3 benches/gmid_body.py` on commit 1dadf57.
+0.9 V are listed in the table below, taken at VGS 0.8 V (VSG 1.1 V for the pfet). They come
+from `python3 benches/gmid_body.py` on commit e70d3ab.
 
 | Corner | Device | L (um) | vth at VSB 0 (V) | 0.2 V | 0.4 V | 0.6 V |
 |---|---|---|---|---|---|---|
@@ -320,54 +350,61 @@ also hold fT at the moderate bias against the short-circuit current gain of an A
 100 MHz, extrapolated at -20 dB per decade, within 1 percent for both devices.
 
 The largest errors are listed in the table below, from `python3 benches/gmid_check.py` on commit
-1dadf57. The bench loads every table of build/gmid, runs the check of each corner in
+e70d3ab. The bench loads every table of build/gmid, runs the check of each corner in
 build/gmid_check and printed 70 of 70 within for every corner and GMID CHECK PASS. The terminal
 id, gm and gds lie within 0.002 percent of the AC run at every bias and corner.
 
 | Corner | Within | Moderate | Strong | Body |
 |---|---|---|---|---|
-| tt | 70 of 70 | 0.639 % (nfet cgs_ac) | 0.001 % (pfet cgg) | 0.012 % (pfet cgg) |
-| ss_hot | 70 of 70 | 0.796 % (pfet cgs_ac) | 0.060 % (pfet cgg) | 0.440 % (pfet cgg) |
-| ff_cold | 70 of 70 | 0.748 % (nfet cgs_ac) | 0.001 % (pfet cgg) | 0.016 % (nfet cgg) |
-| ss_cold_low | 70 of 70 | 0.536 % (nfet cgs_ac) | 0.003 % (pfet cgg) | 0.019 % (nfet cgg) |
-| ss_low_passives | 70 of 70 | 0.536 % (nfet cgs_ac) | 0.003 % (pfet cgg) | 0.019 % (nfet cgg) |
-| ff_hot_low | 70 of 70 | 0.941 % (pfet cgs_ac) | 0.054 % (nfet cgg) | 0.553 % (pfet cgg) |
-| ff_high_passives | 70 of 70 | 0.941 % (pfet cgs_ac) | 0.054 % (nfet cgg) | 0.553 % (pfet cgg) |
-| every corner | | 0.941 % (ff_high_passives pfet cgs_ac) | 0.060 % (ss_hot pfet cgg) | 0.553 % (ff_high_passives pfet cgg) |
+| tt | 70 of 70 | 0.639 % (nfet cgs_ac) | 0.000 % (nfet cgg) | 0.007 % (pfet cgg) |
+| ss_hot | 70 of 70 | 0.796 % (pfet cgs_ac) | 0.000 % (nfet cgg) | 0.004 % (pfet cgg) |
+| ff_cold | 70 of 70 | 0.748 % (nfet cgs_ac) | 0.000 % (nfet cgg) | 0.008 % (nfet cgg) |
+| ff_high_passives | 70 of 70 | 0.941 % (pfet cgs_ac) | 0.001 % (pfet cgg) | 0.003 % (pfet cgg) |
+| ff_hot_low | 70 of 70 | 0.941 % (pfet cgs_ac) | 0.001 % (pfet cgg) | 0.003 % (pfet cgg) |
+| ss_cold_low | 70 of 70 | 0.536 % (nfet cgs_ac) | 0.001 % (pfet cgg) | 0.010 % (nfet cgg) |
+| ss_low_passives | 70 of 70 | 0.536 % (nfet cgs_ac) | 0.001 % (pfet cgg) | 0.010 % (nfet cgg) |
+| every corner | | 0.941 % (ff_high_passives pfet cgs_ac) | 0.001 % (ss_cold_low pfet cgg) | 0.010 % (ss_cold_low nfet cgg) |
 
-The cgg of the gate ramp depends on the other instances in the same deck. The gate current at
-1 V/s is some 10 fA, far below the current tolerance of the Newton iteration, so the point at
-which the iteration stops, and with it the gate charge, depends on the rest of the circuit. This
-is why the body bias at 125 C shows the largest cgg errors of the check, while the DC figures are
-unaffected. The effect was measured with `python3 benches/gmid_ramp.py` on commit 1dadf57, on
-ramp decks of commit a648665 that hold the pfet of the body bias (L 0.5 um, VSB 0.4 V, VSD
-0.9 V) at one VSB and VSD, and it is not confined to 125 C. The cgg at VSG 1.1 V against the AC
-gate current is listed in the table below.
+The gate current of the ramp at 1 V/s is some 10 fA, far below ngspice's default absolute
+current tolerance of 1 pA. At the default, the iteration of each time step stops at a point that
+depends on the rest of the circuit, so the gate charge, and with it cgg, moves with the other
+instances in the deck while the DC figures are unaffected. The ramp deck sets the tolerance to
+1e-20 A to avoid this (section 4). The effect and its cure were measured with
+`python3 benches/gmid_ramp.py` on commit e70d3ab, on ramp decks of the tool that hold the pfet of
+the body bias (L 0.5 um, VSB 0.4 V, VSD 0.9 V) at one VSB and VSD. The cgg at VSG 1.1 V against
+the AC gate current is listed in the table below for three decks: the tool's deck with the pfet
+and its own nfet only, the tool's deck with a pfet and an nfet of L 0.15 um beside them, and the
+second deck with its abstol option removed.
 
-| Condition | With its own nfet only | Beside a pfet of L 0.15 um | Beside it, reltol 1e-6 |
+| Condition | Tool's deck, own nfet only | Tool's deck, beside L 0.15 um | Beside L 0.15 um, abstol 1 pA |
 |---|---|---|---|
-| tt 27 C | -0.0067 % | -0.8212 % | -0.0067 % |
-| ss 125 C | -0.0036 % | -0.4238 % | -0.0036 % |
+| tt 27 C | -0.0067 % | -0.0067 % | -0.8212 % |
+| ss 125 C | -0.0036 % | -0.0036 % | -0.4238 % |
+
+At the default tolerance the shorter devices move the pfet's cgg by 0.81 percent at tt and by
+0.42 percent at ss 125 C. The tool's deck gives the same cgg in both decks to the four decimals
+printed, and the body bias of the check lies within 0.010 percent at every corner.
 
 The same run sets the tables' cgg against the AC gate current at 840 rows per locked corner
 (every length and VSB, VDS 0.1, 0.9 and 1.8 V, VGS 0.2 to 1.8 V by 0.4 V). The largest errors
-are listed in the table below. Every one lies well inside the 2 percent tolerance.
+are listed in the table below. No row lies beyond 0.1 percent, and the largest error of the three
+corners is 0.035 percent, well inside the 2 percent tolerance of the check.
 
 | Corner | Device | Largest error | At L, VSB, VDS, VGS | Rows beyond 0.1 % |
 |---|---|---|---|---|
-| tt | nfet | -0.126 % | 2 um, 0.4 V, 0.9 V, 1.8 V | 4 of 420 |
-| tt | pfet | -0.604 % | 2 um, 0.6 V, 0.1 V, 1.4 V | 58 of 420 |
-| ss_hot | nfet | -0.141 % | 2 um, 0.4 V, 0.9 V, 1.8 V | 5 of 420 |
-| ss_hot | pfet | -0.358 % | 2 um, 0.6 V, 0.1 V, 1.4 V | 53 of 420 |
-| ff_cold | nfet | -0.117 % | 2 um, 0.2 V, 0.9 V, 1.8 V | 4 of 420 |
-| ff_cold | pfet | -0.061 % | 2 um, 0.6 V, 0.1 V, 1.0 V | 0 of 420 |
+| tt | nfet | +0.016 % | 2 um, 0 V, 0.1 V, 0.2 V | 0 of 420 |
+| tt | pfet | +0.016 % | 2 um, 0.6 V, 0.1 V, 1.0 V | 0 of 420 |
+| ss_hot | nfet | +0.012 % | 2 um, 0.6 V, 0.1 V, 0.2 V | 0 of 420 |
+| ss_hot | pfet | +0.011 % | 2 um, 0.2 V, 0.1 V, 0.6 V | 0 of 420 |
+| ff_cold | nfet | +0.015 % | 0.35 um, 0.6 V, 0.1 V, 0.6 V | 0 of 420 |
+| ff_cold | pfet | +0.035 % | 2 um, 0.6 V, 0.1 V, 1.0 V | 0 of 420 |
 
 ## 8 Sizing figures
 
 ### 8.1 Figures at tt
 
 A few figures at tt and VDS 0.9 V, with the terminal figures, are listed in the table below.
-They come from the command below, run on commit 1dadf57. The last column gives the top of the
+They come from the command below, run on commit e70d3ab. The last column gives the top of the
 falling branch, above which a lookup by gm/ID fails.
 
 ```
@@ -388,10 +425,10 @@ EOF
 
 | Device | L (um) | gm/ID (1/V) | VGS (V) | ID/W (uA/um) | fT (GHz) | gm/gds | Branch top (1/V at V) |
 |---|---|---|---|---|---|---|---|
-| nfet | 0.15 | 10 | 0.837 | 26.98 | 34.56 | 19.7 | 24.3 at 0.24 |
+| nfet | 0.15 | 10 | 0.837 | 26.98 | 34.57 | 19.7 | 24.3 at 0.24 |
 | nfet | 0.15 | 15 | 0.738 | 7.81 | 15.63 | 22.1 | |
 | nfet | 0.18 | 10 | 0.858 | 25.09 | 27.91 | 37.1 | 24.6 at 0.27 |
-| nfet | 0.18 | 15 | 0.773 | 8.75 | 15.02 | 41.3 | |
+| nfet | 0.18 | 15 | 0.773 | 8.75 | 15.03 | 41.3 | |
 | nfet | 0.5 | 10 | 0.798 | 8.76 | 4.39 | 108.4 | 26.8 at 0.25 |
 | nfet | 0.5 | 15 | 0.710 | 2.95 | 2.33 | 130.5 | |
 | pfet | 0.15 | 10 | 0.836 | 4.96 | 7.55 | 8.7 | 15.3 at 0.63 |
@@ -418,7 +455,7 @@ the text "written by microsizer gmid --plot from build/gmid tables" in its PNG D
 
 ![gm/ID of pfet_01v8](gmid_pfet.png)
 
-The plots were drawn by gmidplot.write from the locked corners' tables on commit 1dadf57, with
+The plots were drawn by gmidplot.write from the locked corners' tables on commit e70d3ab, with
 
 ```
 python3 -c "from microsizer.kit import gmid, gmidplot; gmidplot.write([gmid.load(corner) for corner in ('tt', 'ss_hot', 'ff_cold')], 'doc')"
@@ -431,7 +468,7 @@ python3 -c "from microsizer.kit import gmid, gmidplot; gmidplot.write([gmid.load
 The slowest corner is not the same at every gate bias. Near threshold the cold corner's higher
 threshold outweighs the hot corner's lower mobility, so ff_cold can carry the least current and
 ss_hot the most. The drain current of one 5 um finger at VDS 0.9 V and VSB 0 is listed in the
-table below, from `python3 benches/gmid_corners.py` on commit 1dadf57. The pfet rows give VSG.
+table below, from `python3 benches/gmid_corners.py` on commit e70d3ab. The pfet rows give VSG.
 
 | Device | L (um) | VGS (V) | ss_hot (uA) | tt (uA) | ff_cold (uA) | Slowest |
 |---|---|---|---|---|---|---|
@@ -490,7 +527,7 @@ gm/ID at lower VSG. At ff_cold every length shows the hump, and the branch tops 
 and 22.32 /V.
 
 The pfets whose dip exceeds 1 percent at VSD 0.9 V and VSB 0 are listed in the table below, from
-`python3 benches/gmid_hump.py` on commit 1dadf57.
+`python3 benches/gmid_hump.py` on commit e70d3ab.
 
 | Corner | L (um) | Dip (1/V at VSG) | Branch top (1/V at VSG) | Highest gm/ID below (1/V) |
 |---|---|---|---|---|
@@ -520,7 +557,7 @@ buffers must therefore be drawn in fingers of the table's width, or the tables b
 their own (gmid.Sweep takes the width).
 
 The figures at tt, 27 C, VDS 0.9 V and VSB 0 are listed in the table below, from
-`python3 benches/gmid_width.py` on commit 1dadf57, which runs its own sweep and ramp at each
+`python3 benches/gmid_width.py` on commit e70d3ab, which runs its own sweep and ramp at each
 width. The ratio is ID/W against the 5 um finger.
 
 | Device | L (um) | VGS (V) | ID/W at W 1 um | at 2 um | at 10 um |
@@ -530,7 +567,7 @@ width. The ratio is ID/W against the 5 um finger.
 | pfet | 0.18 | 1.1 | 1.226 | 1.103 | 0.983 |
 | pfet | 0.5 | 1.1 | 1.687 | 1.250 | 0.908 |
 
-Cgg/W lies within 5.5 percent of the 5 um finger's at every width listed.
+Cgg/W lies within 5.8 percent of the 5 um finger's at every width listed.
 
 ## 12 Build cost
 
