@@ -18,7 +18,7 @@ holds every device, length and body bias.
 - The ramp deck runs one transient analysis of a gate ramp. It holds one copy of each device,
   length, body bias and VDS (1,008 instances).
 
-The plan (microsizer architecture) asked for one ngspice process per process and temperature,
+The plan ("microsizer architecture", section 6) asked for one ngspice process per process and temperature,
 loading the models once. The tables keep two decks instead, because one circuit evaluates every
 device at every point of every analysis. Both sets of instances in one circuit would multiply
 the work of the DC sweep by 1288/280 = 4.6.
@@ -132,7 +132,7 @@ kept beside them as the *_kit columns.
   the default the iteration of each time step stops before the gate charge has settled, so cgg
   moves with the other devices in the deck (section 7).
 
-The plan (microsizer architecture) called for cgg from an AC run at every point of the grid. The
+The plan ("microsizer architecture", section 6) called for cgg from an AC run at every point of the grid. The
 tables take it from the gate ramp instead, because one transient gives the whole VGS axis of
 every copy, while AC runs need an operating point and an AC analysis at each of the 181 VGS
 values. Both were run over the full grid of tt, 27 C on one core by
