@@ -24,15 +24,16 @@ SURVEY_VGS   = (0.2, 0.6, 1.0, 1.4, 1.8)
 SURVEY_LIMIT = 1e-3
 
 # Ramp decks around the body check bias of the pfet: the tool's deck alone,
-# beside a shorter pfet, and beside it with the current tolerance at the
-# default of 1 pA
+# beside a shorter pfet, and beside it with ngspice's default tolerances
+# (reltol 1e-3, abstol 1 pA)
 BODY       = gmid.CHECK_POINTS[2]
 NEIGHBOUR  = 0.15
 CONDITIONS = (("tt", 27.0), ("ss", 125.0))
 DECKS      = (("tool's deck alone", (BODY.length,), True),
               ("beside a pfet of L 0.15", (NEIGHBOUR, BODY.length), True),
-              ("beside it, abstol 1 pA", (NEIGHBOUR, BODY.length), False))
-ABSTOL     = re.compile(r"^(\.option\b.*?) abstol=\S+(.*)$", re.MULTILINE)
+              ("beside it, default tolerances", (NEIGHBOUR, BODY.length), False))
+OPTION     = re.compile(r"^\.option\b.*$", re.MULTILINE)
+TOLERANCE  = re.compile(r" (?:reltol|abstol)=\S+")
 
 
 def rows(table):
@@ -100,12 +101,12 @@ def beyond(found, limit=SURVEY_LIMIT):
 
 
 def default_tolerance(deck):
-    """The ramp deck with its abstol option removed, so ngspice takes its default."""
-    found = ABSTOL.findall(deck)
+    """The ramp deck with its tolerance options removed, so ngspice takes its defaults."""
+    found = [line for line in OPTION.findall(deck) if TOLERANCE.search(line)]
     if len(found) != 1:
-        raise gmid.GmidError(f"the ramp deck sets abstol on {len(found)} option lines, "
+        raise gmid.GmidError(f"the ramp deck sets tolerances on {len(found)} option lines, "
                              f"expected 1")
-    return ABSTOL.sub(r"\1\2", deck)
+    return deck.replace(found[0], TOLERANCE.sub("", found[0]))
 
 
 def largest(points, found):

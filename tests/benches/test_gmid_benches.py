@@ -250,20 +250,20 @@ def test_ramp_count_refuses_a_garbled_error():
         ramp_bench.beyond([1e-4, float("nan")])
 
 
-def test_ramp_tool_deck_loses_only_its_abstol():
+def test_ramp_tool_deck_loses_only_its_tolerances():
     sweep = gmid.Sweep(lengths=(0.5,), vds=(0.9, 0.9, 0.1), vsb=(0.4,))
     deck = gmid.ramp_deck("tt", 27.0, sweep)
     loose = ramp_bench.default_tolerance(deck)
-    assert "abstol" not in loose
+    assert "abstol" not in loose and "reltol" not in loose
     assert loose.replace(".option method=gear maxord=1\n",
-                         ".option method=gear maxord=1 abstol=1e-20\n") == deck
+                         ".option method=gear maxord=1 reltol=1e-5 abstol=1e-20\n") == deck
 
 
 @pytest.mark.parametrize("deck, count", [
     ("* ramp\n.option method=gear maxord=1\n.end\n", 0),
     ("* ramp abstol=1e-20\n.option method=gear maxord=1\n.end\n", 0),
-    ("* ramp\n.option abstol=1e-20\n.option method=gear abstol=1e-18\n.end\n", 2),
+    ("* ramp\n.option abstol=1e-20\n.option method=gear reltol=1e-5\n.end\n", 2),
 ])
-def test_ramp_deck_without_one_abstol_fails(deck, count):
-    with pytest.raises(gmid.GmidError, match=f"abstol on {count} option lines"):
+def test_ramp_deck_without_one_tolerance_line_fails(deck, count):
+    with pytest.raises(gmid.GmidError, match=f"tolerances on {count} option lines"):
         ramp_bench.default_tolerance(deck)
