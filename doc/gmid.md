@@ -18,10 +18,10 @@ holds every device, length and body bias.
 - The ramp deck runs one transient analysis of a gate ramp. It holds one copy of each device,
   length, body bias and VDS (1,008 instances).
 
-The plan ("microsizer architecture", section 6) asked for one ngspice process per process and temperature,
-loading the models once. The tables keep two decks instead, because one circuit evaluates every
-device at every point of every analysis. Both sets of instances in one circuit would multiply
-the work of the DC sweep by 1288/280 = 4.6.
+The plan ("microsizer architecture", section 6) asked for one ngspice process per process and
+temperature, loading the models once. The tables keep two decks instead, because one circuit
+evaluates every device at every point of every analysis. Both sets of instances in one circuit
+would multiply the work of the DC sweep by 1288/280 = 4.6.
 
 The sweep is listed in the table below.
 
@@ -108,10 +108,10 @@ differ from the rest. The message names the file line. Terminal gm may be negati
 so gm and gds are not required to be positive.
 
 The figures of this datasheet that come from the tables were taken on the seven tables in
-build/gmid, written by the command above with the gm/ID module of commit 792ba98, which printed
-GMID CHECK PASS with 70 of 70 figures within at every corner. The sweep and ramp decks of that
-build equal those that commit b3b4069 generates. The benches and plots were run on commit
-e70d3ab, whose microsizer package is that of commit b3b4069.
+build/gmid, written by the command above with the gm/ID module of commit e2ba9df, which printed
+GMID CHECK PASS with 70 of 70 figures within at every corner. The module of commit 5a1ac39
+differs from it in line wrapping only (commit 9a0ff51) and writes the same decks. The benches
+and plots were run on commit 5a1ac39, apart from the build cost of section 12.
 
 ## 4 Terminal figures
 
@@ -127,31 +127,34 @@ kept beside them as the *_kit columns.
   order 1). Each current is then the change of gate charge over its step divided by the step, the
   chord slope of the charge, and it is read at the middle of the step. The ramp starts 50 mV below
   the grid, so that the first row is read after the start-up steps, and ends 10 mV above it.
-  The deck sets the absolute current tolerance to 1e-20 A (`.option abstol=1e-20`). The gate
-  currents of the ramp are femtoamperes, far below ngspice's default tolerance of 1 pA, and at
-  the default the iteration of each time step stops before the gate charge has settled, so cgg
-  moves with the other devices in the deck (section 7).
+  The deck tightens both tolerances of the time-step iteration
+  (`.option method=gear maxord=1 reltol=1e-5 abstol=1e-20`). The gate currents of the ramp are
+  femtoamperes, far below ngspice's default absolute current tolerance of 1 pA, and the gate
+  charge changes by a few tenths of a percent over a step, which the default relative tolerance
+  of 1e-3 can leave unsettled. With either default the iteration of a time step can stop before
+  the gate charge has settled, and cgg then moves with the other devices in the deck (section 7).
 
-The plan ("microsizer architecture", section 6) called for cgg from an AC run at every point of the grid. The
-tables take it from the gate ramp instead, because one transient gives the whole VGS axis of
-every copy, while AC runs need an operating point and an AC analysis at each of the 181 VGS
-values. Both were run over the full grid of tt, 27 C on one core by
-`python3 benches/gmid_ramp_ac.py` on commit e70d3ab, whose AC deck holds the ramp deck's 1,008
-copies with their gates driven at 1 MHz. Its output is listed in the table below.
+The plan ("microsizer architecture", section 6) called for cgg from an AC run at every point of
+the grid. The tables take it from the gate ramp instead, because one transient gives the whole
+VGS axis of every copy, while AC runs need an operating point and an AC analysis at each of the
+181 VGS values. Both were run over the full grid of tt, 27 C by
+`python3 benches/gmid_ramp_ac.py` on commit 5a1ac39, whose AC deck holds the ramp deck's 1,008
+copies with their gates driven at 1 MHz. The run had one core with other work on the machine, so
+its wall times are indicative only. Its output is listed in the table below.
 
 | Figure | Value |
 |---|---|
-| gate ramp, 1 transient | 19.1 s |
-| AC runs, 181 operating points and AC analyses | 761.7 s, 39.9 times the ramp |
+| gate ramp, 1 transient | 22.6 s |
+| AC runs, 181 operating points and AC analyses | 696.0 s, 30.7 times the ramp |
 | rows compared | 182,448 |
-| median of abs(ramp / AC - 1) | 1.92e-5 |
-| 99 percent of rows within | 1.69e-4 |
-| 99.9 percent of rows within | 2.02e-4 |
-| largest | 2.20e-4 (pfet, L 2 um, VSB 0.6 V, VSD 0.1 V, VSG 0.9 V) |
+| median of abs(ramp / AC - 1) | 1.04e-5 |
+| 99 percent of rows within | 1.29e-4 |
+| 99.9 percent of rows within | 1.95e-4 |
+| largest | 2.21e-4 (nfet, L 2 um, VSB 0.2 V, VDS 0.1 V, VGS 0.25 V) |
 
-The ramp's cgg therefore agrees with the AC runs within 2.2e-4 at every row of the grid, well
-inside the bench's limit of 1e-3 (it printed GMID RAMP PASS), and the ramp takes a fortieth of
-their time.
+The ramp's cgg therefore agrees with the AC runs within 2.21e-4 at every row of the grid, well
+inside the bench's limit of 1e-3 (it printed GMID RAMP PASS), and the ramp took about a
+thirtieth of their time.
 
 The kit reports its intrinsic capacitances as charge derivatives (cgs = dQg/dVs, negative in
 inversion) and the overlap capacitances cgso, cgdo and cgbo apart. The kit columns negate cgs
@@ -161,40 +164,40 @@ the capacitances that a gate drive sees. The tables have no terminal cgs or cgd.
 The figures at VDS 0.9 V and VSB 0 are listed in the table below, at the moderate and strong
 biases of the check (section 7), with the kit's figures and the table's cgg set against the gate
 and drain currents of a separate AC run at 1 MHz. They come from
-`python3 benches/gmid_terminal.py` on commit e70d3ab. The pfet rows give VSG. The table's gm and
+`python3 benches/gmid_terminal.py` on commit 5a1ac39. The pfet rows give VSG. The table's gm and
 gds equal those of the AC run within 0.001 percent at every row.
 
 | Corner | Device | L (um) | VGS (V) | ID (uA) | gm (mS) | gds (uS) | cgg (fF) | gm_kit above AC | gds_kit above AC | cgg_kit above AC | cgg against AC |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | nfet | 0.15 | 0.8 | 89.77 | 1.0592 | 50.9812 | 6.1265 | 1.747 % | 1.747 % | 0.600 % | -0.002 % |
+| tt | nfet | 0.15 | 0.8 | 89.77 | 1.0592 | 50.9812 | 6.1265 | 1.747 % | 1.747 % | 0.600 % | -0.001 % |
 | tt | nfet | 0.15 | 1.2 | 868.41 | 2.3014 | 214.6066 | 6.5398 | 4.158 % | 4.158 % | 1.496 % | 0.000 % |
-| tt | nfet | 0.5 | 0.8 | 44.69 | 0.4425 | 4.1059 | 15.8688 | 0.707 % | 0.707 % | 0.449 % | -0.003 % |
+| tt | nfet | 0.5 | 0.8 | 44.69 | 0.4425 | 4.1059 | 15.8691 | 0.707 % | 0.707 % | 0.449 % | -0.002 % |
 | tt | nfet | 0.5 | 1.2 | 363.51 | 1.0613 | 30.1537 | 17.0119 | 1.768 % | 1.768 % | 1.145 % | 0.000 % |
-| tt | pfet | 0.15 | 1.1 | 143.75 | 0.6346 | 79.7878 | 5.5457 | 4.106 % | 4.106 % | 2.044 % | -0.001 % |
-| tt | pfet | 0.15 | 1.2 | 212.85 | 0.7435 | 100.5782 | 5.5793 | 4.889 % | 4.889 % | 2.435 % | 0.000 % |
-| tt | pfet | 0.5 | 1.1 | 7.79 | 0.0885 | 0.7528 | 13.3462 | 0.495 % | 0.495 % | 0.336 % | -0.005 % |
-| tt | pfet | 0.5 | 1.2 | 19.99 | 0.1552 | 1.7051 | 14.3083 | 0.871 % | 0.871 % | 0.611 % | -0.004 % |
-| ss_hot | nfet | 0.15 | 0.8 | 79.65 | 0.8399 | 26.9834 | 6.0059 | 1.364 % | 1.364 % | 0.495 % | -0.002 % |
+| tt | pfet | 0.15 | 1.1 | 143.75 | 0.6346 | 79.7878 | 5.5457 | 4.106 % | 4.106 % | 2.044 % | -0.000 % |
+| tt | pfet | 0.15 | 1.2 | 212.85 | 0.7435 | 100.5782 | 5.5794 | 4.889 % | 4.889 % | 2.435 % | 0.000 % |
+| tt | pfet | 0.5 | 1.1 | 7.79 | 0.0885 | 0.7528 | 13.3466 | 0.495 % | 0.495 % | 0.336 % | -0.002 % |
+| tt | pfet | 0.5 | 1.2 | 19.99 | 0.1552 | 1.7051 | 14.3087 | 0.871 % | 0.871 % | 0.611 % | -0.001 % |
+| ss_hot | nfet | 0.15 | 0.8 | 79.65 | 0.8399 | 26.9834 | 6.0060 | 1.364 % | 1.364 % | 0.495 % | -0.001 % |
 | ss_hot | nfet | 0.15 | 1.2 | 712.41 | 1.8533 | 134.8965 | 6.4157 | 3.277 % | 3.277 % | 1.246 % | 0.000 % |
-| ss_hot | nfet | 0.5 | 0.8 | 46.66 | 0.3746 | 3.6776 | 15.5266 | 0.597 % | 0.597 % | 0.382 % | -0.002 % |
+| ss_hot | nfet | 0.5 | 0.8 | 46.66 | 0.3746 | 3.6776 | 15.5268 | 0.597 % | 0.597 % | 0.382 % | -0.001 % |
 | ss_hot | nfet | 0.5 | 1.2 | 285.64 | 0.7647 | 25.7212 | 16.7904 | 1.287 % | 1.287 % | 0.830 % | 0.000 % |
-| ss_hot | pfet | 0.15 | 1.1 | 183.63 | 0.6126 | 65.6017 | 5.4575 | 3.934 % | 3.934 % | 1.991 % | 0.000 % |
+| ss_hot | pfet | 0.15 | 1.1 | 183.63 | 0.6126 | 65.6017 | 5.4575 | 3.934 % | 3.934 % | 1.991 % | -0.000 % |
 | ss_hot | pfet | 0.15 | 1.2 | 248.74 | 0.6867 | 83.4042 | 5.4963 | 4.511 % | 4.511 % | 2.263 % | 0.000 % |
-| ss_hot | pfet | 0.5 | 1.1 | 23.26 | 0.1446 | 1.8533 | 13.8770 | 0.825 % | 0.825 % | 0.571 % | -0.002 % |
-| ss_hot | pfet | 0.5 | 1.2 | 40.01 | 0.1896 | 3.1880 | 14.4565 | 1.091 % | 1.091 % | 0.766 % | -0.002 % |
-| ff_cold | nfet | 0.15 | 0.8 | 177.03 | 1.9289 | 157.2956 | 6.2677 | 3.407 % | 3.407 % | 1.087 % | -0.003 % |
+| ss_hot | pfet | 0.5 | 1.1 | 23.26 | 0.1446 | 1.8533 | 13.8771 | 0.825 % | 0.825 % | 0.571 % | -0.001 % |
+| ss_hot | pfet | 0.5 | 1.2 | 40.01 | 0.1896 | 3.1880 | 14.4567 | 1.091 % | 1.091 % | 0.766 % | -0.001 % |
+| ff_cold | nfet | 0.15 | 0.8 | 177.03 | 1.9289 | 157.2956 | 6.2679 | 3.407 % | 3.407 % | 1.087 % | -0.001 % |
 | ff_cold | nfet | 0.15 | 1.2 | 1205.52 | 2.7569 | 545.7011 | 6.6488 | 5.824 % | 5.824 % | 1.756 % | 0.000 % |
-| ff_cold | nfet | 0.5 | 0.8 | 42.90 | 0.5176 | 4.8226 | 16.2367 | 0.828 % | 0.828 % | 0.524 % | -0.004 % |
+| ff_cold | nfet | 0.5 | 0.8 | 42.90 | 0.5176 | 4.8226 | 16.2373 | 0.828 % | 0.828 % | 0.524 % | -0.001 % |
 | ff_cold | nfet | 0.5 | 1.2 | 457.61 | 1.3948 | 36.9034 | 17.1759 | 2.317 % | 2.317 % | 1.500 % | 0.000 % |
-| ff_cold | pfet | 0.15 | 1.1 | 133.30 | 0.6817 | 118.0762 | 5.6447 | 4.653 % | 4.653 % | 2.276 % | -0.001 % |
+| ff_cold | pfet | 0.15 | 1.1 | 133.30 | 0.6817 | 118.0762 | 5.6447 | 4.653 % | 4.653 % | 2.276 % | -0.000 % |
 | ff_cold | pfet | 0.15 | 1.2 | 208.41 | 0.8156 | 146.0892 | 5.6619 | 5.634 % | 5.634 % | 2.769 % | 0.000 % |
-| ff_cold | pfet | 0.5 | 1.1 | 1.78 | 0.0350 | 0.2442 | 12.5601 | 0.193 % | 0.193 % | 0.127 % | -0.010 % |
-| ff_cold | pfet | 0.5 | 1.2 | 8.95 | 0.1132 | 0.9548 | 14.1233 | 0.627 % | 0.626 % | 0.436 % | -0.007 % |
+| ff_cold | pfet | 0.5 | 1.1 | 1.78 | 0.0350 | 0.2442 | 12.5607 | 0.193 % | 0.193 % | 0.127 % | -0.005 % |
+| ff_cold | pfet | 0.5 | 1.2 | 8.95 | 0.1132 | 0.9548 | 14.1238 | 0.627 % | 0.626 % | 0.436 % | -0.003 % |
 
 The kit's gm and gds therefore lie 0.19 to 5.82 percent above the terminals, most for the short
 devices in strong inversion, and its cgg lies 0.13 to 2.77 percent above. fT taken from the kit's
 gm and cgg would read up to 4 percent high. The sizing reads the terminal figures, and the
-kit's remain available (section 6). The table's cgg lies within 0.010 percent of the AC run at
+kit's remain available (section 6). The table's cgg lies within 0.005 percent of the AC run at
 every row.
 
 Terminal gm is not above zero in some rows of the off state, where leakage such as gate-induced
@@ -208,7 +211,7 @@ reaches a row of negative gm.
 
 The threshold rises with VSB, and the current at a fixed gate bias falls. The thresholds at VDS
 0.9 V are listed in the table below, taken at VGS 0.8 V (VSG 1.1 V for the pfet). They come
-from `python3 benches/gmid_body.py` on commit e70d3ab.
+from `python3 benches/gmid_body.py` on commit 5a1ac39.
 
 | Corner | Device | L (um) | vth at VSB 0 (V) | 0.2 V | 0.4 V | 0.6 V |
 |---|---|---|---|---|---|---|
@@ -350,61 +353,62 @@ also hold fT at the moderate bias against the short-circuit current gain of an A
 100 MHz, extrapolated at -20 dB per decade, within 1 percent for both devices.
 
 The largest errors are listed in the table below, from `python3 benches/gmid_check.py` on commit
-e70d3ab. The bench loads every table of build/gmid, runs the check of each corner in
+5a1ac39. The bench loads every table of build/gmid, runs the check of each corner in
 build/gmid_check and printed 70 of 70 within for every corner and GMID CHECK PASS. The terminal
 id, gm and gds lie within 0.002 percent of the AC run at every bias and corner.
 
 | Corner | Within | Moderate | Strong | Body |
 |---|---|---|---|---|
-| tt | 70 of 70 | 0.639 % (nfet cgs_ac) | 0.000 % (nfet cgg) | 0.007 % (pfet cgg) |
-| ss_hot | 70 of 70 | 0.796 % (pfet cgs_ac) | 0.000 % (nfet cgg) | 0.004 % (pfet cgg) |
-| ff_cold | 70 of 70 | 0.748 % (nfet cgs_ac) | 0.000 % (nfet cgg) | 0.008 % (nfet cgg) |
-| ff_high_passives | 70 of 70 | 0.941 % (pfet cgs_ac) | 0.001 % (pfet cgg) | 0.003 % (pfet cgg) |
-| ff_hot_low | 70 of 70 | 0.941 % (pfet cgs_ac) | 0.001 % (pfet cgg) | 0.003 % (pfet cgg) |
-| ss_cold_low | 70 of 70 | 0.536 % (nfet cgs_ac) | 0.001 % (pfet cgg) | 0.010 % (nfet cgg) |
-| ss_low_passives | 70 of 70 | 0.536 % (nfet cgs_ac) | 0.001 % (pfet cgg) | 0.010 % (nfet cgg) |
-| every corner | | 0.941 % (ff_high_passives pfet cgs_ac) | 0.001 % (ss_cold_low pfet cgg) | 0.010 % (ss_cold_low nfet cgg) |
+| tt | 70 of 70 | 0.639 % (nfet cgs_ac) | 0.000 % (pfet cgg) | 0.003 % (nfet cgg) |
+| ss_hot | 70 of 70 | 0.796 % (pfet cgs_ac) | 0.000 % (pfet cgg) | 0.002 % (pfet cgg) |
+| ff_cold | 70 of 70 | 0.748 % (nfet cgs_ac) | 0.000 % (pfet cgg) | 0.002 % (pfet gm) |
+| ff_high_passives | 70 of 70 | 0.941 % (pfet cgs_ac) | 0.001 % (pfet cgg) | 0.002 % (nfet cgg) |
+| ff_hot_low | 70 of 70 | 0.941 % (pfet cgs_ac) | 0.001 % (pfet cgg) | 0.002 % (nfet cgg) |
+| ss_cold_low | 70 of 70 | 0.536 % (nfet cgs_ac) | 0.000 % (pfet cgg) | 0.004 % (nfet cgg) |
+| ss_low_passives | 70 of 70 | 0.536 % (nfet cgs_ac) | 0.000 % (pfet cgg) | 0.004 % (nfet cgg) |
+| every corner | | 0.941 % (ff_high_passives pfet cgs_ac) | 0.001 % (ff_high_passives pfet cgg) | 0.004 % (ss_cold_low nfet cgg) |
 
-The gate current of the ramp at 1 V/s is some 10 fA, far below ngspice's default absolute
-current tolerance of 1 pA. At the default, the iteration of each time step stops at a point that
-depends on the rest of the circuit, so the gate charge, and with it cgg, moves with the other
-instances in the deck while the DC figures are unaffected. The ramp deck sets the tolerance to
-1e-20 A to avoid this (section 4). The effect and its cure were measured with
-`python3 benches/gmid_ramp.py` on commit e70d3ab, on ramp decks of the tool that hold the pfet of
-the body bias (L 0.5 um, VSB 0.4 V, VSD 0.9 V) at one VSB and VSD. The cgg at VSG 1.1 V against
-the AC gate current is listed in the table below for three decks: the tool's deck with the pfet
-and its own nfet only, the tool's deck with a pfet and an nfet of L 0.15 um beside them, and the
-second deck with its abstol option removed.
+The gate current of the ramp at 1 V/s is some 10 fA, and the gate charge changes by a few tenths
+of a percent over a step. At ngspice's default tolerances (reltol 1e-3, abstol 1 pA) the iteration
+of each time step therefore stops at a point that depends on the rest of the circuit, so the gate
+charge, and with it cgg, moves with the other instances in the deck while the DC figures are
+unaffected. The ramp deck sets reltol to 1e-5 and abstol to 1e-20 A to avoid this (section 4). The
+effect and its cure were measured with `python3 benches/gmid_ramp.py` on commit 5a1ac39, on ramp
+decks of the tool that hold the pfet of the body bias (L 0.5 um, VSB 0.4 V, VSD 0.9 V) at one VSB
+and VSD. The cgg at VSG 1.1 V against the AC gate current is listed in the table below for three
+decks: the tool's deck with the pfet and its own nfet only, the tool's deck with a pfet and an
+nfet of L 0.15 um beside them, and the second deck with both tolerance options removed, so that
+ngspice takes its defaults.
 
-| Condition | Tool's deck, own nfet only | Tool's deck, beside L 0.15 um | Beside L 0.15 um, abstol 1 pA |
+| Condition | Tool's deck, own nfet only | Tool's deck, beside L 0.15 um | Beside L 0.15 um, default tolerances |
 |---|---|---|---|
 | tt 27 C | -0.0067 % | -0.0067 % | -0.8212 % |
 | ss 125 C | -0.0036 % | -0.0036 % | -0.4238 % |
 
-At the default tolerance the shorter devices move the pfet's cgg by 0.81 percent at tt and by
+At the default tolerances the shorter devices move the pfet's cgg by 0.81 percent at tt and by
 0.42 percent at ss 125 C. The tool's deck gives the same cgg in both decks to the four decimals
-printed, and the body bias of the check lies within 0.010 percent at every corner.
+printed, and the body bias of the check lies within 0.004 percent at every corner.
 
 The same run sets the tables' cgg against the AC gate current at 840 rows per locked corner
 (every length and VSB, VDS 0.1, 0.9 and 1.8 V, VGS 0.2 to 1.8 V by 0.4 V). The largest errors
 are listed in the table below. No row lies beyond 0.1 percent, and the largest error of the three
-corners is 0.035 percent, well inside the 2 percent tolerance of the check.
+corners is 0.020 percent, well inside the 2 percent tolerance of the check.
 
 | Corner | Device | Largest error | At L, VSB, VDS, VGS | Rows beyond 0.1 % |
 |---|---|---|---|---|
-| tt | nfet | +0.016 % | 2 um, 0 V, 0.1 V, 0.2 V | 0 of 420 |
-| tt | pfet | +0.016 % | 2 um, 0.6 V, 0.1 V, 1.0 V | 0 of 420 |
-| ss_hot | nfet | +0.012 % | 2 um, 0.6 V, 0.1 V, 0.2 V | 0 of 420 |
-| ss_hot | pfet | +0.011 % | 2 um, 0.2 V, 0.1 V, 0.6 V | 0 of 420 |
-| ff_cold | nfet | +0.015 % | 0.35 um, 0.6 V, 0.1 V, 0.6 V | 0 of 420 |
-| ff_cold | pfet | +0.035 % | 2 um, 0.6 V, 0.1 V, 1.0 V | 0 of 420 |
+| tt | nfet | +0.020 % | 2 um, 0 V, 0.1 V, 0.2 V | 0 of 420 |
+| tt | pfet | +0.007 % | 2 um, 0 V, 1.8 V, 0.2 V | 0 of 420 |
+| ss_hot | nfet | +0.008 % | 2 um, 0.6 V, 0.1 V, 0.2 V | 0 of 420 |
+| ss_hot | pfet | +0.006 % | 2 um, 0.2 V, 0.1 V, 0.6 V | 0 of 420 |
+| ff_cold | nfet | +0.006 % | 2 um, 0 V, 0.1 V, 0.2 V | 0 of 420 |
+| ff_cold | pfet | +0.008 % | 2 um, 0.6 V, 0.1 V, 1.0 V | 0 of 420 |
 
 ## 8 Sizing figures
 
 ### 8.1 Figures at tt
 
 A few figures at tt and VDS 0.9 V, with the terminal figures, are listed in the table below.
-They come from the command below, run on commit e70d3ab. The last column gives the top of the
+They come from the command below, run on commit 5a1ac39. The last column gives the top of the
 falling branch, above which a lookup by gm/ID fails.
 
 ```
@@ -455,7 +459,7 @@ the text "written by microsizer gmid --plot from build/gmid tables" in its PNG D
 
 ![gm/ID of pfet_01v8](gmid_pfet.png)
 
-The plots were drawn by gmidplot.write from the locked corners' tables on commit e70d3ab, with
+The plots were drawn by gmidplot.write from the locked corners' tables on commit 5a1ac39, with
 
 ```
 python3 -c "from microsizer.kit import gmid, gmidplot; gmidplot.write([gmid.load(corner) for corner in ('tt', 'ss_hot', 'ff_cold')], 'doc')"
@@ -468,7 +472,7 @@ python3 -c "from microsizer.kit import gmid, gmidplot; gmidplot.write([gmid.load
 The slowest corner is not the same at every gate bias. Near threshold the cold corner's higher
 threshold outweighs the hot corner's lower mobility, so ff_cold can carry the least current and
 ss_hot the most. The drain current of one 5 um finger at VDS 0.9 V and VSB 0 is listed in the
-table below, from `python3 benches/gmid_corners.py` on commit e70d3ab. The pfet rows give VSG.
+table below, from `python3 benches/gmid_corners.py` on commit 5a1ac39. The pfet rows give VSG.
 
 | Device | L (um) | VGS (V) | ss_hot (uA) | tt (uA) | ff_cold (uA) | Slowest |
 |---|---|---|---|---|---|---|
@@ -527,7 +531,7 @@ gm/ID at lower VSG. At ff_cold every length shows the hump, and the branch tops 
 and 22.32 /V.
 
 The pfets whose dip exceeds 1 percent at VSD 0.9 V and VSB 0 are listed in the table below, from
-`python3 benches/gmid_hump.py` on commit e70d3ab.
+`python3 benches/gmid_hump.py` on commit 5a1ac39.
 
 | Corner | L (um) | Dip (1/V at VSG) | Branch top (1/V at VSG) | Highest gm/ID below (1/V) |
 |---|---|---|---|---|
@@ -557,7 +561,7 @@ buffers must therefore be drawn in fingers of the table's width, or the tables b
 their own (gmid.Sweep takes the width).
 
 The figures at tt, 27 C, VDS 0.9 V and VSB 0 are listed in the table below, from
-`python3 benches/gmid_width.py` on commit e70d3ab, which runs its own sweep and ramp at each
+`python3 benches/gmid_width.py` on commit 5a1ac39, which runs its own sweep and ramp at each
 width. The ratio is ID/W against the 5 um finger.
 
 | Device | L (um) | VGS (V) | ID/W at W 1 um | at 2 um | at 10 um |
@@ -617,6 +621,6 @@ state.
 
 The bench therefore ended with GMID COST FAIL on cgg, and the miss stands. The central
 differences and the ramp are differences of solved currents and charges over 1 and 10 mV, so the
-solver's last digits, which follow the size of the deck, weigh more in them. The cgg of both
-builds lies within the ramp's own agreement with the AC runs (section 4), but the limit of 1e-4
-was set before the run and is not raised after it.
+solver's last digits, which follow the size of the deck, weigh more in them. The difference
+between the two builds stays below the ramp's own largest departure from the AC runs (section 4),
+but the limit of 1e-4 was set before the run and is not raised after it.
