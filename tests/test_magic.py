@@ -68,11 +68,18 @@ def scratch_folders(out_dir):
     return sorted(path.name for path in Path(out_dir).glob(f".{CELL}.*"))
 
 
+def _interruptible():
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+
+
 def start_layout(root, **environment):
+    # A job started in the background of a shell inherits SIGINT ignored, and
+    # Python then keeps it ignored, so the step gets the default back
     return subprocess.Popen([sys.executable, "-m", "microsizer.cli", "layout",
                              str(root / "specs" / "ppf8.toml")],
                             cwd=ROOT, env=dict(os.environ, **environment),
-                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                            preexec_fn=_interruptible)
 
 
 def interrupted(tmp_path, number):
