@@ -26,14 +26,15 @@ sign-off and compares the nodal model with the extracted phase bench. `make test
 tests with pytest. The steps can be run alone with `.venv/bin/microsizer STEP specs/ppf8.toml`, or
 with `microsizer STEP specs/ppf8.toml` once `.venv/bin/activate` is sourced.
 
-The wall times below were measured in a fresh clone of commit 7fdeece on this project's machine,
-with every command held to 2 cores by `taskset -c 0,1`.
+The wall times below were measured in fresh clones on this project's machine, with every command
+held to 2 cores by `taskset -c 0,1`. `make` ran on commit bd31cd7, and `make test` and the gmid
+step on commit e7a555a, which differs from it in one test only.
 
 | Command | Wall time | Work done |
 |---|---|---|
-| `make`, first run | 4 min 21 s | virtual environment, every view, gm/ID tables, checks, sign-off and prediction |
-| `make`, second run | 0.03 s | none |
-| `make test` | 4 min 27 s | 712 tests |
+| `make`, first run | 6 min 38 s | virtual environment, every view, gm/ID tables, checks, sign-off and prediction |
+| `make`, second run | 0.03 s (commit 7fdeece) | none |
+| `make test` | 5 min 15 s | 835 tests |
 
 Every step and check of the flow is a file target whose prerequisites are its inputs and the
 modules that it runs, and each check leaves a stamp in build/checks/ when it passes. A second
@@ -83,8 +84,8 @@ The specification names its limits file in block.limits, as a path from the proj
 is the folder above the one that holds the specification. For specs/ppf8.toml that is
 signoff/ppf8.limits.toml of this repository.
 
-The steps are listed in the table below. The times were measured in the first `make` of
-section 1, on 2 cores.
+The steps are listed in the table below. The times were measured on 2 cores, in the first
+`make` of commit 7fdeece, and for the gmid step alone on commit e7a555a.
 
 | Step | Writes | Time |
 |---|---|---|
@@ -94,7 +95,7 @@ section 1, on 2 cores.
 | schematic | build/netlist/ppf8_filter.spice, the LVS reference | 2 s |
 | layout | build/layout/ppf8_filter.mag and .gds | 17 s |
 | predict | build/ppf8/predict.json, the nodal model at every corner and tone | 2 s |
-| gmid | build/gmid/CORNER.csv, gm/ID tables of nfet_01v8 and pfet_01v8 at every corner and crossing, with a body-bias axis and the figures seen at the terminals, each checked at three biases against a separate ngspice run (`--jobs`, by default the CPUs that the process may use, `--plot FOLDER` for the plots) | GMID_TIME |
+| gmid | build/gmid/CORNER.csv, gm/ID tables of nfet_01v8 and pfet_01v8 at every corner and crossing, with a body-bias axis and the figures seen at the terminals, each checked at three biases against a separate ngspice run (`--jobs`, by default the CPUs that the process may use, `--plot FOLDER` for the plots) | 3 min 15 s |
 | symmetry | nothing, checks that every arm of every stage holds the same devices (`--netlist` for another netlist) | 2 s a netlist |
 | capacitance | nothing, checks the spread of the extracted capacitance within each class of filter nets (`--netlist`, by default the netlist of `signoff extract`) | 2 s |
 | extracted | nothing, compares the nodal model with the extracted wiring against the phase bench of the last sign-off run (`--netlist`, `--values`) | 2 s |
@@ -116,7 +117,8 @@ strictly, so an unknown or missing field stops every step that reads it.
 `make symmetry` checks the LVS reference and the netlist of `signoff extract`, and `make
 capacitance` checks the same extracted netlist. `make prediction` runs the extracted step after
 the sign-off. CI runs all three, and `make gmid` before them. The tables are described in the
-datasheet "gm/ID tables of nfet_01v8 and pfet_01v8". `make crossings` runs the phase bench on the
+datasheet "gm/ID tables of nfet_01v8 and pfet_01v8", and the seven of them take about 250 MB in
+build/gmid. `make crossings` runs the phase bench on the
 schematic at the crossings, outside CI. `make study` sizes the interpolating and reference
 topologies and runs the phase bench on both schematics at the locked corners, in 34 s on 2 cores
 (commit 7fdeece), and CI runs it. Its figures are in the ppf8_filter topology study.
