@@ -122,12 +122,9 @@ def sign(device):
     return 1 if device == "nfet" else -1
 
 
-def instance(device, index):
-    return f"x{device[0]}{index}"
-
-
-def parameter(device, index, name):
-    return f"@m.{instance(device, index)}.m{DEVICES[device]}[{name}]"
+def parameter(label, device, name):
+    """The saved vector of one device parameter of instance x<label>."""
+    return f"@m.x{label}.m{DEVICES[device]}[{name}]"
 
 
 def geometry(width, length):
@@ -203,7 +200,7 @@ def sweep_deck(process, temp, sweep, kit="sky130A"):
                               f"{DEVICES[device]} {shape}"]
                     saved.append(f"i(vm{label})")
                 label = copy_label(device, index, body, "")
-                saved += [f"@m.x{label}.m{DEVICES[device]}[{name}]" for name in PARAMETERS]
+                saved += [parameter(label, device, name) for name in PARAMETERS]
 
     # A single VDS is swept as a one-point outer loop
     outer = f"vd {vds[0]:g} {vds[-1]:g} {sweep.vds[2]:g}" if len(vds) > 1 \
@@ -300,7 +297,7 @@ def _parse_sweep(path, sweep):
                     meter = f"i(vm{copy_label(device, index, body, copy)})"
                     current[copy] = -sign(device) * raw[meter].to_numpy(dtype=float)
                 label = copy_label(device, index, body, "")
-                value = {name: raw[f"@m.x{label}.m{DEVICES[device]}[{name}]"].to_numpy(dtype=float)
+                value = {name: raw[parameter(label, device, name)].to_numpy(dtype=float)
                          for name in PARAMETERS}
                 frames.append(pd.DataFrame({
                     "device": device,
@@ -339,11 +336,9 @@ def _parse_ramp(path, sweep):
 
 def merge(swept, ramped):
     """Rows of the DC sweep with the cgg of the gate ramp, in table order."""
-    keys = list(KEYS)
-    for frame in (swept, ramped):
-        frame["vds"] = frame["vds"].round(6)
-        frame["vgs"] = frame["vgs"].round(6)
-    merged = swept.merge(ramped, on=keys, how="left", validate="one_to_one")
+    swept, ramped = (frame.assign(vds=frame["vds"].round(6), vgs=frame["vgs"].round(6))
+                     for frame in (swept, ramped))
+    merged = swept.merge(ramped, on=list(KEYS), how="left", validate="one_to_one")
     if merged["cgg"].isna().any():
         row = merged[merged["cgg"].isna()].iloc[0]
         raise GmidError(f"the gate ramp holds no {row['device']} row at L={row['length']:g} um, "
@@ -829,8 +824,8 @@ def check_deck(process, temp, width, kit="sky130A"):
                           f"vd{tag} d{tag} 0 {drain:g}{drives['d']}",
                           f"vs{tag} s{tag} 0 0{drives['s']}",
                           f"x{tag} d{tag} g{tag} s{tag} b{base} {DEVICES[device]} {shape}"]
-            model = f"@m.x{base}_g.m{DEVICES[device]}"
-            control += [f"let {base}_op_{name} = {model}[{name}]" for name in PARAMETERS]
+            control += [f"let {base}_op_{name} = {parameter(f'{base}_g', device, name)}"
+                        for name in PARAMETERS]
             control += [f"let {base}_id = {-polarity}*i(vd{base}_g)"]
             control += [f"print {base}_op_{name}" for name in PARAMETERS]
             control.append(f"print {base}_id")
