@@ -9,7 +9,13 @@ import sys
 import time
 from pathlib import Path
 
-from microsizer import files, spec
+from microsizer import files, spec, xschem
+from microsizer.buffer import bias as buffer_bias
+from microsizer.buffer import circuit as buffer_circuit
+from microsizer.buffer import devices as buffer_devices
+from microsizer.buffer import kit as buffer_kit
+from microsizer.buffer import model as buffer_model
+from microsizer.buffer import sizing as buffer_sizing
 from microsizer.filter import extracted, layout, measure, model, montecarlo, netlist
 from microsizer.filter import parasitics, poles, study, symmetry, wiring
 from microsizer.filter import search as filter_step
@@ -321,6 +327,74 @@ def step_wiring(block, arguments):
     print("\n".join(wiring.report(found, fit)))
 
 
+def step_buffer(block, arguments):
+    filter_sizing = _read_sizing(block)
+    folder = _build(block) / "gmid"
+    names = [corner["name"] for corner in buffer_sizing.corners_of(block)]
+    tables = {name: gmid.load(name, folder) for name in names}
+    kit_folder = files.check_folder(_build(block) / "kit")
+    print(f"buffer: kit runs at {len(names)} corners and crossings, filter load and passives",
+          flush=True)
+    started = time.monotonic()
+    figures = buffer_sizing.kit_runs(block, filter_sizing, buffer_sizing.base(filter_sizing),
+                                     kit_folder)
+    design = block.buffer["design_corner"]
+    sizing = buffer_sizing.size(block, filter_sizing, tables, figures)
+    sizing["figures"] = {name: {key: value for key, value in entry.items() if key != "load"}
+                         for name, entry in figures.items()}
+    rows = buffer_sizing.predict(block, sizing, tables, figures)
+    sizing["predicted"] = rows
+    sizing["area_um2"] = buffer_sizing.area(sizing, figures)
+
+    pair = sizing["pair"]
+    print(f"buffer: sized at {design} for {block.buffer['margin_db']:g} dB above the -3 dB line "
+          f"at 500 MHz, {block.buffer['summing_farads'] * 1e15:g} fF on each summing node")
+    for entry in sizing["search"]:
+        print(f"  nfet {entry['nfet_fingers']:2d} x 5 um, pfet {entry['pfet_fingers']:2d} x 5 um"
+              f"  needs {entry['current_ma']:.3f} mA")
+    print(f"pair: pfet {pair['pfet_fingers']} and nfet {pair['nfet_fingers']} fingers of "
+          f"{buffer_circuit.FINGER_UM:g} um, L {pair['length']:g} um, replica pfet "
+          f"{sizing['bias']['replica_pfet_fingers']} fingers, reference resistor "
+          f"{sizing['bias']['resistor_length']:g} um")
+    print(f"{'corner':20s} {'vdd':>5s} {'pair':>8s} {'idd':>8s} {'at 1.8 V':>9s} {'bw':>9s} "
+          f"{'20 MHz':>8s} {'500 MHz':>8s} {'margin':>8s}  zout at the tones")
+    for row in rows:
+        zout = ", ".join(f"{value:.1f}" for value in row["zout_ohms"].values())
+        print(f"{row['corner']:20s} {row['vdd']:5.2f} {row['pair_current_ma']:6.3f}mA "
+              f"{row['idd_ma']:6.3f}mA {row['idd_1v8_ma']:7.3f}mA {row['bw_mhz']:6.0f}MHz "
+              f"{row['gain_db']:6.2f}dB {row['gain_500_db']:6.2f}dB {row['margin_db']:6.2f}dB"
+              f"  {zout} Ohm")
+    print(f"area: about {sizing['area_um2']:,.0f} um2 for both buffers and the bias, against "
+          f"{block.budget['buffers_area_um2']:,.0f} um2")
+    path = buffer_sizing.write(sizing, _build(block) / block.name / "buffer.json")
+    print(_shown(path))
+
+    # Schematics and symbols, then the netlist that xschem writes from them
+    schematics = files.folder(_build(block) / "xschem")
+    for cell in buffer_circuit.cells(sizing):
+        xschem.write(cell, schematics)
+    netlist_path = _build(block) / "netlist" / f"{buffer_circuit.PAIR}.spice"
+    xschem.netlist(buffer_circuit.PAIR, schematics, netlist_path)
+    print(f"{_shown(netlist_path)}, netlisted by xschem from {_shown(schematics)}")
+    print(f"buffer: {time.monotonic() - started:.0f} s")
+
+    # Budgets of the plan
+    failed = []
+    typical = next(row for row in rows if row["corner"] == "tt")
+    if typical["idd_1v8_ma"] > block.budget["current_ma"]:
+        failed.append(f"tt draws {typical['idd_1v8_ma']:.2f} mA, over "
+                      f"{block.budget['current_ma']:g} mA")
+    for row in rows:
+        if row["idd_1v8_ma"] > block.budget["current_max_ma"]:
+            failed.append(f"{row['corner']} draws {row['idd_1v8_ma']:.2f} mA at 1.8 V, over "
+                          f"{block.budget['current_max_ma']:g} mA")
+    if sizing["area_um2"] > block.budget["buffers_area_um2"]:
+        failed.append(f"the estimated area exceeds {block.budget['buffers_area_um2']:,.0f} um2")
+    for line in failed:
+        print(f"buffer: {line}")
+    return 1 if failed else 0
+
+
 def step_gmid(block, arguments):
     corners = block.corners + block.crossings
     folder = _build(block) / "gmid"
@@ -387,6 +461,7 @@ def step_gmid(block, arguments):
 
 
 STEPS = {
+    "buffer": step_buffer,
     "capacitance": step_capacitance,
     "crossings": step_crossings,
     "extracted": step_extracted,
@@ -432,7 +507,9 @@ def main(argv=None):
             symmetry.SymmetryError, wiring.WiringError, measure.MeasureError,
             passives.KitError, montecarlo.MonteCarloError, parasitics.ParasiticsError,
             extracted.ExtractedError,
-            layout.LayoutError, study.StudyError, gmid.GmidError, ValueError) as error:
+            layout.LayoutError, study.StudyError, gmid.GmidError, xschem.XschemError,
+            buffer_sizing.BufferSizingError, buffer_bias.BiasError, buffer_kit.KitError,
+            buffer_devices.DeviceError, buffer_model.ModelError, ValueError) as error:
         print(f"microsizer: {error}", file=sys.stderr)
         return 1
     except OSError as error:

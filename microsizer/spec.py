@@ -50,12 +50,18 @@ FIELDS = {
     },
     "budget": {
         "current_ma":       (NUMBER, 0.0, 100.0),
+        "current_max_ma":   (NUMBER, 0.0, 100.0),
         "phase_deg":        (NUMBER, 0.0, 45.0),
         "spread_db":        (NUMBER, 0.0, 6.0),
         "class_spread_ff":  (NUMBER, 0.0, 100.0),
         "prediction_deg":   (NUMBER, 0.0, 10.0),
         "prediction_db":    (NUMBER, 0.0, 3.0),
         "buffers_area_um2": (NUMBER, 0.0, 1e6),
+    },
+    "buffer": {
+        "design_corner":  (WORD, None, None),
+        "margin_db":      (NUMBER, 0.0, 3.0),
+        "summing_farads": (NUMBER, 0.0, 10e-12),
     },
     "filter": {
         "rc_span":          (NUMBERS, 0.2, 5.0),
@@ -90,6 +96,7 @@ class Spec:
     supply: dict
     load: dict
     budget: dict
+    buffer: dict
     filter: dict
     corners: list
     crossings: list
@@ -214,6 +221,11 @@ def load(path, root=None):
     corners = _corners("limits corner", limits.get("corner"))
     crossings = _corners("crossing", data.get("crossing", [])) if "crossing" in data else []
     area = _area(limits)
+    design = tables["buffer"]["design_corner"]
+    if design not in [corner["name"] for corner in corners]:
+        raise SpecError(f"buffer.design_corner: '{design}' is not a corner of the limits file")
+    if tables["budget"]["current_ma"] > tables["budget"]["current_max_ma"]:
+        raise SpecError("budget.current_ma: the typical budget exceeds budget.current_max_ma")
     buffers = tables["budget"]["buffers_area_um2"]
     if buffers >= area:
         raise SpecError(f"budget.buffers_area_um2: {buffers:,.0f} um2 leaves nothing of the "
@@ -222,5 +234,5 @@ def load(path, root=None):
     return Spec(path=path, root=root, name=tables["block"]["name"], kit=tables["block"]["kit"],
                 topology=tables["block"]["topology"], tones=tables["tones"]["frequencies"],
                 supply=supply, load=tables["load"], budget=tables["budget"],
-                filter=tables["filter"], corners=corners, crossings=crossings, area_um2=area,
+                buffer=tables["buffer"], filter=tables["filter"], corners=corners, crossings=crossings, area_um2=area,
                 limits=tables["block"]["limits"])

@@ -31,8 +31,12 @@ def test_project_spec_reads():
     assert block.topology == "interpolating"
     assert block.tones == [140e6, 240e6]
     assert [corner["name"] for corner in block.corners] == ["tt", "ss_hot", "ff_cold"]
-    assert len(block.crossings) == 4
+    assert len(block.crossings) == 5
+    assert block.crossings[-1]["name"] == "ss_hot_low_passives"
     assert block.budget["buffers_area_um2"] == 20000.0
+    assert block.budget["current_ma"] == 4.3
+    assert block.budget["current_max_ma"] == 6.5
+    assert block.buffer["design_corner"] == "ss_hot"
 
 
 @pytest.mark.parametrize("edit, field", [
@@ -56,6 +60,12 @@ def test_project_spec_reads():
      "budget.buffers_area_um2"),
     (lambda text: text.replace("buffers_area_um2 = 20000.0", 'buffers_area_um2 = "20k"'),
      "budget.buffers_area_um2"),
+    (lambda text: text.replace('design_corner  = "ss_hot"', 'design_corner  = "ss_cold"'),
+     "buffer.design_corner"),
+    (lambda text: text.replace("margin_db      = 0.5\n", ""), "buffer.margin_db"),
+    (lambda text: text.replace("current_ma       = 4.3", "current_ma       = 6.6"),
+     "budget.current_ma"),
+    (lambda text: text.replace("[buffer]", "[buffers]"), "buffers"),
 ])
 def test_bad_field_is_named(tmp_path, edit, field):
     path = _copy(tmp_path, edit)
