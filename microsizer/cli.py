@@ -12,6 +12,7 @@ from pathlib import Path
 from microsizer import files, spec, xschem
 from microsizer.buffer import bias as buffer_bias
 from microsizer.buffer import circuit as buffer_circuit
+from microsizer.buffer import compare as buffer_compare
 from microsizer.buffer import devices as buffer_devices
 from microsizer.buffer import kit as buffer_kit
 from microsizer.buffer import model as buffer_model
@@ -395,6 +396,35 @@ def step_buffer(block, arguments):
     return 1 if failed else 0
 
 
+def step_bufferbench(block, arguments):
+    sizing = buffer_sizing.read(_build(block) / block.name / "buffer.json")
+    folder = _build(block) / "buffer"
+    paths = arguments.values_list or [folder / bench / "spec" / "values.csv"
+                                      for bench in ("ac", "dc")]
+    simulated = {}
+    for path in paths:
+        for key, value in buffer_compare.read_values(path).items():
+            if key in simulated:
+                raise buffer_compare.CompareError(f"{path}: {key[0]} at {key[1]} is given "
+                                                  f"by two files")
+            simulated[key] = value
+    tolerance = block.buffer["prediction_pct"] / 100
+    print(f"bufferbench: predicted bandwidth and current against the benches on the schematic "
+          f"in {', '.join(str(_shown(path)) for path in paths)}")
+    rows = buffer_compare.compare(sizing["predicted"], simulated, tolerance)
+    for row in rows:
+        print(f"{row['row']:18s} {row['corner']:20s} predicted {row['predicted']:9.3f} "
+              f"bench {row['simulated']:9.3f} {row['unit']:3s} {100 * row['error']:+6.2f} % "
+              f"{'within' if row['within'] else 'OUTSIDE'} {100 * tolerance:g} %")
+    outside = sum(not row["within"] for row in rows)
+    worst = max(rows, key=lambda row: abs(row["error"]))
+    print(f"largest difference {100 * worst['error']:+.2f} % ({worst['row']} at "
+          f"{worst['corner']})")
+    print("BUFFER PREDICTION PASS" if not outside else
+          f"BUFFER PREDICTION FAIL, {outside} of {len(rows)} figures outside the tolerance")
+    return 1 if outside else 0
+
+
 def step_gmid(block, arguments):
     corners = block.corners + block.crossings
     folder = _build(block) / "gmid"
@@ -462,6 +492,7 @@ def step_gmid(block, arguments):
 
 STEPS = {
     "buffer": step_buffer,
+    "bufferbench": step_bufferbench,
     "capacitance": step_capacitance,
     "crossings": step_crossings,
     "extracted": step_extracted,
@@ -487,6 +518,8 @@ def main(argv=None):
     parser.add_argument("--netlist", help="netlist for 'capacitance', 'extracted', "
                         "'symmetry' and 'montecarlo'")
     parser.add_argument("--values", help="values.csv of the sign-off run for 'extracted'")
+    parser.add_argument("--bench-values", dest="values_list", nargs="+",
+                        help="values.csv files of the ac and dc benches for 'bufferbench'")
     parser.add_argument("--most", type=int, default=20, help="couplings listed by 'extracted'")
     parser.add_argument("--sides", type=float, nargs="+", help="MiM sides in um for 'wiring'")
     parser.add_argument("--fit", type=float, nargs=2, help="two of the sides that 'wiring' fits")
@@ -509,7 +542,8 @@ def main(argv=None):
             extracted.ExtractedError,
             layout.LayoutError, study.StudyError, gmid.GmidError, xschem.XschemError,
             buffer_sizing.BufferSizingError, buffer_bias.BiasError, buffer_kit.KitError,
-            buffer_devices.DeviceError, buffer_model.ModelError, ValueError) as error:
+            buffer_devices.DeviceError, buffer_model.ModelError, buffer_compare.CompareError,
+            ValueError) as error:
         print(f"microsizer: {error}", file=sys.stderr)
         return 1
     except OSError as error:

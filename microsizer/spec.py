@@ -62,6 +62,7 @@ FIELDS = {
         "design_corner":  (WORD, None, None),
         "margin_db":      (NUMBER, 0.0, 3.0),
         "summing_farads": (NUMBER, 0.0, 10e-12),
+        "prediction_pct": (NUMBER, 0.0, 100.0),
     },
     "filter": {
         "rc_span":          (NUMBERS, 0.2, 5.0),

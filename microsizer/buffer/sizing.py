@@ -235,7 +235,12 @@ def size(block, filter_sizing, tables, figures):
 # -----------------------------------------------------------------------------
 
 def predict(block, sizing, tables, figures):
-    """Currents and small-signal figures at every corner and crossing."""
+    """Currents and small-signal figures at every corner and crossing.
+
+    The bandwidth, gains and margin hold the layout's summing-node allowance.
+    Those under "schematic" leave it out, as the schematic benches see the
+    buffers.
+    """
     rows = []
     for corner in corners_of(block):
         name = corner["name"]
@@ -243,9 +248,13 @@ def predict(block, sizing, tables, figures):
         passives = passives_of(figures[name], sizing)
         operating = bias.operating_point(devices, sizing, corner["vdd"], passives)
         at_row = bias.operating_point(devices, sizing, PREDICTION_VDD, passives)
-        values = parts(devices, sizing, figures[name], operating,
-                       block.buffer["summing_farads"], block.load["source_ohms"])
-        found = model.figures(values, load_of(figures[name]), block.tones)
+        load = load_of(figures[name])
+        found = {}
+        for label, summing in (("layout", block.buffer["summing_farads"]), ("schematic", 0.0)):
+            values = parts(devices, sizing, figures[name], operating, summing,
+                           block.load["source_ohms"])
+            found[label] = model.figures(values, load, block.tones)
+        schematic = found["schematic"]
         rows.append({
             "corner": name,
             "vdd": corner["vdd"],
@@ -258,7 +267,9 @@ def predict(block, sizing, tables, figures):
             "pfet_gm_ms": values["pfet"]["gm"] * 1e3,
             "nfet_gm_ms": values["nfet"]["gm"] * 1e3,
             "servo_gm_us": values["servo_gm"] * 1e6,
-            **found,
+            **found["layout"],
+            "schematic": {key: schematic[key] for key in ("bw_mhz", "gain_db", "gain_500_db",
+                                                          "margin_db")},
         })
     return rows
 
