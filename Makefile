@@ -19,13 +19,15 @@ PREDICT     =  $(BUILD)/ppf8/predict.json
 NETLIST     =  $(BUILD)/netlist/$(CELL).spice
 LAYOUT      =  $(BUILD)/layout/$(CELL).gds
 EXTRACTED   =  $(BUILD)/extracted/$(CELL).spice
+BUFFERS     =  $(BUILD)/netlist/ppf8_buffers.spice
+BUFFER_SIM  =  $(BUILD)/buffer
 CHECKS      =  $(BUILD)/checks
 STUDY       =  $(BUILD)/study
 
-.PHONY: all install test filter schematic layout predict views gmid symmetry capacitance \
-	prediction signoff crossings study clean
+.PHONY: all install test filter schematic layout predict views gmid buffer symmetry \
+	capacitance prediction signoff bufferbench startup crossings study clean
 
-all: views gmid symmetry capacitance signoff prediction
+all: views gmid buffer symmetry capacitance signoff prediction bufferbench startup
 
 # -----------------------------------------------------------------------------
 # Sources of each target
@@ -41,8 +43,12 @@ GMID_CODE    = $(ROOT_CODE) $(KIT_CODE) microsizer/kit/gmid.py
 WIRING_CODE  = $(ROOT_CODE) $(MODEL_CODE) microsizer/filter/parasitics.py \
 	microsizer/filter/symmetry.py microsizer/filter/extracted.py
 STUDY_CODE   = $(SIZING_CODE) microsizer/filter/study.py
+BUFFER_CODE  = $(ROOT_CODE) $(KIT_CODE) microsizer/xschem.py microsizer/kit/gmid.py \
+	microsizer/filter/netlist.py $(filter-out %/compare.py, $(wildcard microsizer/buffer/*.py))
 BENCHES      = benches/phase.sp benches/phase_post.py
-SIGNOFF_IN   = $(CONFIG) $(LIMITS) signoff/pending $(BENCHES) $(wildcard tests/faults/*.patch)
+BUFFER_BENCH = benches/ac.sp benches/ac_post.py benches/dc.sp
+SIGNOFF_IN   = $(CONFIG) $(LIMITS) signoff/pending $(BENCHES) $(BUFFER_BENCH) $(BUFFERS) \
+	$(wildcard tests/faults/*.patch)
 
 # -----------------------------------------------------------------------------
 # Python packages
@@ -96,6 +102,14 @@ $(CHECKS)/gmid: $(SPEC) $(LIMITS) $(GMID_CODE) | $(INSTALLED)
 
 gmid: $(CHECKS)/gmid
 
+# Buffer pair and bias sized from the tables at the design corner, with the
+# filter load and passives of a kit run at every corner and crossing; xschem
+# then netlists the schematics, about a minute on 2 cores
+$(BUFFERS): $(CHECKS)/gmid $(SIZING) $(SPEC) $(LIMITS) $(BUFFER_CODE) | $(INSTALLED)
+	$(TOOL) buffer $(SPEC)
+
+buffer: $(BUFFERS)
+
 # -----------------------------------------------------------------------------
 # Checks
 # -----------------------------------------------------------------------------
@@ -141,10 +155,37 @@ $(CHECKS)/prediction: $(CHECKS)/signoff $(SIZING) $(WIRING_CODE) | $(INSTALLED)
 
 prediction: $(CHECKS)/prediction
 
+# Predicted bandwidth and current against the ac and dc benches on the
+# schematic at the three corners
+$(CHECKS)/bufferbench: $(BUFFERS) $(CONFIG) $(LIMITS) $(BUFFER_BENCH) \
+		microsizer/buffer/compare.py | $(INSTALLED)
+	signoff sim $(CONFIG) ac --schematic --out $(BUFFER_SIM)/ac
+	signoff sim $(CONFIG) dc --schematic --out $(BUFFER_SIM)/dc
+	$(TOOL) bufferbench $(SPEC)
+	@mkdir -p $(@D) && touch $@
+
+bufferbench: $(CHECKS)/bufferbench
+
+# Supply ramp and common-mode step on the schematic at the three corners; the
+# post script fails a run whose bias or servos do not settle
+$(CHECKS)/startup: $(BUFFERS) $(CONFIG) benches/startup.sp benches/startup_post.py \
+		| $(INSTALLED)
+	signoff sim $(CONFIG) startup --schematic --out $(BUFFER_SIM)/startup
+	@mkdir -p $(@D) && touch $@
+
+startup: $(CHECKS)/startup
+
 # Crossings of the operating range, run outside CI on the schematic
-crossings: $(NETLIST) | $(INSTALLED)
+crossings: $(NETLIST) $(BUFFERS) | $(INSTALLED)
 	$(TOOL) crossings $(SPEC)
-	signoff sim $(BUILD)/ppf8/crossings.toml phase --schematic --samples 0
+	signoff sim $(BUILD)/ppf8/crossings.toml phase --schematic --samples 0 \
+		--out $(BUFFER_SIM)/crossings/phase
+	for bench in ac dc startup; do \
+		signoff sim $(BUILD)/ppf8/crossings.toml $$bench --schematic \
+			--out $(BUFFER_SIM)/crossings/$$bench || exit 1; \
+	done
+	$(TOOL) bufferbench $(SPEC) --bench-values $(BUFFER_SIM)/crossings/ac/spec/values.csv \
+		$(BUFFER_SIM)/crossings/dc/spec/values.csv
 
 # Both filter topologies, model and phase bench on the schematic at the locked
 # corners, about 35 s on 2 cores. The reference filter misses the phase and spread rows,

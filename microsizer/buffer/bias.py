@@ -41,7 +41,8 @@ def _reference(kit, vdd, rs):
 
     # The wide device carries more than the loop current at low currents and
     # less at high ones, so the root is bracketed between the two
-    low, high = 1e-7, 1e-3
+    low = 1.01 * max(1e-7, pfet.least_diode_current(narrow), nfet.least_diode_current(mirror))
+    high = 1e-3
     if not (mismatch(low) > 0 > mismatch(high)):
         raise BiasError(f"reference at {kit.corner}: no operating point between "
                         f"{low:g} and {high:g} A")

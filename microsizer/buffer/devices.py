@@ -67,12 +67,19 @@ class Device:
                               f"{ids[-1]:.3g} A/um at VDS {vds:.3g} V")
         return float(np.interp(np.log(density), np.log(ids), vgs))
 
+    def least_diode_current(self, width=1.0):
+        low = max(LEAST_VGS, self.vds[0])
+        return self.at(low, low, width)["id"]
+
     def diode(self, current, width=1.0):
         """Gate voltage of a diode-connected device, where VDS equals VGS."""
         low, high = max(LEAST_VGS, self.vds[0]), min(self.vgs[-1], self.vds[-1])
         if self.at(high, high, width)["id"] < current:
             raise DeviceError(f"{self.name}: a diode of {width:g} um cannot carry "
                               f"{current:.4g} A below {high:g} V")
+        if current < self.least_diode_current(width):
+            raise DeviceError(f"{self.name}: a diode of {width:g} um carries more than "
+                              f"{current:.4g} A at {low:g} V, the least VGS read")
         for _ in range(60):
             middle = 0.5 * (low + high)
             if self.at(middle, middle, width)["id"] < current:

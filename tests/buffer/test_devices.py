@@ -96,12 +96,11 @@ def test_diode_too_large_current_fails(pfet):
         pfet.diode(1.01 * largest, 5.0)
 
 
-@pytest.mark.xfail(reason="diode() ends its bisection at the least VGS and returns it for a "
-                          "current below that point's, with no error", strict=True)
 def test_diode_too_small_current_fails(nfet):
     least = nfet.at(LEAST_VGS, LEAST_VGS, 5.0)["id"]
-    with pytest.raises(DeviceError):
-        nfet.diode(0.01 * least, 5.0)
+    assert nfet.diode(1.01 * least, 5.0) >= LEAST_VGS
+    with pytest.raises(DeviceError, match="carries more than"):
+        nfet.diode(0.99 * least, 5.0)
 
 
 # -----------------------------------------------------------------------------
