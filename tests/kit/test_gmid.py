@@ -10,7 +10,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from microsizer import cli, ngspice
+from microsizer import cli, ngspice, spec
 from microsizer.kit import gmid
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -670,7 +670,10 @@ def test_command_exit_code(tmp_path, monkeypatch, capsys, spoil, status, verdict
     assert output.rstrip().splitlines()[-1] == verdict
     placed = list((tmp_path / "build" / "gmid").glob("*.csv"))
     staged = list((tmp_path / "build" / "gmid.staged").glob("*.csv"))
-    assert (len(placed), len(staged)) == ((7, 0) if status == 0 else (0, 7))
+    block = spec.load(tmp_path / "specs" / "ppf8.toml")
+    tables = len(block.corners) + len(block.crossings)
+    assert tables == 8
+    assert (len(placed), len(staged)) == ((tables, 0) if status == 0 else (0, tables))
 
 
 def test_failed_check_keeps_the_last_good_tables(tmp_path, monkeypatch, capsys):
