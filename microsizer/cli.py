@@ -352,19 +352,24 @@ def step_buffer(block, arguments):
           f"at 500 MHz, {block.buffer['summing_farads'] * 1e15:g} fF on each summing node")
     for entry in sizing["search"]:
         print(f"  nfet {entry['nfet_fingers']:2d} x 5 um, pfet {entry['pfet_fingers']:2d} x 5 um"
-              f"  needs {entry['current_ma']:.3f} mA")
+              f"  needs {entry['current_ma']:.3f} mA, pfet share of gm {entry['pfet_share']:.3f}")
     print(f"pair: pfet {pair['pfet_fingers']} and nfet {pair['nfet_fingers']} fingers of "
           f"{buffer_circuit.FINGER_UM:g} um, L {pair['length']:g} um, replica pfet "
           f"{sizing['bias']['replica_pfet_fingers']} fingers, reference resistor "
           f"{sizing['bias']['resistor_length']:g} um")
     print(f"{'corner':20s} {'vdd':>5s} {'pair':>8s} {'idd':>8s} {'at 1.8 V':>9s} {'bw':>9s} "
-          f"{'20 MHz':>8s} {'500 MHz':>8s} {'margin':>8s}  zout at the tones")
+          f"{'20 MHz':>8s} {'500 MHz':>8s} {'margin':>8s} {'pfet':>6s}  zout at the tones")
     for row in rows:
         zout = ", ".join(f"{value:.1f}" for value in row["zout_ohms"].values())
         print(f"{row['corner']:20s} {row['vdd']:5.2f} {row['pair_current_ma']:6.3f}mA "
               f"{row['idd_ma']:6.3f}mA {row['idd_1v8_ma']:7.3f}mA {row['bw_mhz']:6.0f}MHz "
-              f"{row['gain_db']:6.2f}dB {row['gain_500_db']:6.2f}dB {row['margin_db']:6.2f}dB"
-              f"  {zout} Ohm")
+              f"{row['gain_db']:6.2f}dB {row['gain_500_db']:6.2f}dB {row['margin_db']:6.2f}dB "
+              f"{row['pfet_share']:6.3f}  {zout} Ohm")
+    print("bandwidth, gains and margin with the summing-node allowance; on the schematic:")
+    for row in rows:
+        schematic = row["schematic"]
+        print(f"{row['corner']:20s} {schematic['bw_mhz']:6.0f}MHz {schematic['gain_db']:6.2f}dB "
+              f"{schematic['gain_500_db']:6.2f}dB {schematic['margin_db']:6.2f}dB")
     print(f"area: about {sizing['area_um2']:,.0f} um2 for both buffers and the bias, against "
           f"{block.budget['buffers_area_um2']:,.0f} um2")
     path = buffer_sizing.write(sizing, _build(block) / block.name / "buffer.json")
@@ -386,6 +391,8 @@ def step_buffer(block, arguments):
         failed.append(f"tt draws {typical['idd_1v8_ma']:.2f} mA, over "
                       f"{block.budget['current_ma']:g} mA")
     for row in rows:
+        if row["pfet_share"] <= 0.5:
+            failed.append(f"the nfet carries the larger share of the gm at {row['corner']}")
         if row["idd_1v8_ma"] > block.budget["current_max_ma"]:
             failed.append(f"{row['corner']} draws {row['idd_1v8_ma']:.2f} mA at 1.8 V, over "
                           f"{block.budget['current_max_ma']:g} mA")

@@ -6,7 +6,8 @@ from microsizer.buffer import circuit
 from microsizer.buffer.devices import DeviceError
 
 # Bisection steps of the reference loop, far past the table's resolution
-STEPS = 80
+STEPS = 60
+LEAST_VSG = 0.25
 
 
 class BiasError(Exception):
@@ -14,11 +15,12 @@ class BiasError(Exception):
 
 
 def _reference(kit, vdd, rs):
-    """Constant-gm loop: branch current, pfet gate and nfet gate voltages.
+    """Constant-gm loop: branch currents, pfet gate and nfet gate voltages.
 
     Mref1 (diode) and Mref2 (ratio times wider, Rs in its source, well on its
-    source) share a gate. The nfet mirror forces equal currents, so the
-    current is the nonzero root of VSG1(I) - VSG2(I) = I Rs.
+    source) share a gate, and the nfet mirror Mref3 (diode) and Mref4 feeds
+    Mref1 with Mref2's current. The loop sits at the nonzero current of
+    Mref2 that the pfet gate voltage of Mref1 reproduces.
     """
     spec = circuit.REFERENCE
     pfet = kit("pfet", spec["length"])
@@ -27,15 +29,31 @@ def _reference(kit, vdd, rs):
     wide = narrow * spec["ratio"]
     mirror = circuit.width(1)
 
+    def diode_side(current):
+        """Mref1's VSG and current where it meets Mref4 fed from Mref3 at current.
+
+        Mref4 sits at Mref1's VSG below vdd rather than at its own diode
+        voltage, so the two currents differ by the mirror's drain bias.
+        """
+        vnd = nfet.diode(current, mirror)
+        low, high = max(LEAST_VSG, pfet.vds[0]), vdd - nfet.vds[0]
+        for _ in range(STEPS):
+            middle = 0.5 * (low + high)
+            if pfet.at(middle, middle, narrow)["id"] < nfet.at(vnd, vdd - middle, mirror)["id"]:
+                low = middle
+            else:
+                high = middle
+        vsg = 0.5 * (low + high)
+        return vsg, vnd, nfet.at(vnd, vdd - vsg, mirror)["id"]
+
     def mismatch(current):
         try:
-            vsg = pfet.diode(current, narrow)
-            vnd = nfet.diode(current, mirror)
+            vsg, vnd, _ = diode_side(current)
         except DeviceError:
             return -1.0
         vsd = vdd - current * rs - vnd
         vsg_wide = vsg - current * rs
-        if vsg_wide <= 0 or vsd < pfet.vds[0] or vdd - vsg < nfet.vds[0]:
+        if vsg_wide <= 0 or vsd < pfet.vds[0]:
             return -1.0
         return pfet.at(vsg_wide, vsd, wide)["id"] - current
 
@@ -53,11 +71,7 @@ def _reference(kit, vdd, rs):
         else:
             high = middle
     current = (low * high) ** 0.5
-    vsg = pfet.diode(current, narrow)
-    vnd = nfet.diode(current, mirror)
-
-    # Mref4 sits at the diode's VSG below vdd, not at its own diode voltage
-    mirrored = nfet.at(vnd, vdd - vsg, mirror)["id"]
+    vsg, vnd, mirrored = diode_side(current)
     return {"current": current, "mirrored": mirrored, "vsg": vsg, "vnd": vnd}
 
 

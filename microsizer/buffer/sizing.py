@@ -15,9 +15,12 @@ GENERATOR = "written by microsizer buffer from the gm/ID tables and the kit runs
 PREDICTION_VDD = 1.8
 SERVO_VDS = 0.5
 
-# Finger counts tried for the pair: the nfet, and the pfet as a multiple of it
-NFET_FINGERS = (4, 5, 6)
-PFET_MULTIPLES = (3, 4, 5)
+# Finger counts tried for the pair: the nfet, and the pfet as a multiple of it.
+# The pfet must carry at least PFET_SHARE of the pair's gm at the design
+# corner, so that the half-width pfet fault takes most of the gain with it.
+NFET_FINGERS = (3, 4, 5, 6)
+PFET_MULTIPLES = (3, 4, 5, 6, 7, 8)
+PFET_SHARE = 0.55
 
 # Bisection bounds of the pair current and of the reference resistor length
 CURRENT_RANGE = (0.2e-3, 4e-3)
@@ -97,8 +100,8 @@ def passives_of(figures, sizing):
 # Search at the design corner
 # -----------------------------------------------------------------------------
 
-def _at_current(devices, sizing, figures, vdd, current, tail_current, block):
-    """Model figures with the pair at a given current, before the bias is sized."""
+def _parts_at_current(devices, sizing, figures, vdd, current, tail_current, block):
+    """Model parts with the pair at a given current, before the bias is sized."""
     pair = sizing["pair"]
     middle = vdd / 2
     operating = {
@@ -110,9 +113,17 @@ def _at_current(devices, sizing, figures, vdd, current, tail_current, block):
         "vgs_nfet": devices("nfet", pair["length"]).vgs_for(
             current, middle, circuit.width(pair["nfet_fingers"])),
     }
-    values = parts(devices, sizing, figures, operating, block.buffer["summing_farads"],
-                   block.load["source_ohms"])
+    return parts(devices, sizing, figures, operating, block.buffer["summing_farads"],
+                 block.load["source_ohms"])
+
+
+def _at_current(devices, sizing, figures, vdd, current, tail_current, block):
+    values = _parts_at_current(devices, sizing, figures, vdd, current, tail_current, block)
     return model.figures(values, load_of(figures))
+
+
+def pfet_share(values):
+    return values["pfet"]["gm"] / (values["pfet"]["gm"] + values["nfet"]["gm"])
 
 
 def least_current(devices, sizing, figures, vdd, tail_current, block):
@@ -215,18 +226,24 @@ def size(block, filter_sizing, tables, figures):
             trial = dict(sizing, pair=dict(sizing["pair"], nfet_fingers=nfet,
                                            pfet_fingers=nfet * multiple))
             current = least_current(devices, trial, figures[design], vdd, tail, block)
-            if current is not None:
-                trials.append((current, nfet * (multiple + 1), nfet, multiple))
-    if not trials:
+            if current is None:
+                continue
+            share = pfet_share(_parts_at_current(devices, trial, figures[design], vdd, current,
+                                                 tail, block))
+            trials.append((current, nfet * (multiple + 1), nfet, multiple, share))
+    allowed = [entry for entry in trials if entry[4] >= PFET_SHARE]
+    if not allowed:
         raise BufferSizingError(f"no pair of {NFET_FINGERS} nfet fingers keeps "
-                                f"{block.buffer['margin_db']:g} dB at 500 MHz at {design}")
-    current, _, nfet, multiple = min(trials)
+                                f"{block.buffer['margin_db']:g} dB at 500 MHz at {design} with "
+                                f"the pfet carrying {PFET_SHARE:g} of the gm")
+    current, _, nfet, multiple, _ = min(allowed)
     sizing["pair"].update(nfet_fingers=nfet, pfet_fingers=nfet * multiple)
     sizing["bias"]["replica_pfet_fingers"] = multiple
     sizing["bias"]["resistor_length"] = solve_resistor(devices, sizing, figures[design], vdd,
                                                        current)
     sizing["search"] = [{"nfet_fingers": entry[2], "pfet_fingers": entry[2] * entry[3],
-                         "current_ma": entry[0] * 1e3} for entry in sorted(trials)]
+                         "current_ma": entry[0] * 1e3, "pfet_share": entry[4]}
+                        for entry in sorted(trials)]
     return sizing
 
 
@@ -267,6 +284,7 @@ def predict(block, sizing, tables, figures):
             "pfet_gm_ms": values["pfet"]["gm"] * 1e3,
             "nfet_gm_ms": values["nfet"]["gm"] * 1e3,
             "servo_gm_us": values["servo_gm"] * 1e6,
+            "pfet_share": pfet_share(values),
             **found["layout"],
             "schematic": {key: schematic[key] for key in ("bw_mhz", "gain_db", "gain_500_db",
                                                           "margin_db")},

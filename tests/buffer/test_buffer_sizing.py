@@ -101,11 +101,15 @@ def search(monkeypatch, stored_sizing):
     tables = {"tt": SimpleNamespace(corner="tt")}
     figures = {"tt": stored_sizing["figures"]["tt"]}
     currents = {}
+    shares = {}
     solved = []
 
     def least(devices, trial, figures, vdd, tail, block):
         pair = trial["pair"]
         return currents.get((pair["nfet_fingers"], pair["pfet_fingers"]))
+
+    def fingers(devices, trial, figures, vdd, current, tail, block):
+        return (trial["pair"]["nfet_fingers"], trial["pair"]["pfet_fingers"])
 
     def resistor(devices, trial, figures, vdd, current):
         solved.append((trial["pair"]["nfet_fingers"], trial["pair"]["pfet_fingers"], current))
@@ -114,10 +118,14 @@ def search(monkeypatch, stored_sizing):
     monkeypatch.setattr(sizing.bias, "operating_point", lambda *args: {"tail_current": 1e-6})
     monkeypatch.setattr(sizing, "least_current", least)
     monkeypatch.setattr(sizing, "solve_resistor", resistor)
+    monkeypatch.setattr(sizing, "_parts_at_current", fingers)
+    monkeypatch.setattr(sizing, "pfet_share", lambda pair: shares.get(pair, 0.6))
 
-    def run(trials):
+    def run(trials, pfet_shares=None):
         currents.clear()
         currents.update(trials)
+        shares.clear()
+        shares.update(pfet_shares or {})
         solved.clear()
         return sizing.size(block, FILTER, tables, figures), list(solved)
 
@@ -138,6 +146,18 @@ def test_least_current_is_picked(search, small, large):
 def test_equal_currents_pick_fewer_fingers(search, fewer, more):
     found, _ = search({more: 1.0e-3, fewer: 1.0e-3})
     assert (found["pair"]["nfet_fingers"], found["pair"]["pfet_fingers"]) == fewer
+
+
+@pytest.mark.parametrize("nfet_led, pfet_led", [((6, 30), (4, 32)), ((4, 32), (6, 30))])
+def test_pair_led_by_the_nfet_is_skipped(search, nfet_led, pfet_led):
+    found, _ = search({nfet_led: 0.9e-3, pfet_led: 1.2e-3}, {nfet_led: 0.549, pfet_led: 0.55})
+    assert (found["pair"]["nfet_fingers"], found["pair"]["pfet_fingers"]) == pfet_led
+    assert [entry["pfet_share"] for entry in found["search"]] == pytest.approx([0.549, 0.55])
+
+
+def test_no_pair_led_by_the_pfet_fails(search):
+    with pytest.raises(BufferSizingError, match="the pfet carrying 0.55 of the gm"):
+        search({(4, 12): 1e-3}, {(4, 12): 0.5})
 
 
 def test_no_trial_keeping_the_margin_fails(search):
