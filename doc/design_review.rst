@@ -112,7 +112,7 @@ architecture.
        and 15).
      - dc bench at ff_cold at 1.8 V and at the crossing of ff and 125 C with
        low passives. ac bench at ss_hot. Prediction compared with extraction.
-     - open
+     - partly
    * - R6
      - The locked open-item list, copied unchanged, fails CI. signoff fails
        a run on a pending row that covers nothing, which is the case for
@@ -153,7 +153,7 @@ architecture.
        frequency (section 5).
      - Predicted bandwidth compared with the ac bench on the extracted
        netlist.
-     - open
+     - partly
 
 The review found the following figures of the plan sound:
 
@@ -180,7 +180,7 @@ still adopt it if the matching measures of R3 fall short in the Monte Carlo.
 ==============
 
 The tests and runs below cover the findings that are closed or partly
-closed. The others wait for the buffers and the layout of the whole block.
+closed. The others wait for the top cell and the layout of the whole block.
 Each run names its commit in the table. A run without one was made on commit
 1d52d16, and every run used signoff 1.6c. The tests are those of
 ``make test`` on the commit that this document belongs to.
@@ -244,6 +244,41 @@ Each run names its commit in the table. A run without one was made on commit
        the extracted filter at the three corners and both tones
      - within 0.02 deg and 0.01 dB on the schematic, and within 1e-6 after
        extraction against a tolerance of 0.02 deg and 0.01 dB
+   * - R5, B2
+     - ``make crossings`` on commit 0f1a5cd: dc bench on the schematic of
+       the buffers at 1.8 V at the three corners and the five crossings,
+       the one at ss, 125 C and low passives included. ``make bufferbench``
+       in CI: the same bench at the three corners against the tool's
+       prediction
+     - 3.85 mA at tt against the 4.3 mA budget, at most 5.81 mA (ss, 125 C,
+       low passives) against 6.5 mA, and the prediction within 3 percent at
+       every corner and crossing. The extracted buffers wait for their layout
+   * - R9, B1
+     - ``test_buffer_model.py``: the model's bandwidth against a hand result
+       of one pole from gm and a capacitive load, and with 0.15 pF on the
+       summing node against the closed form of the two poles.
+       ``make crossings`` on commit 0f1a5cd: the ac bench on the schematic of
+       the buffers with the filter's schematic as load
+     - both within 0.5 percent, and a doubled gm lands on its own hand
+       result. At ss_hot 856 MHz and 0.65 dB above the -3 dB line at
+       500 MHz, predicted within 6 percent at every corner and crossing.
+       With 150 fF allowed on each summing node the prediction is 644 MHz
+       and 0.51 dB. The extracted buffers wait for their layout
+   * - S1
+     - ``signoff sim signoff/ppf8.toml ac --schematic`` on commit 0f1a5cd,
+       with inp and inn in antiphase, bufp read against inp and bufn against
+       inn, and bw_mhz the lower of the two
+     - the two buffers read alike on the schematic (856 MHz each at ss_hot)
+   * - B3
+     - ``make crossings`` on commit 0f1a5cd: dc, ac and startup benches on
+       the schematic at ss, -40 C and 1.62 V
+     - 3.25 mA at 1.8 V, 965 MHz, and the bias and both servos settle
+       17.1 us after the supply ramp starts, with outputs within 4.1 mV of
+       mid-supply and 0.029 percent overshoot after a 50 mV step
+   * - B4
+     - ``microsizer buffer specs/ppf8.toml`` on commit 0f1a5cd
+     - 2.47 pF per gate at tt (35 um plates, 2.19 to 2.77 pF over the three
+       corners) and an estimated 19,756 um2 for both buffers and the bias
 
 5 Second Review
 ===============
@@ -268,7 +303,7 @@ and are recorded below with the fix that the project takes.
        against 0.33 mS and 4.6 pF and 3.25 mS and 0.52 pF in antiphase.
      - The ac bench drives inp and inn together in antiphase, measures bufp
        against inp and bufn against inn, and reports the lower bandwidth.
-     - not built yet, listed under microsizer:benches
+     - built, see section 4
    * - S2
      - Only the shortest bench runs at the crossings of the operating range,
        and for ppf8 that is the dc bench, which judges current alone. A
@@ -280,5 +315,82 @@ and are recorded below with the fix that the project takes.
        the schematic of the filter with ideal drive (commit 1d52d16) the
        worst crossing is ss with low passives at -40 C and 140 MHz, at
        0.96 deg and 0.30 dB against the 2 deg and 0.5 dB rows.
-     - phase bench run on the filter, ac and dc wait for the buffers,
+     - ac, dc and startup run on the schematic of the buffers, the phase
+       bench on the filter with ideal drive until the top cell exists,
        listed under microsizer:crossings
+
+6 Review of the Buffer Plan
+===========================
+
+Once the filter had landed, the buffer part of the plan was examined again
+against the filter's measured load (Design review of the ppf8 plan, review of
+the buffer plan). Its cases used the real filter schematic as load, kit
+devices for the pair, Rf and Rin, and ideal coupling, gate resistors, servo
+and replica. The findings are listed in the table below, and their cover is in
+section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 8 24 22 5
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - B1
+     - The loop gain of the buffer is only about 2, and the filter's input
+       conductance rises from 0.37 to 3.4 mS across the band, so the gain
+       falls about 0.5 dB per octave at ss_hot and the -3 dB point moves a
+       long way for a small loss. A buffer at 601 MHz (1.42 mA) falls to
+       518 MHz with 0.15 pF on each summing node and to 493 MHz with 0.2 pF.
+       Two 5 pF bottom plates on the summing node add about 80 fF. A
+       prediction that only catches a factor of 2 cannot place a current
+       window of 6 percent.
+     - major
+     - The coupling bottom plates face the gates, the summing node carries
+       its capacitance in the model, the margin is the gain at 500 MHz at
+       ss_hot, 0.5 dB above the -3 dB line after extraction, and the
+       predicted bandwidth must lie within 10 percent of the bench
+       (sections 5 and 15).
+     - ac bench at ss_hot on the schematic and after extraction beside the
+       prediction, and a test of the prediction with 0.15 pF on the summing
+       node.
+     - partly
+   * - B2
+     - The constant-gm current goes as 1/(mu R^2). It is 78.7 uA at tt and
+       78.8 uA at ff_cold, but 116 to 120 uA at 125 C with low resistors,
+       1.48 to 1.52 times tt. A design at 5 mA at tt then draws about
+       7.6 mA there, and no locked corner looks at it.
+     - major
+     - 4.3 mA at tt, and a crossing at 125 C with low passives judged for
+       current at 1.8 V (sections 3 and 15).
+     - dc bench at that crossing at 1.8 V.
+     - closed
+   * - B3
+     - At ss, -40 C and 1.62 V the pair needs a VSG of 1.02 V and a VGS of
+       0.81 V for about 1 mA. A replica of a pfet diode on an nfet diode
+       then needs 1.83 V, and an error amplifier with pfet inputs cannot
+       sense at 0.81 V.
+     - major
+     - The replica is a pair without diodes held at mid-supply by its own
+       servo, and every error amplifier has nfet inputs over a low-voltage
+       tail (section 5).
+     - dc and start-up benches at ss, -40 C and 1.62 V.
+     - closed
+   * - B4
+     - Coupling of 8 to 20 pF per gate is far more than needed. 10, 5 and
+       2.5 pF give 686, 683 and 676 MHz at ss_hot, while 20 pF takes about
+       10,800 um2 with the capm.11 clearance and adds capacitance on the
+       summing node.
+     - minor
+     - 2 to 3 pF per gate (section 15).
+     - Area of the buffers, printed by the tool.
+     - closed
+
+The same review found sound: the half-width pfet fault with a servo on each
+buffer (926 to 224 MHz and 648 to 177 MHz at ss_hot), about 680 MHz at ss,
+-40 C and 1.62 V with the constant-gm current, a worst of 40 samples of
+0.94 deg at tt for the buffers and the schematic filter, no peaking, and a
+flat gain from 1 to 20 MHz.

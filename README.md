@@ -52,8 +52,11 @@ pending row, or any failing step or check stops `make` with exit code 1.
 
 The filter cell ppf8_filter is built today. It is sized, netlisted, laid out and predicted by the
 tool, and the sign-off judges it in DRC, LVS and extraction and runs the phase bench on its
-extracted netlist with ideal 50 Ohm drive. The class-AB buffers, their bias and the top cell ppf8
-are not built yet, so the rows buffer_bandwidth, quiescent_current and area cannot be met.
+extracted netlist with ideal 50 Ohm drive. The class-AB buffers and their bias are sized and
+predicted by the tool and written as xschem schematics (cell ppf8_buffers), and the sign-off holds
+the rows buffer_bandwidth and quiescent_current to that schematic, with the extracted filter as
+load. The buffers have no layout and the top cell ppf8 is not built yet, so those two rows and
+the area row cannot be met. The buffers are described in the datasheet "ppf8 buffers and bias".
 
 Until the buffers land, the expected verdict of `signoff run signoff/ppf8.toml` is SIGNOFF OPEN,
 whose failing items are all rows of signoff/pending. That list also names every part of the plan
@@ -70,6 +73,7 @@ The project needs the tools below on the PATH, with the SKY130 PDK under `$PDK_R
 | `signoff` | DRC, LVS, extraction and the benches on the extracted netlist (version 1.6c) |
 | ngspice | kit characterisation and the benches |
 | Magic | layout, from the Tcl that the tool writes |
+| xschem | netlists of the buffer schematics, with the kit's xschemrc |
 | Python 3.11 or later | the tool, in .venv, with numpy, scipy, sympy, pandas and pytest, and matplotlib for the gm/ID plots |
 
 `signoff run signoff/ppf8.toml` is the project's sign-off. Only a run whose last line reads
@@ -93,6 +97,8 @@ The steps are listed in the table below. The times were measured on 2 cores, in 
 | poles | prints a pole grid | |
 | filter | build/ppf8/filter.json, unit cells, counts, corner factors and the predicted cell box | 12 s |
 | schematic | build/netlist/ppf8_filter.spice, the LVS reference | 2 s |
+| buffer | build/ppf8/buffer.json, the buffer pair and bias sized from the gm/ID tables at ss_hot with the predictions at every corner and crossing and the estimated area, and build/xschem/ with their schematics and symbols, netlisted by xschem into build/netlist/ppf8_buffers.spice (needs the gmid step) | |
+| bufferbench | nothing, compares the predicted bandwidth and current with the ac and dc benches on the schematic (`--bench-values` for other values.csv files) | 1 s |
 | layout | build/layout/ppf8_filter.mag and .gds | 17 s |
 | predict | build/ppf8/predict.json, the nodal model at every corner and tone | 2 s |
 | gmid | build/gmid/CORNER.csv, gm/ID tables of nfet_01v8 and pfet_01v8 at every corner and crossing, with a body-bias axis and the figures seen at the terminals, each checked at three biases against a separate ngspice run (`--jobs`, by default the CPUs that the process may use, `--plot FOLDER` for the plots) | 3 min 15 s |
@@ -117,9 +123,12 @@ strictly, so an unknown or missing field stops every step that reads it.
 `make symmetry` checks the LVS reference and the netlist of `signoff extract`, and `make
 capacitance` checks the same extracted netlist. `make prediction` runs the extracted step after
 the sign-off. CI runs all three, and `make gmid` before them. The tables are described in the
-datasheet "gm/ID tables of nfet_01v8 and pfet_01v8", and the seven of them take about 250 MB in
-build/gmid. `make crossings` runs the phase bench on the
-schematic at the crossings, outside CI. `make study` sizes the interpolating and reference
+datasheet "gm/ID tables of nfet_01v8 and pfet_01v8", and the eight of them take about 270 MB in
+build/gmid. `make buffer` runs the buffer step, `make bufferbench` runs the ac and dc benches on
+the schematic at the three corners with `signoff sim` and then the bufferbench step, and `make
+startup` runs the startup bench there, whose post script fails a run that does not settle. CI
+runs all three. `make crossings` runs the phase, ac, dc and startup benches on the schematic at
+the crossings and compares the predictions there, outside CI. `make study` sizes the interpolating and reference
 topologies and runs the phase bench on both schematics at the locked corners, in 34 s on 2 cores
 (commit 7fdeece), and CI runs it. Its figures are in the ppf8_filter topology study.
 
@@ -132,8 +141,9 @@ The repository is laid out as follows.
 | microsizer/ | the Python package: the command line, the specification reader, the ngspice and Magic runners and the Tcl writer that every block shares |
 | microsizer/kit/ | kit characterisation: passive corner factors, gm/ID tables and their plots |
 | microsizer/filter/ | ppf8_filter: pole search, nodal model, netlist, sizing-file reader, symmetry, wiring, extracted wiring, study, Monte Carlo, capacitance spread, phase-grid measures and the layout generator |
+| microsizer/buffer/ | ppf8_buffers: device lists, table lookups, bias and small-signal models, kit runs of the filter load, sizing and the comparison with the benches |
 | specs/ | block specifications |
 | benches/ | ngspice decks and their post scripts |
 | signoff/ | sign-off configuration, the locked limits and the open items |
-| tests/ | pytest tests in the same folders as the package (tests/filter/, tests/kit/), own cases in tests/cases/, fault patches in tests/faults/ |
-| doc/ | design review and study notes |
+| tests/ | pytest tests in the same folders as the package (tests/filter/, tests/kit/, tests/buffer/), own cases in tests/cases/, fault patches in tests/faults/ |
+| doc/ | design review, datasheets and study notes |
