@@ -252,7 +252,9 @@ Each run names its commit in the table. A run without one was made on commit
        prediction
      - 3.85 mA at tt against the 4.3 mA budget, at most 5.81 mA (ss, 125 C,
        low passives) against 6.5 mA, and the prediction within 3 percent at
-       every corner and crossing. The extracted buffers wait for their layout
+       every corner and crossing. The tool predicts 50.0 uA in the reference
+       at tt and 79.1 uA at that crossing, 1.58 times as much. The extracted
+       buffers wait for their layout
    * - R9, B1
      - ``test_buffer_model.py``: the model's bandwidth against a hand result
        of one pole from gm and a capacitive load, and with 0.15 pF on the
