@@ -40,13 +40,13 @@ MODEL_CODE   = $(addprefix microsizer/filter/, model.py measure.py netlist.py si
 SIZING_CODE  = $(ROOT_CODE) $(KIT_CODE) $(MODEL_CODE) $(LAYOUT_CODE) \
 	microsizer/filter/search.py microsizer/filter/poles.py
 GMID_CODE    = $(ROOT_CODE) $(KIT_CODE) microsizer/kit/gmid.py
-WIRING_CODE  = $(ROOT_CODE) $(MODEL_CODE) microsizer/filter/parasitics.py \
+WIRING_CODE  = $(ROOT_CODE) $(MODEL_CODE) microsizer/values.py microsizer/filter/parasitics.py \
 	microsizer/filter/symmetry.py microsizer/filter/extracted.py
 STUDY_CODE   = $(SIZING_CODE) microsizer/filter/study.py
 BUFFER_CODE  = $(ROOT_CODE) $(KIT_CODE) microsizer/xschem.py microsizer/kit/gmid.py \
 	microsizer/filter/netlist.py $(filter-out %/compare.py, $(wildcard microsizer/buffer/*.py))
 BENCHES      = benches/phase.sp benches/phase_post.py
-BUFFER_BENCH = benches/ac.sp benches/ac_post.py benches/dc.sp
+BUFFER_BENCH = benches/ac.sp benches/ac_post.py benches/dc.sp benches/wrdata.py
 SIGNOFF_IN   = $(CONFIG) $(LIMITS) signoff/pending $(BENCHES) $(BUFFER_BENCH) $(BUFFERS) \
 	$(wildcard tests/faults/*.patch)
 
@@ -158,7 +158,7 @@ prediction: $(CHECKS)/prediction
 # Predicted bandwidth and current against the ac and dc benches on the
 # schematic at the three corners
 $(CHECKS)/bufferbench: $(BUFFERS) $(CONFIG) $(LIMITS) $(BUFFER_BENCH) \
-		microsizer/buffer/compare.py | $(INSTALLED)
+		microsizer/buffer/compare.py microsizer/values.py | $(INSTALLED)
 	signoff sim $(CONFIG) ac --schematic --out $(BUFFER_SIM)/ac
 	signoff sim $(CONFIG) dc --schematic --out $(BUFFER_SIM)/dc
 	$(TOOL) bufferbench $(SPEC)
@@ -168,7 +168,7 @@ bufferbench: $(CHECKS)/bufferbench
 
 # Supply ramp and common-mode step on the schematic at the three corners; the
 # post script fails a run whose bias or servos do not settle
-$(CHECKS)/startup: $(BUFFERS) $(CONFIG) benches/startup.sp benches/startup_post.py \
+$(CHECKS)/startup: $(BUFFERS) $(CONFIG) benches/startup.sp benches/startup_post.py benches/wrdata.py \
 		| $(INSTALLED)
 	signoff sim $(CONFIG) startup --schematic --out $(BUFFER_SIM)/startup
 	@mkdir -p $(@D) && touch $@

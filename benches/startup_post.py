@@ -8,6 +8,10 @@ import os
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from wrdata import BenchError, read_table  # noqa: E402
+
 DATA           = "startup.dat"
 COLUMNS        = ("time", "outp", "outn", "bias", "supply", "step")
 BUFFERS        = {"bufp": "outp", "bufn": "outn"}
@@ -19,48 +23,6 @@ LEAST_SWING_V  = 5e-3
 # A signal that enters its band only in the last quarter of a window may still
 # be drifting, so it counts as unsettled.
 HOLD           = 0.25
-
-
-class BenchError(Exception):
-    pass
-
-
-# -----------------------------------------------------------------------------
-# Data file
-# -----------------------------------------------------------------------------
-
-def read_table(path, columns):
-    """Named columns of a wrdata file written with wr_vecnames and wr_singlescale."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} not found")
-    lines = [(number, line.split()) for number, line in
-             enumerate(path.read_text(errors="replace").splitlines(), start=1) if line.strip()]
-    if not lines:
-        raise BenchError(f"{path} is empty")
-
-    names = lines[0][1]
-    missing = [name for name in columns if name not in names]
-    if missing:
-        raise BenchError(f"{path}: column {missing[0]} missing, the header reads "
-                         f"'{' '.join(names)}'")
-
-    rows = []
-    for number, words in lines[1:]:
-        if len(words) != len(names):
-            raise BenchError(f"{path} line {number}: {len(words)} values, expected {len(names)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise BenchError(f"{path} line {number}: unreadable value in "
-                             f"'{' '.join(words)}'") from None
-        if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{path} line {number}: value is not finite")
-        rows.append(values)
-    if len(rows) < 2:
-        raise BenchError(f"{path}: {len(rows)} data rows, a transient needs at least 2")
-
-    return {name: [row[names.index(name)] for row in rows] for name in columns}
 
 
 # -----------------------------------------------------------------------------
@@ -161,7 +123,7 @@ def main():
     if not folder:
         sys.exit("startup_post: SIGNOFF_DIR is not set")
     try:
-        found = figures(read_table(Path(folder) / DATA, COLUMNS))
+        found = figures(read_table(Path(folder) / DATA, COLUMNS, "transient"))
     except BenchError as problem:
         sys.exit(f"startup_post: {problem}")
     for name, value in found.items():

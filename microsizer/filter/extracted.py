@@ -2,10 +2,7 @@
 # extracted.py  Extracted wiring in the nodal model
 # -----------------------------------------------------------------------------
 
-import csv
-import math
-from pathlib import Path
-
+from microsizer import values
 from microsizer.filter import model, netlist, parasitics, symmetry
 
 
@@ -117,29 +114,18 @@ def _where(text, path, number):
 
 def simulated(path):
     """Phase error and spread of the extracted phase bench, keyed by (corner, tone)."""
-    path = Path(path)
-    if not path.is_file():
-        raise ExtractedError(f"{path}: values of the sign-off run not found")
-    lines = path.read_text(errors="replace").splitlines()
-    if not lines or lines[0].split(",") != ["row", "where", "value", "unit", "netlist"]:
-        raise ExtractedError(f"{path}: not a values table of the sign-off")
+    try:
+        lines = values.rows(path, ROWS)
+    except values.ValuesError as error:
+        raise ExtractedError(str(error)) from None
     table = {}
-    for number, fields in enumerate(csv.reader(lines[1:]), start=2):
-        if len(fields) != 5:
-            raise ExtractedError(f"{path}:{number}: expected 5 fields, found {len(fields)}")
-        row, where, value, _, view = fields
-        if row not in ROWS or "sample" in where:
+    for number, row, where, figure, _, view in lines:
+        if "sample" in where:
             continue
         if view != "layout":
             raise ExtractedError(f"{path}:{number}: {row} was run on the {view}, "
                                  "not on the extracted layout")
         key = _where(where, path, number)
-        try:
-            figure = float(value)
-        except ValueError:
-            raise ExtractedError(f"{path}:{number}: cannot read value '{value}'") from None
-        if not math.isfinite(figure):
-            raise ExtractedError(f"{path}:{number}: value '{value}' is not finite")
         table.setdefault(key, {})[ROWS[row]] = figure
     if not table:
         raise ExtractedError(f"{path}: no phase_error or amplitude_spread values")
