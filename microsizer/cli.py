@@ -386,8 +386,10 @@ def step_buffer(block, arguments):
 
     # Budgets of the plan
     failed = []
-    typical = next(row for row in rows if row["corner"] == "tt")
-    if typical["idd_1v8_ma"] > block.budget["current_ma"]:
+    typical = next((row for row in rows if row["corner"] == "tt"), None)
+    if typical is None:
+        failed.append("no corner is named tt, so the typical current budget is not checked")
+    elif typical["idd_1v8_ma"] > block.budget["current_ma"]:
         failed.append(f"tt draws {typical['idd_1v8_ma']:.2f} mA, over "
                       f"{block.budget['current_ma']:g} mA")
     for row in rows:

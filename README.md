@@ -20,9 +20,10 @@ matplotlib that are missing, and holds the tool itself as an editable install of
 which pip fetches the setuptools build backend. The machine's Python and any other clone are left
 alone. The sign-off configuration runs its post script and its own fault check with the Python of
 .venv, so `make install` must come before a `signoff run` by hand. `make` then builds every view of
-the default specification (specs/ppf8.toml) and the gm/ID tables of its corners, checks the arm
-symmetry of the filter netlists and the capacitance spread of the extracted filter, runs the
-sign-off and compares the nodal model with the extracted phase bench. `make test` runs the unit
+the default specification (specs/ppf8.toml), the gm/ID tables of its corners and the buffers
+sized from them, checks the arm symmetry of the filter netlists and the capacitance spread of the
+extracted filter, runs the sign-off, compares the nodal model with the extracted phase bench and
+the buffer predictions with the ac and dc benches on the schematic, and runs the startup bench. `make test` runs the unit
 tests with pytest. The steps can be run alone with `.venv/bin/microsizer STEP specs/ppf8.toml`, or
 with `microsizer STEP specs/ppf8.toml` once `.venv/bin/activate` is sourced.
 
