@@ -103,18 +103,19 @@ def bandwidth(grid, magnitudes, reference=REFERENCE_HERTZ, drop_db=DROP_DB):
                      f"value up to {grid[-1] / 1e6:g} MHz")
 
 
+def margin(parts, load):
+    """Gains at the reference and the band edge in dB, and the edge's margin over the -3 dB line."""
+    reference, edge = (20 * math.log10(abs(gain(frequency, parts, load)))
+                       for frequency in (REFERENCE_HERTZ, EDGE_HERTZ))
+    return {"gain_db": reference, "gain_500_db": edge, "margin_db": edge - (reference - DROP_DB)}
+
+
 def figures(parts, load, tones=()):
     """Bandwidth, gains at the reference and the band edge, margin and output impedance."""
     grid = frequencies()
     magnitudes = np.array([abs(gain(frequency, parts, load)) for frequency in grid])
-    decibels = 20 * np.log10(magnitudes)
-    logs = np.log10(grid)
-    reference = float(np.interp(math.log10(REFERENCE_HERTZ), logs, decibels))
-    edge = float(np.interp(math.log10(EDGE_HERTZ), logs, decibels))
     return {
         "bw_mhz": bandwidth(grid, magnitudes) / 1e6,
-        "gain_db": reference,
-        "gain_500_db": edge,
-        "margin_db": edge - (reference - DROP_DB),
+        **margin(parts, load),
         "zout_ohms": {f"{tone / 1e6:g}": abs(output_impedance(tone, parts)) for tone in tones},
     }

@@ -119,7 +119,7 @@ def _parts_at_current(devices, sizing, figures, vdd, current, tail_current, bloc
 
 def _at_current(devices, sizing, figures, vdd, current, tail_current, block):
     values = _parts_at_current(devices, sizing, figures, vdd, current, tail_current, block)
-    return model.figures(values, load_of(figures))
+    return model.margin(values, load_of(figures))
 
 
 def pfet_share(values):
