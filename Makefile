@@ -95,7 +95,7 @@ predict: $(PREDICT)
 views: $(NETLIST) $(LAYOUT) $(PREDICT)
 
 # gm/ID tables of both devices at every corner and crossing, each checked at
-# three biases against a separate operating point and AC run, about 3 min on 2 cores
+# three biases against a separate operating point and AC run, about 80 s on 2 cores
 $(CHECKS)/gmid: $(SPEC) $(LIMITS) $(GMID_CODE) | $(INSTALLED)
 	$(TOOL) gmid $(SPEC)
 	@mkdir -p $(@D) && touch $@

@@ -28,14 +28,13 @@ tests with pytest. The steps can be run alone with `.venv/bin/microsizer STEP sp
 with `microsizer STEP specs/ppf8.toml` once `.venv/bin/activate` is sourced.
 
 The wall times below were measured in fresh clones on this project's machine, with every command
-held to 2 cores by `taskset -c 0,1`. `make` ran on commit bd31cd7, and `make test` and the gmid
-step on commit e7a555a, which differs from it in one test only.
+held to 2 cores by `taskset -c 0,1`, one after the other on commit 50b3448.
 
 | Command | Wall time | Work done |
 |---|---|---|
-| `make`, first run | 6 min 38 s | virtual environment, every view, gm/ID tables, checks, sign-off and prediction |
-| `make`, second run | 0.03 s (commit 7fdeece) | none |
-| `make test` | 5 min 15 s | 835 tests |
+| `make`, first run | 4 min 53 s | virtual environment, every view, gm/ID tables, buffers, checks, sign-off, predictions and the startup bench |
+| `make test` | 2 min 29 s | 1010 tests and 2 listed misses |
+| `make`, second run | 0.02 s | none |
 
 Every step and check of the flow is a file target whose prerequisites are its inputs and the
 modules that it runs, and each check leaves a stamp in build/checks/ when it passes. A second
@@ -90,7 +89,8 @@ is the folder above the one that holds the specification. For specs/ppf8.toml th
 signoff/ppf8.limits.toml of this repository.
 
 The steps are listed in the table below. The times were measured on 2 cores, in the first
-`make` of commit 7fdeece, and for the gmid step alone on commit e7a555a.
+`make` of commit 7fdeece, and for the gmid and buffer steps in the first `make` of commit
+50b3448.
 
 | Step | Writes | Time |
 |---|---|---|
@@ -98,11 +98,11 @@ The steps are listed in the table below. The times were measured on 2 cores, in 
 | poles | prints a pole grid | |
 | filter | build/ppf8/filter.json, unit cells, counts, corner factors and the predicted cell box | 12 s |
 | schematic | build/netlist/ppf8_filter.spice, the LVS reference | 2 s |
-| buffer | build/ppf8/buffer.json, the buffer pair and bias sized from the gm/ID tables at ss_hot with the predictions at every corner and crossing and the estimated area, and build/xschem/ with their schematics and symbols, netlisted by xschem into build/netlist/ppf8_buffers.spice (needs the gmid step) | |
+| buffer | build/ppf8/buffer.json, the buffer pair and bias sized from the gm/ID tables at ss_hot with the predictions at every corner and crossing and the estimated area, and build/xschem/ with their schematics and symbols, netlisted by xschem into build/netlist/ppf8_buffers.spice (needs the gmid step) | 70 s |
 | bufferbench | nothing, compares the predicted bandwidth and current with the ac and dc benches on the schematic (`--bench-values` for other values.csv files) | 1 s |
 | layout | build/layout/ppf8_filter.mag and .gds | 17 s |
 | predict | build/ppf8/predict.json, the nodal model at every corner and tone | 2 s |
-| gmid | build/gmid/CORNER.csv, gm/ID tables of nfet_01v8 and pfet_01v8 at every corner and crossing, with a body-bias axis and the figures seen at the terminals, each checked at three biases against a separate ngspice run (`--jobs`, by default the CPUs that the process may use, `--plot FOLDER` for the plots) | 3 min 15 s |
+| gmid | build/gmid/CORNER.csv, gm/ID tables of nfet_01v8 and pfet_01v8 at every corner and crossing, with a body-bias axis and the figures seen at the terminals, each checked at three biases against a separate ngspice run (`--jobs`, by default the CPUs that the process may use, `--plot FOLDER` for the plots) | 78 s |
 | symmetry | nothing, checks that every arm of every stage holds the same devices (`--netlist` for another netlist) | 2 s a netlist |
 | capacitance | nothing, checks the spread of the extracted capacitance within each class of filter nets (`--netlist`, by default the netlist of `signoff extract`) | 2 s |
 | extracted | nothing, compares the nodal model with the extracted wiring against the phase bench of the last sign-off run (`--netlist`, `--values`) | 2 s |
