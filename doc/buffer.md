@@ -63,7 +63,7 @@ step wrote them on commit 0f1a5cd.
 | Rbp, Rbn | buffer | res_high_po, 0.35 by 300 um |
 | servo | buffer, bias | nfet inputs 1 by 1 um, pfet loads 1 by 2 um, tail 0.5 by 2 um |
 | Mref1, Mref2 | bias | pfet_01v8, 1 and 4 fingers of 5 um, L 0.5 um |
-| Rs | bias | res_high_po, 1.41 by 15.32 um (6.0 kOhm at tt) |
+| Rs | bias | res_high_po, 1.41 by 15.32 um (3.8 kOhm at tt) |
 | Mref3, Mref4 | bias | nfet_01v8, 5 by 1 um |
 | Mfeed, Mdiode | bias | pfet 8 fingers of 5 um at L 0.5 um, nfet 5 by 0.15 um |
 | Mpr, Mnr | bias | pfet 8 fingers, nfet 1 finger, 5 um at L 0.15 um |
@@ -97,11 +97,11 @@ below.
 
 | nfet fingers | pfet fingers | Least current at ss_hot | pfet share of gm |
 |---|---|---|---|
-| 6 | 36 | 1.052 mA | 0.508 |
+| 6 | 36 | 1.053 mA | 0.508 |
 | 5 | 40 | 1.134 mA | 0.548 |
-| 4 | 32 | 1.297 mA | 0.576 |
-| 4 | 24 | 1.394 mA | 0.553 |
-| 3 | 24 | 1.763 mA | 0.636 |
+| 4 | 32 | 1.299 mA | 0.576 |
+| 4 | 24 | 1.395 mA | 0.553 |
+| 3 | 24 | 1.764 mA | 0.637 |
 
 The 4 by 32 pair is the cheapest that the pfet leads. The replica and the diode are one nfet
 finger each, so together they draw half of one pair's current. That overhead is the price of
