@@ -128,8 +128,8 @@ above the -3 dB line.
 | ss_hot_low_passives | 1.80 V | 1086 MHz | 1086 MHz | 0.0 % | -2.42 dB | 0.99 dB | 5.695 mA | 5.812 mA | -2.0 % |
 
 The predicted bandwidth lies within 6 percent of the bench and the current within 3 percent,
-against the 10 percent that `make bufferbench` allows. The model reads low at the fast corners,
-where it leaves out the drain junctions and the servo's input capacitance. With the layout
+against the 10 percent that `make bufferbench` allows. The model reads up to 6 percent low at
+the fast corners, and the cause is not traced. With the layout
 allowance of 150 fF on the summing node the model predicts 644 MHz and a margin of 0.51 dB at
 ss_hot. Both buffers read the same on the schematic, because nothing in it tells them apart.
 
