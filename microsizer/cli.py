@@ -372,19 +372,8 @@ def step_buffer(block, arguments):
               f"{schematic['gain_500_db']:6.2f}dB {schematic['margin_db']:6.2f}dB")
     print(f"area: about {sizing['area_um2']:,.0f} um2 for both buffers and the bias, against "
           f"{block.budget['buffers_area_um2']:,.0f} um2")
-    path = buffer_sizing.write(sizing, _build(block) / block.name / "buffer.json")
-    print(_shown(path))
 
-    # Schematics and symbols, then the netlist that xschem writes from them
-    schematics = files.folder(_build(block) / "xschem")
-    for cell in buffer_circuit.cells(sizing):
-        xschem.write(cell, schematics)
-    netlist_path = _build(block) / "netlist" / f"{buffer_circuit.PAIR}.spice"
-    xschem.netlist(buffer_circuit.PAIR, schematics, netlist_path)
-    print(f"{_shown(netlist_path)}, netlisted by xschem from {_shown(schematics)}")
-    print(f"buffer: {time.monotonic() - started:.0f} s")
-
-    # Budgets of the plan
+    # Budgets of the plan, checked before anything is written
     failed = []
     typical = next((row for row in rows if row["corner"] == "tt"), None)
     if typical is None:
@@ -402,7 +391,22 @@ def step_buffer(block, arguments):
         failed.append(f"the estimated area exceeds {block.budget['buffers_area_um2']:,.0f} um2")
     for line in failed:
         print(f"buffer: {line}")
-    return 1 if failed else 0
+    if failed:
+        print("buffer: nothing written")
+        return 1
+
+    path = buffer_sizing.write(sizing, _build(block) / block.name / "buffer.json")
+    print(_shown(path))
+
+    # Schematics and symbols, then the netlist that xschem writes from them
+    schematics = files.folder(_build(block) / "xschem")
+    for cell in buffer_circuit.cells(sizing):
+        xschem.write(cell, schematics)
+    netlist_path = _build(block) / "netlist" / f"{buffer_circuit.PAIR}.spice"
+    xschem.netlist(buffer_circuit.PAIR, schematics, netlist_path)
+    print(f"{_shown(netlist_path)}, netlisted by xschem from {_shown(schematics)}")
+    print(f"buffer: {time.monotonic() - started:.0f} s")
+    return 0
 
 
 def step_bufferbench(block, arguments):
