@@ -103,8 +103,8 @@ $(CHECKS)/gmid: $(SPEC) $(LIMITS) $(GMID_CODE) | $(INSTALLED)
 gmid: $(CHECKS)/gmid
 
 # Buffer pair and bias sized from the tables at the design corner, with the
-# filter load and passives of a kit run at every corner and crossing; xschem
-# then netlists the schematics, about a minute on 2 cores
+# filter load and passives of a kit run at every corner and crossing. xschem
+# then netlists the schematics. About a minute on 2 cores
 $(BUFFERS): $(CHECKS)/gmid $(SIZING) $(SPEC) $(LIMITS) $(BUFFER_CODE) | $(INSTALLED)
 	$(TOOL) buffer $(SPEC)
 
@@ -166,7 +166,7 @@ $(CHECKS)/bufferbench: $(BUFFERS) $(CONFIG) $(LIMITS) $(BUFFER_BENCH) \
 
 bufferbench: $(CHECKS)/bufferbench
 
-# Supply ramp and common-mode step on the schematic at the three corners; the
+# Supply ramp and common-mode step on the schematic at the three corners. The
 # post script fails a run whose bias or servos do not settle
 $(CHECKS)/startup: $(BUFFERS) $(CONFIG) benches/startup.sp benches/startup_post.py benches/wrdata.py \
 		| $(INSTALLED)

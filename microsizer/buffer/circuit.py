@@ -39,7 +39,7 @@ SERVO = {"input_width": 1.0, "input_length": 1.0, "load_width": 1.0, "load_lengt
 TAIL_BIAS = {"mirror_width": 1.39, "diode_width": 6.0, "length": 2.0}
 STARTUP = {"sense_width": 2.0, "switch_width": 1.0, "length": 1.0}
 
-# Gate bias resistors and the start-up pull-up are long 0.35 um strips;
+# Gate bias resistors and the start-up pull-up are long 0.35 um strips, and
 # the mid-supply divider is two shorter ones
 GATE_RESISTOR = {"width": 0.35, "length": 300.0}
 DIVIDER = {"width": 0.35, "length": 200.0}
