@@ -12,6 +12,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from microsizer import files
+from microsizer.kit import passives
 
 XSCHEMRC = "libs.tech/xschem/xschemrc"
 KIT_LIBRARY = "libs.tech/xschem/sky130_fd_pr"
@@ -36,8 +37,8 @@ KIT = {
 # symbol, which netlists the kit's wrapper model with L alone
 # (sky130_fd_pr__res_high_po_1p41), as the filter netlist does. Other widths
 # take the base symbol, which writes W and L.
-RESISTOR_WIDTHS = {0.35: "res_high_po_0p35", 0.69: "res_high_po_0p69", 1.41: "res_high_po_1p41",
-                   2.85: "res_high_po_2p85", 5.73: "res_high_po_5p73"}
+RESISTOR_WIDTHS = {width: f"res_high_po{suffix}"
+                   for width, suffix in passives.RESISTOR_WRAPPERS.items()}
 
 # Grid of the schematic
 COLUMN = 400

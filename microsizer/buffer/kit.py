@@ -10,6 +10,7 @@ import numpy as np
 from microsizer import ngspice
 from microsizer.buffer import circuit
 from microsizer.filter import netlist as filter_netlist
+from microsizer.kit import gmid, passives
 
 SWEEP = (1e6, 3e9, 50)
 PROBE_HERTZ = 1e6
@@ -19,14 +20,6 @@ ADMITTANCE = "admittance.txt"
 
 class KitError(Exception):
     pass
-
-
-def _resistor(name, node, width, length, body="0"):
-    for kit_width, suffix in ((0.35, "_0p35"), (0.69, "_0p69"), (1.41, "_1p41"),
-                              (2.85, "_2p85"), (5.73, "_5p73")):
-        if abs(width - kit_width) < 1e-9:
-            return f"x{name} {node} 0 {body} sky130_fd_pr__res_high_po{suffix} l={length:g}"
-    return f"x{name} {node} 0 {body} sky130_fd_pr__res_high_po w={width:g} l={length:g}"
 
 
 # The reference resistor is measured at two lengths, because its length is
@@ -70,19 +63,17 @@ def deck(corner, vdd, filter_sizing, sizing):
 
     # Resistors at 1 V, and the feedback unit's body with both ends driven
     for name, (width, length) in resistors(sizing).items():
-        lines += [f"vr_{name} r_{name} 0 1", _resistor(f"r_{name}", f"r_{name}", width, length)]
+        lines += [f"vr_{name} r_{name} 0 1",
+                  passives.resistor_line(f"r_{name}", f"r_{name}", width, length)]
     unit = sizing["feedback_unit"]
-    lines += ["vbody body 0 dc 0", _resistor("body", "body", unit["w"], unit["l"])
-              .replace("body 0 0", "body body 0", 1)]
+    lines += ["vbody body 0 dc 0", passives.resistor_line("body", "body", unit["w"], unit["l"])
+              .replace("xbody body 0 0", "xbody body body 0", 1)]
     side = sizing["coupling_side"]
     lines += ["vcap cap 0 dc 0", f"xcap cap 0 sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}"]
 
     # Gate-drain capacitance of each pair device in saturation, with overlap
     finger = circuit.width(1)
-    area = finger * 0.29
-    perimeter = 2 * (finger + 0.29)
-    geometry = f"w={finger:g} l={sizing['pair']['length']:g} ad={area:g} as={area:g} " \
-               f"pd={perimeter:g} ps={perimeter:g}"
+    geometry = gmid.geometry(finger, sizing["pair"]["length"])
     lines += [f"vdn dn 0 dc {vdd / 2:g}", f"vgn ggn 0 dc {vdd / 2:g}",
               f"xcgn dn ggn 0 0 sky130_fd_pr__nfet_01v8 {geometry}",
               f"vdp dp 0 dc {vdd / 2:g}", f"vgp ggp 0 dc {vdd / 2:g}", f"vsp sp 0 dc {vdd:g}",

@@ -60,7 +60,8 @@ def _size(width, length, device):
     return float(width), float(length)
 
 
-def _resistor_line(index, node, width, length):
+def resistor_line(index, node, width, length):
+    """Instance line of one res_high_po from node to ground, body on ground."""
     for kit_width, suffix in RESISTOR_WRAPPERS.items():
         if abs(width - kit_width) < 1e-9:
             return f"x{index} {node} 0 0 {RESISTOR}{suffix} l={length:g}"
@@ -97,7 +98,7 @@ def _resistor_parts(sizes, start=0):
     for offset, (width, length) in enumerate(sizes):
         index = start + offset
         elements.append(f"vr{index} r{index} 0 1")
-        elements.append(_resistor_line(index, f"r{index}", width, length))
+        elements.append(resistor_line(index, f"r{index}", width, length))
         control.append(f"let ohms{index} = -1/i(vr{index})")
         control.append(f"print ohms{index}")
         names.append(f"ohms{index}")
@@ -166,7 +167,7 @@ def resistor_body_farads(width, length, corner, folder=None):
     width, length = _size(width, length, RESISTOR)
     folder = Path(folder) if folder else DEFAULT_FOLDER / f"body_{corner['name']}"
 
-    line = _resistor_line(0, "pr", width, length).replace("x0 pr 0 0", "x0 pr pr 0", 1)
+    line = resistor_line(0, "pr", width, length).replace("x0 pr 0 0", "x0 pr pr 0", 1)
     elements = ["vr pr 0 dc 0 ac 1", line]
     control = [f"ac lin 1 {AC_HERTZ:g} {AC_HERTZ:g}",
                f"let farads = mag(i(vr))/{2 * math.pi * AC_HERTZ!r}",
