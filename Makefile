@@ -21,13 +21,19 @@ LAYOUT      =  $(BUILD)/layout/$(CELL).gds
 EXTRACTED   =  $(BUILD)/extracted/$(CELL).spice
 BUFFERS     =  $(BUILD)/netlist/ppf8_buffers.spice
 BUFFER_SIM  =  $(BUILD)/buffer
+CROSSINGS   =  $(BUILD)/ppf8/crossings.toml
 CHECKS      =  $(BUILD)/checks
 STUDY       =  $(BUILD)/study
 
-.PHONY: all install test filter schematic layout predict views gmid buffer symmetry \
-	capacitance prediction signoff bufferbench startup crossings study clean
+# Mismatch runs of the dc bench, which must match buffer.mismatch_corners and
+# buffer.mismatch_samples of the specification
+MISMATCH_CORNERS = tt,ss_hot_low_passives
+MISMATCH_SAMPLES = 40
 
-all: views gmid buffer symmetry capacitance signoff prediction bufferbench startup
+.PHONY: all install test filter schematic layout predict views gmid buffer symmetry \
+	capacitance prediction signoff bufferbench startup buffermc crossings study clean
+
+all: views gmid buffer symmetry capacitance signoff prediction bufferbench startup buffermc
 
 # -----------------------------------------------------------------------------
 # Sources of each target
@@ -44,11 +50,12 @@ WIRING_CODE  = $(ROOT_CODE) $(MODEL_CODE) microsizer/values.py microsizer/filter
 	microsizer/filter/symmetry.py microsizer/filter/extracted.py
 STUDY_CODE   = $(SIZING_CODE) microsizer/filter/study.py
 BUFFER_CODE  = $(ROOT_CODE) $(KIT_CODE) microsizer/xschem.py microsizer/kit/gmid.py \
-	microsizer/filter/netlist.py $(filter-out %/compare.py, $(wildcard microsizer/buffer/*.py))
+	microsizer/kit/mismatch.py microsizer/filter/netlist.py \
+	$(filter-out %/compare.py %/spread.py %/supply.py, $(wildcard microsizer/buffer/*.py))
 BENCHES      = benches/phase.sp benches/phase_post.py
 BUFFER_BENCH = benches/ac.sp benches/ac_post.py benches/dc.sp benches/wrdata.py
 SIGNOFF_IN   = $(CONFIG) $(LIMITS) signoff/pending $(BENCHES) $(BUFFER_BENCH) $(BUFFERS) \
-	$(wildcard tests/faults/*.patch)
+	benches/startup.sp benches/startup_post.py $(wildcard tests/faults/*.patch)
 
 # -----------------------------------------------------------------------------
 # Python packages
@@ -166,18 +173,35 @@ $(CHECKS)/bufferbench: $(BUFFERS) $(CONFIG) $(LIMITS) $(BUFFER_BENCH) \
 
 bufferbench: $(CHECKS)/bufferbench
 
-# Supply ramp and common-mode step on the schematic at the three corners. The
-# post script fails a run whose bias or servos do not settle
-$(CHECKS)/startup: $(BUFFERS) $(CONFIG) benches/startup.sp benches/startup_post.py benches/wrdata.py \
-		| $(INSTALLED)
+# Operating point, then ramps of 100 ns, 10 us and 1 ms from a dead supply, each
+# with a common-mode step, on the schematic at the three corners, about 5 s a
+# corner. The post script fails a run that ends away from the operating point
+$(CHECKS)/startup: $(BUFFERS) $(CONFIG) $(LIMITS) benches/startup.sp benches/startup_post.py \
+		benches/wrdata.py | $(INSTALLED)
 	signoff sim $(CONFIG) startup --schematic --out $(BUFFER_SIM)/startup
 	@mkdir -p $(@D) && touch $@
 
 startup: $(CHECKS)/startup
 
-# Crossings of the operating range, run outside CI on the schematic
-crossings: $(NETLIST) $(BUFFERS) | $(INSTALLED)
+# Crossings of the operating range as corners of the sign-off configuration
+$(CROSSINGS): $(SPEC) $(ROOT_CODE) | $(INSTALLED)
 	$(TOOL) crossings $(SPEC)
+
+# Block current over the mismatch samples of the dc bench on the schematic,
+# against the predicted sigma and the current budgets. The step fails on runs
+# whose corners or samples differ from the specification
+$(CHECKS)/buffermc: $(BUFFERS) $(CROSSINGS) $(CONFIG) $(LIMITS) benches/dc.sp $(ROOT_CODE) \
+		microsizer/buffer/spread.py microsizer/buffer/sizing.py | $(INSTALLED)
+	OMP_NUM_THREADS=1 signoff sim $(CROSSINGS) dc --schematic --samples $(MISMATCH_SAMPLES) \
+		--corner $(MISMATCH_CORNERS) --out $(BUFFER_SIM)/mismatch
+	$(TOOL) buffermc $(SPEC)
+	@mkdir -p $(@D) && touch $@
+
+buffermc: $(CHECKS)/buffermc
+
+# Crossings of the operating range, run outside CI on the schematic
+crossings: $(CROSSINGS) $(NETLIST) $(BUFFERS) benches/supply.sp microsizer/buffer/supply.py \
+		| $(INSTALLED)
 	signoff sim $(BUILD)/ppf8/crossings.toml phase --schematic --samples 0 \
 		--out $(BUFFER_SIM)/crossings/phase
 	for bench in ac dc startup; do \
@@ -186,6 +210,9 @@ crossings: $(NETLIST) $(BUFFERS) | $(INSTALLED)
 	done
 	$(TOOL) bufferbench $(SPEC) --bench-values $(BUFFER_SIM)/crossings/ac/spec/values.csv \
 		$(BUFFER_SIM)/crossings/dc/spec/values.csv
+	OMP_NUM_THREADS=1 signoff sim $(BUILD)/ppf8/crossings.toml supply --schematic \
+		--corner tt,ss_low_passives --out $(BUFFER_SIM)/crossings/supply
+	$(TOOL) buffersupply $(SPEC)
 
 # Both filter topologies, model and phase bench on the schematic at the locked
 # corners, about 35 s on 2 cores. The reference filter misses the phase and spread rows,

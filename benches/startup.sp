@@ -1,13 +1,22 @@
-* ppf8 startup bench: supply ramp, bias and servo settling, common-mode step
-* The supply ramps from 0 to vdd in 10 us and both inputs ramp to mid-supply
-* with it. At 150 us, once bias and servos have settled, source vcm lifts both
-* inputs by 50 mV and each buffer's servo pulls its output back to mid-supply.
-* The 100 ns step limit resolves servo time constants of 2 us and more.
+* ppf8 startup bench: operating point, supply ramps from a dead supply, common-mode steps
+* The operating point at full supply is the reference of every ramp. Each of
+* the three transients then starts from a dead supply, ramps vdd in 100 ns,
+* 10 us or 1 ms with both inputs following to mid-supply, and lifts both
+* inputs by 50 mV 50 us after the ramp ends. The run ends 30 us later.
+* In op every source takes its dc value, while the transient starts from the
+* pwl value at time 0.
+* alterparam takes effect only at the reset after it, so every run is
+* preceded by both.
+* The 100 ns step limit keeps the settling figures within 0.01 us of a run
+* at 20 ns, in a quarter of its time.
 
-vsup vdd 0  pwl(0 0 10u {vdd})
-vcm  cm  0  pwl(0 0 150u 0 150.01u 50m)
-vp   sp  cm pwl(0 0 10u {vdd/2})
-vn   sn  cm pwl(0 0 10u {vdd/2})
+.param ramp=100n
+.param settle=50u
+
+vsup vdd 0  dc {vdd}   pwl(0 0 {ramp} {vdd})
+vcm  cm  0  dc 0       pwl(0 0 {ramp+settle} 0 {ramp+settle+10n} 50m)
+vp   sp  cm dc {vdd/2} pwl(0 0 {ramp} {vdd/2})
+vn   sn  cm dc {vdd/2} pwl(0 0 {ramp} {vdd/2})
 rp   sp  inp 50
 rn   sn  inn 50
 
@@ -23,18 +32,31 @@ cl5 out5 0 50f
 cl6 out6 0 50f
 cl7 out7 0 50f
 
-.tran 10n 220u 0 100n
-
 .control
-run
 set wr_singlescale
 set wr_vecnames
-let outp   = v(bufp)
-let outn   = v(bufn)
-let bias   = v(xbuf.vbp)
-let supply = v(vdd)
-let step   = v(cm)
-wrdata startup.dat outp outn bias supply step
+
+* operating point at full supply
+op
+wrdata startup_op.dat v(xbuf.vbp) v(xbuf.vbn) v(bufp) v(bufn) v(xbuf.xbias.ns) v(vdd)
+
+* ramp of 100 ns
+alterparam ramp=100n
+reset
+tran 10n 80.1u 0 100n
+wrdata startup_100ns.dat v(xbuf.vbp) v(xbuf.vbn) v(bufp) v(bufn) v(xbuf.xbias.ns) v(vdd) v(cm)
+
+* ramp of 10 us
+alterparam ramp=10u
+reset
+tran 10n 90u 0 100n
+wrdata startup_10us.dat v(xbuf.vbp) v(xbuf.vbn) v(bufp) v(bufn) v(xbuf.xbias.ns) v(vdd) v(cm)
+
+* ramp of 1 ms
+alterparam ramp=1m
+reset
+tran 10n 1.08m 0 100n
+wrdata startup_1ms.dat v(xbuf.vbp) v(xbuf.vbn) v(bufp) v(bufn) v(xbuf.xbias.ns) v(vdd) v(cm)
 .endc
 
 .end

@@ -17,11 +17,13 @@ from microsizer.buffer import devices as buffer_devices
 from microsizer.buffer import kit as buffer_kit
 from microsizer.buffer import model as buffer_model
 from microsizer.buffer import sizing as buffer_sizing
+from microsizer.buffer import spread as buffer_spread
+from microsizer.buffer import supply as buffer_supply
 from microsizer.filter import extracted, layout, measure, model, montecarlo, netlist
 from microsizer.filter import parasitics, poles, study, symmetry, wiring
 from microsizer.filter import search as filter_step
 from microsizer.filter import sizing as sizing_file
-from microsizer.kit import gmid, gmidplot, passives
+from microsizer.kit import gmid, gmidplot, mismatch, passives
 
 
 def _build(block):
@@ -343,7 +345,7 @@ def step_buffer(block, arguments):
     sizing = buffer_sizing.size(block, filter_sizing, tables, figures)
     sizing["figures"] = {name: {key: value for key, value in entry.items() if key != "load"}
                          for name, entry in figures.items()}
-    rows = buffer_sizing.predict(block, sizing, tables, figures)
+    rows = buffer_sizing.predict(block, sizing, tables, figures, mismatch.coefficients())
     sizing["predicted"] = rows
     sizing["area_um2"] = buffer_sizing.area(sizing, figures)
 
@@ -373,6 +375,31 @@ def step_buffer(block, arguments):
     print(f"area: about {sizing['area_um2']:,.0f} um2 for both buffers and the bias, against "
           f"{block.budget['buffers_area_um2']:,.0f} um2")
 
+    # Supply, headroom and mismatch
+    least = block.supply["vdd_min"]
+    samples = block.buffer["mismatch_samples"]
+    print(f"current at {least:g}, 1.8 and {block.supply['vdd_max']:g} V, the pair at {least:g} "
+          f"against 1.8 V, and the spread at 1.8 V ({samples}-sample worst and three sigma):")
+    print(f"{'corner':20s} {'idd':>26s} {'pair':>8s} {'sigma':>8s} {'worst':>8s} {'3 sigma':>8s}"
+          f"  least headroom at {least:g} V")
+    for row in rows:
+        low = buffer_sizing.least_headroom(row["headroom"])
+        change = 100 * (row["pair_1v62_ma"] / row["pair_1v8_ma"] - 1)
+        print(f"{row['corner']:20s} {row['idd_1v62_ma']:6.3f} {row['idd_1v8_ma']:6.3f} "
+              f"{row['idd_1v98_ma']:6.3f} mA {change:+6.2f} % {row['idd_sigma_ma']:6.3f}mA "
+              f"{row['idd_worst_ma']:6.3f}mA {row['idd_guard_ma']:6.3f}mA  "
+              f"{1e3 * low['margin']:5.0f} mV {low['device']}")
+    print(f"headroom at {least:g} V, VDS less VDSAT (2 ID/gm), least over the corners and "
+          f"crossings:")
+    for name, entry in buffer_sizing.least_by_device(rows).items():
+        print(f"  {name:20s} {1e3 * entry['margin']:5.0f} mV  VDS {entry['vds']:.3f} V  "
+              f"VDSAT {entry['vdsat']:.3f} V  at {entry['corner']}")
+    typical = next((row for row in rows if row["corner"] == "tt"), None)
+    if typical is not None:
+        parts = ", ".join(f"{name} {value:.3f}" for name, value in
+                          list(typical["sigma_parts_ma"].items())[:6])
+        print(f"largest parts of the sigma at tt, mA: {parts}")
+
     # Budgets of the plan, checked before anything is written
     failed = []
     typical = next((row for row in rows if row["corner"] == "tt"), None)
@@ -389,6 +416,7 @@ def step_buffer(block, arguments):
                           f"{block.budget['current_max_ma']:g} mA")
     if sizing["area_um2"] > block.budget["buffers_area_um2"]:
         failed.append(f"the estimated area exceeds {block.budget['buffers_area_um2']:,.0f} um2")
+    failed += buffer_sizing.budget_failures(block, rows)
     for line in failed:
         print(f"buffer: {line}")
     if failed:
@@ -435,6 +463,75 @@ def step_bufferbench(block, arguments):
           f"{worst['corner']})")
     print("BUFFER PREDICTION PASS" if not outside else
           f"BUFFER PREDICTION FAIL, {outside} of {len(rows)} figures outside the tolerance")
+    return 1 if outside else 0
+
+
+def step_buffermc(block, arguments):
+    path = _shown(_build(block) / block.name / "buffer.json")
+    folder = _shown(_build(block) / "buffer" / "mismatch")
+    corners = block.buffer["mismatch_corners"]
+    samples = block.buffer["mismatch_samples"]
+    tolerance = block.buffer["sigma_pct"] / 100
+    try:
+        predicted = buffer_spread.predictions(buffer_sizing.read(path)["predicted"], corners,
+                                              path)
+        simulated = buffer_spread.read(folder, corners, samples)
+        rows = buffer_spread.judge(predicted, simulated, tolerance, block.budget["current_ma"],
+                            block.budget["current_max_ma"])
+    except (buffer_spread.SpreadError, buffer_sizing.BufferSizingError, OSError) as error:
+        print(f"buffermc: {error}")
+        print("BUFFER MISMATCH FAIL, nothing compared")
+        return 1
+
+    print(f"buffermc: block current at 1.8 V over {samples} mismatch samples of the dc bench "
+          f"in {folder}, against {path}")
+    print(f"{'':20s} {'predicted, mA':>26s}   {'simulated, mA':>35s}   {'sample of':>13s}")
+    print(f"{'corner':20s} {'nominal':>8s} {'sigma':>8s} {'worst':>8s}   {'mean':>8s} "
+          f"{'sigma':>8s} {'worst':>8s} {'least':>8s}   {'worst':>6s} {'least':>6s}")
+    for corner in corners:
+        expected = predicted[corner]
+        found = buffer_spread.summary(simulated[corner])
+        print(f"{corner:20s} {expected['idd_1v8_ma']:8.3f} {expected['idd_sigma_ma']:8.3f} "
+              f"{expected['idd_worst_ma']:8.3f}   {found['mean']:8.3f} {found['sigma']:8.3f} "
+              f"{found['worst']:8.3f} {found['least']:8.3f}   {found['worst_sample']:6d} "
+              f"{found['least_sample']:6d}")
+    for row in rows:
+        verdict = "within" if row["within"] else "OUTSIDE"
+        if row["check"] == "sigma":
+            print(f"{row['corner']:20s} sigma {row['value']:.3f} mA against {row['limit']:.3f} "
+                  f"mA predicted, {100 * row['error']:+.1f} %, {verdict} {100 * tolerance:g} %")
+        else:
+            print(f"{row['corner']:20s} worst {row['value']:.3f} mA (sample {row['sample']}) "
+                  f"against budget.{row['check']} {row['limit']:g} mA, {verdict}")
+    failed = sum(not row["within"] for row in rows)
+    print("BUFFER MISMATCH PASS" if not failed else
+          f"BUFFER MISMATCH FAIL, {failed} of {len(rows)} checks failed")
+    return 1 if failed else 0
+
+
+def step_buffersupply(block, arguments):
+    sizing_path = _build(block) / block.name / "buffer.json"
+    folder = _build(block) / "buffer" / "crossings" / buffer_supply.BENCH
+    tolerance = block.buffer["prediction_pct"] / 100
+    print(f"buffersupply: predicted currents and headroom of {_shown(sizing_path)} against "
+          f"the supply bench in {_shown(folder)}")
+    print(buffer_supply.tolerances(block.buffer["prediction_pct"]))
+    try:
+        runs = buffer_supply.read_runs(folder)
+        predicted = buffer_supply.predictions(buffer_sizing.read(sizing_path), _shown(sizing_path),
+                                       list(runs))
+        rows = buffer_supply.compare(runs, predicted, tolerance)
+        unpredicted = buffer_supply.uncompared(runs)
+    except (buffer_supply.SupplyError, buffer_sizing.BufferSizingError, OSError) as error:
+        print(f"buffersupply: {error}")
+        print("BUFFER SUPPLY FAIL")
+        return 1
+    for row in rows:
+        print(buffer_supply.format_row(row))
+    print("\n".join(unpredicted))
+    outside = sum(not row["within"] for row in rows)
+    print("BUFFER SUPPLY PASS" if not outside else
+          f"BUFFER SUPPLY FAIL, {outside} of {len(rows)} figures outside the tolerance")
     return 1 if outside else 0
 
 
@@ -506,6 +603,8 @@ def step_gmid(block, arguments):
 STEPS = {
     "buffer": step_buffer,
     "bufferbench": step_bufferbench,
+    "buffersupply": step_buffersupply,
+    "buffermc": step_buffermc,
     "capacitance": step_capacitance,
     "crossings": step_crossings,
     "extracted": step_extracted,

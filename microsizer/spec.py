@@ -28,6 +28,8 @@ NUMBER = "number"
 WORD = "word"
 NUMBERS = "numbers"
 PATH = "path"
+INTEGER = "integer"
+WORDS = "words"
 
 FIELDS = {
     "block": {
@@ -57,12 +59,17 @@ FIELDS = {
         "prediction_deg":   (NUMBER, 0.0, 10.0),
         "prediction_db":    (NUMBER, 0.0, 3.0),
         "buffers_area_um2": (NUMBER, 0.0, 1e6),
+        "headroom_mv":      (NUMBER, 0.0, 500.0),
+        "low_supply_pct":   (NUMBER, 0.0, 100.0),
     },
     "buffer": {
-        "design_corner":  (WORD, None, None),
-        "margin_db":      (NUMBER, 0.0, 3.0),
-        "summing_farads": (NUMBER, 0.0, 10e-12),
-        "prediction_pct": (NUMBER, 0.0, 100.0),
+        "design_corner":    (WORD, None, None),
+        "margin_db":        (NUMBER, 0.0, 3.0),
+        "summing_farads":   (NUMBER, 0.0, 10e-12),
+        "prediction_pct":   (NUMBER, 0.0, 100.0),
+        "mismatch_samples": (INTEGER, 2, 1000),
+        "mismatch_corners": (WORDS, None, None),
+        "sigma_pct":        (NUMBER, 0.0, 100.0),
     },
     "filter": {
         "rc_span":          (NUMBERS, 0.2, 5.0),
@@ -124,6 +131,17 @@ def _field(where, value, kind, low, high):
         if not isinstance(value, list) or not value:
             raise SpecError(f"{where}: expected a list of numbers")
         return [_number(f"{where}[{index}]", item, low, high) for index, item in enumerate(value)]
+    if kind == INTEGER:
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise SpecError(f"{where}: expected a whole number, got {value!r}")
+        if value < low or value > high:
+            raise SpecError(f"{where}: {value} is outside {low} to {high}")
+        return value
+    if kind == WORDS:
+        if not isinstance(value, list) or not value:
+            raise SpecError(f"{where}: expected a list of names")
+        return [_field(f"{where}[{index}]", item, WORD, None, None)
+                for index, item in enumerate(value)]
     if not isinstance(value, str) or not value:
         raise SpecError(f"{where}: expected a word, got {value!r}")
     if kind == WORD and low is not None and value not in low:
@@ -225,6 +243,16 @@ def load(path, root=None):
     design = tables["buffer"]["design_corner"]
     if design not in [corner["name"] for corner in corners]:
         raise SpecError(f"buffer.design_corner: '{design}' is not a corner of the limits file")
+    named = [corner["name"] for corner in corners + crossings]
+    mismatch = tables["buffer"]["mismatch_corners"]
+    for index, name in enumerate(mismatch):
+        if name not in named:
+            raise SpecError(f"buffer.mismatch_corners[{index}]: '{name}' is neither a corner of "
+                            f"the limits file nor a crossing")
+        if mismatch.index(name) != index:
+            raise SpecError(f"buffer.mismatch_corners[{index}]: '{name}' is named twice")
+    if not tables["buffer"]["sigma_pct"] > 0:
+        raise SpecError("buffer.sigma_pct: the tolerance must be above zero")
     if tables["budget"]["current_ma"] > tables["budget"]["current_max_ma"]:
         raise SpecError("budget.current_ma: the typical budget exceeds budget.current_max_ma")
     buffers = tables["budget"]["buffers_area_um2"]

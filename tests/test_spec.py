@@ -2,6 +2,7 @@
 # test_spec.py  Block specification reader
 # -----------------------------------------------------------------------------
 
+import re
 import shutil
 from pathlib import Path
 
@@ -37,6 +38,9 @@ def test_project_spec_reads():
     assert block.budget["current_ma"] == 4.3
     assert block.budget["current_max_ma"] == 6.5
     assert block.buffer["design_corner"] == "ss_hot"
+    assert block.buffer["mismatch_samples"] == 40
+    assert block.buffer["mismatch_corners"] == ["tt", "ss_hot_low_passives"]
+    assert block.buffer["sigma_pct"] == 30.0
 
 
 @pytest.mark.parametrize("edit, field", [
@@ -66,6 +70,10 @@ def test_project_spec_reads():
     (lambda text: text.replace("current_ma       = 4.3", "current_ma       = 6.6"),
      "budget.current_ma"),
     (lambda text: text.replace("[buffer]", "[buffers]"), "buffers"),
+    (lambda text: text.replace("mismatch_samples = 40\n", ""), "buffer.mismatch_samples"),
+    (lambda text: text.replace('mismatch_corners = ["tt", "ss_hot_low_passives"]\n', ""),
+     "buffer.mismatch_corners"),
+    (lambda text: text.replace("sigma_pct        = 30.0\n", ""), "buffer.sigma_pct"),
 ])
 def test_bad_field_is_named(tmp_path, edit, field):
     path = _copy(tmp_path, edit)
@@ -113,3 +121,56 @@ def test_missing_limits_fails(tmp_path):
     (tmp_path / "signoff" / "ppf8.limits.toml").unlink()
     with pytest.raises(spec.SpecError, match="limits file not found"):
         spec.load(path)
+
+
+# -----------------------------------------------------------------------------
+# Mismatch runs of the buffers
+# -----------------------------------------------------------------------------
+
+def _samples(value):
+    return lambda text: text.replace("mismatch_samples = 40", f"mismatch_samples = {value}")
+
+
+def _mismatch_corners(value):
+    return lambda text: text.replace('mismatch_corners = ["tt", "ss_hot_low_passives"]',
+                                     f"mismatch_corners = {value}")
+
+
+def _sigma(value):
+    return lambda text: text.replace("sigma_pct        = 30.0", f"sigma_pct        = {value}")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (_samples("40.0"), "buffer.mismatch_samples: expected a whole number, got 40.0"),
+    (_samples('"40"'), "buffer.mismatch_samples: expected a whole number, got '40'"),
+    (_samples("true"), "buffer.mismatch_samples: expected a whole number, got True"),
+    (_samples("1"), "buffer.mismatch_samples: 1 is outside 2 to 1000"),
+    (_samples("1001"), "buffer.mismatch_samples: 1001 is outside 2 to 1000"),
+    (_mismatch_corners('"tt"'), "buffer.mismatch_corners: expected a list of names"),
+    (_mismatch_corners("[]"), "buffer.mismatch_corners: expected a list of names"),
+    (_mismatch_corners('["tt", 1]'), "buffer.mismatch_corners[1]: expected a word, got 1"),
+    (_mismatch_corners('["tt", ""]'), "buffer.mismatch_corners[1]: expected a word"),
+    (_mismatch_corners('["tt", "ss_cold"]'),
+     "buffer.mismatch_corners[1]: 'ss_cold' is neither a corner of the limits file nor a "
+     "crossing"),
+    (_mismatch_corners('["tt", "tt"]'), "buffer.mismatch_corners[1]: 'tt' is named twice"),
+    (_sigma('"30"'), "buffer.sigma_pct: expected a number, got '30'"),
+    (_sigma("0.0"), "buffer.sigma_pct: the tolerance must be above zero"),
+    (_sigma("-1.0"), "buffer.sigma_pct: -1.0 is outside 0.0 to 100.0"),
+    (_sigma("100.1"), "buffer.sigma_pct: 100.1 is outside 0.0 to 100.0"),
+])
+def test_bad_mismatch_field_fails(tmp_path, edit, message):
+    path = _copy(tmp_path, edit)
+    with pytest.raises(spec.SpecError, match=re.escape(message)):
+        spec.load(path)
+
+
+@pytest.mark.parametrize("edit, key, value", [
+    (_samples("2"), "mismatch_samples", 2),
+    (_samples("1000"), "mismatch_samples", 1000),
+    (_mismatch_corners('["ff_cold"]'), "mismatch_corners", ["ff_cold"]),
+    (_sigma("0.01"), "sigma_pct", 0.01),
+    (_sigma("100.0"), "sigma_pct", 100.0),
+])
+def test_mismatch_fields_just_within_read(tmp_path, edit, key, value):
+    assert spec.load(_copy(tmp_path, edit)).buffer[key] == value

@@ -25,30 +25,40 @@ FINGER_UM = 5.0
 # Fixed choices
 # -----------------------------------------------------------------------------
 # The bias devices are fixed, and the reference resistor alone is sized to
-# set the pair current. Lengths are those of the gm/ID tables. The servo
-# tails carry about a microampere, so they are narrower than a table finger
-# and their small current is predicted less closely.
+# set the pair current. Lengths are those of the gm/ID tables.
+#
+# The reference is a constant-gm loop of nfets at L 2 um, because the pfet's
+# threshold at ss and -40 C (1.15 V at L 2 um against 0.64 V for the nfet)
+# leaves too little of 1.62 V for a pfet loop and its mirror. The pfet mirror
+# on top and the replica's current sink, which mirrors the reference diode,
+# are long and wide for matching, since they set the block current.
 
 PAIR_LENGTH = 0.15
 
-REFERENCE = {"length": 0.5, "fingers": 1, "ratio": 4, "mirror_length": 1.0,
-             "resistor_width": 1.41}
-FEED_FINGERS = 8
-SERVO = {"input_width": 1.0, "input_length": 1.0, "load_width": 1.0, "load_length": 2.0,
-         "tail_width": 0.5, "tail_length": 2.0}
-TAIL_BIAS = {"mirror_width": 1.39, "diode_width": 6.0, "length": 2.0}
-STARTUP = {"sense_width": 2.0, "switch_width": 1.0, "length": 1.0}
+REFERENCE = {"length": 1.0, "fingers": 4, "ratio": 8, "mirror_length": 2.0,
+             "mirror_fingers": 8, "sink_fingers": 32, "resistor_width": 1.41}
 
-# Gate bias resistors and the start-up pull-up are long 0.35 um strips, and
-# the mid-supply divider is two shorter ones
+# The servo tails sit in weak inversion under a wide diode, so that they keep
+# their saturation margin below nfet inputs that sense at 0.81 V
+TAIL_BIAS = {"feed_fingers": 1, "diode_width": 20.0, "diode_fingers": 4, "length": 1.0}
+SERVO = {"input_width": 10.0, "input_length": 0.5, "load_width": 1.0, "load_length": 2.0,
+         "tail_width": 5.0, "tail_length": 1.0}
+
+# The start-up sense device must sink the pull-up current with its gate at the
+# reference diode's voltage, or the switch leaks into the loop
+STARTUP = {"sense_fingers": 2, "sense_length": 0.5, "switch_width": 1.0, "switch_length": 1.0,
+           "resistor_width": 0.35, "resistor_length": 150.0}
+
+# Gate bias resistors are long 0.35 um strips, and the start-up pull-up and
+# the mid-supply divider are shorter ones
 GATE_RESISTOR = {"width": 0.35, "length": 300.0}
-DIVIDER = {"width": 0.35, "length": 200.0}
+DIVIDER = {"width": 0.35, "length": 120.0}
 
 # Square MiM sides in um: coupling to each gate, the replica servo's
 # compensation and the mid-supply bypass
 COUPLING_SIDE = 35.0
-COMPENSATION_SIDE = 30.0
-BYPASS_SIDE = 20.0
+COMPENSATION_SIDE = 25.0
+BYPASS_SIDE = 15.0
 
 # Rf and Rin are the filter's resistor unit, two in series by four in parallel
 FEEDBACK_SERIES = 2
@@ -86,17 +96,19 @@ def _servo(prefix, plus, minus, output):
     """nfet-input error amplifier with a pfet mirror load and a low-voltage tail."""
     tail = f"{prefix}_tail"
     mirror = f"{prefix}_mirror"
+    spec = SERVO
+
+    def fet(name, kind, drain, gate, source, body, part):
+        width, length = spec[f"{part}_width"], spec[f"{part}_length"]
+        return _fet(f"M{prefix}_{name}", kind, drain, gate, source, body, width, length,
+                    max(1, round(width / FINGER_UM)))
+
     return [
-        _fet(f"M{prefix}_inp", "nfet", mirror, plus, tail, "vss",
-             SERVO["input_width"], SERVO["input_length"]),
-        _fet(f"M{prefix}_inm", "nfet", output, minus, tail, "vss",
-             SERVO["input_width"], SERVO["input_length"]),
-        _fet(f"M{prefix}_lda", "pfet", mirror, mirror, "vdd", "vdd",
-             SERVO["load_width"], SERVO["load_length"]),
-        _fet(f"M{prefix}_ldb", "pfet", output, mirror, "vdd", "vdd",
-             SERVO["load_width"], SERVO["load_length"]),
-        _fet(f"M{prefix}_tail", "nfet", tail, "vtail", "vss", "vss",
-             SERVO["tail_width"], SERVO["tail_length"]),
+        fet("inp", "nfet", mirror, plus, tail, "vss", "input"),
+        fet("inm", "nfet", output, minus, tail, "vss", "input"),
+        fet("lda", "pfet", mirror, mirror, "vdd", "vdd", "load"),
+        fet("ldb", "pfet", output, mirror, "vdd", "vdd", "load"),
+        fet("tail", "nfet", tail, "vtail", "vss", "vss", "tail"),
     ]
 
 
@@ -143,33 +155,38 @@ def bias_cell(sizing):
     length = reference["length"]
     mirror = reference["mirror_length"]
     pair = sizing["pair"]["length"]
+    replica = bias["replica_pfet_fingers"]
+    tails = TAIL_BIAS
     items = [
-        # constant-gm reference, the wide pfet in a well tied to its source
-        _fingered("Mref1", "pfet", "pg", "pg", "vdd", "vdd", reference["fingers"], length),
-        _fingered("Mref2", "pfet", "nd", "pg", "ps", "ps",
+        # constant-gm reference, nfet pair with the resistor under the wide one
+        _fingered("Mref1", "nfet", "ng", "ng", "vss", "vss", reference["fingers"], length),
+        _fingered("Mref2", "nfet", "pg", "ng", "ns", "vss",
                   reference["fingers"] * reference["ratio"], length),
-        _resistor("Rs", "vdd", "ps", reference["resistor_width"], bias["resistor_length"]),
-        _fingered("Mref3", "nfet", "nd", "nd", "vss", "vss", 1, mirror),
-        _fingered("Mref4", "nfet", "pg", "nd", "vss", "vss", 1, mirror),
+        _resistor("Rs", "ns", "vss", reference["resistor_width"], bias["resistor_length"]),
+        _fingered("Mref3", "pfet", "pg", "pg", "vdd", "vdd", reference["mirror_fingers"], mirror),
+        _fingered("Mref4", "pfet", "ng", "pg", "vdd", "vdd", reference["mirror_fingers"], mirror),
 
         # start-up pulls pg low while the reference carries no current
-        _resistor("Rst", "vdd", "st", GATE_RESISTOR["width"], GATE_RESISTOR["length"]),
-        _fet("Mst1", "nfet", "st", "nd", "vss", "vss", STARTUP["sense_width"], STARTUP["length"]),
-        _fet("Mst2", "nfet", "pg", "st", "vss", "vss", STARTUP["switch_width"], STARTUP["length"]),
-
-        # replica nfet gate from a diode fed by the reference
-        _fingered("Mfeed", "pfet", "vbn", "pg", "vdd", "vdd", FEED_FINGERS, length),
-        _fingered("Mdiode", "nfet", "vbn", "vbn", "vss", "vss", 1, pair),
+        _resistor("Rst", "vdd", "st", STARTUP["resistor_width"], STARTUP["resistor_length"]),
+        _fingered("Mst1", "nfet", "st", "ng", "vss", "vss", STARTUP["sense_fingers"],
+                  STARTUP["sense_length"]),
+        _fet("Mst2", "nfet", "pg", "st", "vss", "vss", STARTUP["switch_width"],
+             STARTUP["switch_length"]),
 
         # tail bias of the error amplifiers
-        _fet("Mtfeed", "pfet", "vtail", "pg", "vdd", "vdd", TAIL_BIAS["mirror_width"], length),
-        _fet("Mtdiode", "nfet", "vtail", "vtail", "vss", "vss", TAIL_BIAS["diode_width"],
-             TAIL_BIAS["length"]),
+        _fingered("Mtfeed", "pfet", "vtail", "pg", "vdd", "vdd", tails["feed_fingers"], mirror),
+        _fet("Mtdiode", "nfet", "vtail", "vtail", "vss", "vss", tails["diode_width"],
+             tails["length"], tails["diode_fingers"]),
 
-        # replica pair held at mid-supply by its servo through the pfet gate
-        _fingered("Mpr", "pfet", "r", "vbp", "vdd", "vdd", bias["replica_pfet_fingers"], pair),
-        _fingered("Mnr", "nfet", "r", "vbn", "vss", "vss", 1, pair),
+        # replica pair, its nfet a mirror of the reference diode, held at
+        # mid-supply by its servo through the pfet gate
+        _fingered("Mpr", "pfet", "r", "vbp", "vdd", "vdd", replica, pair),
+        _fingered("Mnr", "nfet", "r", "ng", "vss", "vss", reference["sink_fingers"], length),
         _capacitor("Cb", "vbp", "vdd", sizing["compensation_side"]),
+
+        # nfet gate bias of the pairs, a diode at the pair's current density
+        _fingered("Mvb", "pfet", "vbn", "vbp", "vdd", "vdd", replica, pair),
+        _fingered("Mdiode", "nfet", "vbn", "vbn", "vss", "vss", 1, pair),
 
         # mid-supply
         _resistor("Rmu", "vdd", "vmid", DIVIDER["width"], DIVIDER["length"]),

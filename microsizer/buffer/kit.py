@@ -17,6 +17,12 @@ PROBE_HERTZ = 1e6
 LOAD_FARADS = 50e-15
 ADMITTANCE = "admittance.txt"
 
+# The servo loads are narrower than the tables' 5 um finger, so their
+# threshold is measured against a finger as a diode at the servo's current
+# density, and the bias takes the difference as a shift
+LOAD_DENSITY = 0.6e-6
+MOST_SHIFT_V = 0.3
+
 
 class KitError(Exception):
     pass
@@ -37,6 +43,7 @@ def resistors(sizing):
         "reference_long": (width, REFERENCE_LENGTHS[1]),
         "gate": (circuit.GATE_RESISTOR["width"], circuit.GATE_RESISTOR["length"]),
         "divider": (circuit.DIVIDER["width"], circuit.DIVIDER["length"]),
+        "startup": (circuit.STARTUP["resistor_width"], circuit.STARTUP["resistor_length"]),
     }
 
 
@@ -79,11 +86,21 @@ def deck(corner, vdd, filter_sizing, sizing):
               f"vdp dp 0 dc {vdd / 2:g}", f"vgp ggp 0 dc {vdd / 2:g}", f"vsp sp 0 dc {vdd:g}",
               f"xcgp dp ggp sp sp sky130_fd_pr__pfet_01v8 {geometry}"]
 
+    # Servo load against a table finger, both diodes at one current density
+    servo = circuit.SERVO
+    narrow, length = servo["load_width"], servo["load_length"]
+    lines += [f"vsl sl 0 dc {vdd:g}",
+              f"xln ln ln sl sl sky130_fd_pr__pfet_01v8 {gmid.geometry(narrow, length)}",
+              f"iln ln 0 dc {LOAD_DENSITY * narrow:g}",
+              f"xlf lf lf sl sl sky130_fd_pr__pfet_01v8 {gmid.geometry(finger, length)}",
+              f"ilf lf 0 dc {LOAD_DENSITY * finger:g}"]
+
     low, high, per_decade = SWEEP
     omega = 2 * math.pi * PROBE_HERTZ
     lines += [".control", "set numdgt=12", "op"]
     for name in resistors(sizing):
         lines += [f"let ohms_{name} = -1/i(vr_{name})", f"print ohms_{name}"]
+    lines += ["let load_shift = v(lf) - v(ln)", "print load_shift"]
     lines += [f"ac dec {per_decade} {low:g} {high:g}",
               "let conductance = real(-i(vp)/v(vp))",
               "let susceptance = imag(-i(vp)/v(vp))",
@@ -146,12 +163,17 @@ def run(corner, vdd, filter_sizing, sizing, folder):
     for name in names:
         if not found[name] > 0:
             raise KitError(f"corner {corner['name']}: {name} came out as {found[name]}")
+    shift = found.get("load_shift")
+    if shift is None or not abs(shift) < MOST_SHIFT_V:
+        raise KitError(f"corner {corner['name']}: load_shift came out as {shift}, expected "
+                       f"within {MOST_SHIFT_V:g} V")
     hertz, conductance, farads = read_admittance(Path(folder) / ADMITTANCE)
     return {
         "ohms": {name: found[f"ohms_{name}"] for name in resistors(sizing)},
         "body_farads": found["body_farads"],
         "coupling_farads": found["coupling_farads"],
         "cgd_per_um": {"nfet": found["cgd_nfet"], "pfet": found["cgd_pfet"]},
+        "load_shift": shift,
         "load": {"hertz": hertz.tolist(), "conductance": conductance.tolist(),
                  "farads": farads.tolist()},
     }

@@ -8,12 +8,17 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from microsizer import files, ngspice
-from microsizer.buffer import bias, circuit, kit, model
+from microsizer.buffer import bias, circuit, kit, matching, model
 from microsizer.buffer.devices import DeviceError, Kit
 
 GENERATOR = "written by microsizer buffer from the gm/ID tables and the kit runs"
 PREDICTION_VDD = 1.8
 SERVO_VDS = 0.5
+
+# The sizing holds the nominal current plus three sigma to the budgets, a
+# bound that the worst of 40 samples stays under in all but about one draw
+# in 20
+GUARD_SIGMAS = 3.0
 
 # Finger counts tried for the pair: the nfet, and the pfet as a multiple of it.
 # The pfet must carry at least PFET_SHARE of the pair's gm at the design
@@ -93,7 +98,9 @@ def load_of(figures):
 def passives_of(figures, sizing):
     return {"reference_ohms": kit.reference_ohms(figures, sizing["bias"]["resistor_length"]),
             "gate_ohms": figures["ohms"]["gate"],
-            "divider_ohms": figures["ohms"]["divider"]}
+            "divider_ohms": figures["ohms"]["divider"],
+            "startup_ohms": figures["ohms"]["startup"],
+            "load_shift": figures["load_shift"]}
 
 
 # -----------------------------------------------------------------------------
@@ -251,20 +258,32 @@ def size(block, filter_sizing, tables, figures):
 # Predictions
 # -----------------------------------------------------------------------------
 
-def predict(block, sizing, tables, figures):
-    """Currents and small-signal figures at every corner and crossing.
+def supplies(block):
+    """Supplies of the current and headroom figures: the least, 1.8 V and the most."""
+    return {"1v62": block.supply["vdd_min"], "1v8": PREDICTION_VDD,
+            "1v98": block.supply["vdd_max"]}
+
+
+def predict(block, sizing, tables, figures, coefficients):
+    """Currents, headroom, spread and small-signal figures at every corner and crossing.
 
     The bandwidth, gains and margin hold the layout's summing-node allowance.
     Those under "schematic" leave it out, as the schematic benches see the
-    buffers.
+    buffers. Currents are given at the least, nominal and greatest supply,
+    headroom at the least, and the spread at 1.8 V, where the current row is
+    judged.
     """
+    samples = block.buffer["mismatch_samples"]
     rows = []
     for corner in corners_of(block):
         name = corner["name"]
         devices = Kit(tables[name])
         passives = passives_of(figures[name], sizing)
         operating = bias.operating_point(devices, sizing, corner["vdd"], passives)
-        at_row = bias.operating_point(devices, sizing, PREDICTION_VDD, passives)
+        at = {label: bias.operating_point(devices, sizing, vdd, passives)
+              for label, vdd in supplies(block).items()}
+        sigma, parts_of = matching.spread(devices, sizing, PREDICTION_VDD, passives,
+                                          figures[name], coefficients)
         load = load_of(figures[name])
         found = {}
         for label, summing in (("layout", block.buffer["summing_farads"]), ("schematic", 0.0)):
@@ -272,12 +291,22 @@ def predict(block, sizing, tables, figures):
                            block.load["source_ohms"])
             found[label] = model.figures(values, load, block.tones)
         schematic = found["schematic"]
+        nominal = at["1v8"]["idd"]
         rows.append({
             "corner": name,
             "vdd": corner["vdd"],
             "pair_current_ma": operating["pair_current"] * 1e3,
             "idd_ma": operating["idd"] * 1e3,
-            "idd_1v8_ma": at_row["idd"] * 1e3,
+            **{f"idd_{label}_ma": entry["idd"] * 1e3 for label, entry in at.items()},
+            **{f"pair_{label}_ma": at[label]["pair_current"] * 1e3 for label in ("1v62", "1v8")},
+            **{f"reference_{label}_ua": entry["reference_current"] * 1e6
+               for label, entry in at.items()},
+            "idd_sigma_ma": sigma * 1e3,
+            "idd_worst_ma": (nominal + matching.expected_maximum(samples) * sigma) * 1e3,
+            "idd_guard_ma": (nominal + GUARD_SIGMAS * sigma) * 1e3,
+            "sigma_parts_ma": {key: value * 1e3 for key, value in
+                               sorted(parts_of.items(), key=lambda item: -item[1])},
+            "headroom": bias.headroom(devices, sizing, at["1v62"]),
             "reference_ua": operating["reference_current"] * 1e6,
             "vbp": operating["vbp"],
             "vbn": operating["vbn"],
@@ -293,31 +322,64 @@ def predict(block, sizing, tables, figures):
 
 
 def area(sizing, figures):
-    """Estimated area of both buffers and the bias in um2."""
-    def mim(side):
-        return (side + 2 * MIM_SPACING) ** 2
+    """Estimated area of both buffers and the bias in um2, from their cells."""
+    def device(item):
+        values = item.parameters
+        if item.symbol == "cap_mim_m3_1":
+            return (values["W"] + 2 * MIM_SPACING) * (values["L"] + 2 * MIM_SPACING)
+        if item.symbol == "res_high_po":
+            return (values["W"] + RESISTOR_PITCH) * (values["L"] + RESISTOR_ENDS)
+        fingers = values["nf"]
+        return fingers * (values["W"] / fingers + FINGER_PITCH) * (values["L"] + FINGER_PITCH)
 
-    def resistor(width, length):
-        return (width + RESISTOR_PITCH) * (length + RESISTOR_ENDS)
+    counts = {circuit.BUFFER: 2, circuit.BIAS: 1}
+    total = sum(counts[cell.name] * sum(device(item) for item in cell.instances)
+                for cell in circuit.cells(sizing) if cell.name in counts)
+    return ROUTING_FACTOR * total
 
-    def fet(count, length):
-        return count * (circuit.FINGER_UM + FINGER_PITCH) * (length + FINGER_PITCH)
 
-    pair = sizing["pair"]
-    unit = sizing["feedback_unit"]
-    units = 2 * sizing["feedback_series"] * sizing["feedback_parallel"]
-    gate = resistor(circuit.GATE_RESISTOR["width"], circuit.GATE_RESISTOR["length"])
-    buffer = (2 * mim(sizing["coupling_side"]) + units * resistor(unit["w"], unit["l"])
-              + 2 * gate + fet(pair["pfet_fingers"], pair["length"])
-              + fet(pair["nfet_fingers"], pair["length"]) + 5 * fet(1, 2.0))
-    reference = circuit.REFERENCE
-    bias_area = (mim(sizing["compensation_side"]) + mim(sizing["bypass_side"]) + gate
-                 + 2 * resistor(circuit.DIVIDER["width"], circuit.DIVIDER["length"])
-                 + resistor(reference["resistor_width"], sizing["bias"]["resistor_length"])
-                 + fet(reference["fingers"] * (1 + reference["ratio"]) + circuit.FEED_FINGERS
-                       + sizing["bias"]["replica_pfet_fingers"], reference["length"])
-                 + fet(6, 1.0) + 8 * fet(1, 2.0))
-    return ROUTING_FACTOR * (2 * buffer + bias_area)
+def least_headroom(entries):
+    """The device of least margin between VDS and VDSAT."""
+    if not entries:
+        raise BufferSizingError("no headroom rows to choose from")
+    return min(entries, key=lambda entry: entry["margin"])
+
+
+def least_by_device(rows):
+    """Each device's least headroom over the corners, with the corner."""
+    found = {}
+    for row in rows:
+        for entry in row["headroom"]:
+            name = entry["device"]
+            if name not in found or entry["margin"] < found[name]["margin"]:
+                found[name] = dict(entry, corner=row["corner"])
+    return found
+
+
+def budget_failures(block, rows):
+    """Headroom, low-supply and mismatch budgets that the predictions miss."""
+    failed = []
+    least = block.supply["vdd_min"]
+    headroom = block.budget["headroom_mv"] / 1e3
+    change = block.budget["low_supply_pct"] / 100
+    for row in rows:
+        corner = row["corner"]
+        for entry in row["headroom"]:
+            if entry["margin"] < headroom:
+                failed.append(f"{entry['device']} at {corner} keeps "
+                              f"{1e3 * entry['margin']:.1f} mV between VDS and VDSAT at "
+                              f"{least:g} V, under {block.budget['headroom_mv']:g} mV")
+        ratio = row["pair_1v62_ma"] / row["pair_1v8_ma"] - 1
+        if abs(ratio) > change:
+            failed.append(f"the pair current at {corner} moves {100 * ratio:+.1f} % from 1.8 V to "
+                          f"{least:g} V, past {block.budget['low_supply_pct']:g} %")
+        limits = [block.budget["current_max_ma"]]
+        if corner == "tt":
+            limits.append(block.budget["current_ma"])
+        if row["idd_guard_ma"] > min(limits):
+            failed.append(f"{corner} draws {row['idd_guard_ma']:.2f} mA at 1.8 V with "
+                          f"{GUARD_SIGMAS:g} sigma of mismatch, over {min(limits):g} mA")
+    return failed
 
 
 # -----------------------------------------------------------------------------

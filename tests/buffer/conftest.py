@@ -39,9 +39,11 @@ def case_sizing(stored_sizing):
 
 @pytest.fixture(scope="session")
 def passives(stored_sizing):
-    """Resistances of the tt kit run, the reference at the case's length."""
+    """Resistances and load shift of the tt kit run, the reference at the case's length."""
     figures = stored_sizing["figures"]["tt"]
     length = stored_sizing["bias"]["resistor_length"]
     return {"reference_ohms": kit.reference_ohms(figures, length),
             "gate_ohms": figures["ohms"]["gate"],
-            "divider_ohms": figures["ohms"]["divider"]}
+            "divider_ohms": figures["ohms"]["divider"],
+            "startup_ohms": figures["ohms"]["startup"],
+            "load_shift": figures["load_shift"]}

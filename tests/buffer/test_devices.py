@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from microsizer.buffer.devices import LEAST_VGS, DeviceError
+from microsizer.buffer.devices import LEAST_VGS, DeviceError, Shifted
 from microsizer.kit import gmid
 
 VDS = (0.5, 0.9, 1.3)
@@ -18,7 +18,7 @@ def nfet(parts_kit):
 
 @pytest.fixture
 def pfet(parts_kit):
-    return parts_kit("pfet", 0.5)
+    return parts_kit("pfet", 2.0)
 
 
 # -----------------------------------------------------------------------------
@@ -83,15 +83,16 @@ def test_gate_voltage_scales_with_width(nfet):
 # Diode
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("current", [1e-6, 1e-5, 1e-4])
+@pytest.mark.parametrize("current", [1e-7, 1e-6, 5e-6])
 def test_diode_carries_its_current_at_vds_equal_vgs(pfet, current):
     vgs = pfet.diode(current, 5.0)
     assert pfet.at(vgs, vgs, 5.0)["id"] == pytest.approx(current, rel=1e-6)
 
 
 def test_diode_too_large_current_fails(pfet):
-    largest = pfet.at(1.7, 1.7, 5.0)["id"]
-    assert pfet.diode(0.99 * largest, 5.0) < 1.7
+    top = min(pfet.vgs[-1], pfet.vds[-1])
+    largest = pfet.at(top, top, 5.0)["id"]
+    assert pfet.diode(0.99 * largest, 5.0) < top
     with pytest.raises(DeviceError, match="cannot carry"):
         pfet.diode(1.01 * largest, 5.0)
 
@@ -115,7 +116,7 @@ def test_gate_voltage_outside_the_table_fails(nfet):
 
 
 def test_drain_voltage_outside_the_table_fails(nfet):
-    with pytest.raises(DeviceError, match="VDS 1.75 V is outside 0.1 to 1.7 V"):
+    with pytest.raises(DeviceError, match="VDS 1.75 V is outside 0.1 to 1.3 V"):
         nfet.at(0.9, 1.75)
     with pytest.raises(DeviceError, match="VDS 0.05 V is outside"):
         nfet.vgs_for(1e-4, 0.05)
@@ -136,3 +137,66 @@ def test_current_outside_the_table_fails(nfet):
 def test_unknown_length_fails(parts_kit):
     with pytest.raises(gmid.GmidError, match="no nfet of L=0.35 um"):
         parts_kit("nfet", 0.35)
+
+
+# -----------------------------------------------------------------------------
+# Body bias, threshold offsets and saturation
+# -----------------------------------------------------------------------------
+
+@pytest.fixture
+def reference_nfet(parts_kit):
+    return parts_kit("nfet", 1.0)
+
+
+def test_body_bias_planes_are_read(reference_nfet):
+    assert list(reference_nfet.vsb) == [0.0, 0.4]
+
+
+def test_body_bias_between_planes_is_geometric(reference_nfet):
+    # On a VGS point of the grid, so that only the body bias is interpolated
+    low = reference_nfet.at(0.72, 0.9, 20.0, vsb=0.0)["id"]
+    high = reference_nfet.at(0.72, 0.9, 20.0, vsb=0.4)["id"]
+    assert high < low
+    middle = reference_nfet.at(0.72, 0.9, 20.0, vsb=0.2)["id"]
+    assert middle == pytest.approx((low * high) ** 0.5, rel=1e-9)
+    assert reference_nfet.current(0.72, 0.9, 20.0, vsb=0.1) == pytest.approx(
+        low ** 0.75 * high ** 0.25, rel=1e-9)
+
+
+def test_body_bias_outside_the_planes_fails(reference_nfet):
+    with pytest.raises(DeviceError, match="VSB 0.45 V is outside 0 to 0.4 V"):
+        reference_nfet.at(0.7, 0.9, 20.0, vsb=0.45)
+    with pytest.raises(DeviceError, match="VSB -0.01 V is outside"):
+        reference_nfet.current(0.7, 0.9, 20.0, vsb=-0.01)
+
+
+@pytest.mark.parametrize("offset", [2e-3, -2e-3])
+def test_shifted_device_carries_the_offset_gate_voltage(nfet, offset):
+    shifted = Shifted(nfet, offset)
+    assert shifted.at(0.8, 0.9, 5.0) == nfet.at(0.8 - offset, 0.9, 5.0)
+    assert shifted.current(0.8, 0.9, 5.0) == nfet.current(0.8 - offset, 0.9, 5.0)
+    assert shifted.vgs_for(1e-4, 0.9, 5.0) == pytest.approx(nfet.vgs_for(1e-4, 0.9, 5.0)
+                                                            + offset, abs=1e-12)
+    assert shifted.diode(1e-4, 5.0) == pytest.approx(nfet.diode(1e-4, 5.0) + offset, abs=1e-4)
+
+
+def test_shifted_diode_reaches_the_top_of_the_table(pfet):
+    top = min(pfet.vgs[-1], pfet.vds[-1])
+    largest = pfet.at(top, top, 5.0)["id"]
+    assert Shifted(pfet, -1e-3).diode(0.99 * largest, 5.0) < top
+
+
+def test_saturation_voltage_is_twice_the_current_over_gm(nfet):
+    values = nfet.at(0.8, 0.9, 5.0)
+    assert nfet.saturation(0.8, 0.9, 5.0) == pytest.approx(2 * values["id"] / values["gm"],
+                                                           rel=1e-12)
+
+
+def test_saturation_voltage_falls_toward_weak_inversion(nfet):
+    assert nfet.saturation(0.5, 0.9) < nfet.saturation(0.8, 0.9) < nfet.saturation(1.2, 0.9)
+
+
+def test_saturation_voltage_of_a_device_without_gm_fails(pfet):
+    assert pfet.at(0.0, 0.1)["gm"] == 0.0
+    with pytest.raises(DeviceError, match="gm is 0 S at VGS 0 V"):
+        pfet.saturation(0.0, 0.1)

@@ -137,10 +137,70 @@ def test_deck_of_unknown_process_fails(filter_sizing, stored_sizing):
         kit.deck(corner, 1.8, filter_sizing, stored_sizing)
 
 
-def test_resistors_cover_unit_reference_gate_and_divider(stored_sizing):
+def test_resistors_cover_unit_reference_gate_divider_and_startup(stored_sizing):
     found = kit.resistors(stored_sizing)
-    assert set(found) == {"unit", "reference_short", "reference_long", "gate", "divider"}
+    assert set(found) == {"unit", "reference_short", "reference_long", "gate", "divider",
+                          "startup"}
     assert found["unit"] == (1.41, 9.65)
     assert [found["reference_short"][1], found["reference_long"][1]] == list(
         kit.REFERENCE_LENGTHS)
     assert np.all(np.array(list(found.values())) > 0)
+
+
+# -----------------------------------------------------------------------------
+# Narrow servo load
+# -----------------------------------------------------------------------------
+
+def test_deck_holds_the_load_diodes_at_one_density(filter_sizing, stored_sizing):
+    lines = kit.deck(TYPICAL, 1.8, filter_sizing, stored_sizing).splitlines()
+    narrow = kit.circuit.SERVO["load_width"]
+    assert f"iln ln 0 dc {kit.LOAD_DENSITY * narrow:g}" in lines
+    assert f"ilf lf 0 dc {kit.LOAD_DENSITY * 5.0:g}" in lines
+    assert any(line.startswith("xln ln ln sl sl sky130_fd_pr__pfet_01v8 w=1 l=2 ")
+               for line in lines)
+    assert "print load_shift" in lines
+
+
+def test_load_shift_moves_the_table_onto_the_narrow_load(tmp_path, parts_kit):
+    # The narrow diode of the kit against the table's finger with the shift
+    from microsizer import ngspice
+    from microsizer.buffer.devices import Shifted
+    from microsizer.kit import gmid
+
+    narrow, length = kit.circuit.SERVO["load_width"], kit.circuit.SERVO["load_length"]
+    deck = "\n".join(["* load diodes", ngspice.header("tt", "typ", "typ"), ".temp 27",
+                      "vsl sl 0 dc 1.8",
+                      f"xln ln ln sl sl sky130_fd_pr__pfet_01v8 {gmid.geometry(narrow, length)}",
+                      f"iln ln 0 dc {kit.LOAD_DENSITY * narrow:g}",
+                      f"xlf lf lf sl sl sky130_fd_pr__pfet_01v8 {gmid.geometry(5.0, length)}",
+                      f"ilf lf 0 dc {kit.LOAD_DENSITY * 5.0:g}",
+                      ".control", "op", "let load_shift = v(lf) - v(ln)",
+                      "let narrow_vsg = 1.8 - v(ln)", "print load_shift narrow_vsg", ".endc",
+                      ".end"])
+    found = ngspice.run(deck, tmp_path, ["load_shift", "narrow_vsg"])
+    assert -0.1 < found["load_shift"] < -0.03
+    device = Shifted(parts_kit("pfet", length), found["load_shift"])
+    assert device.diode(kit.LOAD_DENSITY * narrow, narrow) == pytest.approx(
+        found["narrow_vsg"], abs=3e-3)
+    plain = parts_kit("pfet", length).diode(kit.LOAD_DENSITY * narrow, narrow)
+    assert abs(plain - found["narrow_vsg"]) > 0.03
+
+
+@pytest.mark.parametrize("shift, fails", [(-0.29, False), (-0.31, True), (0.31, True),
+                                          (None, True), (float("nan"), True)])
+def test_load_shift_past_its_bound_fails(monkeypatch, tmp_path, filter_sizing, stored_sizing,
+                                         shift, fails):
+    names = [f"ohms_{name}" for name in kit.resistors(stored_sizing)]
+    names += ["body_farads", "coupling_farads", "cgd_nfet", "cgd_pfet"]
+
+    def run(deck, folder, figures):
+        (Path(folder) / kit.ADMITTANCE).write_text(GOOD_ROWS)
+        return dict({name: 1.0 for name in names}, load_shift=shift)
+
+    monkeypatch.setattr(kit.ngspice, "run", run)
+    tmp_path.mkdir(exist_ok=True)
+    if fails:
+        with pytest.raises(KitError, match="load_shift came out as"):
+            kit.run(TYPICAL, 1.8, filter_sizing, stored_sizing, tmp_path)
+    else:
+        assert kit.run(TYPICAL, 1.8, filter_sizing, stored_sizing, tmp_path)["load_shift"] == shift

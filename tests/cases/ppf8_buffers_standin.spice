@@ -5,7 +5,8 @@
 * amplifier with one pole and a series output resistance, and an integrating
 * servo with time constant servo holds its output at vmid. The bias nets follow
 * the supply through a 2 us lag, so the startup bench has a reference to wait
-* for. The supply draws 2 mA at 1.8 V through rdd.
+* for, and so does the voltage across Rs of the bias (xbias.ns), 6 % of the
+* supply. The supply draws 2 mA at 1.8 V through rdd.
 
 .subckt ppf8_buffers vdd vss inp inn bufp bufn pole=700meg rout=30 servo=3u
 
@@ -18,6 +19,7 @@ cbp     vbp     vss     200p
 bbn     vbnin   vss     v = 0.35 * v(vdd, vss)
 rbn     vbnin   vbn     10k
 cbn     vbn     vss     200p
+xbias   vdd     vss     ppf8_bias_standin
 
 * buffer of inp
 cinp    inp     vss     100f
@@ -42,3 +44,10 @@ cservon servon  vss     {1m * servo}
 rservon servon  vss     1g
 
 .ends ppf8_buffers
+
+* reference of the bias, the voltage across Rs
+.subckt ppf8_bias_standin vdd vss
+bns     nsin    vss     v = 0.06 * v(vdd, vss)
+rns     nsin    ns      10k
+cns     ns      vss     200p
+.ends ppf8_bias_standin

@@ -100,6 +100,7 @@ The steps are listed in the table below. The times were measured on 2 cores, in 
 | schematic | build/netlist/ppf8_filter.spice, the LVS reference | 2 s |
 | buffer | build/ppf8/buffer.json, the buffer pair and bias sized from the gm/ID tables at ss_hot with the predictions at every corner and crossing and the estimated area, and build/xschem/ with their schematics and symbols, netlisted by xschem into build/netlist/ppf8_buffers.spice (needs the gmid step) | 70 s |
 | bufferbench | nothing, compares the predicted bandwidth and current with the ac and dc benches on the schematic (`--bench-values` for other values.csv files) | 1 s |
+| buffermc | nothing, compares the sample sigma of the block current over the mismatch runs of the dc bench in build/buffer/mismatch with the predicted sigma, and holds the worst sample to the current budgets | |
 | layout | build/layout/ppf8_filter.mag and .gds | 17 s |
 | predict | build/ppf8/predict.json, the nodal model at every corner and tone | 2 s |
 | gmid | build/gmid/CORNER.csv, gm/ID tables of nfet_01v8 and pfet_01v8 at every corner and crossing, with a body-bias axis and the figures seen at the terminals, each checked at three biases against a separate ngspice run (`--jobs`, by default the CPUs that the process may use, `--plot FOLDER` for the plots) | 78 s |
@@ -128,7 +129,9 @@ datasheet "gm/ID tables of nfet_01v8 and pfet_01v8", and the eight of them take 
 build/gmid. `make buffer` runs the buffer step, `make bufferbench` runs the ac and dc benches on
 the schematic at the three corners with `signoff sim` and then the bufferbench step, and `make
 startup` runs the startup bench there, whose post script fails a run that does not settle. CI
-runs all three. `make crossings` runs the phase, ac, dc and startup benches on the schematic at
+runs all three. `make buffermc` runs the dc bench on the schematic with 40 mismatch samples at tt
+and ss_hot_low_passives and then the buffermc step, and CI runs it after them. Its 82 runs took
+about 40 s with `-j 2`. `make crossings` runs the phase, ac, dc and startup benches on the schematic at
 the crossings and compares the predictions there, outside CI. `make study` sizes the interpolating and reference
 topologies and runs the phase bench on both schematics at the locked corners, in 34 s on 2 cores
 (commit 7fdeece), and CI runs it. Its figures are in the ppf8_filter topology study.
