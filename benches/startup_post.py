@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from wrdata import BenchError, read_table  # noqa: E402
+from wrdata import BenchError, read_point, read_table  # noqa: E402
 
 OPERATING      = "startup_op.dat"
 RAMPS          = {"100ns": 100e-9, "10us": 10e-6, "1ms": 1e-3}
@@ -47,36 +47,6 @@ class Missed(BenchError):
 # -----------------------------------------------------------------------------
 # Readers
 # -----------------------------------------------------------------------------
-
-def read_point(path, columns):
-    """Named values of a wrdata file that holds one operating point."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} not found")
-    lines = [(number, line.split()) for number, line in
-             enumerate(path.read_text(errors="replace").splitlines(), start=1) if line.strip()]
-    if len(lines) != 2:
-        raise BenchError(f"{path}: {max(len(lines) - 1, 0)} data rows, an operating point "
-                         f"has exactly 1")
-
-    names = lines[0][1]
-    missing = [name for name in columns if name not in names]
-    if missing:
-        raise BenchError(f"{path}: column {missing[0]} missing, the header reads "
-                         f"'{' '.join(names)}'")
-
-    number, words = lines[1]
-    if len(words) != len(names):
-        raise BenchError(f"{path} line {number}: {len(words)} values, expected {len(names)}")
-    try:
-        values = [float(word) for word in words]
-    except ValueError:
-        raise BenchError(f"{path} line {number}: unreadable value in "
-                         f"'{' '.join(words)}'") from None
-    if not all(math.isfinite(value) for value in values):
-        raise BenchError(f"{path} line {number}: value is not finite")
-    return {name: values[names.index(name)] for name in columns}
-
 
 def read_runs(folder):
     folder = Path(folder)

@@ -10,8 +10,8 @@ class BenchError(Exception):
     pass
 
 
-def read_table(path, columns, kind="run"):
-    """Named columns of a wrdata file written with wr_vecnames and wr_singlescale."""
+def _rows(path, columns):
+    """Header and numeric rows of a wrdata file, with the named columns checked."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path} not found")
@@ -38,7 +38,20 @@ def read_table(path, columns, kind="run"):
         if not all(math.isfinite(value) for value in values):
             raise BenchError(f"{path} line {number}: value is not finite")
         rows.append(values)
+    return names, rows
+
+
+def read_table(path, columns, kind="run"):
+    """Named columns of a wrdata file written with wr_vecnames and wr_singlescale."""
+    names, rows = _rows(path, columns)
     if len(rows) < 2:
         raise BenchError(f"{path}: {len(rows)} data rows, a {kind} needs at least 2")
-
     return {name: [row[names.index(name)] for row in rows] for name in columns}
+
+
+def read_point(path, columns):
+    """Named values of a wrdata file that holds one operating point."""
+    names, rows = _rows(path, columns)
+    if len(rows) != 1:
+        raise BenchError(f"{path}: {len(rows)} data rows, an operating point has exactly 1")
+    return {name: rows[0][names.index(name)] for name in columns}

@@ -253,8 +253,11 @@ Each run names its commit in the table. A run without one was made on commit
      - 3.85 mA at tt against the 4.3 mA budget, at most 5.81 mA (ss, 125 C,
        low passives) against 6.5 mA, and the prediction within 3 percent at
        every corner and crossing. The tool predicts 50.0 uA in the reference
-       at tt and 79.1 uA at that crossing, 1.58 times as much. The extracted
-       buffers wait for their layout
+       at tt and 79.1 uA at that crossing, 1.58 times as much. With the nfet
+       reference of commit dd95236, ``make crossings`` reads 3.32 mA at tt
+       and at most 4.90 mA at that crossing, predicted within 0.6 percent,
+       with 39.7 and 58.9 uA in the reference. The extracted buffers wait for
+       their layout
    * - R9, B1
      - ``test_buffer_model.py``: the model's bandwidth against a hand result
        of one pole from gm and a capacitive load, and with 0.15 pF on the
@@ -276,11 +279,55 @@ Each run names its commit in the table. A run without one was made on commit
        the schematic at ss, -40 C and 1.62 V
      - 3.25 mA at 1.8 V, 965 MHz, and the bias and both servos settle
        17.1 us after the supply ramp starts, with outputs within 4.1 mV of
-       mid-supply and 0.029 percent overshoot after a 50 mV step
+       mid-supply and 0.029 percent overshoot after a 50 mV step. On commit
+       dd95236 the same runs read 2.86 mA, 992 MHz and settling 2.74 us
+       after the start of a 100 ns ramp, within 10 mV of the operating point,
+       with outputs 11.0 mV from mid-supply
    * - B4
-     - ``microsizer buffer specs/ppf8.toml`` on commit 0f1a5cd
+     - ``microsizer buffer specs/ppf8.toml`` on commit dd95236
      - 2.47 pF per gate at tt (35 um plates, 2.19 to 2.77 pF over the three
-       corners) and an estimated 19,756 um2 for both buffers and the bias
+       corners) and an estimated 19,602 um2 for both buffers and the bias
+   * - B5
+     - The buffer step on commit dd95236, which prints the headroom of every
+       transistor at 1.62 V and fails under 50 mV or where the pair current
+       moves more than 10 percent from 1.8 V, with ``test_buffer_step.py``
+       just past each bound. ``signoff sim build/ppf8/crossings.toml supply
+       --schematic`` at every corner and crossing on commit dd95236, and the
+       same bench at tt and ss_low_passives against the prediction in ``make
+       crossings``. ``signoff sim`` of the ac bench at ss_hot at 1.56, 1.59
+       and 1.62 V on a copy of the netlist with 150 fF on each summing node
+     - least margin 93 mV (servo tail of the bias at ss_low_passives), the
+       reference's wide nfet 110 mV there, the pair current 2.7 to 4.6
+       percent lower at 1.62 V than at 1.8 V, idd at ss_low_passives 3.32,
+       3.48 and 3.61 mA at 1.62, 1.8 and 1.98 V, and BUFFER SUPPLY PASS.
+       The prediction lies within 1.5 percent of the bench on current at
+       every corner and crossing, and within 1 mV on the least margin at tt
+       and ss_low_passives and 14 mV elsewhere. The margin at 500 MHz holds
+       0.525, 0.517 and 0.508 dB. The supply straps wait for the layout
+   * - B6
+     - The buffer step on commit dd95236, which predicts the sigma of the
+       block current from the kit's mismatch parameters and holds the
+       nominal plus 3 sigma to the budgets. ``make buffermc`` in CI on
+       commit dd95236: the dc bench with 40 samples at tt and
+       ss_hot_low_passives against the prediction within 30 percent and the
+       budgets. ``test_matching.py``: the replica pfet's part against a hand
+       result, and ``test_mismatch.py``: the kit's threshold sigma against a
+       200-instance mismatch run of the kit
+     - sigma 0.095 mA (2.9 percent) against 0.098 mA predicted and worst
+       3.470 mA against 4.3 mA at tt, sigma 0.104 mA against 0.110 mA and
+       worst 5.041 mA against 6.5 mA at ss_hot_low_passives, and within 8
+       percent of the prediction at all eight corners and crossings
+   * - B7
+     - The startup bench in CI on commit dd95236: an operating point at full
+       supply, then ramps of 100 ns, 10 us and 1 ms from a dead supply, each
+       judged before and after a 50 mV common-mode step. The fault
+       startup_removed of the sign-off configuration, which removes Rst,
+       Mst1 and Mst2, and ``test_buffer_benches.py`` with waveforms just past
+       each band
+     - every corner and crossing settles within 10 mV of the operating point
+       with the reference above 90 percent of it, and the fault is caught at
+       tt and ff_cold, where the reference current stays under 0.003 percent
+       of the operating point's
 
 5 Second Review
 ===============
@@ -396,3 +443,86 @@ buffer (926 to 224 MHz and 648 to 177 MHz at ss_hot), about 680 MHz at ss,
 -40 C and 1.62 V with the constant-gm current, a worst of 40 samples of
 0.94 deg at tt for the buffers and the schematic filter, no peaking, and a
 flat gain from 1 to 20 MHz.
+
+7 Review of the Buffers and Bias as Built
+=========================================
+
+Once the buffers and bias had landed on the schematic, the cells, the sizing code and the
+benches were read and ngspice cases were run on the xschem netlist with the schematic filter on
+commit 2dfd884 (Design review of the ppf8 plan, review of the buffers and bias as built). A
+random draw of eight faults of the netlist went through the ac, dc and startup benches and the
+comparison with the predictions, and seven were caught. The findings are listed in the table
+below, and their cover is in section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 8 24 22 5
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - B5
+     - The pfet constant-gm reference runs out of headroom at 1.62 V.
+       Mref1, one 5 um finger at L 0.5 um carrying 44 to 50 uA, needs a VSG
+       of 1.34 to 1.42 V and leaves Mref4 about 0.2 V. At ss_low_passives
+       idd is 4.22 mA at 1.8 V, 3.28 mA at 1.62 V and 2.80 mA at 1.56 V, and
+       Mref3 and Mref4 differ by 11 percent. At ss_hot with 150 fF on each
+       summing node the margin at 500 MHz falls from 0.516 dB at 1.62 V to
+       0.444 dB at 1.56 V, and the extraction holds no resistance to show a
+       supply drop.
+     - minor
+     - The reference becomes a loop of nfets at L 1 um under a pfet mirror
+       at L 2 um, the servos get wide inputs over weak-inversion tails, and
+       every transistor keeps 50 mV above its VDSAT (2 ID/gm) at 1.62 V with
+       the pair current within 10 percent of its value at 1.8 V, printed and
+       checked by the buffer step (sections 5 and 15). The supply straps are
+       drawn for under 5 mV of drop.
+     - Headroom checked by the buffer step, and a supply-sweep bench from 1.5
+       to 1.98 V at tt and ss_low_passives against the prediction.
+     - partly
+   * - B6
+     - The current was budgeted at the nominal only. 40 mismatch samples at
+       tt give a mean of 3.86 mA, a sigma of 0.29 mA (7.6 percent) and a
+       worst of 4.43 mA against 4.3 mA. At ss_hot_low_passives the worst is
+       6.31 mA and the mean plus three sigma 6.55 mA against 6.5 mA. The
+       single-finger pairs that set the current are the likely source.
+     - minor
+     - The pairs that set the current are sized for the budgets at the worst
+       of 40 samples. The tool predicts the current's sigma from the kit's
+       mismatch parameters, and the sizing holds the nominal plus three
+       sigma to the budgets (sections 5 and 15).
+     - dc bench with 40 samples at tt and ss_hot_low_passives against the
+       predicted sigma and the budgets, in CI.
+     - closed
+   * - B7
+     - A missing start-up circuit passes every gate. With the start-up branch
+       deleted, ac and dc read as before, because their operating point is
+       solved at full supply. In the startup bench the reference never starts
+       at tt and ff_cold (vbp 1.19 V against 0.89 V), the outputs sit 62 to
+       83 mV off mid-supply, and the bench passes because it judges settling
+       against the run's own final values.
+     - major
+     - The startup bench judges each corner against the dc operating point of
+       the same corner, with 100 ns, 10 us and 1 ms ramps, and the removed
+       start-up becomes a fault (sections 8 and 10).
+     - The startup bench in CI and the fault startup_removed of the sign-off
+       configuration.
+     - closed
+
+B5 stays partly open until the layout draws the supply straps, because no bench sees their drop
+while the extraction holds capacitance alone. The same review found sound: operating points
+within 0.3 to 4.3 mV of mid-supply at every corner and crossing, the replica loop (phase margin
+90 deg or more, 2.7 to 6.8 MHz) and the buffer servos (98 deg or more, 0.23 to 0.60 MHz), the
+half-width pfet caught by the ac bench (287 MHz at ss_hot), and no ideal element in the buffer
+netlist. Two faults of the draw were caught only by the comparison with the predictions: one
+buffer's Rf at 6 of 8 units (2.4 dB of imbalance between the buffers, the ac row still at
+603 MHz) and one nfet coupling capacitor at a tenth of its area (690 MHz). Both wait for the
+phase bench of the top cell and are listed in signoff/pending. The operating points and loops
+found sound were those of the pfet reference. With the nfet reference the outputs sit 4.6 to
+12.7 mV from mid-supply. A current step of 10 uA into the replica's drain, in a probe on commit
+dd95236 that is not committed, dipped it by 13 to 33 mV at ss_hot, ff_cold and ss_cold_low and
+recovered without overshoot with the 25 um compensation MiM, where 20 um left 0.4 mV of
+overshoot at ss_cold_low. The loops' gain and phase were not measured.

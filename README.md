@@ -23,18 +23,19 @@ alone. The sign-off configuration runs its post script and its own fault check w
 the default specification (specs/ppf8.toml), the gm/ID tables of its corners and the buffers
 sized from them, checks the arm symmetry of the filter netlists and the capacitance spread of the
 extracted filter, runs the sign-off, compares the nodal model with the extracted phase bench and
-the buffer predictions with the ac and dc benches on the schematic, and runs the startup bench. `make test` runs the unit
-tests with pytest. The steps can be run alone with `.venv/bin/microsizer STEP specs/ppf8.toml`, or
+the buffer predictions with the ac and dc benches on the schematic, runs the startup bench, and
+compares the predicted spread of the block current with 40 mismatch samples of the dc bench.
+`make test` runs the unit tests with pytest. The steps can be run alone with `.venv/bin/microsizer STEP specs/ppf8.toml`, or
 with `microsizer STEP specs/ppf8.toml` once `.venv/bin/activate` is sourced.
 
-The wall times below were measured in fresh clones on this project's machine, with every command
-held to 2 cores by `taskset -c 0,1`, one after the other on commit 50b3448.
+The wall times below were measured in a fresh clone on this project's machine, with every command
+held to 2 cores by `taskset -c 0,1`, one after the other on commit dd95236.
 
 | Command | Wall time | Work done |
 |---|---|---|
-| `make`, first run | 4 min 53 s | virtual environment, every view, gm/ID tables, buffers, checks, sign-off, predictions and the startup bench |
-| `make test` | 2 min 29 s | 1010 tests and 2 listed misses |
-| `make`, second run | 0.02 s | none |
+| `make`, first run | 6 min 26 s | virtual environment, every view, gm/ID tables, buffers, checks, sign-off, predictions, the startup bench and the mismatch runs |
+| `make test` | 3 min 19 s | 1474 tests and 2 listed misses |
+| `make`, second run | 0.03 s | none |
 
 Every step and check of the flow is a file target whose prerequisites are its inputs and the
 modules that it runs, and each check leaves a stamp in build/checks/ when it passes. A second
@@ -90,7 +91,7 @@ signoff/ppf8.limits.toml of this repository.
 
 The steps are listed in the table below. The times were measured on 2 cores, in the first
 `make` of commit 7fdeece, and for the gmid and buffer steps in the first `make` of commit
-50b3448.
+dd95236.
 
 | Step | Writes | Time |
 |---|---|---|
@@ -98,12 +99,13 @@ The steps are listed in the table below. The times were measured on 2 cores, in 
 | poles | prints a pole grid | |
 | filter | build/ppf8/filter.json, unit cells, counts, corner factors and the predicted cell box | 12 s |
 | schematic | build/netlist/ppf8_filter.spice, the LVS reference | 2 s |
-| buffer | build/ppf8/buffer.json, the buffer pair and bias sized from the gm/ID tables at ss_hot with the predictions at every corner and crossing and the estimated area, and build/xschem/ with their schematics and symbols, netlisted by xschem into build/netlist/ppf8_buffers.spice (needs the gmid step) | 70 s |
+| buffer | build/ppf8/buffer.json, the buffer pair and bias sized from the gm/ID tables at ss_hot with the predictions at every corner and crossing (bandwidth, current at 1.62, 1.8 and 1.98 V, headroom at 1.62 V and the current's sigma from the kit's mismatch) and the estimated area, and build/xschem/ with their schematics and symbols, netlisted by xschem into build/netlist/ppf8_buffers.spice (needs the gmid step) | 23 s |
 | bufferbench | nothing, compares the predicted bandwidth and current with the ac and dc benches on the schematic (`--bench-values` for other values.csv files) | 1 s |
 | buffermc | nothing, compares the sample sigma of the block current over the mismatch runs of the dc bench in build/buffer/mismatch with the predicted sigma, and holds the worst sample to the current budgets | |
+| buffersupply | nothing, compares the predicted currents and headroom with the supply bench in build/buffer/crossings/supply | |
 | layout | build/layout/ppf8_filter.mag and .gds | 17 s |
 | predict | build/ppf8/predict.json, the nodal model at every corner and tone | 2 s |
-| gmid | build/gmid/CORNER.csv, gm/ID tables of nfet_01v8 and pfet_01v8 at every corner and crossing, with a body-bias axis and the figures seen at the terminals, each checked at three biases against a separate ngspice run (`--jobs`, by default the CPUs that the process may use, `--plot FOLDER` for the plots) | 78 s |
+| gmid | build/gmid/CORNER.csv, gm/ID tables of nfet_01v8 and pfet_01v8 at every corner and crossing, with a body-bias axis and the figures seen at the terminals, each checked at three biases against a separate ngspice run (`--jobs`, by default the CPUs that the process may use, `--plot FOLDER` for the plots) | 91 s |
 | symmetry | nothing, checks that every arm of every stage holds the same devices (`--netlist` for another netlist) | 2 s a netlist |
 | capacitance | nothing, checks the spread of the extracted capacitance within each class of filter nets (`--netlist`, by default the netlist of `signoff extract`) | 2 s |
 | extracted | nothing, compares the nodal model with the extracted wiring against the phase bench of the last sign-off run (`--netlist`, `--values`) | 2 s |
@@ -112,8 +114,9 @@ The steps are listed in the table below. The times were measured on 2 cores, in 
 | study | build/study/, both topologies sized for the same tones with their schematics, signoff configurations and model figures (`--simulated` reads the phase bench runs beside the model) | |
 | wiring | build/wiring/, the filter drawn and extracted at several MiM sides and the law of the drawn wiring per unit that the sizing uses (`--sides`, `--fit`), about a minute a side | |
 
-In the same run, `signoff extract` took 4 s and `signoff run signoff/ppf8.toml` 177 s, of which
-the faults took 107 s.
+In the run of commit 7fdeece, `signoff extract` took 4 s and `signoff run signoff/ppf8.toml`
+177 s, of which the faults took 107 s. On commit dd95236 the faults took 101 s, the start-up
+fault among them.
 
 A step that fails writes nothing that a later step reads. Every output file is written to a
 temporary file in its folder and then renamed, and a failed layout run keeps the last good
@@ -128,11 +131,14 @@ the sign-off. CI runs all three, and `make gmid` before them. The tables are des
 datasheet "gm/ID tables of nfet_01v8 and pfet_01v8", and the eight of them take about 270 MB in
 build/gmid. `make buffer` runs the buffer step, `make bufferbench` runs the ac and dc benches on
 the schematic at the three corners with `signoff sim` and then the bufferbench step, and `make
-startup` runs the startup bench there, whose post script fails a run that does not settle. CI
-runs all three. `make buffermc` runs the dc bench on the schematic with 40 mismatch samples at tt
-and ss_hot_low_passives and then the buffermc step, and CI runs it after them. Its 82 runs took
-about 40 s with `-j 2`. `make crossings` runs the phase, ac, dc and startup benches on the schematic at
-the crossings and compares the predictions there, outside CI. `make study` sizes the interpolating and reference
+startup` runs the startup bench there, whose post script fails a run that ends away from the
+operating point of its corner after any of its three supply ramps. CI runs all three. `make
+buffermc` runs the dc bench on the schematic with 40 mismatch samples at tt and
+ss_hot_low_passives and then the buffermc step, and CI runs it after them. On 2 cores `make
+buffermc` took 38 s and `make startup` 8 s (commit dd95236). `make
+crossings` runs the phase, ac, dc and startup benches on the schematic at the crossings and
+compares the predictions there, then runs the supply bench at tt and ss_low_passives and the
+buffersupply step, outside CI. `make study` sizes the interpolating and reference
 topologies and runs the phase bench on both schematics at the locked corners, in 34 s on 2 cores
 (commit 7fdeece), and CI runs it. Its figures are in the ppf8_filter topology study.
 
@@ -143,9 +149,9 @@ The repository is laid out as follows.
 | Path | Contents |
 |---|---|
 | microsizer/ | the Python package: the command line, the specification reader, the ngspice and Magic runners and the Tcl writer that every block shares |
-| microsizer/kit/ | kit characterisation: passive corner factors, gm/ID tables and their plots |
+| microsizer/kit/ | kit characterisation: passive corner factors, gm/ID tables and their plots, the kit's mismatch coefficients |
 | microsizer/filter/ | ppf8_filter: pole search, nodal model, netlist, sizing-file reader, symmetry, wiring, extracted wiring, study, Monte Carlo, capacitance spread, phase-grid measures and the layout generator |
-| microsizer/buffer/ | ppf8_buffers: device lists, table lookups, bias and small-signal models, kit runs of the filter load, sizing and the comparison with the benches |
+| microsizer/buffer/ | ppf8_buffers: device lists, table lookups, bias and small-signal models, the spread of the current from mismatch, kit runs of the filter load, sizing and the comparisons with the benches |
 | specs/ | block specifications |
 | benches/ | ngspice decks and their post scripts |
 | signoff/ | sign-off configuration, the locked limits and the open items |
