@@ -347,7 +347,7 @@ def step_buffer(block, arguments):
                          for name, entry in figures.items()}
     rows = buffer_sizing.predict(block, sizing, tables, figures, mismatch.coefficients())
     sizing["predicted"] = rows
-    sizing["area_um2"] = buffer_sizing.area(sizing, figures)
+    sizing["area_um2"] = buffer_sizing.area(sizing)
 
     pair = sizing["pair"]
     print(f"buffer: sized at {design} for {block.buffer['margin_db']:g} dB above the -3 dB line "

@@ -35,7 +35,7 @@ class _Devices:
         return Shifted(device, offset) if offset else device
 
 
-def _bisect(function, low, high, what):
+def _root(function, low, high, what):
     """Root of a function that rises from below zero at low to above at high."""
     if not function(low) < 0 < function(high):
         raise DeviceError(f"{what}: no solution between {low:.4g} and {high:.4g} V")
@@ -69,7 +69,7 @@ def _reference(devices, vdd, rs):
         vsg = top.diode(current, side)
         low = max(LEAST_VSG, diode.vds[0], vdd - feed.vds[-1])
         high = min(vdd - feed.vds[0], diode.vgs[-1], diode.vds[-1])
-        vgs = _bisect(lambda v: diode.current(v, v, narrow) - feed.current(vsg, vdd - v, side),
+        vgs = _root(lambda v: diode.current(v, v, narrow) - feed.current(vsg, vdd - v, side),
                       low, high, "Mref1 against Mref4")
         return vsg, vgs, feed.current(vsg, vdd - vgs, side)
 
@@ -104,7 +104,7 @@ def _reference(devices, vdd, rs):
 
 def _fed_diode(vdd, feed, vsg, feed_width, diode, diode_width):
     """Voltage of an nfet diode fed by a pfet at a gate voltage, and its current."""
-    voltage = _bisect(lambda v: diode.current(v, v, diode_width)
+    voltage = _root(lambda v: diode.current(v, v, diode_width)
                       - feed.current(vsg, vdd - v, feed_width),
                       max(LEAST_VSG, diode.vds[0], vdd - feed.vds[-1]),
                       min(vdd - feed.vds[0], diode.vgs[-1], diode.vds[-1]), f"{diode.name} diode")
@@ -124,16 +124,14 @@ def _servo(devices, prefix, vdd, vmid, vtail, output):
     spec = circuit.SERVO
     tail = devices(f"{prefix}.Mservo_tail", "nfet", spec["tail_length"])
     plus = devices(f"{prefix}.Mservo_inp", "nfet", spec["input_length"])
-    minus = devices(f"{prefix}.Mservo_inm", "nfet", spec["input_length"])
     diode = devices(f"{prefix}.Mservo_lda", "pfet", spec["load_length"])
-    load = devices(f"{prefix}.Mservo_ldb", "pfet", spec["load_length"])
     inputs = spec["input_width"]
 
     def balance(node):
         half = tail.current(vtail, node, spec["tail_width"]) / 2
         return node + plus.vgs_for(half, max(plus.vds[0], output - node), inputs, vsb=node) - vmid
 
-    node = _bisect(balance, tail.vds[0], min(vmid - LEAST_VSG, plus.vsb[-1]),
+    node = _root(balance, tail.vds[0], min(vmid - LEAST_VSG, plus.vsb[-1]),
                    f"{prefix} servo tail node")
     current = tail.current(vtail, node, spec["tail_width"])
     vsg = diode.diode(current / 2, spec["load_width"])
@@ -242,6 +240,7 @@ def _operating_point(kit, sizing, vdd, passives, offsets):
         "replica_current": replica,
         "feed_current": vbn_feed,
         "tail_current": typical["servo"]["current"],
+        "servo_gm": typical["servo"]["gm"],
         "vbn": vbn,
         "vbp": vdd - vsg_pair,
         "vtail": vtail,

@@ -51,8 +51,8 @@ class Device(_Lookup):
     """One device type and length of a table, on its VSB by VDS by VGS grid.
 
     Values are per um of width, linear between grid points, so that a width
-    scales every figure. Body bias is interpolated linearly between the
-    stored VSB values.
+    scales every figure. Between the stored VSB values the current, gm and gds
+    are interpolated geometrically and cgg linearly.
     """
 
     def __init__(self, table, device, length):
@@ -109,19 +109,20 @@ class Device(_Lookup):
             return np.where(usable, mixed, (1.0 - share) * lower + share * higher)
         return (1.0 - share) * lower + share * higher
 
-    def at(self, vgs, vds, width=1.0, vsb=0.0):
-        """id, gm, gds and cgg of a device of the given width."""
+    def _gate(self, vgs):
         if not self.vgs[0] - 1e-9 <= vgs <= self.vgs[-1] + 1e-9:
             raise DeviceError(f"{self.name}: VGS {vgs:.4g} V is outside {self.vgs[0]:g} to "
                               f"{self.vgs[-1]:g} V")
+
+    def at(self, vgs, vds, width=1.0, vsb=0.0):
+        """id, gm, gds and cgg of a device of the given width."""
+        self._gate(vgs)
         return {name: width * float(np.interp(vgs, self.vgs, self._column(name, vds, vsb)))
                 for name in QUANTITIES}
 
     def current(self, vgs, vds, width=1.0, vsb=0.0):
         """Drain current alone, for the solvers that call it most."""
-        if not self.vgs[0] - 1e-9 <= vgs <= self.vgs[-1] + 1e-9:
-            raise DeviceError(f"{self.name}: VGS {vgs:.4g} V is outside {self.vgs[0]:g} to "
-                              f"{self.vgs[-1]:g} V")
+        self._gate(vgs)
         return width * float(np.interp(vgs, self.vgs, self._column("id", vds, vsb)))
 
     def vgs_for(self, current, vds, width=1.0, vsb=0.0):
@@ -141,8 +142,10 @@ class Device(_Lookup):
 class Shifted(_Lookup):
     """A device whose threshold lies offset volts further from zero.
 
-    The offset stands for the kit's threshold mismatch, so the device carries
-    at a gate voltage what the unshifted one carries offset volts lower.
+    The offset stands for an instance's threshold mismatch or for the
+    threshold difference of a width off the table's finger, so the device
+    carries at a gate voltage what the unshifted one carries offset volts
+    lower.
     """
 
     def __init__(self, device, offset):

@@ -64,12 +64,6 @@ def parts(devices, sizing, figures, operating, summing_farads, source_ohms):
         values["cgd"] = figures["cgd_per_um"][kind] * width
         found[kind] = values
 
-    # Each input of the servo carries half its tail, about SERVO_VDS across it
-    servo = circuit.SERVO
-    inputs = devices("nfet", servo["input_length"])
-    vgs = inputs.vgs_for(operating["tail_current"] / 2, SERVO_VDS, servo["input_width"])
-    servo_gm = inputs.at(vgs, SERVO_VDS, servo["input_width"])["gm"]
-
     unit = figures["ohms"]["unit"]
     series, parallel = sizing["feedback_series"], sizing["feedback_parallel"]
     resistor = unit * series / parallel
@@ -83,7 +77,7 @@ def parts(devices, sizing, figures, operating, summing_farads, source_ohms):
         "summing_farads": summing_farads,
         "coupling_farads": figures["coupling_farads"],
         "gate_ohms": figures["ohms"]["gate"],
-        "servo_gm": servo_gm,
+        "servo_gm": operating["servo_gm"],
         "pfet": found["pfet"],
         "nfet": found["nfet"],
         "pair_current": current,
@@ -107,6 +101,15 @@ def passives_of(figures, sizing):
 # Search at the design corner
 # -----------------------------------------------------------------------------
 
+def _servo_gm(devices, tail_current):
+    """Servo transconductance before the bias is sized, each input at half the
+    tail with about SERVO_VDS across it and its source on vss."""
+    servo = circuit.SERVO
+    inputs = devices("nfet", servo["input_length"])
+    vgs = inputs.vgs_for(tail_current / 2, SERVO_VDS, servo["input_width"])
+    return inputs.at(vgs, SERVO_VDS, servo["input_width"])["gm"]
+
+
 def _parts_at_current(devices, sizing, figures, vdd, current, tail_current, block):
     """Model parts with the pair at a given current, before the bias is sized."""
     pair = sizing["pair"]
@@ -114,7 +117,7 @@ def _parts_at_current(devices, sizing, figures, vdd, current, tail_current, bloc
     operating = {
         "vdd": vdd,
         "pair_current": current,
-        "tail_current": tail_current,
+        "servo_gm": _servo_gm(devices, tail_current),
         "vsg_pfet": devices("pfet", pair["length"]).vgs_for(
             current, middle, circuit.width(pair["pfet_fingers"])),
         "vgs_nfet": devices("nfet", pair["length"]).vgs_for(
@@ -321,7 +324,7 @@ def predict(block, sizing, tables, figures, coefficients):
     return rows
 
 
-def area(sizing, figures):
+def area(sizing):
     """Estimated area of both buffers and the bias in um2, from their cells."""
     def device(item):
         values = item.parameters

@@ -48,7 +48,7 @@ def test_coefficients_of_the_kit(found):
 
 
 def test_threshold_sigma_against_hand_values(found):
-    # One 5 by 0.15 um nfet finger, the kit's expression worked out by hand
+    # One 5 by 0.15 um nfet finger, the kit's expression written out term by term
     factor = (0.008 * 8 / 0.15 + 0.992) * (0.035 * 7 / 5 + 0.965) * (0.001 * 56 / 0.75 + 0.999)
     assert mismatch.threshold_sigma(found, "nfet", 5.0, 0.15) == pytest.approx(
         3.356e-3 / math.sqrt(0.75) * factor, rel=1e-12)

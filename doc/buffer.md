@@ -127,22 +127,24 @@ quarter of one pair's current, the price of predicting the bias from the 5 um ta
 The ac and dc benches drive inp and inn in antiphase through 50 Ohm with the filter as load,
 read bufp against inp and bufn against inn, and take the lower of the two bandwidths. The table
 below gives the tool's prediction of the schematic beside `signoff sim` of those benches on the
-schematic, both by `make crossings` on commit dd95236 with signoff 1.6c. The current is at 1.8 V
+schematic, the benches by `make crossings` on commit dd95236 with signoff 1.6c. The predictions
+are those of the buffer step after the model took the servo's transconductance from the solved
+bias (the commit that follows 4ebcb1b), 0.1 percent from those of dd95236 on the same netlist. The current is at 1.8 V
 at every corner, as the quiescent_current row is judged, and the margin is the gain at 500 MHz
 above the -3 dB line.
 
 | Corner | vdd | Predicted bw | Bench bw | Difference | Bench gain at 20 MHz | Predicted margin | Bench margin | Predicted current | Bench current | Difference |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.80 V | 1045 MHz | 1040 MHz | +0.5 % | -2.61 dB | 0.95 dB | 0.93 dB | 3.320 mA | 3.315 mA | +0.1 % |
-| ss_hot | 1.62 V | 849 MHz | 856 MHz | -0.9 % | -2.31 dB | 0.66 dB | 0.66 dB | 3.428 mA | 3.439 mA | -0.3 % |
-| ff_cold | 1.98 V | 1358 MHz | 1393 MHz | -2.5 % | -3.19 dB | 1.35 dB | 1.31 dB | 3.430 mA | 3.416 mA | +0.4 % |
+| tt | 1.80 V | 1046 MHz | 1040 MHz | +0.6 % | -2.61 dB | 0.95 dB | 0.93 dB | 3.320 mA | 3.315 mA | +0.1 % |
+| ss_hot | 1.62 V | 849 MHz | 856 MHz | -0.8 % | -2.31 dB | 0.66 dB | 0.66 dB | 3.428 mA | 3.439 mA | -0.3 % |
+| ff_cold | 1.98 V | 1359 MHz | 1393 MHz | -2.4 % | -3.19 dB | 1.35 dB | 1.31 dB | 3.430 mA | 3.416 mA | +0.4 % |
 | ss_cold_low | 1.62 V | 973 MHz | 992 MHz | -1.9 % | -2.26 dB | 0.86 dB | 0.85 dB | 2.852 mA | 2.862 mA | -0.4 % |
-| ff_hot_low | 1.62 V | 913 MHz | 930 MHz | -1.8 % | -3.55 dB | 0.85 dB | 0.85 dB | 3.923 mA | 3.911 mA | +0.3 % |
-| ss_low_passives | 1.62 V | 1074 MHz | 1077 MHz | -0.3 % | -2.33 dB | 1.00 dB | 0.97 dB | 3.455 mA | 3.475 mA | -0.6 % |
-| ff_high_passives | 1.98 V | 888 MHz | 929 MHz | -4.4 % | -3.33 dB | 0.81 dB | 0.83 dB | 3.367 mA | 3.360 mA | +0.2 % |
-| ss_hot_low_passives | 1.80 V | 1005 MHz | 990 MHz | +1.5 % | -2.42 dB | 0.92 dB | 0.89 dB | 4.876 mA | 4.895 mA | -0.4 % |
+| ff_hot_low | 1.62 V | 914 MHz | 930 MHz | -1.8 % | -3.55 dB | 0.85 dB | 0.85 dB | 3.923 mA | 3.911 mA | +0.3 % |
+| ss_low_passives | 1.62 V | 1074 MHz | 1077 MHz | -0.2 % | -2.33 dB | 1.00 dB | 0.97 dB | 3.455 mA | 3.475 mA | -0.6 % |
+| ff_high_passives | 1.98 V | 889 MHz | 929 MHz | -4.2 % | -3.33 dB | 0.81 dB | 0.83 dB | 3.367 mA | 3.360 mA | +0.2 % |
+| ss_hot_low_passives | 1.80 V | 1006 MHz | 990 MHz | +1.6 % | -2.42 dB | 0.92 dB | 0.89 dB | 4.876 mA | 4.895 mA | -0.4 % |
 
-The predicted bandwidth lies within 4.4 percent of the bench and the current within 0.6 percent,
+The predicted bandwidth lies within 4.2 percent of the bench and the current within 0.6 percent,
 against the 10 percent that `make bufferbench` allows. With the layout allowance of 150 fF on
 the summing node the model predicts 649 MHz and a margin of 0.52 dB at ss_hot. A copy of the
 netlist with 150 fF on each summing node, which is not committed, read 0.525, 0.517 and
