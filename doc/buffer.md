@@ -129,7 +129,7 @@ read bufp against inp and bufn against inn, and take the lower of the two bandwi
 below gives the tool's prediction of the schematic beside `signoff sim` of those benches on the
 schematic, the benches by `make crossings` on commit dd95236 with signoff 1.6c. The predictions
 are those of the buffer step after the model took the servo's transconductance from the solved
-bias (the commit that follows 4ebcb1b), 0.1 percent from those of dd95236 on the same netlist. The current is at 1.8 V
+bias on commit adbe16d, 0.1 percent from those of dd95236 on the same netlist. The current is at 1.8 V
 at every corner, as the quiescent_current row is judged, and the margin is the gain at 500 MHz
 above the -3 dB line.
 
