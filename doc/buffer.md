@@ -58,6 +58,11 @@ the table below.
 | ppf8_buffer | vdd vss in out vbp vbn vtail vmid | pair, Rin, Rf, coupling, gate resistors, servo |
 | ppf8_bias | vdd vss vbp vbn vtail vmid | reference, start-up, tail bias, replica and its servo, vbn feed, divider |
 
+inp and inn must be driven in antiphase at equal amplitude. The two buffers are separate
+inverters and reject no common mode, and the filter passes common mode to every output, so an
+imbalance of the source in amplitude or phase bends the grid and can fail phase_error and
+amplitude_spread.
+
 ## 3 Devices
 
 The sized devices of one buffer and of the bias are listed in the table below, as the buffer

@@ -15,7 +15,7 @@ The ports are listed in the table below.
 
 | Port | Direction | Description |
 |---|---|---|
-| vp, vn | input | differential drive, V+ and V- of the buffers |
+| vp, vn | input | differential drive in exact antiphase at equal amplitude, V+ and V- of the buffers |
 | out0 ... out7 | output | eight phases, out(k) lags out(k-1) by 45 degrees |
 | vss | ground | substrate, resistor bodies and shields |
 
